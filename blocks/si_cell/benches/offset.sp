@@ -1,0 +1,17 @@
+* offset: held output of si_cell at zero input, 1 MHz clock
+* The cell under test (xdut) samples in phi1 and holds in phi2; its output feeds a second si_cell (xload)
+* that samples in phi2, as the next cell of a chain does. Phases, input and bias currents are ideal bench sources.
+* Prints offset_na: the held output with the cell's inversion taken out, less the input, in nA.
+.param iin=0
+.include common.inc
+.control
+set num_threads=1
+tran 0.5n 3u
+* the held output: mean current out of xdut's out pin late in the third phi2 (2.80-2.95 us);
+* preset to a value that fails, so a measure that finds nothing prints a failing figure
+let iout = -1
+meas tran iout avg i(vmeas) from=2.80u to=2.95u
+let offset_na = (-iout - 0) * 1e9
+echo "offset_na = $&offset_na"
+.endc
+.end

@@ -1,0 +1,667 @@
+"""si_cell layout: the switched-current memory cell, drawn with the kit's SG13_dev PCells.
+
+Run from the repository root (the Makefile does):
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r blocks/si_cell/layout.py
+It reads the device sizes from blocks/si_cell/si_cell.spice and writes build/gds/si_cell.gds.
+
+Floorplan (bottom to top; every row reads left to right):
+
+    TopMetal1/Metal5 : XCH (hold capacitor, over the devices) | g pad | XCM (Miller capacitor)
+    ------------------------------------------------------------------------------------------
+    channel P-gates  : Metal2 tracks for the PMOS gates
+    PMOS row         : XMPB  XMP1 x4  XMP2 x4  XMPC | XMAL | XSINP XSOUTP  XS1 |g| XS1D | XMMC XMML
+    channel P-sd     : Metal2 tracks for the PMOS sources and drains
+    ntap strip       : vdd (Metal2 rail), bottom edge of the one NWell
+    channel N-gates  : Metal2 tracks for the NMOS gates
+    NMOS row         : XMB0 XMB1 XMB2 | XMD XM1 XM1 XMD | XM2 XMA | XSINN XSOUTN | XMM1 XMMS
+    channel N-sd     : Metal2 tracks for the NMOS sources and drains
+    ptap strip       : vss (Metal2 rail), the one substrate tie net
+
+Every source, drain and gate drops a Metal1 stub onto its net's Metal2 track in the channel next
+to its row; nets that meet in more than one channel (or at a capacitor) run a vertical Metal3
+spine; the capacitor plates reach their spines through short Metal4 straps.  The memory M1 and
+its dummy MD form one common-centroid row (MD, M1, M1, MD, same orientation); S1 and its dummy
+S1D stand mirror-symmetric about the Metal3 wire of the g net.  Ports are labelled last, on Metal2.
+"""
+import os
+import re
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------------------------
+# Files and the names the floorplan is keyed on
+# ------------------------------------------------------------------------------------------------
+CELL = "si_cell"
+NETLIST = "blocks/si_cell/si_cell.spice"
+GDS = "build/gds/si_cell.gds"
+LIB = "SG13_dev"
+
+NMOS_MODEL, PMOS_MODEL, MIM_MODEL = "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"
+
+# device groups (netlist names); one function below draws each group
+BIAS_N = ["XMB0", "XMB1", "XMB2"]           # ibias mirror
+MEMORY, DUMMY = "XM1", "XMD"                # memory transistor and its dummy, common centroid
+CASCODE_AMP_N = ["XM2", "XMA"]              # cascode M2 and the regulating amplifier A1
+SWITCH_N = ["XSINN", "XSOUTN"]              # input and output transmission gates, NMOS halves
+MILLER_N = ["XMM1", "XMMS"]                 # Miller amplifier A2, NMOS side
+BIAS_P = ["XMPB", "XMP1", "XMP2", "XMPC"]   # PMOS bias and the cascoded source J
+AMP_P = ["XMAL"]                            # load of A1
+SWITCH_P = ["XSINP", "XSOUTP"]              # transmission gates, PMOS halves
+GATE_SWITCH, GATE_DUMMY = "XS1", "XS1D"     # S1 and its half-width dummy, mirror pair about g
+MILLER_P = ["XMMC", "XMML"]                 # Miller amplifier A2, PMOS side
+HOLD_CAP, MILLER_CAP = "XCH", "XCM"
+
+# ------------------------------------------------------------------------------------------------
+# Process numbers (IHP SG13G2 layout rules, nm) and the floorplan's own parameters (nm)
+# ------------------------------------------------------------------------------------------------
+GRID = 5                      # kit grid
+CNT, CNT_ACT, CNT_POLY = 160, 70, 70
+CNT_SPACE = 180
+M1_W = 160                    # M1.a
+V1, V1_ENC, V1_END = 190, 10, 50
+VN, VN_END = 190, 50          # Via2..Via4 size, metal end cap
+TV1, TV1_M5, TV1_TM1 = 420, 100, 420
+TM1_W = 1640
+NW_ENC_NTAP = 300             # NWell around the ntap strip (NW.e 0.24)
+PSD_ENC_PTAP = 100            # pSD around the ptap strip (pSD.c1 0.03)
+
+DEV_GAP = 500                 # Activ to Activ between neighbours in a row
+ROW_EDGE = 600                # first Activ from the cell's left edge (NWell 0.31 + pSD 0.18)
+TAP_H = 500                   # tap strip height (Activ, Metal1, Metal2 rail)
+TAP_EDGE = 300                # strip ends from the cell's edges
+TAP_PITCH = 400               # contacts along a strip
+RAIL_VIA_PITCH = 1000         # Via1 along a rail
+TRACK_W = 260                 # Metal2 track
+TRACK_PITCH = 500
+TRACK_EXT = 200               # track beyond its outermost via centre
+TRACK_SPACE = 300             # between two nets' pieces on one track
+TRACK_MIN = 800               # shortest track piece (Mn.d area)
+TRACK_TO_RAIL = 400           # outer track centre to a rail's edge (Mn.e, wide rail)
+ROW_TO_TRACK = 450            # row's Activ edge to the first S/D track centre
+GATE_TO_TRACK = 400           # highest gate pad to the first gate track centre
+PAD_ABOVE_ACTIV = 180         # gate poly pad starts this far above the Activ
+POLY_PAD = 300                # gate contact pad (Cont + 2 x Cnt.d)
+SPINE_W = 260                 # Metal3 spine
+SPINE_PITCH = 520
+STRAP_W = 260                 # Metal4 strap
+STRAP_STEP = 700              # a strap's Via4 stands off its Via3
+CAP_GAP = 2000                # between the two capacitors' Metal5 plates (g pad between)
+G_PAD_W, G_PAD_H = 620, 1800  # Metal5 pad that takes g up to TopMetal1
+TOP_EDGE = 400                # NWell beyond the last PMOS gate track
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Substrate": (40, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+}
+
+
+def fail(msg):
+    sys.stderr.write(f"layout.py: {msg}\n")
+    sys.exit(1)
+
+
+def snap(v):
+    return int(round(v / GRID)) * GRID
+
+
+# ------------------------------------------------------------------------------------------------
+# Sizes from the netlist
+# ------------------------------------------------------------------------------------------------
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def si(text):
+    """SPICE number ('2u', '130n', '2e-6') to a float in SI units."""
+    t = text.strip().strip("'\"{}").lower()
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", t)
+    if not m:
+        fail(f"cannot read the number '{text}' in {NETLIST}")
+    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+
+
+def read_netlist(path, cell):
+    if not os.path.exists(path):
+        fail(f"no netlist {path}")
+    lines = []
+    for raw in open(path):
+        s = raw.split("$")[0].strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        else:
+            lines.append(s)
+    ports, devices, inside = None, {}, False
+    for s in lines:
+        tok = s.replace("=", " = ").split()
+        # re-join key = value
+        words, i = [], 0
+        while i < len(tok):
+            if i + 2 < len(tok) and tok[i + 1] == "=":
+                words.append(tok[i] + "=" + tok[i + 2])
+                i += 3
+            else:
+                words.append(tok[i])
+                i += 1
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == cell
+            if inside:
+                ports = [w for w in words[2:] if "=" not in w]
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            pos = [w for w in words[1:] if "=" not in w]
+            par = {k.lower(): v for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
+            devices[words[0].upper()] = {"name": words[0].upper(), "model": pos[-1].lower(),
+                                         "nets": pos[:-1], **par}
+    if ports is None:
+        fail(f"{path} has no .subckt {cell}")
+    return ports, devices
+
+
+PORTS, DEVICES = read_netlist(NETLIST, CELL)
+EXPECTED = (BIAS_N + [MEMORY, DUMMY] + CASCODE_AMP_N + SWITCH_N + MILLER_N + BIAS_P + AMP_P
+            + SWITCH_P + [GATE_SWITCH, GATE_DUMMY] + MILLER_P + [HOLD_CAP, MILLER_CAP])
+_missing = [n for n in EXPECTED if n not in DEVICES]
+if _missing:
+    fail(f"{NETLIST} (.subckt {CELL}) lacks device {', '.join(_missing)}, which the floorplan places")
+_extra = [n for n in DEVICES if n not in EXPECTED]
+if _extra:
+    fail(f"{NETLIST} (.subckt {CELL}) has device {', '.join(_extra)}, which the floorplan does not place")
+for _d in DEVICES.values():
+    _want = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2}.get(_d["model"])
+    if _want is None or len(_d["nets"]) != _want:
+        fail(f"{_d['name']}: model {_d['model']} with {len(_d['nets'])} nets is not drawn here")
+
+SUB_NET = {d["nets"][3] for d in DEVICES.values() if d["model"] == NMOS_MODEL}
+WELL_NET = {d["nets"][3] for d in DEVICES.values() if d["model"] == PMOS_MODEL}
+if len(SUB_NET) != 1 or len(WELL_NET) != 1:
+    fail(f"NMOS bulks {sorted(SUB_NET)} / PMOS bulks {sorted(WELL_NET)}: one substrate and one well net expected")
+SUB_NET, WELL_NET = SUB_NET.pop(), WELL_NET.pop()
+
+
+def mult(name):
+    return int(round(si(DEVICES[name].get("m", "1"))))
+
+
+def um_str(value_si):
+    return f"{value_si * 1e6:.4g}u"
+
+
+# ------------------------------------------------------------------------------------------------
+# Layout, layers and the kit's PCells
+# ------------------------------------------------------------------------------------------------
+LY = db.Layout()
+LY.dbu = 0.001
+LY.technology_name = "sg13g2"
+TOP = LY.create_cell(CELL)
+LI = {name: LY.layer(*ld) for name, ld in LAYERS.items()}
+
+
+def box(layer, x0, y0, x1, y1):
+    TOP.shapes(LI[layer]).insert(db.Box(snap(min(x0, x1)), snap(min(y0, y1)),
+                                        snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
+
+
+def pcell(name, params):
+    cell = LY.create_cell(name, LIB, params)
+    if cell is None:
+        fail(f"PCell {name} not found in library {LIB} (is KLAYOUT_PATH the kit's klayout folder?)")
+    return cell
+
+
+def unique_boxes(cell, layer):
+    seen = []
+    for s in cell.shapes(LI[layer]).each():
+        b = s.bbox()
+        if b not in seen:
+            seen.append(b)
+    return seen
+
+
+class Mos:
+    """One drawn transistor (one of the m parallel devices of a netlist line)."""
+
+    def __init__(self, name, index=None, mirror=False):
+        spec = DEVICES[name]
+        self.name = name if index is None else f"{name}.{index}"
+        self.spec, self.mirror = spec, mirror
+        self.pmos = spec["model"] == PMOS_MODEL
+        self.cell = pcell("pmos" if self.pmos else "nmos", {
+            "model": spec["model"], "w": um_str(si(spec["w"])), "l": um_str(si(spec["l"])),
+            "ng": str(int(si(spec.get("ng", "1")))), "m": "1"})
+        d, g, s, _b = spec["nets"]
+        self.orient = db.Trans.M90 if mirror else db.Trans.R0
+        act = self.cell.bbox_per_layer(LI["Activ"]).transformed(self.orient)
+        self.width, self.height = act.width(), act.height()
+        self._act0 = act
+        # source/drain columns of the PCell, left to right: S D S D ...
+        cols = sorted(unique_boxes(self.cell, "Metal1"), key=lambda b: b.center().x)
+        self._cols = [(s if i % 2 == 0 else d, b) for i, b in enumerate(cols)]
+        self._gates = [(g, b) for b in unique_boxes(self.cell, "GatPoly")]
+        self.trans = None
+
+    def place(self, x, y):
+        """Activ's lower left corner at (x, y)."""
+        self.trans = db.Trans(snap(x) - self._act0.left, snap(y) - self._act0.bottom) * self.orient
+        TOP.insert(db.CellInstArray(self.cell.cell_index(), self.trans))
+
+    @property
+    def activ(self):
+        return self.cell.bbox_per_layer(LI["Activ"]).transformed(self.trans)
+
+    def columns(self):
+        return [(net, b.transformed(self.trans)) for net, b in self._cols]
+
+    def gates(self):
+        return [(net, b.transformed(self.trans)) for net, b in self._gates]
+
+    def box_on(self, layer):
+        return self.cell.bbox_per_layer(LI[layer]).transformed(self.trans)
+
+
+# ------------------------------------------------------------------------------------------------
+# Device groups: each returns its transistors in row order (left to right)
+# ------------------------------------------------------------------------------------------------
+def parallel(name, mirror=False):
+    m = mult(name)
+    return [Mos(name, i if m > 1 else None, mirror) for i in range(m)]
+
+
+def bias_nmos():
+    return [t for n in BIAS_N for t in parallel(n)]
+
+
+def memory_and_dummy():
+    """Common centroid in one row: half the dummies, all of M1, the other half of the dummies."""
+    m1, md = parallel(MEMORY), parallel(DUMMY)
+    if len(m1) % 2 or len(md) % 2:
+        fail(f"{MEMORY} m={len(m1)} and {DUMMY} m={len(md)} must be even for the common-centroid row")
+    return md[:len(md) // 2] + m1 + md[len(md) // 2:]
+
+
+def cascode_and_amplifier():
+    return [t for n in CASCODE_AMP_N for t in parallel(n)]
+
+
+def switches_nmos():
+    return [t for n in SWITCH_N for t in parallel(n)]
+
+
+def miller_nmos():
+    return [t for n in MILLER_N for t in parallel(n)]
+
+
+def bias_pmos():
+    return [t for n in BIAS_P for t in parallel(n)]
+
+
+def amplifier_pmos():
+    return [t for n in AMP_P for t in parallel(n)]
+
+
+def switches_pmos():
+    """Transmission-gate PMOS halves, then S1 (mirrored, so its g side faces the axis) and S1D."""
+    for n in (GATE_SWITCH, GATE_DUMMY):
+        if mult(n) != 1:
+            fail(f"{n} has m={mult(n)}: the S1/S1D mirror pair is drawn for m=1")
+    s1 = DEVICES[GATE_SWITCH]["nets"]
+    g = DEVICES[GATE_DUMMY]["nets"][0]
+    # the PCell's left column is the source; put S1's g column on the axis side (right)
+    s1_mirror = s1[2] == g
+    return ([t for n in SWITCH_P for t in parallel(n)]
+            + [Mos(GATE_SWITCH, mirror=s1_mirror), "axis", Mos(GATE_DUMMY, mirror=False)])
+
+
+def miller_pmos():
+    return [t for n in MILLER_P for t in parallel(n)]
+
+
+def place_row(items, y):
+    """Place a row's transistors left to right, Activ bottoms on y; returns (devices, axes)."""
+    x, devs, axes = ROW_EDGE, [], []
+    for it in items:
+        if it == "axis":
+            axes.append(x - DEV_GAP // 2)   # the mirror axis sits in the middle of a gap
+            continue
+        it.place(x, y)
+        devs.append(it)
+        x += it.width + DEV_GAP
+    return devs, axes
+
+
+# ------------------------------------------------------------------------------------------------
+# Routing pieces: gate contacts, Metal1 stubs, Metal2 tracks, Metal3 spines, Metal4 straps
+# ------------------------------------------------------------------------------------------------
+def via1(x, y):
+    square("Via1", x, y, V1)
+    box("Metal1", x - V1 // 2 - V1_ENC - 5, y - V1 // 2 - V1_END, x + V1 // 2 + V1_ENC + 5, y + V1 // 2 + V1_END)
+
+
+def via(layer, x, y):
+    square(layer, x, y, VN)
+
+
+def gate_contact(gate_box, activ_top):
+    """Poly pad with one contact above the Activ; returns the Metal1 stub's start (x, y)."""
+    cx = snap(gate_box.center().x)
+    pad_y0 = activ_top + PAD_ABOVE_ACTIV
+    pad_y1 = pad_y0 + POLY_PAD
+    if gate_box.top < pad_y0:
+        box("GatPoly", gate_box.left, gate_box.top - 5, gate_box.right, pad_y0)
+    box("GatPoly", min(gate_box.left, cx - POLY_PAD // 2), pad_y0,
+        max(gate_box.right, cx + POLY_PAD // 2), pad_y1)
+    cy0 = pad_y0 + CNT_POLY
+    box("Cont", cx - CNT // 2, cy0, cx + CNT // 2, cy0 + CNT)
+    box("Metal1", cx - M1_W // 2, cy0 - V1_END, cx + M1_W // 2, cy0 + CNT + V1_END)
+    return cx, cy0 + CNT + V1_END
+
+
+class Channel:
+    """Metal2 tracks beside a row. side -1: below the row (sources, drains); +1: above (gates)."""
+
+    def __init__(self, name, side, rail=None):
+        self.name, self.side, self.rail = name, side, rail
+        self.pins = []          # (net, x, y where the stub leaves the device)
+        self.pieces = {}        # net -> (track index, x0, x1)
+        self.ntracks = 0
+        self.y0 = None          # centre of track 0 (next to the row)
+
+    def nets(self):
+        return {p[0] for p in self.pins if p[0] != self.rail}
+
+    def assign(self, spines):
+        spans = {}
+        for net, x, _ in self.pins:
+            if net != self.rail:
+                spans.setdefault(net, []).append(x)
+        for net in spans:
+            if net in spines:
+                spans[net].append(spines[net])
+        order = []
+        for net, xs in spans.items():
+            x0, x1 = min(xs) - TRACK_EXT, max(xs) + TRACK_EXT
+            if x1 - x0 < TRACK_MIN:
+                c = (x0 + x1) // 2
+                x0, x1 = c - TRACK_MIN // 2, c + TRACK_MIN // 2
+            order.append((x0, x1, net))
+        ends = []
+        for x0, x1, net in sorted(order):
+            for t, end in enumerate(ends):
+                if end + TRACK_SPACE <= x0:
+                    break
+            else:
+                t = len(ends)
+                ends.append(None)
+            ends[t] = x1
+            self.pieces[net] = (t, snap(x0), snap(x1))
+        self.ntracks = len(ends)
+
+    def track_y(self, t):
+        return self.y0 + self.side * t * TRACK_PITCH
+
+    def net_y(self, net):
+        return self.track_y(self.pieces[net][0])
+
+    def span(self):
+        """Height that the tracks take, centre of track 0 to centre of the last."""
+        return max(self.ntracks - 1, 0) * TRACK_PITCH
+
+
+# ------------------------------------------------------------------------------------------------
+# Tap strips (drawn with shapes: Activ, pSD, Substrate marker, Cont, Metal1, Via1, Metal2 rail)
+# ------------------------------------------------------------------------------------------------
+def tap_strip(x0, x1, y0, ptap):
+    y1 = y0 + TAP_H
+    box("Activ", x0, y0, x1, y1)
+    if ptap:
+        box("pSD", x0 - PSD_ENC_PTAP, y0 - PSD_ENC_PTAP, x1 + PSD_ENC_PTAP, y1 + PSD_ENC_PTAP)
+        box("Substrate", x0, y0, x1, y1)
+    cy = y0 + TAP_H // 2
+    n = (x1 - x0 - 2 * CNT_ACT - CNT) // TAP_PITCH + 1
+    cx0 = x0 + (x1 - x0 - (n - 1) * TAP_PITCH) // 2
+    for i in range(n):
+        square("Cont", cx0 + i * TAP_PITCH, cy, CNT)
+    box("Metal1", x0, y0, x1, y1)
+    box("Metal2", x0, y0, x1, y1)
+    n = (x1 - x0 - 2 * V1) // RAIL_VIA_PITCH + 1
+    vx0 = x0 + (x1 - x0 - (n - 1) * RAIL_VIA_PITCH) // 2
+    for i in range(n):
+        square("Via1", vx0 + i * RAIL_VIA_PITCH, cy, V1)
+
+
+# ------------------------------------------------------------------------------------------------
+# Hold and Miller capacitors (cmim PCells on Metal5/TopMetal1, over the devices)
+# ------------------------------------------------------------------------------------------------
+def mim(name, plate_x0, plate_y0):
+    spec = DEVICES[name]
+    if mult(name) != 1:
+        fail(f"{name} has m={mult(name)}: the capacitors are drawn for m=1")
+    cell = pcell("cmim", {"model": spec["model"], "w": um_str(si(spec["w"])), "l": um_str(si(spec["l"]))})
+    m5 = cell.bbox_per_layer(LI["Metal5"])
+    t = db.Trans(snap(plate_x0) - m5.left, snap(plate_y0) - m5.bottom)
+    TOP.insert(db.CellInstArray(cell.cell_index(), t))
+    return {"plate": m5.transformed(t), "mim": cell.bbox_per_layer(LI["MIM"]).transformed(t),
+            "top": cell.bbox_per_layer(LI["TopMetal1"]).transformed(t),
+            "top_net": spec["nets"][0], "bottom_net": spec["nets"][1]}
+
+
+def hold_capacitor(x0, y0):
+    ch = mim(HOLD_CAP, x0, y0)
+    cm = mim(MILLER_CAP, ch["plate"].right + CAP_GAP, y0)
+    if ch["top_net"] != cm["top_net"]:
+        fail(f"{HOLD_CAP} and {MILLER_CAP} top plates ({ch['top_net']}, {cm['top_net']}) differ; "
+             "the floorplan joins them on TopMetal1")
+    # g: TopMetal1 bridge over the gap, TopVia1 onto a Metal5 pad, Via4 down to a Metal4 strap
+    gx = (ch["plate"].right + cm["plate"].left) // 2
+    py0 = max(ch["top"].bottom, cm["top"].bottom) + TM1_W // 2
+    box("Metal5", gx - G_PAD_W // 2, py0, gx + G_PAD_W // 2, py0 + G_PAD_H)
+    tv_y = py0 + G_PAD_H - TV1_M5 - TV1 // 2
+    square("TopVia1", gx, tv_y, TV1)
+    box("TopMetal1", ch["top"].right - TM1_W, tv_y - TV1 // 2 - TV1_TM1 - 400,
+        cm["top"].left + TM1_W, tv_y + TV1 // 2 + TV1_TM1 + 400)
+    g_via = (gx, py0 + VN // 2 + 2 * VN_END + 50)
+    return ch, cm, g_via
+
+
+# ------------------------------------------------------------------------------------------------
+# The floorplan
+# ------------------------------------------------------------------------------------------------
+def floorplan():
+    nmos_items = bias_nmos() + memory_and_dummy() + cascode_and_amplifier() + switches_nmos() + miller_nmos()
+    pmos_items = bias_pmos() + amplifier_pmos() + switches_pmos() + miller_pmos()
+    nmos = [t for t in nmos_items if t != "axis"]
+    pmos = [t for t in pmos_items if t != "axis"]
+
+    # --- 1. x: place both rows at y = 0 to learn the pins' x, then the channels and spines
+    _, _ = place_row(nmos_items, 0)
+    _, axes = place_row(pmos_items, 0)
+    TOP.clear_insts()
+    g_net = DEVICES[GATE_DUMMY]["nets"][0]
+
+    ch = {"nsd": Channel("N-sd", -1, SUB_NET), "ngate": Channel("N-gates", +1),
+          "psd": Channel("P-sd", -1, WELL_NET), "pgate": Channel("P-gates", +1)}
+
+    def collect(devs, sd, gate):
+        for t in devs:
+            for net, b in t.columns():
+                ch[sd].pins.append((net, snap(b.center().x), None))
+            for net, b in t.gates():
+                ch[gate].pins.append((net, snap(b.center().x), None))
+
+    collect(nmos, "nsd", "ngate")
+    collect(pmos, "psd", "pgate")
+
+    cap_nets = set()
+    for n in (HOLD_CAP, MILLER_CAP):
+        cap_nets.update(DEVICES[n]["nets"])
+    where = {}
+    for key, c in ch.items():
+        for net, x, _ in c.pins:
+            where.setdefault(net, {"ch": set(), "x": []})
+            where[net]["ch"].add(c.rail == net and key + ".rail" or key)
+            where[net]["x"].append(x)
+    spine_nets = [n for n, w in where.items() if len(w["ch"]) > 1 or n in cap_nets]
+    spines = spine_positions(spine_nets, where, {g_net: axes[0]})
+    for c in ch.values():
+        c.assign(spines)
+
+    # --- 2. y: strips, channels and rows from the bottom up
+    width = max(max(t.activ.right for t in nmos), max(t.activ.right for t in pmos)) + ROW_EDGE
+    cap_w = (si(DEVICES[HOLD_CAP]["w"]) + si(DEVICES[MILLER_CAP]["w"])) * 1e9 + 4 * 600 + CAP_GAP
+    width = snap(max(width, cap_w))
+    strip_x0, strip_x1 = TAP_EDGE, width - TAP_EDGE
+
+    y_ptap = 0
+    c = ch["nsd"]
+    c.y0 = y_ptap + TAP_H + TRACK_TO_RAIL + c.span()
+    y_nrow = c.y0 + ROW_TO_TRACK if c.ntracks else y_ptap + TAP_H + ROW_TO_TRACK
+    place_row(nmos_items, y_nrow)
+    gate_top_n = gate_contacts(nmos, ch["ngate"])
+    c = ch["ngate"]
+    c.y0 = gate_top_n + GATE_TO_TRACK
+    y_ntap = c.y0 + c.span() + TRACK_TO_RAIL
+    c = ch["psd"]
+    c.y0 = y_ntap + TAP_H + TRACK_TO_RAIL + c.span()
+    y_prow = c.y0 + ROW_TO_TRACK
+    place_row(pmos_items, y_prow)
+    gate_top_p = gate_contacts(pmos, ch["pgate"])
+    c = ch["pgate"]
+    c.y0 = gate_top_p + GATE_TO_TRACK
+    y_top = c.y0 + c.span() + TOP_EDGE
+
+    # source/drain pins now have their y
+    for key, devs in (("nsd", nmos), ("psd", pmos)):
+        ch[key].pins = [(net, snap(b.center().x), b.bottom) for t in devs for net, b in t.columns()]
+
+    # --- 3. wells, implants and taps
+    tap_strip(strip_x0, strip_x1, y_ptap, ptap=True)
+    tap_strip(strip_x0, strip_x1, y_ntap, ptap=False)
+    box("NWell", strip_x0 - NW_ENC_NTAP, y_ntap - NW_ENC_NTAP, strip_x1 + NW_ENC_NTAP, y_top)
+    psd = db.Box()
+    for t in pmos:
+        psd += t.box_on("pSD")
+    box("pSD", psd.left, psd.bottom, psd.right, max(psd.top, gate_top_p + 100))
+
+    rails = {SUB_NET: (y_ptap, y_ptap + TAP_H), WELL_NET: (y_ntap, y_ntap + TAP_H)}
+    return ch, spines, rails, axes, (width, y_top), g_net
+
+
+def spine_positions(nets, where, fixed):
+    """One Metal3 x per net: near the middle of its pins, SPINE_PITCH apart."""
+    placed = dict(fixed)
+    wanted = sorted((sorted(where[n]["x"])[len(where[n]["x"]) // 2], n) for n in nets if n not in fixed)
+    for want, net in wanted:
+        for k in range(0, 400):
+            for x in (want + k * 10, want - k * 10):
+                x = snap(x)
+                if x > ROW_EDGE and all(abs(x - p) >= SPINE_PITCH for p in placed.values()):
+                    placed[net] = x
+                    break
+            else:
+                continue
+            break
+        else:
+            fail(f"no room for the Metal3 spine of net {net}")
+    return placed
+
+
+def gate_contacts(devs, channel):
+    top = None
+    for t in devs:
+        a = t.activ
+        for net, g in t.gates():
+            x, y = gate_contact(g, a.top)
+            channel.pins.append((net, x, y))
+            top = y if top is None else max(top, y)
+    # drop the x-only placeholders collected before the rows had their y
+    channel.pins = [p for p in channel.pins if p[2] is not None]
+    return top
+
+
+def routing(ch, spines, rails, caps):
+    # Metal1 stubs from every pin to its track (or onto its tap strip), Via1 on the track
+    for c in ch.values():
+        for net, x, y in c.pins:
+            if net == c.rail:
+                ry0, ry1 = rails[net]
+                box("Metal1", x - M1_W // 2, y, x + M1_W // 2, ry1 if c.side < 0 else ry0)
+                continue
+            ty = c.net_y(net)
+            end = ty - c.side * (V1 // 2 + V1_END)
+            box("Metal1", x - M1_W // 2, y, x + M1_W // 2, end)
+            via1(x, ty)
+        for net, (t, x0, x1) in c.pieces.items():
+            ty = c.track_y(t)
+            box("Metal2", x0, ty - TRACK_W // 2, x1, ty + TRACK_W // 2)
+    # Metal3 spines with Via2 on each of the net's tracks (and on its rail)
+    ch_h, ch_m, g_via = caps
+    straps = {ch_h["bottom_net"]: ch_h, ch_m["bottom_net"]: ch_m}
+    strap_y = {ch_h["bottom_net"]: ch_h["mim"].center().y,
+               ch_m["bottom_net"]: ch_m["mim"].center().y,
+               ch_h["top_net"]: g_via[1]}
+    for net, x in spines.items():
+        ys = [c.net_y(net) for c in ch.values() if net in c.pieces]
+        if net in rails:
+            ys.append(sum(rails[net]) // 2)
+        for y in ys:
+            via("Via2", x, y)
+        if net in strap_y:
+            sy = snap(strap_y[net])
+            ys.append(sy)
+            via("Via3", x, sy)
+            if net in straps:
+                mim_box = straps[net]["mim"]
+                lo, hi = mim_box.left + 1000, mim_box.right - 1000
+                tx = x + STRAP_STEP if x + STRAP_STEP <= hi else x - STRAP_STEP
+                tx = min(max(tx, lo), hi)
+                if abs(tx - x) < STRAP_STEP:
+                    tx = x - STRAP_STEP if x - STRAP_STEP >= lo else x + STRAP_STEP
+            else:
+                tx = g_via[0]
+            via("Via4", tx, sy)
+            box("Metal4", min(x, tx) - VN // 2 - VN_END, sy - STRAP_W // 2,
+                max(x, tx) + VN // 2 + VN_END, sy + STRAP_W // 2)
+        box("Metal3", x - SPINE_W // 2, min(ys) - VN // 2 - VN_END, x + SPINE_W // 2, max(ys) + VN // 2 + VN_END)
+
+
+def labels(ch, rails):
+    """Every port as text on Metal2 (10/25) with a Metal2 pin box, on its rail or first track."""
+    for port in PORTS:
+        if port in rails:
+            y = sum(rails[port]) // 2
+            x = TAP_EDGE + 1000
+        else:
+            for c in ch.values():
+                if port in c.pieces:
+                    t, x0, x1 = c.pieces[port]
+                    x, y = (x0 + x1) // 2, c.track_y(t)
+                    break
+            else:
+                fail(f"port {port} has no Metal2 to carry its label")
+        box("Metal2.pin", x - 100, y - TRACK_W // 2, x + 100, y + TRACK_W // 2)
+        TOP.shapes(LI["Metal2.text"]).insert(db.Text(port, db.Trans(snap(x), snap(y))))
+
+
+def main():
+    ch, spines, rails, _axes, _size, _g = floorplan()
+    caps = hold_capacitor(0, 0)
+    routing(ch, spines, rails, caps)
+    labels(ch, rails)
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    LY.write(GDS)
+    bb = TOP.bbox()
+    print(f"{GDS}: {bb.width() / 1000:.2f} x {bb.height() / 1000:.2f} um = "
+          f"{bb.width() * bb.height() / 1e6:.0f} um2")
+
+
+main()

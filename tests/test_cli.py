@@ -1,0 +1,43 @@
+"""The command line: every planned command exists and says it is not built yet."""
+
+import subprocess
+import sys
+
+import pytest
+
+from hoard_bias import __version__
+from hoard_bias.cli import COMMANDS, EXIT_NOT_BUILT, main
+
+PLANNED = ["gmid", "size", "trim", "rsd", "check"]
+
+
+def run(*args):
+    return subprocess.run([sys.executable, "-m", "hoard_bias", *args],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=60)
+
+
+def test_commands_are_the_plans():
+    assert list(COMMANDS) == PLANNED
+
+
+@pytest.mark.parametrize("cmd", PLANNED)
+def test_not_built_yet(cmd):
+    r = run(cmd, "--dev", "x")  # further arguments are accepted and ignored
+    assert r.returncode == EXIT_NOT_BUILT != 0
+    assert r.stderr.splitlines() == [f"hoard-bias {cmd}: not built yet"]
+    assert r.stdout == ""
+
+
+@pytest.mark.parametrize("args", [[], ["nocommand"]])
+def test_no_or_unknown_command_fails(args):
+    r = run(*args)
+    assert r.returncode == 2
+    assert "usage: hoard-bias" in r.stderr
+    assert "not built yet" not in r.stderr
+
+
+def test_version(capsys):
+    with pytest.raises(SystemExit) as exc:
+        main(["--version"])
+    assert exc.value.code == 0
+    assert capsys.readouterr().out.strip() == f"hoard-bias {__version__}"

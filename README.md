@@ -1,0 +1,57 @@
+# hoard-bias
+
+hoard-bias carries a current-mode block on IHP SG13G2 at 1.2 V from a target to a sized netlist,
+trim codes and a sign-off run over corners, temperatures and mismatch. It is proved on a
+second-generation switched-current memory cell (`si_cell`), on the trimmed current reference that
+feeds it (`ref`), and on a study of the algorithmic RSD converter stage built from both. It is
+written for designers of current-mode converters, who read SPICE, open xschem and KLayout, and
+trust a figure only when they can rerun the simulation that made it: every figure here names the
+run that made it.
+
+## Tools the project needs
+
+- ngspice (batch simulation)
+- xschem (schematics and netlists)
+- KLayout (layout in klayout.db, DRC)
+- Magic and netgen (extraction and LVS)
+- the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`, so the kit is `/opt/pdk/ihp-sg13g2`),
+  used with `PDK=ihp-sg13g2`
+- `signoff`, the project's sign-off command. Only its last line `SIGNOFF PASS` is signed off;
+  `SIGNOFF OPEN` means that what is listed in `signoff/pending` is still open.
+- Python 3.11 or newer and make
+
+## On a fresh machine
+
+Set-up and main job (builds si_cell's netlist and layout and runs its sign-off):
+
+    python3 -m pip install -e . && make signoff-si_cell
+
+Set-up and tests:
+
+    bash .ci/run
+
+which is the same as `python3 -m pip install -e '.[test]' && make test`, after checking that the
+tools above are there (it stops with one line naming any that is missing), and then prints
+`signoff/pending`.
+
+## Repository
+
+    blocks/      one folder per block (si_cell, ref): schematic, symbol, sized netlist, layout.py,
+                 benches/, cace/
+    hoard_bias/  the tool (Python, standard library only)
+    signoff/     each block's sign-off file, the locked limits, pending (what is not built or not met)
+    tests/       pytest cases, faults/ (deliberate test bugs), fixtures/
+    docs/        datasheets and short reports, each naming the run that made its figures
+
+## Commands
+
+`hoard-bias --version` prints the version. The commands of the plan, none built yet (each says
+`hoard-bias <command>: not built yet` and exits 3):
+
+| command | will do | status |
+|---|---|---|
+| `hoard-bias gmid` | batch ngspice sweeps of the kit's devices into gm/ID tables per corner and temperature | not built yet |
+| `hoard-bias size` | sizes a block (si-cell, ref) from the tables: sized schematic, netlist, datasheet, hand estimates | not built yet |
+| `hoard-bias trim` | solves the reference's 5-bit trim code at a corner and temperature and checks it with a third run | not built yet |
+| `hoard-bias rsd` | runs the RSD converter study with the simulated cell's errors: missing codes, DNL, INL | not built yet |
+| `hoard-bias check` | runs a block's benches and holds each estimate against the figure it predicts | not built yet |
