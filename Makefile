@@ -6,16 +6,17 @@ KIT_XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all si_cell signoff-si_cell test
+.PHONY: all si_cell signoff-si_cell test prelayout
 all: si_cell
 
-si_cell: blocks/si_cell/si_cell.spice build/gds/si_cell.gds
+si_cell: build/netlist/si_cell.spice build/gds/si_cell.gds
 
 # --- netlist from the schematic (xschem) -- DR7: the same bytes from any folder and from an empty HOME.
 # xschem runs in a private HOME that already holds .xschem, with undo in memory (parallel runs: see the
 # known trap), top cell as .subckt with the symbol's pin order; its log must be clean; the absolute
 # sch_path line is dropped; the result is written to a temporary file and renamed.
-blocks/si_cell/si_cell.spice: blocks/si_cell/si_cell.sch blocks/si_cell/si_cell.sym
+build/netlist/si_cell.spice: blocks/si_cell/si_cell.sch blocks/si_cell/si_cell.sym
+	@mkdir -p $(@D)
 	@t=$$(mktemp -d) && trap 'rm -rf "$$t" $@.tmp' EXIT && mkdir -p "$$t/home/.xschem" && \
 	HOME="$$t/home" xschem -n -s -q -x --rcfile $(KIT_XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
@@ -24,15 +25,53 @@ blocks/si_cell/si_cell.spice: blocks/si_cell/si_cell.sch blocks/si_cell/si_cell.
 	  echo "$@: xschem reported problems netlisting $<" >&2; exit 1; fi && \
 	test -s "$$t/si_cell.spice" && grep -q '^\.subckt si_cell ' "$$t/si_cell.spice" && \
 	{ echo "* GENERATED -- do not edit. Netlist of the schematic blocks/si_cell/si_cell.sch,"; \
-	  echo "* made by: make blocks/si_cell/si_cell.spice, which runs"; \
+	  echo "* made by: make netlist (build/netlist/si_cell.spice, copied here), which runs"; \
 	  echo "*   xschem -n -s -q -x --rcfile \$$PDK_ROOT/\$$PDK/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' blocks/si_cell/si_cell.sch"; \
 	  echo "* and drops xschem's sch_path comment line. Edit the schematic, then re-make."; \
 	  sed '/^\*\* sch_path:/d' "$$t/si_cell.spice"; } > $@.tmp && \
 	mv -f $@.tmp $@ && echo "netlisted $< -> $@"
+# The committed netlist is what the schematic gives: `make netlist` renews it; signoff's [[rebuilt]]
+# holds it equal to build/netlist/si_cell.spice, which every sign-off run rebuilds. No file rule
+# writes the committed copy, so a build never silently replaces it.
+.PHONY: netlist
+netlist: build/netlist/si_cell.spice
+	cp $< blocks/si_cell/si_cell.spice
+
 # --- layout (klayout.db) -- rule owned by the layout work
 build/gds/si_cell.gds: blocks/si_cell/layout.py blocks/si_cell/si_cell.spice
 	mkdir -p build/gds
 	klayout -zz -r blocks/si_cell/layout.py
+docs/si_cell/layout.png: blocks/si_cell/layout_png.py build/gds/si_cell.gds
+	mkdir -p docs/si_cell
+	klayout -zz -r blocks/si_cell/layout_png.py
 
 signoff-si_cell: si_cell
 	signoff run signoff/si_cell.toml
+
+# The README's test command: pytest, every block's views, every block's sign-off.
+test:
+	python3 -m pytest -q
+	$(MAKE) si_cell
+	signoff run signoff/si_cell.toml
+
+# --- pre-layout proof (DR1, DR3): the benches on the schematic at every corner and temperature of the
+# limits, with the dummy switch and without it (S1d removed), then docs/si_cell/prelayout.md.
+PRE := build/prelayout
+PRE_BENCHES := offset droop supply
+$(PRE)/nodummy/si_cell.spice: blocks/si_cell/si_cell.spice
+	mkdir -p $(@D)
+	grep -v '^XS1D ' $< > $@.tmp && mv $@.tmp $@
+$(PRE)/nodummy/si_cell.toml: signoff/si_cell.toml
+	mkdir -p $(@D)
+	sed 's#^schematic = .*#schematic = "$(PRE)/nodummy/{cell}.spice"#' $< > $@.tmp && mv $@.tmp $@
+$(PRE)/design/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc blocks/si_cell/si_cell.spice signoff/si_cell.toml
+	mkdir -p $(@D)
+	signoff sim signoff/si_cell.toml $* --schematic > $(@:.csv=.out)
+	cp build/signoff/si_cell.sim.$*/spec/values.csv $@
+$(PRE)/nodummy/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc $(PRE)/nodummy/si_cell.spice $(PRE)/nodummy/si_cell.toml
+	signoff sim $(PRE)/nodummy/si_cell.toml $* --schematic > $(@:.csv=.out)
+	cp build/signoff/si_cell.sim.$*/spec/values.csv $@
+.NOTPARALLEL: $(PRE)/design/%.csv $(PRE)/nodummy/%.csv
+prelayout: docs/si_cell/prelayout.md
+docs/si_cell/prelayout.md: $(PRE_BENCHES:%=$(PRE)/design/%.csv) $(PRE_BENCHES:%=$(PRE)/nodummy/%.csv) blocks/si_cell/prelayout_md.sh
+	sh blocks/si_cell/prelayout_md.sh > $@.tmp && mv $@.tmp $@

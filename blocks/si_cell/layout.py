@@ -4,16 +4,17 @@ Run from the repository root (the Makefile does):
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r blocks/si_cell/layout.py
 It reads the device sizes from blocks/si_cell/si_cell.spice and writes build/gds/si_cell.gds.
 
-Floorplan (bottom to top; every row reads left to right):
+Floorplan (bottom to top; every row reads left to right; a transistor goes to the NMOS or the
+PMOS row by its model in the netlist, in the order of the groups below):
 
     TopMetal1/Metal5 : XCH (hold capacitor, over the devices) | g pad | XCM (Miller capacitor)
     ------------------------------------------------------------------------------------------
     channel P-gates  : Metal2 tracks for the PMOS gates
-    PMOS row         : XMPB  XMP1 x4  XMP2 x4  XMPC | XMAL | XSINP XSOUTP  XS1 |g| XS1D | XMMC XMML
+    PMOS row         : bias and J (XMPB XMP1 x4 XMP2 x4 XMPC) | XMAL | XSINP XSOUTP | XMMC XMML
     channel P-sd     : Metal2 tracks for the PMOS sources and drains
     ntap strip       : vdd (Metal2 rail), bottom edge of the one NWell
     channel N-gates  : Metal2 tracks for the NMOS gates
-    NMOS row         : XMB0 XMB1 XMB2 | XMD XM1 XM1 XMD | XM2 XMA | XSINN XSOUTN | XMM1 XMMS
+    NMOS row         : XMB0 XMB1 XMB2 | XMD XM1 XM1 XMD | XM2 XMA | XSINN XSOUTN XS1 |g| XS1D | XMM1 XMMS
     channel N-sd     : Metal2 tracks for the NMOS sources and drains
     ptap strip       : vss (Metal2 rail), the one substrate tie net
 
@@ -21,7 +22,8 @@ Every source, drain and gate drops a Metal1 stub onto its net's Metal2 track in 
 to its row; nets that meet in more than one channel (or at a capacitor) run a vertical Metal3
 spine; the capacitor plates reach their spines through short Metal4 straps.  The memory M1 and
 its dummy MD form one common-centroid row (MD, M1, M1, MD, same orientation); S1 and its dummy
-S1D stand mirror-symmetric about the Metal3 wire of the g net.  Ports are labelled last, on Metal2.
+S1D stand mirror-symmetric about the Metal3 wire of the g net, which runs between them.
+Ports are labelled last, as Metal2 text (10/25) over a Metal2 pin box (10/2).
 """
 import os
 import re
@@ -41,15 +43,15 @@ NMOS_MODEL, PMOS_MODEL, MIM_MODEL = "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"
 
 # device groups (netlist names); one function below draws each group
 BIAS_N = ["XMB0", "XMB1", "XMB2"]           # ibias mirror
+BIAS_P = ["XMPB", "XMP1", "XMP2", "XMPC"]   # bias diodes and the cascoded source J
 MEMORY, DUMMY = "XM1", "XMD"                # memory transistor and its dummy, common centroid
 CASCODE_AMP_N = ["XM2", "XMA"]              # cascode M2 and the regulating amplifier A1
-SWITCH_N = ["XSINN", "XSOUTN"]              # input and output transmission gates, NMOS halves
-MILLER_N = ["XMM1", "XMMS"]                 # Miller amplifier A2, NMOS side
-BIAS_P = ["XMPB", "XMP1", "XMP2", "XMPC"]   # PMOS bias and the cascoded source J
 AMP_P = ["XMAL"]                            # load of A1
-SWITCH_P = ["XSINP", "XSOUTP"]              # transmission gates, PMOS halves
+SWITCH_N = ["XSINN", "XSOUTN"]              # input and output transmission gates, one half
+SWITCH_P = ["XSINP", "XSOUTP"]              # input and output transmission gates, other half
 GATE_SWITCH, GATE_DUMMY = "XS1", "XS1D"     # S1 and its half-width dummy, mirror pair about g
-MILLER_P = ["XMMC", "XMML"]                 # Miller amplifier A2, PMOS side
+MILLER_N = ["XMM1", "XMMS"]                 # Miller amplifier A2
+MILLER_P = ["XMMC", "XMML"]                 # Miller amplifier A2, load and switch
 HOLD_CAP, MILLER_CAP = "XCH", "XCM"
 
 # ------------------------------------------------------------------------------------------------
@@ -62,6 +64,7 @@ M1_W = 160                    # M1.a
 V1, V1_ENC, V1_END = 190, 10, 50
 VN, VN_END = 190, 50          # Via2..Via4 size, metal end cap
 TV1, TV1_M5, TV1_TM1 = 420, 100, 420
+MIM_M5 = 600                  # Metal5 plate around the MIM (MIM.c), as the cmim PCell draws it
 TM1_W = 1640
 NW_ENC_NTAP = 300             # NWell around the ntap strip (NW.e 0.24)
 PSD_ENC_PTAP = 100            # pSD around the ptap strip (pSD.c1 0.03)
@@ -86,6 +89,7 @@ SPINE_W = 260                 # Metal3 spine
 SPINE_PITCH = 520
 STRAP_W = 260                 # Metal4 strap
 STRAP_STEP = 700              # a strap's Via4 stands off its Via3
+STRAP_INSET = 1000            # a strap's Via4 inside the MIM's edge
 CAP_GAP = 2000                # between the two capacitors' Metal5 plates (g pad between)
 G_PAD_W, G_PAD_H = 620, 1800  # Metal5 pad that takes g up to TopMetal1
 TOP_EDGE = 400                # NWell beyond the last PMOS gate track
@@ -270,15 +274,17 @@ class Mos:
 
 
 # ------------------------------------------------------------------------------------------------
-# Device groups: each returns its transistors in row order (left to right)
+# Device groups: each returns its transistors in row order (left to right); a transistor goes to
+# the NMOS or the PMOS row by its model, so a group may feed both rows
 # ------------------------------------------------------------------------------------------------
 def parallel(name, mirror=False):
     m = mult(name)
     return [Mos(name, i if m > 1 else None, mirror) for i in range(m)]
 
 
-def bias_nmos():
-    return [t for n in BIAS_N for t in parallel(n)]
+def bias():
+    """ibias mirror (NMOS), PMOS bias diodes and the cascoded current source J."""
+    return [t for n in BIAS_N + BIAS_P for t in parallel(n)]
 
 
 def memory_and_dummy():
@@ -286,57 +292,69 @@ def memory_and_dummy():
     m1, md = parallel(MEMORY), parallel(DUMMY)
     if len(m1) % 2 or len(md) % 2:
         fail(f"{MEMORY} m={len(m1)} and {DUMMY} m={len(md)} must be even for the common-centroid row")
+    if DEVICES[MEMORY]["model"] != DEVICES[DUMMY]["model"]:
+        fail(f"{MEMORY} and {DUMMY} must have the same model for the common-centroid row")
     return md[:len(md) // 2] + m1 + md[len(md) // 2:]
 
 
-def cascode_and_amplifier():
-    return [t for n in CASCODE_AMP_N for t in parallel(n)]
+def amplifier():
+    """Cascode M2, regulating amplifier A1 and its load."""
+    return [t for n in CASCODE_AMP_N + AMP_P for t in parallel(n)]
 
 
-def switches_nmos():
-    return [t for n in SWITCH_N for t in parallel(n)]
+class MirrorPair:
+    """S1 and its dummy S1D about a vertical axis: the g net's Metal3 wire."""
+
+    def __init__(self, left, right):
+        self.left, self.right = left, right
+        self.pmos = left.pmos
+        if left.pmos != right.pmos:
+            fail(f"{left.name} and {right.name} differ in type; the mirror pair shares one row")
 
 
-def miller_nmos():
-    return [t for n in MILLER_N for t in parallel(n)]
-
-
-def bias_pmos():
-    return [t for n in BIAS_P for t in parallel(n)]
-
-
-def amplifier_pmos():
-    return [t for n in AMP_P for t in parallel(n)]
-
-
-def switches_pmos():
-    """Transmission-gate PMOS halves, then S1 (mirrored, so its g side faces the axis) and S1D."""
+def switches():
+    """Transmission gates in and out, then S1 (its g column facing the axis) and S1D."""
     for n in (GATE_SWITCH, GATE_DUMMY):
         if mult(n) != 1:
             fail(f"{n} has m={mult(n)}: the S1/S1D mirror pair is drawn for m=1")
-    s1 = DEVICES[GATE_SWITCH]["nets"]
     g = DEVICES[GATE_DUMMY]["nets"][0]
-    # the PCell's left column is the source; put S1's g column on the axis side (right)
-    s1_mirror = s1[2] == g
-    return ([t for n in SWITCH_P for t in parallel(n)]
-            + [Mos(GATE_SWITCH, mirror=s1_mirror), "axis", Mos(GATE_DUMMY, mirror=False)])
+    s1 = DEVICES[GATE_SWITCH]["nets"]
+    if g not in (s1[0], s1[2]):
+        fail(f"{GATE_SWITCH} does not touch {GATE_DUMMY}'s net {g}")
+    # the PCell's left column is the source: mirror S1 when its source is g, so g faces the axis
+    pair = MirrorPair(Mos(GATE_SWITCH, mirror=s1[2] == g), Mos(GATE_DUMMY))
+    return [t for n in SWITCH_N + SWITCH_P for t in parallel(n)] + [pair]
 
 
-def miller_pmos():
-    return [t for n in MILLER_P for t in parallel(n)]
+def miller():
+    """Miller amplifier A2 (its capacitor is drawn with the hold capacitor)."""
+    return [t for n in MILLER_N + MILLER_P for t in parallel(n)]
+
+
+GROUPS = [bias, memory_and_dummy, amplifier, switches, miller]
 
 
 def place_row(items, y):
-    """Place a row's transistors left to right, Activ bottoms on y; returns (devices, axes)."""
-    x, devs, axes = ROW_EDGE, [], []
+    """Place a row's transistors left to right, Activ bottoms on y; returns the mirror axes."""
+    x, axes = ROW_EDGE, []
     for it in items:
-        if it == "axis":
-            axes.append(x - DEV_GAP // 2)   # the mirror axis sits in the middle of a gap
-            continue
-        it.place(x, y)
-        devs.append(it)
-        x += it.width + DEV_GAP
-    return devs, axes
+        if isinstance(it, MirrorPair):
+            it.left.place(x, y)
+            x += it.left.width + DEV_GAP
+            axes.append(x - DEV_GAP // 2)
+            it.right.place(x, y)
+            x += it.right.width + DEV_GAP
+        else:
+            it.place(x, y)
+            x += it.width + DEV_GAP
+    return axes
+
+
+def transistors(items):
+    out = []
+    for it in items:
+        out += [it.left, it.right] if isinstance(it, MirrorPair) else [it]
+    return out
 
 
 # ------------------------------------------------------------------------------------------------
@@ -477,14 +495,13 @@ def hold_capacitor(x0, y0):
 # The floorplan
 # ------------------------------------------------------------------------------------------------
 def floorplan():
-    nmos_items = bias_nmos() + memory_and_dummy() + cascode_and_amplifier() + switches_nmos() + miller_nmos()
-    pmos_items = bias_pmos() + amplifier_pmos() + switches_pmos() + miller_pmos()
-    nmos = [t for t in nmos_items if t != "axis"]
-    pmos = [t for t in pmos_items if t != "axis"]
+    items = [it for group in GROUPS for it in group()]
+    nmos_items = [it for it in items if not it.pmos]
+    pmos_items = [it for it in items if it.pmos]
+    nmos, pmos = transistors(nmos_items), transistors(pmos_items)
 
     # --- 1. x: place both rows at y = 0 to learn the pins' x, then the channels and spines
-    _, _ = place_row(nmos_items, 0)
-    _, axes = place_row(pmos_items, 0)
+    axes = place_row(nmos_items, 0) + place_row(pmos_items, 0)
     TOP.clear_insts()
     g_net = DEVICES[GATE_DUMMY]["nets"][0]
 
@@ -510,16 +527,18 @@ def floorplan():
             where.setdefault(net, {"ch": set(), "x": []})
             where[net]["ch"].add(c.rail == net and key + ".rail" or key)
             where[net]["x"].append(x)
+    # the cell is as wide as the longer row, or as the two capacitors side by side
+    width = max(t.activ.right for t in nmos + pmos) + ROW_EDGE
+    cap_w = (si(DEVICES[HOLD_CAP]["w"]) + si(DEVICES[MILLER_CAP]["w"])) * 1e9 + 4 * MIM_M5 + CAP_GAP
+    width = snap(max(width, cap_w))
+    strip_x0, strip_x1 = TAP_EDGE, width - TAP_EDGE
+
     spine_nets = [n for n, w in where.items() if len(w["ch"]) > 1 or n in cap_nets]
-    spines = spine_positions(spine_nets, where, {g_net: axes[0]})
+    spines = spine_positions(spine_nets, where, {g_net: axes[0]}, width - ROW_EDGE)
     for c in ch.values():
         c.assign(spines)
 
     # --- 2. y: strips, channels and rows from the bottom up
-    width = max(max(t.activ.right for t in nmos), max(t.activ.right for t in pmos)) + ROW_EDGE
-    cap_w = (si(DEVICES[HOLD_CAP]["w"]) + si(DEVICES[MILLER_CAP]["w"])) * 1e9 + 4 * 600 + CAP_GAP
-    width = snap(max(width, cap_w))
-    strip_x0, strip_x1 = TAP_EDGE, width - TAP_EDGE
 
     y_ptap = 0
     c = ch["nsd"]
@@ -553,10 +572,10 @@ def floorplan():
     box("pSD", psd.left, psd.bottom, psd.right, max(psd.top, gate_top_p + 100))
 
     rails = {SUB_NET: (y_ptap, y_ptap + TAP_H), WELL_NET: (y_ntap, y_ntap + TAP_H)}
-    return ch, spines, rails, axes, (width, y_top), g_net
+    return ch, spines, rails
 
 
-def spine_positions(nets, where, fixed):
+def spine_positions(nets, where, fixed, x_max):
     """One Metal3 x per net: near the middle of its pins, SPINE_PITCH apart."""
     placed = dict(fixed)
     wanted = sorted((sorted(where[n]["x"])[len(where[n]["x"]) // 2], n) for n in nets if n not in fixed)
@@ -564,7 +583,7 @@ def spine_positions(nets, where, fixed):
         for k in range(0, 400):
             for x in (want + k * 10, want - k * 10):
                 x = snap(x)
-                if x > ROW_EDGE and all(abs(x - p) >= SPINE_PITCH for p in placed.values()):
+                if ROW_EDGE < x < x_max and all(abs(x - p) >= SPINE_PITCH for p in placed.values()):
                     placed[net] = x
                     break
             else:
@@ -621,7 +640,7 @@ def routing(ch, spines, rails, caps):
             via("Via3", x, sy)
             if net in straps:
                 mim_box = straps[net]["mim"]
-                lo, hi = mim_box.left + 1000, mim_box.right - 1000
+                lo, hi = mim_box.left + STRAP_INSET, mim_box.right - STRAP_INSET
                 tx = x + STRAP_STEP if x + STRAP_STEP <= hi else x - STRAP_STEP
                 tx = min(max(tx, lo), hi)
                 if abs(tx - x) < STRAP_STEP:
@@ -639,7 +658,7 @@ def labels(ch, rails):
     for port in PORTS:
         if port in rails:
             y = sum(rails[port]) // 2
-            x = TAP_EDGE + 1000
+            x = TAP_EDGE + RAIL_VIA_PITCH
         else:
             for c in ch.values():
                 if port in c.pieces:
@@ -653,7 +672,7 @@ def labels(ch, rails):
 
 
 def main():
-    ch, spines, rails, _axes, _size, _g = floorplan()
+    ch, spines, rails = floorplan()
     caps = hold_capacitor(0, 0)
     routing(ch, spines, rails, caps)
     labels(ch, rails)

@@ -16,8 +16,11 @@ GDS = os.environ.get("SI_CELL_GDS", "build/gds/si_cell.gds")
 PNG = os.environ.get("SI_CELL_PNG", "docs/si_cell/layout.png")
 LYP = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
 WIDTH = 1600
-# drawn in this order; the capacitor layers are shown last and hollow so the devices stay visible
-HIDE = {(63, 0), (51, 0), (40, 0), (189, 0), (8, 2), (10, 2), (5, 2)}
+# kit texts, markers, pin boxes and the MIM's via field are left out; the capacitor layers are
+# drawn hollow so the devices under them stay visible
+HIDE = {(63, 0), (51, 0), (40, 0), (189, 0), (8, 2), (10, 2), (5, 2), (129, 0)}
+HOLLOW = {(126, 0), (67, 0), (36, 0)}     # TopMetal1, Metal5, MIM
+SOLID = {(10, 0): 0x3050ff}               # Metal2 tracks, in a stronger colour than the kit's
 
 if not os.path.exists(GDS):
     sys.stderr.write(f"layout_png.py: no {GDS}; run 'make {GDS}' first\n")
@@ -34,14 +37,19 @@ while not it.at_end():
     key = (lp.source_layer, lp.source_datatype)
     if key in HIDE:
         lp.visible = False
-    if key in {(126, 0), (67, 0), (36, 0)}:   # TopMetal1, Metal5, MIM: outlines only
+    if key in HOLLOW:
         lp.dither_pattern = 1
         lp.width = 2
+    if key in SOLID:
+        lp.fill_color = lp.frame_color = SOLID[key]
+        lp.dither_pattern = 5
     view.set_layer_properties(it, lp)
     it.next()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
+view.set_config("default-text-size", "0.5")
+view.set_config("text-color", "#000000")
 view.zoom_fit()
 
 cell = view.active_cellview().layout().top_cell()
