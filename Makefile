@@ -56,6 +56,8 @@ test:
 
 # --- pre-layout proof (DR1, DR3): the benches on the schematic at every corner and temperature of the
 # limits, with the dummy switch and without it (S1d removed), then docs/si_cell/prelayout.md.
+# signoff sim exits non-zero when a row is missed; that is a result here (the fault's run is meant to
+# miss), so only a run that printed no verdict line for a missed row fails the target.
 PRE := build/prelayout
 PRE_BENCHES := offset droop supply
 $(PRE)/nodummy/si_cell.spice: blocks/si_cell/si_cell.spice
@@ -66,12 +68,17 @@ $(PRE)/nodummy/si_cell.toml: signoff/si_cell.toml
 	sed 's#^schematic = .*#schematic = "$(PRE)/nodummy/{cell}.spice"#' $< > $@.tmp && mv $@.tmp $@
 $(PRE)/design/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc blocks/si_cell/si_cell.spice signoff/si_cell.toml
 	mkdir -p $(@D)
-	signoff sim signoff/si_cell.toml $* --schematic > $(@:.csv=.out)
+	signoff sim signoff/si_cell.toml $* --schematic > $(@:.csv=.out) || grep -q '^row .*missed' $(@:.csv=.out)
 	cp build/signoff/si_cell.sim.$*/spec/values.csv $@
 $(PRE)/nodummy/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc $(PRE)/nodummy/si_cell.spice $(PRE)/nodummy/si_cell.toml
-	signoff sim $(PRE)/nodummy/si_cell.toml $* --schematic > $(@:.csv=.out)
+	signoff sim $(PRE)/nodummy/si_cell.toml $* --schematic > $(@:.csv=.out) || grep -q '^row .*missed' $(@:.csv=.out)
 	cp build/signoff/si_cell.sim.$*/spec/values.csv $@
 .NOTPARALLEL: $(PRE)/design/%.csv $(PRE)/nodummy/%.csv
 prelayout: docs/si_cell/prelayout.md
 docs/si_cell/prelayout.md: $(PRE_BENCHES:%=$(PRE)/design/%.csv) $(PRE_BENCHES:%=$(PRE)/nodummy/%.csv) blocks/si_cell/prelayout_md.sh
 	sh blocks/si_cell/prelayout_md.sh > $@.tmp && mv $@.tmp $@
+
+# --- datasheet: the figures of the last `signoff run signoff/si_cell.toml`, beside the limits
+.PHONY: datasheet
+datasheet:
+	sh blocks/si_cell/datasheet_md.sh > docs/si_cell/datasheet.md.tmp && mv docs/si_cell/datasheet.md.tmp docs/si_cell/datasheet.md

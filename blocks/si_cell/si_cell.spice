@@ -1,5 +1,5 @@
 * GENERATED -- do not edit. Netlist of the schematic blocks/si_cell/si_cell.sch,
-* made by: make blocks/si_cell/si_cell.spice, which runs
+* made by: make netlist (build/netlist/si_cell.spice, copied here), which runs
 *   xschem -n -s -q -x --rcfile $PDK_ROOT/$PDK/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' blocks/si_cell/si_cell.sch
 * and drops xschem's sch_path comment line. Edit the schematic, then re-make.
 .subckt si_cell in out phi1 phi1b phi2 ibias vdd vss phi2b phim

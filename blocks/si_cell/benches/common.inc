@@ -24,5 +24,8 @@ vdump vdump 0 0.5
 xdut in out_dut ph1 ph1b ph2 ibias_dut vdd_dut 0 ph2b pma si_cell
 * the held output flows through vmeas into the load cell's input
 vmeas out_dut in_load 0
+* while xdut samples, both switches at in_load are open: the node is parked at 0.45 V until phi2 (ideal switch)
+vpark vpark 0 0.45
+spark in_load vpark ph1 0 swin
 xload in_load out_load ph2 ph2b ph1 ibias_load vdd_load 0 ph1b pmb si_cell
 vloadout out_load 0 0.5

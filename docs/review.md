@@ -1,0 +1,17 @@
+# Review table
+
+One row for each finding of the design review of the plan (DR1-DR9): what covers it now, or "open" with
+what will. The second review's cases are in doc/design_review.rst. "Run" names the command; figures are
+in the documents it points to, each naming its own run.
+
+| ID | finding | covered by | status |
+|---|---|---|---|
+| DR1 | gate leakage breaks the droop row | a 1 pF cap_cmim hold capacitance on G (XCH, 26 x 26 um) and a memory of small gate area (4/1 um); the droop bench (blocks/si_cell/benches/droop.sp) at -10, 0 and +10 uA at all nine points: on the schematic (`make prelayout`, docs/si_cell/prelayout.md) and on the extracted netlist (`signoff run signoff/si_cell.toml`, docs/si_cell/datasheet.md); the hand calculation in docs/si_cell/design-notes.md | covered for the cell; open: gate current in the gmid tables (`hoard-bias gmid`, not built) and droop as a sizing constraint and estimate (`hoard-bias size`, not built) |
+| DR2 | the Miller amplifier must not switch while G floats | A2 is enabled by its own phase phim, high 10-160 ns into each 480 ns sampling phase, and its output is clamped to vdd while off, so it switches only while S1 drives G (blocks/si_cell/benches/common.inc, the schematic, docs/si_cell/design-notes.md); its current is inside the supply row (supply bench) | partly covered: the settle bench that puts its turn-off kick inside the 400 ns budget is open (pending `si_cell:spec:settling`) |
+| DR3 | faults aimed at rows the design protects | the fault "dummy switch opened" simulated on the schematic at nine points before layout (S1d removed: docs/si_cell/prelayout.md, section nodummy), then planted in the layout (tests/faults/dummy_open.patch, a [[fault]] of signoff/si_cell.toml with fails = "spec:offset") | covered for dummy_open; open: m1_short_l and a1_to_gate (pending `plan:fault:*`, need the transfer bench) |
+| DR4 | a dead cell passes the nonlinearity row; a void is no catch | every bench presets its figure to a failing value before its measure, so a measure that finds nothing prints a failing number (offset.sp, droop.sp, supply.sp); the gain row is in the locked limits | partly covered: the transfer bench (gain, nonlinearity) and the settle bench are open |
+| DR5 | the PTAT sign flip can vanish in a two-point fit | open: `hoard-bias trim` and ref are not built (pending `plan:command:trim`, `plan:fault:ptat_sign`, `plan:cell:ref`) | open |
+| DR6 | trim on R1 has no switch headroom and is not linear | open: ref is not built; its rules are in docs/ref/requirements.md (with the second review's case 3) | open |
+| DR7 | xschem's plain netlist is not a cell netlist | `make netlist`: `xschem -n -s -q -x` with the kit's xschemrc and `set top_is_subckt 1`, the sch_path line dropped, a generated-file header; signoff's [[rebuilt]] holds blocks/si_cell/si_cell.spice equal to build/netlist/si_cell.spice, rebuilt in every CI run from an empty HOME | covered |
+| DR8 | the RSD study runs on half the cell's range | open: `hoard-bias rsd` is not built (pending `plan:study:rsd`) | open |
+| DR9 | the noise bench against the budget and the 15 % rule | open: no noise bench yet (pending `si_cell:spec:noise`); the 300-sample comparison belongs to `hoard-bias check` (not built) | open |

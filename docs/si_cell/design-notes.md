@@ -1,0 +1,300 @@
+# si_cell: design notes (hand calculations)
+
+Second-generation switched-current memory cell, IHP SG13G2 lv devices, VDD = 1.2 V, 1 MHz
+(phi1 samples 0-480 ns, phi2 holds 500-980 ns). The hand equations are set beside ngspice operating
+points of the cell itself; every number says whether it is **hand** or which **run** it comes from.
+
+Sources: the paper 'Switched currents algorithmic AD converter' §2 (second-generation cell with a
+regulated cascode, a dummy switch and a Miller amplifier); the monograph 'Design aspects of
+current-mode CMOS analog-to-digital converters' §4.5.2 (one transconductor as memory:
+i_out(n+1/2) = -i_in(n), H(z) = -z^(-1/2), eq. 4.33-4.36, and the hold condition of eq. 4.37,
+T_S much shorter than the discharge time constant C_in/G_in of the gate); 'hoard-bias: architecture'
+§2.1; 'Design review of the plan', DR1-DR3.
+
+## 0. Sizes used
+
+Netlist blocks/si_cell/si_cell.spice as it stood for these runs (md5 7883a2b4b63c2a39443f9e93f409b87f;
+the first runs were made on a copy that differed only in its header comment and gave the same figures).
+W/L in um; m = multiplier.
+
+| device | role | W/L (m) |
+|---|---|---|
+| XMB0, XMB1, XMB2 | NMOS bias diode (ibias, 5 uA) and its two mirror legs | 2/2 |
+| XMPB / XMPC | PMOS diodes making vbp / vbpc | 8/2 / 1/1.5 |
+| XMP1, XMP2 | J: cascoded PMOS source, gates vbp, vbpc | 8/2 (m=4), 8/1 (m=4) |
+| XM1 (+ dummy XMD) | memory M1 | 2/1 (m=2), i.e. 4/1 |
+| XM2 | cascode M2 | 8/0.5 |
+| XMA, XMAL | A1: common source (gate D) and PMOS load (gate vbp) | 2/1, 1/2 |
+| XS1, XS1D | S1 (phi1) and its dummy (phi1b, D = S = G) | 1/0.13, 0.5/0.13 |
+| XSINN/XSINP, XSOUTN/XSOUTP | S_in (phi1), S_out (phi2) transmission gates | 2/0.13 N, 4/0.13 P |
+| XCH | hold capacitance C_H, cap_cmim on G | 26 x 26 |
+| XMM1, XMMS, XMML, XMMC | A2: copy of M1, enable (phim), PMOS diode load, clamp of m to vdd | 1/1, 1/0.13, 0.5/2, 0.5/0.13 |
+| XCM | Miller capacitance C_M, cap_cmim G to m | 8 x 8 |
+
+## Runs
+
+- **op**: `make -C docs/si_cell/op` (decks docs/si_cell/op/op_{typ,slow,fast}.sp, body
+  docs/si_cell/op/cell_op.inc; one ngspice-45 process per corner, one thread, run folders
+  build/si_cell_op/{typ,slow,fast} with the kit's .spiceinit), 2026-12-22. Corners: typ = mos_tt +
+  cap_typ, slow = mos_ss + cap_wcs, fast = mos_ff + cap_bcs; `option temp` = -40, 27, 85 C; i_in =
+  -10, 0, +10 uA, so M1 carries J + i_in = 10, 20, 30 uA (J = 20 uA nominal). Four copies of the cell:
+  xa sampling (phi1 = 1.2, phi1b = 0, phi2 = 0, phi2b = 1.2, phim = 0, 5 uA into ibias, i_in into in);
+  xh holding (phases swapped), its G forced to xa's V(G) by an ideal VCVS (injection left out), its
+  out into xn's in; xn the next cell, sampling what xh gives (J - i_in); xm as xa with phim = 1.2 (A2 on).
+  V_dsat below is PSP's `vdss`; PSP's `cgg` is intrinsic, so overlaps `cgsol` + `cgdol` are added.
+- **offset**: `make -C docs/si_cell/op offsets` (build/si_cell_op/offset.txt), 2026-12-22:
+  blocks/si_cell/benches/offset.sp at the nine points, on the netlist as it stands and with S1d's gate
+  on vss (the fault dummy_open of tests/faults/dummy_open.patch, made on the netlist).
+
+## 1. Operating point at 1.2 V (phi1, sampling)
+
+Hand: the bias leg puts 5 uA into XMB0; XMB1 and XMB2 (1:1) pull 5 uA each through XMPB (8/2) and
+XMPC (1/1.5). XMP1 = 4 x XMPB, so J = 4 x 5 uA = 20 uA; XMAL = (1/2)/(8/2) of XMPB, 0.625 uA.
+XMPC has 1/6 of XMPB's W/L, so vbpc sits about one V_dsat below vbp and gives XMP1 its V_sd.
+In phi1 S1 closes the loop M1-M2-X-G: V(X) = V(G) = V_GS(M1 at J + i_in); A1 holds
+V(D) = V_GS(XMA at 0.6-0.8 uA), independent of the input.
+
+Run op: J = 20.3-21.7 uA (XMB1's V_ds = V(vbp) above XMB0's, so about +5 %); XMAL carries 0.74-0.85 uA.
+
+Table 1. V(G) = V(X) and V(D) in phi1 at J + i_in = 10 / 20 / 30 uA (V). Run op
+(`make -C docs/si_cell/op`, 2026-12-22).
+
+| corner | T (C) | V(G) = V(X) | V(D) |
+|---|---|---|---|
+| typ | -40 | 0.396 / 0.443 / 0.478 | 0.293 / 0.293 / 0.292 |
+| typ | 27 | 0.374 / 0.432 / 0.474 | 0.248 / 0.247 / 0.247 |
+| typ | 85 | 0.355 / 0.424 / 0.478 | 0.206 / 0.205 / 0.204 |
+| slow | -40 | 0.438 / 0.488 / 0.524 | 0.336 / 0.336 / 0.335 |
+| slow | 27 | 0.417 / 0.476 / 0.520 | 0.291 / 0.290 / 0.289 |
+| slow | 85 | 0.397 / 0.467 / 0.520 | 0.248 / 0.247 / 0.246 |
+| fast | -40 | 0.355 / 0.400 / 0.434 | 0.253 / 0.253 / 0.252 |
+| fast | 27 | 0.333 / 0.389 / 0.432 | 0.209 / 0.208 / 0.207 |
+| fast | 85 | 0.316 / 0.387 / 0.446 | 0.167 / 0.166 / 0.165 |
+
+Ranges: V(G) = V(X) = 0.316-0.524 V (the architecture's probe for a 4/1 memory: 0.29-0.52 V);
+V(D) = 0.165-0.336 V, falling about 0.7 mV/K with XMA's threshold.
+
+Table 2. Headroom in phi1, margins in mV (V across the device less its V_dsat), at 10 / 20 / 30 uA. Run op.
+
+| corner | T | M1: V(D) - V_dsat | M1: gm/gds | M2: V(X) - V(D) - V_dsat | XMAL: VDD - V(ncg) - V_dsat (min) | VDD - V(X) (min) | XMP1 (min) | XMP2 (min) |
+|---|---|---|---|---|---|---|---|---|
+| typ | -40 | +163 / +136 / +115 | 26 / 24 / 23 | -4 / +33 / +60 | 324 | 722 | 61 | 376 |
+| typ | 27 | +88 / +56 / +30 | 22 / 19 / 16 | -4 / +43 / +76 | 376 | 726 | 63 | 323 |
+| typ | 85 | +17 / **-22 / -55** | 15 / 8 / 4 | -2 / +56 / +100 | 430 | 722 | 65 | 271 |
+| slow | -40 | +209 / +181 / +159 | 27 / 26 / 25 | -2 / +37 / +64 | 232 | 676 | 60 | 333 |
+| slow | 27 | +133 / +100 / +74 | 23 / 22 / 20 | -1 / +47 / +81 | 283 | 680 | 63 | 278 |
+| slow | 85 | +61 / +22 / **-10** | 19 / 14 / 9 | +1 / +59 / +101 | 335 | 680 | 66 | 227 |
+| fast | -40 | +122 / +95 / +74 | 25 / 23 / 21 | -6 / +30 / +55 | 411 | 766 | 59 | 420 |
+| fast | 27 | +47 / +16 / **-10** | 20 / 15 / 9 | -6 / +39 / +73 | 464 | 768 | 61 | 368 |
+| fast | 85 | **-25 / -65 / -101** | 8 / 3 / 2 | -3 / +57 / +106 | 519 | 754 | 63 | 306 |
+
+Reading:
+- **M1 leaves saturation when hot**: V(D) = V_GS(XMA) falls with temperature while M1's V_dsat
+  rises, so at fast/85 C V(D) = 0.165 V against V_dsat = 0.19-0.27 V and gm/gds drops to 2. The
+  regulated cascode still holds V(D) the same in both phases, so the cell keeps working with M1 in
+  its linear region; the cost is gm (section 2) and a held-current error gds(M1) x dV(D) (phi2 case below).
+- **M2 sits at the edge of saturation at 10 uA** (-6 to +1 mV) at every corner.
+- The window for V(D) is V_dsat(M1 at 30 uA) < V(D) < V(X at 10 uA) - V_dsat(M2 at 10 uA). At fast/85 C
+  it is empty: 0.266 V against 0.316 - 0.151 = 0.165 V. Raising V(D) (a weaker XMA) trades M1's margin
+  for M2's; with M1 = 4/1 at 1.2 V no single V(D) meets both at fast/85 C.
+- A1's output has room: V(ncg) = 0.41-0.81 V, XMAL keeps >= 232 mV over V_dsat. The PMOS source needs
+  VDD - V(X) >= V_dsat(XMP1) + V_dsat(XMP2) = 0.29-0.39 V and has 0.68-0.77 V; the tight device is XMP1,
+  with V_sd = 0.22-0.28 V and 59-66 mV over V_dsat at every point (set by vbpc, not by the input).
+
+**phi2 case.** In phi2 the held cell's X is pulled through S_out and the next cell's S_in to the next
+cell's V(G) at J - i_in. X is lowest when this cell holds 30 uA and the next samples 10 uA; highest
+in the opposite case.
+
+Table 3. phi2, run op (cells xh and xn). dI_hold = held M1 current less the sampled one (DC, no injection).
+
+| corner | T | hold 30 / next 10: V(X) | V(D) | V(X) - V(D) | V_dsat(M2) | V(ncg) | dI_hold (nA) | hold 10 / next 30: V(X) | VDD - V(X) | dI_hold (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | -40 | 0.376 | 0.292 | 0.084 | 0.132 | 0.728 | -3.3 | 0.518 | 0.682 | +1.1 |
+| typ | 27 | 0.357 | 0.246 | 0.111 | 0.156 | 0.647 | -5.2 | 0.506 | 0.694 | +1.6 |
+| typ | 85 | 0.339 | 0.203 | 0.136 | 0.180 | 0.571 | -20.0 | 0.506 | 0.694 | +3.0 |
+| slow | -40 | 0.407 | 0.335 | 0.072 | 0.133 | 0.827 | -4.1 | 0.670 | 0.530 | +1.7 |
+| slow | 27 | 0.392 | 0.289 | 0.103 | 0.156 | 0.745 | -4.6 | 0.604 | 0.596 | +2.0 |
+| slow | 85 | 0.375 | 0.245 | 0.130 | 0.180 | 0.668 | -10.2 | 0.578 | 0.622 | +2.5 |
+| fast | -40 | 0.342 | 0.252 | 0.089 | 0.131 | 0.637 | -3.2 | 0.454 | 0.746 | +1.1 |
+| fast | 27 | 0.321 | 0.207 | 0.114 | 0.156 | 0.557 | -8.2 | 0.450 | 0.750 | +1.7 |
+| fast | 85 | 0.304 | 0.165 | 0.139 | 0.180 | 0.481 | **-39.9** | 0.464 | 0.736 | +5.5 |
+
+- V(X) - V(D) = 72-139 mV, **41-60 mV below M2's V_dsat at every point**: in this case M2 is in its
+  linear region and A1 drives ncg up (to 0.83 V at slow/-40 C; XMAL still has 217 mV over V_dsat).
+- In that case V(D) moves by -0.2 to -0.45 mV between the phases (loop gain of A1 and M2 about 330-430
+  for the 100-140 mV fall of X); with M1 linear when hot this becomes dI_hold = gds(M1) x dV(D) = -40 nA
+  at fast/85 C. Over the input the error is +5.5 / 0 / -40 nA at i_in = -10 / 0 / +10 uA: a line through
+  the three points has a slope error of -0.23 % and leaves 11 nA at its middle, inside the 2 % and 50 nA
+  rows but a fifth of the 50 nA, from the DC operating point alone.
+- In the opposite case X rises to 0.45-0.67 V: the two transmission gates in series drop up to 147 mV at
+  10 uA (slow/-40 C, about 7 kOhm each at mid-rail); VDD - V(X) stays >= 0.53 V for the PMOS source.
+
+## 2. J, gm and the gate capacitance
+
+J (hand) = 20 uA; run op 20.3-21.7 uA (above).
+
+gm of M1 (hand, EKV interpolation in moderate inversion):
+
+    gm/ID = 1/(n U_T) * 2 / (1 + sqrt(1 + 4 IC)),   IC = ID / I_spec,   I_spec = 2 n mu C_ox U_T^2 W/L
+
+with n = 1.3, U_T = 25.9 mV, C_ox = 14.4 fF/um^2 (the kit model's oxide, 2.24 nm), mu = 479 cm^2/Vs
+(the model's zero-field value): mu C_ox = 688 uA/V^2, I_spec = 4.8 uA for W/L = 4.
+
+| J + i_in | IC (hand) | gm/ID hand (1/V) | gm hand (uS) | gm run op, typ 27 C (uS) | gm run op, all nine points (uS) |
+|---|---|---|---|---|---|
+| 10 uA | 2.1 | 14.7 | 147 | 141 (at 11.1 uA) | 115-179 |
+| 20 uA | 4.2 | 11.4 | 228 | 208 (at 21.1 uA) | 160-262 |
+| 30 uA | 6.3 | 9.7 | 292 | 259 (at 31.1 uA) | 179-327 |
+
+At the op's own currents the hand gm is 11-15 % high (no mobility reduction or series resistance in
+the hand model). Hot, at 30 uA, M1 is linear (section 1) and gm/ID falls to 5.6-6.8 /V (run op).
+
+Gate capacitance on G (hold; m held at vdd by XMMC, so C_M counts to ground):
+
+    C_G = C_H + C_M + C_gg(M1) + C_gg(XMM1) + C(S1, source side) + C(S1d)
+
+| term | hand (typ) | run op |
+|---|---|---|
+| C_H: 676 um^2 x 1.5 fF/um^2 + 104 um x 0.04 fF/um (cap_carea, CJSW of the kit's cmim) | 1018 fF | 1018 (typ), 1120 (wcs, x1.1), 917 (bcs, x0.9) fF |
+| C_M: 64 um^2 x 1.5 fF/um^2 + 32 um x 0.04 fF/um | 97 fF | 97 / 107 / 88 fF |
+| M1: 2/3 W L C_ox + 2 W C_ov (C_ov = 0.63 fF/um) | 38 + 5 = 43 fF (strong-inversion bound) | 28.5-41.4 fF |
+| XMM1 (off in hold), S1, S1d | about 5 fF | 2.4 + 0.9 + 1.1 fF |
+| **C_G** | **1163 fF** | **typ 1150-1157, slow 1259-1265, fast 1040-1051 fF** |
+
+C_H is 88 % of C_G, so C_G follows the cap corner, not the MOS corner. While sampling, X (C_X = 49-51 fF,
+run op: drains of M2, XMP2, S1, S_out and both sides of S_in) hangs on G through S1.
+
+## 3. Settling
+
+With S1 on (R_on = 1.3-10 kOhm, run op) the loop is, for small signals,
+
+    V_G / i_in = 1 / (gm + s (C_G + C_X) + s^2 R_on C_G C_X)
+
+Q = sqrt(gm R_on C_G C_X) / (C_G + C_X) = 0.08-0.34 at the 27 points (well damped), so it is first order:
+tau = (C_G + C_X) / gm. A full-scale step (20 uA) settled to 0.1 % of the 10 uA full scale (10 nA)
+needs ln(20 uA / 10 nA) = 7.6 tau; the issue's 0.1 %-of-a-full-scale-step rule is ln(1000) = 6.9 tau.
+With A2 on, C_M is multiplied: C_G,eff = C_G + A C_M, A = gm(XMM1) / (gm(XMML) + gds(XMML) + gds(XMM1)).
+
+Table 4. Run op values, hand formula.
+
+| corner | T | gm at 10/20/30 uA (uS) | tau (ns) | 6.9 tau, worst (ns) | A (A2 on) | tau with A2, worst (ns) |
+|---|---|---|---|---|---|---|
+| typ | -40 | 170 / 253 / 318 | 7.1 / 4.7 / 3.8 | 49 | 3.0 / 3.2 / 2.8 | 8.8 |
+| typ | 27 | 141 / 208 / 259 | 8.5 / 5.8 / 4.6 | 59 | 2.8 / 2.9 / 1.2 | 10.5 |
+| typ | 85 | 119 / 169 / 199 | 10.1 / 7.1 / 6.1 | 70 | 2.6 / 2.0 / 0.7 | 12.3 |
+| slow | -40 | 162 / 245 / 310 | 8.1 / 5.3 / 4.2 | 56 | 2.9 / 3.0 / 2.5 | 10.0 |
+| slow | 27 | 135 / 203 / 255 | 9.7 / 6.5 / 5.2 | 67 | 2.7 / 2.7 / 1.0 | 11.9 |
+| slow | 85 | 115 / 170 / 209 | 11.4 / 7.7 / 6.3 | **79** | 2.6 / 1.7 / 0.7 | 13.8 |
+| fast | -40 | 179 / 262 / 327 | 6.1 / 4.2 / 3.3 | 42 | 3.1 / 3.3 / 3.2 | 7.6 |
+| fast | 27 | 147 / 212 / 258 | 7.4 / 5.1 / 4.2 | 51 | 2.9 / 3.0 / 1.5 | 9.2 |
+| fast | 85 | 120 / 160 / 179 | 9.1 / 6.9 / 6.2 | 63 | 2.7 / 2.2 / 0.7 | 11.1 |
+
+6.9 tau <= 79 ns without A2 and <= 95 ns with it (7.6 tau: <= 105 ns), against 400 ns and the 480 ns phase.
+A2's gain is only 0.7-3.3 (XMM1 at 30 uA is pushed linear by its diode load: V(m) = 0.11-0.20 V), so
+C_M(1 + A) = 0.15-0.43 pF and the boost slows the loop by 5-27 %.
+
+What sets the settling figure is not the input step but A2's turn-off at 160 ns: m jumps from V(m) =
+0.11-0.45 V (run op) to vdd, 0.75-1.09 V, and puts C_M dV_m / C_G = 63-92 mV on G (hand with op values)
+while S1 is still closed, i.e. a current error of order gm dV_G = 7-30 uA that the loop then removes:
+t = 160 ns + tau ln(gm dV_G / 10 nA) = 186-237 ns over the 27 points (hand, small-signal; typ/27 C:
+196-219 ns), which agrees with the schematic probe of 190-220 ns noted in signoff/pending (the settle
+bench is not built yet). Margin to 400 ns: about 160 ns; an earlier phim turn-off would gain the same
+number of ns.
+
+## 4. Droop from gate leakage
+
+In hold the gate current I_leak discharges C_G; the held current moves by
+
+    dI = gm * I_leak * t_hold / C_G,   t_hold = 500 ns
+
+I_leak is the net DC current drawn from the held G (run op: the current of the VCVS that holds xh's G),
+with the parts from PSP's igs + igd + igb (`ige`): M1 draws, XMM1 (drain at vdd) and S1d (gate at
+phi1b = 1.2 V) return some.
+
+| point (hold) | I_leak net | M1 / XMM1 / S1d (pA) | gm (uS) | C_G (fF) | droop with C_H | without C_H (C_G - C_H) | bare M1 gate (no C_H, no C_M) |
+|---|---|---|---|---|---|---|---|
+| fast, 85 C, 30 uA | 36.9 pA | 41.0 / -1.3 / +3.4 | 178 | 1051 | **3.1 nA** | 24.6 nA | 80 nA |
+| fast, 27 C, 30 uA | 17.2 pA | 20.6 / -0.8 / +2.7 | 258 | 1045 | 2.1 nA | 17.3 nA | 65 nA |
+| typ, 85 C, 30 uA | 11.1 pA | 11.8 / -0.3 / +0.6 | 198 | 1157 | 1.0 nA | 7.9 nA | 28 nA |
+| typ, 27 C, 20 uA | 4.1 pA | 4.9 / -0.2 / +0.6 | 208 | 1152 | 0.4 nA | 3.2 nA | 14 nA |
+| slow, 85 C, 30 uA | 3.8 pA | 3.8 / -0.05 / +0.1 | 209 | 1265 | 0.3 nA | 2.7 nA | 10 nA |
+
+(Hand formula, run op values; all 27 points: -0.1 to +3.1 nA with C_H.) M1's gate current is about
+10 pA/um^2 at fast/85 C and 30 uA (41 pA over 4 um^2; V(G) = 0.45 V). Against +-10 nA: 3.1 nA with the
+1 pF cmim, a 3x margin; without C_H the droop is 25 nA, over the row (DR1); more MOS gate area adds
+C and I_leak in the same ratio and does not help, which is why the hold capacitance is a cmim.
+The monograph's condition (eq. 4.37) in numbers: C_G / G_in = C_G x V(G) / I_leak = 1.05 pF x 0.45 V /
+37 pA = 13 ms >> T_S = 1 us; the droop row is the sharper test, since 500 ns of leakage already moves
+V(G) by 18 uV.
+
+## 5. Charge injection, with and without the dummy
+
+When S1 (NMOS 1/0.13) opens, G receives half its channel charge and, through the overlap on its G
+side, the gate swing from the moment S1 cuts off (gate at V(G) + V_T) down to 0:
+
+    q_ch = W L C_ox (V_GS - V_T),  V_GS = 1.2 V - V(G)
+    q_G  = q_ch / 2 + C_ov (V(G) + V_T)
+    dV_G = q_G / C_G,   dI = gm dV_G   (negative: electrons lower V(G), M1 carries less)
+
+with W L C_ox = 1 x 0.13 x 14.4 = 1.87 fF (drawn L), V_T and V_GS - V_T of S1 (with body effect) and
+C_ov = PSP's cgsol (0.56-0.60 fF for W = 1 um) from run op, at i_in = 0 (the offset bench's input).
+
+Run op for the left columns, run offset (`make -C docs/si_cell/op offsets`, 2026-12-22) for the last two.
+
+| corner | T | V(G) | V_T(S1) | q_ch/2 (fC) | C_ov(V(G)+V_T) (fC) | dV_G (mV) | dI hand (nA) | offset run, no dummy (nA) | offset run, with dummy (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | -40 | 0.443 | 0.526 | 0.22 | 0.56 | 0.68 | -171 | -178 | -2.0 |
+| typ | 27 | 0.432 | 0.502 | 0.25 | 0.54 | 0.68 | -142 | -148 | -2.7 |
+| typ | 85 | 0.424 | 0.478 | 0.28 | 0.52 | 0.69 | -117 | -121 | -2.6 |
+| slow | -40 | 0.488 | 0.576 | 0.13 | 0.60 | 0.58 | -142 | -145 | +1.2 |
+| slow | 27 | 0.476 | 0.556 | 0.16 | 0.58 | 0.59 | -119 | -120 | +1.0 |
+| slow | 85 | 0.467 | 0.533 | 0.19 | 0.56 | 0.59 | -101 | -102 | +0.7 |
+| fast | -40 | 0.400 | 0.466 | 0.31 | 0.52 | 0.79 | -208 | **-225** | -10.0 |
+| fast | 27 | 0.389 | 0.442 | 0.34 | 0.49 | 0.80 | -170 | -173 | +1.7 |
+| fast | 85 | 0.387 | 0.418 | 0.37 | 0.47 | 0.81 | -129 | -115 | +15.4 |
+
+The hand estimate is within -8 %/+11 % of the bench at all nine points. The overlap term is larger than
+the channel term (0.47-0.60 fC against 0.13-0.37 fC), and the worst point is fast/-40 C: there V(G) is
+lowest, so S1 has the most overdrive, gm is high and C_G (bcs) small. The split of q_ch is near half:
+the switching parameter B = (V_GS - V_T) sqrt(beta / (U C_G)) = 0.25-0.81 for the 1.2 V/ns edge
+(beta = mu C_ox W/L of S1), the fast-edge regime, where the charge splits about evenly.
+
+The dummy S1d (W/2, D = S = G, gate phi1b rising as phi1 falls) forms its channel from G,
+(W/2) L C_ox (V_GS - V_T) = q_ch/2, and its two overlaps (W/2 each) couple the rising 1.2 V swing with
+W C_ov in total: to first order it returns what S1 put on G (hand). Run offset: with the dummy
+-10.0 to +15.4 nA over the nine points, 87-99 % cancelled (the residue, largest at fast, is the part of
+S1's overlap coupling seen while S1 still conducts, and the non-half split), against +-200 nA.
+
+The dummy fault (dummy_open: S1d's gate on vss, so it never conducts): run offset gives -101 to -225 nA
+on this netlist, i.e. **over the -200 nA limit by 25 nA at fast/-40 C** (typ/-40 C keeps 22 nA,
+fast/27 C 27 nA, the other six points 52-99 nA). An earlier schematic run of the fault (S1d removed,
+`signoff sim signoff/si_cell.toml offset --schematic`) gave -56 to -161 nA: the offset row met at all
+nine points, so the fault was to stay listed in signoff/pending with its 39 nA margin (DR3). On the
+netlist as it stands the fault is caught at one point instead; the signoff run on this netlist decides
+which entry stands, and the hand estimate above (-208 nA at fast/-40 C) sides with the failing figure.
+
+## 6. The Miller amplifier: when it switches, its current
+
+A2 (XMM1 1/1, a quarter of M1, on G; load XMML; C_M from G to m) is enabled by phim, high 10-160 ns into
+each 480 ns phi1, and XMMC clamps m to vdd while phim is low. So A2 turns on and off only while S1
+drives G, never while G floats (DR2): with G floating its step would stay on G. In numbers (hand, run op
+values), the turn-off step of m, 0.75-1.09 V, puts C_M dV_m / C_G = 63-92 mV on G; held, that would be
+7-30 uA of error against a droop row of +-10 nA (about 50 uV on G) and an offset row of +-200 nA
+(about 1 mV). Driven, the diode loop removes it in 7-8 tau (section 3), finished by about 240 ns,
+well before S1 opens at 480 ns (after 160 ns, 320 ns = 28 tau or more remain).
+
+Current (run op, xm): I(A2) = 2.2-7.0 uA over the nine points and the three inputs, for 150 ns of each
+1 us period: 0.3-1.1 uA on the mean. Supply budget:
+
+| branch | hand (uA) | run op (uA) |
+|---|---|---|
+| ibias diode XMB0 (from the cell's supply in the bench) | 5 | 5 |
+| XMPB and XMPC legs | 5 + 5 | |
+| J | 20 | 20.3-21.7 |
+| A1 (XMAL) | 0.625 | 0.74-0.85 |
+| static total, A2 off | 35.6 | 36.2-38.3 |
+| A2, on 15 % of the period | 0.15 x (2.5-7.5) = 0.4-1.1 | 0.3-1.1 |
+| **mean** | **36.0-36.7** | **36.6-39.3** |
+
+The supply bench (blocks/si_cell/benches/supply.sp, mean over one period) measured 36.4-39.3 uA over the
+nine points and three inputs, against the 60 uA limit: 21 uA of margin. A2 is 1-3 % of the mean supply.
