@@ -46,13 +46,13 @@ docs/si_cell/layout.png: blocks/si_cell/layout_png.py build/gds/si_cell.gds
 	klayout -zz -r blocks/si_cell/layout_png.py
 
 signoff-si_cell: si_cell
-	signoff run signoff/si_cell.toml
+	signoff run signoff/si_cell.toml -v
 
 # The README's test command: pytest, every block's views, every block's sign-off.
 test:
 	python3 -m pytest -q
 	$(MAKE) si_cell
-	signoff run signoff/si_cell.toml
+	signoff run signoff/si_cell.toml -v
 
 # --- pre-layout proof (DR1, DR3): the benches on the schematic at every corner and temperature of the
 # limits, with the dummy switch and without it (S1d removed), then docs/si_cell/prelayout.md.

@@ -34,6 +34,22 @@ which is the same as `python3 -m pip install -e '.[test]' && make test`, after c
 tools above are there (it stops with one line naming any that is missing), and then prints
 `signoff/pending`.
 
+## si_cell
+
+The second-generation switched-current memory cell (regulated cascode, dummy switch, Miller amplifier,
+1 pF MIM hold capacitance), sized by hand for now: docs/si_cell/design-notes.md.
+
+| make target | what it builds |
+|---|---|
+| `make netlist` | blocks/si_cell/si_cell.spice from the xschem schematic (committed; signoff's [[rebuilt]] holds it equal to a fresh one) |
+| `make build/gds/si_cell.gds` | the layout, from blocks/si_cell/layout.py (klayout.db, the kit's PCells) |
+| `make signoff-si_cell` | both, then `signoff run signoff/si_cell.toml` |
+| `make prelayout` | the benches on the schematic, with and without the dummy switch: docs/si_cell/prelayout.md |
+| `make datasheet` | docs/si_cell/datasheet.md from the last sign-off run |
+| `make docs/si_cell/layout.png` | a picture of the layout |
+
+What is not built or not met yet is listed in signoff/pending, which CI prints.
+
 ## Repository
 
     blocks/      one folder per block (si_cell, ref): schematic, symbol, sized netlist, layout.py,

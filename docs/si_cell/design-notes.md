@@ -266,12 +266,13 @@ W C_ov in total: to first order it returns what S1 put on G (hand). Run offset: 
 S1's overlap coupling seen while S1 still conducts, and the non-half split), against +-200 nA.
 
 The dummy fault (dummy_open: S1d's gate on vss, so it never conducts): run offset gives -101 to -225 nA
-on this netlist, i.e. **over the -200 nA limit by 25 nA at fast/-40 C** (typ/-40 C keeps 22 nA,
-fast/27 C 27 nA, the other six points 52-99 nA). An earlier schematic run of the fault (S1d removed,
-`signoff sim signoff/si_cell.toml offset --schematic`) gave -56 to -161 nA: the offset row met at all
-nine points, so the fault was to stay listed in signoff/pending with its 39 nA margin (DR3). On the
-netlist as it stands the fault is caught at one point instead; the signoff run on this netlist decides
-which entry stands, and the hand estimate above (-208 nA at fast/-40 C) sides with the failing figure.
+on the schematic netlist, **over the -200 nA limit by 25 nA at fast/-40 C** (typ/-40 C keeps 22 nA,
+fast/27 C 27 nA, the other six points 52-99 nA); `make prelayout` (S1d removed, docs/si_cell/prelayout.md)
+gives the same -225 nA. An earlier schematic run, with M1 = 4/2 um (half its present gm), gave -56 to
+-161 nA and would have left the row met. Planted in the layout (tests/faults/dummy_open.patch), the fault
+is caught by the sign-off run on the extracted netlist: -365 nA at fast/-40 C, 7 of the 9 points outside
+(`signoff run signoff/si_cell.toml`, faults check; docs/si_cell/datasheet.md names the run). The layout's
+wiring adds coupling to G, which is why the extracted figure is larger than the schematic's.
 
 ## 6. The Miller amplifier: when it switches, its current
 
