@@ -1,4 +1,5 @@
-""".ci/run stops with one clear line naming a missing tool, before any install or long step."""
+""".ci/run and .ci/setup stop with one clear line naming a missing tool or kit, before any install or
+long step."""
 
 import os
 import subprocess
@@ -25,16 +26,38 @@ def path_without(tmp_path, tool):
     return str(bindir)
 
 
-@pytest.mark.parametrize("tool", ["signoff", "ngspice"])
-def test_missing_tool_fails_clearly(tmp_path, tool):
+def run_script(tmp_path, script, path, cwd=REPO, **env_more):
+    """Runs .ci/SCRIPT with an empty HOME and no apt; returns the result and its stderr lines."""
     home = tmp_path / "home"
     home.mkdir()
-    env = {"PATH": path_without(tmp_path, tool), "HOME": str(home), "CI": "true",
-           "HOARD_NO_APT": "1"}
-    r = subprocess.run(["bash", str(REPO / ".ci" / "run")], cwd=REPO, env=env,
+    env = {"PATH": path, "HOME": str(home), "CI": "true", "HOARD_NO_APT": "1", **env_more}
+    r = subprocess.run(["bash", str(REPO / ".ci" / script)], cwd=cwd, env=env,
                        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
+    return r, r.stderr.splitlines()
+
+
+@pytest.mark.parametrize("tool", ["signoff", "ngspice"])
+def test_missing_tool_fails_clearly(tmp_path, tool):
+    r, lines = run_script(tmp_path, "run", path_without(tmp_path, tool))
     assert r.returncode != 0
-    lines = r.stderr.splitlines()
     assert len(lines) == 1, r.stderr
     assert "not found" in lines[0] and tool in lines[0].split()
     assert "signoff/pending:" not in r.stdout  # stopped before the test command
+
+
+def test_missing_kit_fails_clearly(tmp_path):
+    """PDK_ROOT without the kit: one line naming the kit, before the install and the test command."""
+    r, lines = run_script(tmp_path, "run", os.environ["PATH"], PDK_ROOT=str(tmp_path / "nopdk"))
+    assert r.returncode != 0
+    assert len(lines) == 1, r.stderr
+    assert "ihp-sg13g2" in lines[0] and "nopdk" in lines[0]
+    assert "signoff/pending:" not in r.stdout
+
+
+def test_setup_alone_fails_clearly(tmp_path):
+    """The README's main-job command starts with `bash .ci/setup`: it too stops on a missing tool,
+    from any folder."""
+    r, lines = run_script(tmp_path, "setup", path_without(tmp_path, "xschem"), cwd=tmp_path)
+    assert r.returncode != 0
+    assert len(lines) == 1, r.stderr
+    assert "not found" in lines[0] and "xschem" in lines[0].split()

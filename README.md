@@ -24,15 +24,21 @@ run that made it.
 
 Set-up and main job (builds si_cell's netlist and layout and runs its sign-off):
 
-    python3 -m pip install -e . && make signoff-si_cell
+    bash .ci/setup && make signoff-si_cell
 
 Set-up and tests:
 
     bash .ci/run
 
-which is the same as `python3 -m pip install -e '.[test]' && make test`, after checking that the
-tools above are there (it stops with one line naming any that is missing), and then prints
-`signoff/pending`.
+`.ci/setup` checks the tools above, installs Debian's package for any that is missing (all but
+`signoff`, which has none), checks the kit and installs this package with its test extra
+(`python3 -m pip install -e '.[test]'`); it stops with one line naming anything missing. `.ci/run`
+does the same set-up, then runs the test command `make test` (pytest, every block's views, every
+block's sign-off) and prints `signoff/pending`.
+
+CI time on two cores: 29 min 15 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit 095039f, empty HOME, 2026-12-22 (the si_cell sign-off's spec check 28 min of it; peak memory
+0.4 GB). The limit is 60 minutes on a 2-core machine.
 
 ## si_cell
 
@@ -68,6 +74,6 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
 |---|---|---|
 | `hoard-bias gmid` | batch ngspice sweeps of the kit's devices into gm/ID tables per corner and temperature | not built yet |
 | `hoard-bias size` | sizes a block (si-cell, ref) from the tables: sized schematic, netlist, datasheet, hand estimates | not built yet |
-| `hoard-bias trim` | solves the reference's 5-bit trim code at a corner and temperature and checks it with a third run | not built yet |
+| `hoard-bias trim` | solves the reference's 5-bit trim code at a corner and temperature from one run at the mid code and checks it with a second run | not built yet |
 | `hoard-bias rsd` | runs the RSD converter study with the simulated cell's errors: missing codes, DNL, INL | not built yet |
 | `hoard-bias check` | runs a block's benches and holds each estimate against the figure it predicts | not built yet |
