@@ -55,28 +55,53 @@ test:
 	signoff run signoff/si_cell.toml -v
 
 # --- pre-layout proof (DR1, DR3): the benches on the schematic at every corner and temperature of the
-# limits, with the dummy switch and without it (S1d removed), then docs/si_cell/prelayout.md.
-# signoff sim exits non-zero when a row is missed; that is a result here (the fault's run is meant to
-# miss), so only a run that printed no verdict line for a missed row fails the target.
+# limits, for the design and for each layout fault drawn into the schematic, then docs/si_cell/prelayout.md.
+# A fault's variant runs the benches of the rows it is aimed at, without mismatch samples (--samples 0).
+# signoff sim exits non-zero when a row is missed; that is a result here (a fault's run is meant to miss),
+# so only a run that printed no verdict line for a missed row fails the target.
 PRE := build/prelayout
-PRE_BENCHES := offset droop supply
+PRE_BENCHES_design := offset droop supply transfer settle
+PRE_BENCHES_nodummy := offset droop supply
+PRE_BENCHES_m1_short_l := transfer
+PRE_BENCHES_a1_to_gate := offset transfer
+PRE_FAULTS := nodummy m1_short_l a1_to_gate
+# the faults in the schematic netlist: S1d removed; M1 at the kit's minimum length, 0.13 um; the
+# regulating amplifier's output ncg joined to the memory gate g (XM2's gate, XMA's and XMAL's drains)
 $(PRE)/nodummy/si_cell.spice: blocks/si_cell/si_cell.spice
 	mkdir -p $(@D)
 	grep -v '^XS1D ' $< > $@.tmp && mv $@.tmp $@
-$(PRE)/nodummy/si_cell.toml: signoff/si_cell.toml
+$(PRE)/m1_short_l/si_cell.spice: blocks/si_cell/si_cell.spice
 	mkdir -p $(@D)
-	sed 's#^schematic = .*#schematic = "$(PRE)/nodummy/{cell}.spice"#' $< > $@.tmp && mv $@.tmp $@
-$(PRE)/design/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc blocks/si_cell/si_cell.spice signoff/si_cell.toml
+	sed 's/^\(XM1 .*\) l=[^ ]* /\1 l=0.13u /' $< > $@.tmp && grep -q '^XM1 .* l=0.13u ' $@.tmp && mv $@.tmp $@
+$(PRE)/a1_to_gate/si_cell.spice: blocks/si_cell/si_cell.spice
+	mkdir -p $(@D)
+	sed '/^X\(M2\|MA\|MAL\) /s/ ncg / g /' $< > $@.tmp && ! grep -q ncg $@.tmp && mv $@.tmp $@
+$(PRE)/%/si_cell.toml: signoff/si_cell.toml
+	mkdir -p $(@D)
+	sed 's#^schematic = .*#schematic = "$(PRE)/$*/{cell}.spice"#' $< > $@.tmp && mv $@.tmp $@
+$(PRE)/design/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc blocks/si_cell/si_cell.spice signoff/si_cell.toml hoard_bias/measure.py
 	mkdir -p $(@D)
 	signoff sim signoff/si_cell.toml $* --schematic > $(@:.csv=.out) || grep -q '^row .*missed' $(@:.csv=.out)
 	cp build/signoff/si_cell.sim.$*/spec/values.csv $@
-$(PRE)/nodummy/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc $(PRE)/nodummy/si_cell.spice $(PRE)/nodummy/si_cell.toml
-	signoff sim $(PRE)/nodummy/si_cell.toml $* --schematic > $(@:.csv=.out) || grep -q '^row .*missed' $(@:.csv=.out)
-	cp build/signoff/si_cell.sim.$*/spec/values.csv $@
-.NOTPARALLEL: $(PRE)/design/%.csv $(PRE)/nodummy/%.csv
+define PRE_FAULT
+$(PRE)/$(1)/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc $(PRE)/$(1)/si_cell.spice $(PRE)/$(1)/si_cell.toml hoard_bias/measure.py
+	signoff sim $(PRE)/$(1)/si_cell.toml $$* --schematic --samples 0 > $$(@:.csv=.out) || grep -q '^row .*missed' $$(@:.csv=.out)
+	cp build/signoff/si_cell.sim.$$*/spec/values.csv $$@
+endef
+$(foreach f,$(PRE_FAULTS),$(eval $(call PRE_FAULT,$(f))))
+PRE_CSV := $(foreach v,design $(PRE_FAULTS),$(PRE_BENCHES_$(v):%=$(PRE)/$(v)/%.csv))
+.NOTPARALLEL: $(PRE_CSV)
 prelayout: docs/si_cell/prelayout.md
-docs/si_cell/prelayout.md: $(PRE_BENCHES:%=$(PRE)/design/%.csv) $(PRE_BENCHES:%=$(PRE)/nodummy/%.csv) blocks/si_cell/prelayout_md.sh
+docs/si_cell/prelayout.md: $(PRE_CSV) blocks/si_cell/prelayout_md.sh
 	sh blocks/si_cell/prelayout_md.sh > $@.tmp && mv $@.tmp $@
+
+# --- mismatch: the offset bench with 300 fixed-seed samples at every point, on the extracted netlist,
+# then docs/si_cell/mc.md (mean, sigma, mean +- 3 sigma). Outside CI: 2,700 runs.
+.PHONY: mc
+mc: build/gds/si_cell.gds
+	mkdir -p build/mc
+	signoff sim signoff/si_cell.toml offset --samples 300 > build/mc/offset.out || grep -q '^row .*missed' build/mc/offset.out
+	sh blocks/si_cell/mc_md.sh > docs/si_cell/mc.md.tmp && mv docs/si_cell/mc.md.tmp docs/si_cell/mc.md
 
 # --- datasheet: the figures of the last `signoff run signoff/si_cell.toml`, beside the limits
 .PHONY: datasheet

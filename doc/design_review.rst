@@ -25,8 +25,8 @@ Held. With a 0.5 V source in place of the next cell, the gain error of the held 
 cell load. The offset, droop and supply benches were built with a second si_cell that samples in phi2
 as the load (blocks/si_cell/benches/common.inc), so their rows are judged with it. The phi2 headroom
 case (the held cell's X at the next cell's lowest V(G)) is in the design notes' operating-point
-section. The transfer bench (rows nonlinearity and gain) is not built yet; its pending row says it
-uses the same load. **Fixed for the built benches; the transfer bench is not built yet.**
+section. The transfer bench (rows nonlinearity and gain, blocks/si_cell/benches/transfer.sp) uses the
+same load. **Fixed: every si_cell bench reads the held output into a second si_cell.**
 
 3. A trim on the PTAT part alone misses the drift row and 10 uA when cold
 -------------------------------------------------------------------------
@@ -40,9 +40,9 @@ in docs/ref/requirements.md. **Not built yet.**
 Held. The memory current settles to 10 nA more slowly after the +10 to -10 uA step than after the
 -10 to +10 uA step: 217 against 196 ns (typ 27 C), 215 against 190 ns (slow -40 C), 220 against 204 ns
 (fast 85 C). Both are inside the 400 ns limit on the schematic; most of the time is the Miller
-amplifier's turn-off at 160 ns and the recovery after it. The settle bench is not built yet; its pending
-row (``si_cell:spec:settling``) says it runs both steps and prints the slower. **Not built yet (rule
-recorded).**
+amplifier's turn-off at 160 ns and the recovery after it. The settle bench (blocks/si_cell/benches/settle.sp)
+runs both steps in one run and prints the slower (docs/si_cell/datasheet.md gives each point's figure).
+**Fixed.**
 
 5. The reference outputs have no stated voltage range
 -----------------------------------------------------

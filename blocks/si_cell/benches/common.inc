@@ -7,11 +7,15 @@ vload vdd_load 0 {vdd}
 * bias currents into the cells' ibias inputs; the cell under test's is drawn from its own supply
 ibdut vdd_dut ibias_dut 5u
 ibload vdd_load ibias_load 5u
-* phases: a = sampling of xdut, b = sampling of xload; each high 480 ns, 20 ns gaps, 1 ns edges
+* phases: a = sampling of xdut, b = sampling of xload; each high 480 ns, 20 ns gaps, 1 ns edges.
+* ph2 (and ph2b) also starts high for the first 5 ns: at the operating point both cells sample, so no
+* memory gate floats. With xload's G floating (S1 off) the operating point at reltol = 1e-5 failed in
+* every DC method and fell back to ngspice's transient op, which failed outright in one mismatch sample.
+* From 6 ns on, ph2 repeats with the 1 us period (r=6n): low until 500 ns, high 501-980 ns.
 vph1 ph1 0 pulse({vdd} 0 479n 1n 1n 519n 1u)
 vph1b ph1b 0 pulse(0 {vdd} 479n 1n 1n 519n 1u)
-vph2 ph2 0 pulse(0 {vdd} 500n 1n 1n 479n 1u)
-vph2b ph2b 0 pulse({vdd} 0 500n 1n 1n 479n 1u)
+vph2 ph2 0 pwl(0 {vdd} 5n {vdd} 6n 0 500n 0 501n {vdd} 980n {vdd} 981n 0 1006n 0) r=6n
+vph2b ph2b 0 pwl(0 0 5n 0 6n {vdd} 500n {vdd} 501n 0 980n 0 981n {vdd} 1006n {vdd}) r=6n
 * Miller amplifier phases: on 10-160 ns into each cell's sampling phase, off well before it ends
 vpma pma 0 pulse(0 {vdd} 10n 1n 1n 150n 1u)
 vpmb pmb 0 pulse(0 {vdd} 510n 1n 1n 150n 1u)

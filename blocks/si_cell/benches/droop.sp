@@ -11,7 +11,8 @@ set num_threads=1
 foreach iin_a -10u 0 10u
   alterparam iin = $iin_a
   reset
-  tran 0.5n 3u
+  save i(vmeas)
+  tran 2n 3u
   let i_early = 1
   let i_late = -1
   meas tran i_early avg i(vmeas) from=2.595u to=2.605u

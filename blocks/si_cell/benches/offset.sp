@@ -6,7 +6,8 @@
 .include common.inc
 .control
 set num_threads=1
-tran 0.5n 3u
+save i(vmeas)
+tran 2n 3u
 * the held output: mean current out of xdut's out pin late in the third phi2 (2.80-2.95 us);
 * preset to a value that fails, so a measure that finds nothing prints a failing figure
 let iout = -1

@@ -9,7 +9,8 @@ set num_threads=1
 foreach iin_a -10u 0 10u
   alterparam iin = $iin_a
   reset
-  tran 0.5n 3u
+  save i(vdut)
+  tran 2n 3u
   let idd = 1
   meas tran idd avg i(vdut) from=2u to=3u
   let idd_ua = -idd * 1e6

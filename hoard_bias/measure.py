@@ -1,0 +1,263 @@
+"""Measurements of the si_cell benches that need more than ngspice's meas: the best straight line of the
+transfer and the settling search. signoff runs them as the `post` script of the transfer and settle
+benches (blocks/si_cell/benches/); each reads what its bench printed into the run's log (and, for settle,
+the V(G) waveform the bench wrote) and prints its figures as `name = number`.
+
+    python3 -m hoard_bias.measure transfer [RUN.log]
+    python3 -m hoard_bias.measure settle [RUN.log [settle_vg.txt]]
+
+Without file arguments it reads $SIGNOFF_DIR/run.log (and $SIGNOFF_DIR/settle_vg.txt). A missing file, a
+garbled line or a missing sample prints the figure's failing value and exits 1: a voided measurement is
+never a pass (DR4).
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+
+FULL_SCALE_NA = 10e3       # the specification's full-scale input, 10 uA: 0.5 % of it is 50 nA
+TRANSFER_STEPS = 21        # -10 .. +10 uA in 1 uA steps
+SETTLE_BAND_A = 10e-9      # 0.1 % of the 10 uA full scale
+SETTLE_STEP_A = 20e-6      # the settle bench's steps: -10 to +10 uA and back
+# failing values, printed when a measurement finds nothing
+FAIL_NONLINEARITY_PCT = 100.0
+FAIL_GAIN_ERR_PCT = -100.0
+FAIL_SETTLE_NS = 1000.0    # a whole clock period: more than any sampling phase
+
+
+class MeasureError(Exception):
+    """A log or waveform that does not hold what the bench should have written; the message is one line."""
+
+
+# ------------------------------------------------------------------------------------------------
+# transfer: best straight line
+# ------------------------------------------------------------------------------------------------
+
+def best_line(x: list[float], y: list[float]) -> tuple[float, float]:
+    """Least-squares line y = a + b x: returns (a, b)."""
+    n = len(x)
+    if n != len(y) or n < 3:
+        raise MeasureError(f"best line needs at least 3 pairs, got {n} x and {len(y)} y")
+    mx, my = sum(x) / n, sum(y) / n
+    sxx = sum((xi - mx) ** 2 for xi in x)
+    if sxx == 0:
+        raise MeasureError("best line: all inputs are equal")
+    b = sum((xi - mx) * (yi - my) for xi, yi in zip(x, y)) / sxx
+    return my - b * mx, b
+
+
+def nonlinearity_pct(x_na: list[float], y_na: list[float], full_scale_na: float = FULL_SCALE_NA) -> float:
+    """Largest deviation of y from its best straight line, in % of the full-scale input."""
+    a, b = best_line(x_na, y_na)
+    return max(abs(yi - (a + b * xi)) for xi, yi in zip(x_na, y_na)) / full_scale_na * 100.0
+
+
+def gain_err_pct(x_na: list[float], y_na: list[float]) -> float:
+    """Slope of y (the held output with the cell's inversion taken out) against x, less one, in %."""
+    return (best_line(x_na, y_na)[1] - 1.0) * 100.0
+
+
+# ------------------------------------------------------------------------------------------------
+# settle: the last time the memory current is outside the band
+# ------------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Step:
+    """One step of the settle bench, as it prints it (times in s, voltages in V, cal in A)."""
+    t0: float
+    tend: float
+    vg_start: float
+    vg_final: float
+    vg_cal: float
+    cal_a: float
+
+
+@dataclass(frozen=True)
+class Settle:
+    settle_s: float
+    why: str            # "settled", "never settles" or "no step"
+
+
+def settle_time(t: list[float], vg: list[float], step: Step,
+                step_a: float = SETTLE_STEP_A, band_a: float = SETTLE_BAND_A) -> Settle:
+    """Settling time of the memory current from its gate voltage V(G) against time.
+
+    The memory's transconductance at the final value is gm = cal_a / |vg_final - vg_cal|, so the band is
+    band_a / gm in V(G). The settling time runs from t0 to the point where |V(G) - vg_final| last comes
+    down through the band inside [t0, tend] (linear between samples). The whole window tend - t0 is
+    returned when V(G) is still outside the band at tend, and when the step did not happen: gm times the
+    V(G) change from vg_start to vg_final is less than half of step_a (a dead or stuck cell).
+    """
+    if len(t) != len(vg) or len(t) < 2:
+        raise MeasureError(f"settle needs a waveform, got {len(t)} times and {len(vg)} values")
+    if not step.tend > step.t0:
+        raise MeasureError(f"settle window ends ({step.tend}) before it starts ({step.t0})")
+    if step.cal_a <= 0:
+        raise MeasureError(f"settle calibration step {step.cal_a} A is not positive")
+    win = [(ti, vi) for ti, vi in zip(t, vg) if step.t0 <= ti <= step.tend]
+    if len(win) < 2 or win[0][0] - step.t0 > 0.01 * (step.tend - step.t0) \
+            or step.tend - win[-1][0] > 0.01 * (step.tend - step.t0):
+        raise MeasureError(f"the waveform does not cover the window {step.t0:g}..{step.tend:g} s")
+    window = step.tend - step.t0
+    dv_cal = abs(step.vg_final - step.vg_cal)
+    if dv_cal == 0 or step.cal_a / dv_cal * abs(step.vg_final - step.vg_start) < 0.5 * step_a:
+        return Settle(window, "no step")
+    band_v = band_a * dv_cal / step.cal_a
+    dev = [abs(vi - step.vg_final) for _, vi in win]
+    last_out = None
+    for k, d in enumerate(dev):
+        if d > band_v:
+            last_out = k
+    if last_out is None:
+        return Settle(0.0, "settled")
+    if last_out == len(win) - 1:
+        return Settle(window, "never settles")
+    (ta, _), (tb, _) = win[last_out], win[last_out + 1]
+    da, db = dev[last_out], dev[last_out + 1]
+    t_cross = ta + (tb - ta) * (da - band_v) / (da - db)
+    return Settle(t_cross - step.t0, "settled")
+
+
+# ------------------------------------------------------------------------------------------------
+# reading what the benches wrote
+# ------------------------------------------------------------------------------------------------
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_TRANSFER = re.compile(rf"^transfer_sample\s+(\d+)\s+({_NUM})\s+({_NUM})$")
+_SETTLE = re.compile(rf"^settle_step\s+(up|down)((?:\s+{_NUM}){{6}})$")
+
+
+def _lines(path: str) -> list[str]:
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, errors="replace") as f:
+        return [ln.strip() for ln in f]
+
+
+def _number(text: str, where: str) -> float:
+    v = float(text)
+    if not math.isfinite(v):
+        raise MeasureError(f"{where}: {text} is not finite")
+    return v
+
+
+def _tagged(path: str, tag: str, pattern: re.Pattern[str]) -> list[tuple[str, re.Match[str]]]:
+    """Each line of the log that starts with `tag`, matched by `pattern`; a line that does not match is an error."""
+    out = []
+    for n, ln in enumerate(_lines(path), start=1):
+        if ln.startswith(tag):
+            m = pattern.match(ln)
+            if not m:
+                raise MeasureError(f"{path}:{n}: garbled {tag} line: {ln!r}")
+            out.append((f"{path}:{n}", m))
+    return out
+
+
+def read_transfer(path: str) -> tuple[list[float], list[float]]:
+    """(x_na, y_na) from the lines 'transfer_sample J X_NA Y_NA' of a run log: J = 0..20, each once."""
+    got: dict[int, tuple[float, float]] = {}
+    for where, m in _tagged(path, "transfer_sample", _TRANSFER):
+        j = int(m.group(1))
+        if j in got or j >= TRANSFER_STEPS:
+            raise MeasureError(f"{where}: sample {j} is repeated or out of range")
+        got[j] = (_number(m.group(2), where), _number(m.group(3), where))
+    missing = [j for j in range(TRANSFER_STEPS) if j not in got]
+    if missing:
+        raise MeasureError(f"{path}: transfer samples missing: {missing}")
+    return [got[j][0] for j in range(TRANSFER_STEPS)], [got[j][1] for j in range(TRANSFER_STEPS)]
+
+
+def read_steps(path: str) -> dict[str, Step]:
+    """The lines 'settle_step DIR T0 TEND VG_START VG_FINAL VG_CAL CAL_UA', one for up and one for down."""
+    out: dict[str, Step] = {}
+    for where, m in _tagged(path, "settle_step", _SETTLE):
+        d = m.group(1)
+        if d in out:
+            raise MeasureError(f"{where}: the {d} step twice")
+        t0, tend, vs, vf, vc, cal_ua = (_number(x, where) for x in m.group(2).split())
+        out[d] = Step(t0, tend, vs, vf, vc, cal_ua * 1e-6)
+    for d in ("up", "down"):
+        if d not in out:
+            raise MeasureError(f"{path}: no line for the {d} step")
+    return out
+
+
+def read_waveform(path: str) -> tuple[list[float], list[float]]:
+    """Time and V(G) from ngspice's wrdata file (two columns, time ascending)."""
+    t: list[float] = []
+    v: list[float] = []
+    for n, ln in enumerate(_lines(path), start=1):
+        if not ln:
+            continue
+        parts = ln.split()
+        if len(parts) != 2:
+            raise MeasureError(f"{path}:{n}: expected two columns, got {ln!r}")
+        try:
+            ti, vi = (_number(p, f"{path}:{n}") for p in parts)
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: garbled line {ln!r}") from None
+        if t and ti < t[-1]:
+            raise MeasureError(f"{path}:{n}: time goes back")
+        t.append(ti)
+        v.append(vi)
+    if len(t) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    return t, v
+
+
+# ------------------------------------------------------------------------------------------------
+# command line: signoff's post script
+# ------------------------------------------------------------------------------------------------
+
+def _run_file(args: list[str], k: int, name: str) -> str:
+    if len(args) > k:
+        return args[k]
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasureError(f"no {name} given and SIGNOFF_DIR is not set")
+    return os.path.join(d, name)
+
+
+def transfer_main(args: list[str]) -> int:
+    try:
+        x, y = read_transfer(_run_file(args, 0, "run.log"))
+        nl, ge = nonlinearity_pct(x, y), gain_err_pct(x, y)
+    except MeasureError as e:
+        print(f"measure transfer: {e}", file=sys.stderr)
+        print(f"nonlinearity_pct = {FAIL_NONLINEARITY_PCT}")
+        print(f"gain_err_pct = {FAIL_GAIN_ERR_PCT}")
+        return 1
+    print(f"nonlinearity_pct = {nl:.6g}")
+    print(f"gain_err_pct = {ge:.6g}")
+    return 0
+
+
+def settle_main(args: list[str]) -> int:
+    try:
+        steps = read_steps(_run_file(args, 0, "run.log"))
+        t, vg = read_waveform(_run_file(args, 1, "settle_vg.txt"))
+        res = {d: settle_time(t, vg, s) for d, s in steps.items()}
+    except MeasureError as e:
+        print(f"measure settle: {e}", file=sys.stderr)
+        print(f"settle_ns = {FAIL_SETTLE_NS}")
+        return 1
+    for d in ("up", "down"):
+        print(f"# settle, {d} step: {res[d].settle_s * 1e9:.6g} ns ({res[d].why})")
+    print(f"settle_ns = {max(r.settle_s for r in res.values()) * 1e9:.6g}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in ("transfer", "settle"):
+        print("usage: python3 -m hoard_bias.measure transfer|settle [RUN.log [settle_vg.txt]]", file=sys.stderr)
+        return 2
+    return (transfer_main if argv[0] == "transfer" else settle_main)(argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,214 @@
+"""Short cases for hoard_bias/measure.py, the post script of the transfer and settle benches: a case just
+past each limit of the rows it feeds, both orders where it picks a worst, missing and garbled inputs that
+must fail, and hand calculations (a parabola's nonlinearity, a first-order step's 6.9 tau)."""
+
+import math
+
+import pytest
+
+from hoard_bias import measure as m
+
+X_NA = [-10000.0 + 1000.0 * j for j in range(21)]      # the transfer bench's inputs, in nA
+
+
+def parabola(height_na, slope=1.0):
+    """y = slope x + height (x / 10 uA)^2: a bow of `height_na` at both ends of the range."""
+    return [slope * x + height_na * (x / 10000.0) ** 2 for x in X_NA]
+
+
+# --- transfer -------------------------------------------------------------------------------------
+
+def test_parabola_by_hand():
+    # Hand calculation: on 21 even points over [-1, 1] the best line of x^2 is flat at its mean,
+    # 2 * 0.01 * (1 + 4 + ... + 100) / 21 = 7.7 / 21 = 0.36667; the largest deviation is at the ends,
+    # 1 - 0.36667 = 0.63333 of the bow. A 50 nA bow is then 31.667 nA = 0.31667 % of 10 uA.
+    assert m.nonlinearity_pct(X_NA, parabola(50.0)) == pytest.approx(0.316667, abs=1e-5)
+    assert m.gain_err_pct(X_NA, parabola(50.0)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_nonlinearity_just_past_the_limit():
+    # the row's limit is 0.5 % (50 nA): bows of 0.501 and 0.499 % by the hand formula above
+    bow = 50.0 / (1 - 7.7 / 21)
+    assert m.nonlinearity_pct(X_NA, parabola(bow * 1.002)) == pytest.approx(0.501, abs=1e-6)
+    assert m.nonlinearity_pct(X_NA, parabola(bow * 0.998)) == pytest.approx(0.499, abs=1e-6)
+    assert m.nonlinearity_pct(X_NA, parabola(-bow * 1.002)) > 0.5      # a bow of the other sign
+
+
+def test_gain_just_past_both_limits():
+    assert m.gain_err_pct(X_NA, parabola(0.0, slope=1.0201)) == pytest.approx(2.01)
+    assert m.gain_err_pct(X_NA, parabola(0.0, slope=0.9799)) == pytest.approx(-2.01)
+    assert m.gain_err_pct(X_NA, parabola(0.0, slope=1.0199)) == pytest.approx(1.99)
+
+
+def test_flat_and_inverted_transfers_fail_the_gain_row():
+    # DR4: a dead cell is a flat transfer; nonlinearity alone would pass it, the gain row may not
+    flat = [-3.0] * 21
+    assert m.nonlinearity_pct(X_NA, flat) == 0.0
+    assert m.gain_err_pct(X_NA, flat) == pytest.approx(-100.0)
+    # the inversion not taken out: slope -1
+    assert m.gain_err_pct(X_NA, [-x for x in X_NA]) == pytest.approx(-200.0)
+
+
+def test_nonlinearity_takes_the_larger_deviation_in_either_order():
+    # spikes of 30 and -60 nA at x = -7 and +7 uA, then swapped: the mirror image has the same
+    # largest deviation, which is the 60 nA spike's (less what the line takes of it), not the 30 nA one's
+    got = []
+    for first, second in ((30.0, -60.0), (-60.0, 30.0)):
+        y = list(X_NA)
+        y[3] += first
+        y[17] += second
+        got.append(m.nonlinearity_pct(X_NA, y))
+    assert got[0] == pytest.approx(got[1])
+    assert 0.5 < got[0] < 0.6          # 30 nA alone could not pass 0.30 %
+
+
+def write_transfer(tmp_path, lines):
+    p = tmp_path / "run.log"
+    p.write_text("\n".join(lines) + "\n")
+    return str(p)
+
+
+def good_transfer_lines():
+    return [f"transfer_sample {j} {x:g} {x * 1.001 + 3:g}" for j, x in enumerate(X_NA)]
+
+
+def test_transfer_main_reads_a_log(tmp_path, capsys):
+    assert m.main(["transfer", write_transfer(tmp_path, ["noise", *good_transfer_lines()])]) == 0
+    out = capsys.readouterr().out
+    figures = dict(ln.split(" = ") for ln in out.splitlines())
+    assert float(figures["gain_err_pct"]) == pytest.approx(0.1, abs=1e-4)
+    assert float(figures["nonlinearity_pct"]) < 1e-4      # a straight line, up to the printed digits
+
+
+@pytest.mark.parametrize("edit", ["drop", "garble", "twice", "nan", "no file"])
+def test_transfer_bad_logs_fail(tmp_path, capsys, edit):
+    lines = good_transfer_lines()
+    if edit == "drop":
+        del lines[7]
+    elif edit == "garble":
+        lines[7] = "transfer_sample 7 -3000 oops"
+    elif edit == "twice":
+        lines.append(lines[7])
+    elif edit == "nan":
+        lines[7] = "transfer_sample 7 -3000 nan"
+    path = write_transfer(tmp_path, lines) if edit != "no file" else str(tmp_path / "missing.log")
+    assert m.main(["transfer", path]) == 1
+    out = capsys.readouterr().out
+    assert "nonlinearity_pct = 100.0" in out and "gain_err_pct = -100.0" in out
+
+
+def test_transfer_without_log_or_signoff_dir_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert m.main(["transfer"]) == 1
+    assert "gain_err_pct = -100.0" in capsys.readouterr().out
+
+
+# --- settle ---------------------------------------------------------------------------------------
+
+GM = 200e-6           # memory transconductance of the synthetic cell, A/V
+T0, TEND = 2e-6, 2.48e-6
+
+
+def first_order(step_a, tau, up=True, dt=0.2e-9, t_from=1.5e-6, t_to=2.6e-6):
+    """V(G) of a first-order cell: a step of step_a at T0 through gm, time constant tau; and its Step."""
+    vs = 0.40
+    vf = vs + (step_a / GM if up else -step_a / GM)
+    vcal = vf - (1e-6 / GM if up else -1e-6 / GM)      # 1 uA less in magnitude
+    n = int(round((t_to - t_from) / dt))
+    t = [t_from + k * dt for k in range(n + 1)]
+    v = [vs if ti < T0 else vf - (vf - vs) * math.exp(-(ti - T0) / tau) for ti in t]
+    return t, v, m.Step(T0, TEND, vs, vf, vcal, 1e-6)
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_first_order_step_is_6_9_tau(up):
+    # Hand calculation (design notes, section 3): settling to 0.1 % of a full-scale step takes
+    # ln(1000) = 6.91 tau; the bench's 20 uA step to 10 nA takes ln(2000) = 7.60 tau.
+    tau = 10e-9
+    t, v, s = first_order(10e-6, tau, up)
+    r = m.settle_time(t, v, s, step_a=10e-6)
+    assert r.why == "settled"
+    assert r.settle_s == pytest.approx(math.log(1000) * tau, rel=2e-3)
+    t, v, s = first_order(20e-6, tau, up)
+    assert m.settle_time(t, v, s).settle_s == pytest.approx(math.log(2000) * tau, rel=2e-3)
+
+
+def test_settle_just_past_the_limit():
+    # the row's limit is 400 ns: tau chosen for 401 and 399 ns with the 20 uA step
+    for target in (401e-9, 399e-9):
+        t, v, s = first_order(20e-6, target / math.log(2000))
+        assert m.settle_time(t, v, s).settle_s == pytest.approx(target, rel=1e-3)
+
+
+def test_a_kick_late_in_the_phase_sets_the_time():
+    # DR2: the Miller amplifier's turn-off kick after the step has settled is inside the window
+    t, v, s = first_order(20e-6, 5e-9)
+    kick_at = T0 + 160e-9
+    v = [vi + (0.5e-6 / GM) * math.exp(-(ti - kick_at) / 5e-9) if ti >= kick_at else vi
+         for ti, vi in zip(t, v)]
+    r = m.settle_time(t, v, s)
+    assert r.settle_s == pytest.approx(160e-9 + 5e-9 * math.log(50), rel=5e-3)
+
+
+def test_never_settling_and_no_step_print_the_whole_window():
+    t, v, s = first_order(20e-6, 200e-9)
+    assert m.settle_time(t, v, s) == m.Settle(TEND - T0, "never settles")
+    t, v, s = first_order(20e-6, 5e-9)
+    stuck = [s.vg_start] * len(t)                  # a dead cell: V(G) never moves
+    dead = m.Step(T0, TEND, s.vg_start, s.vg_start, s.vg_start, 1e-6)
+    assert m.settle_time(t, stuck, dead) == m.Settle(TEND - T0, "no step")
+    small = m.Step(T0, TEND, s.vg_start, s.vg_start + 9.9e-6 / GM, s.vg_start + 8.9e-6 / GM, 1e-6)
+    assert m.settle_time(t, stuck, small).why == "no step"   # a 9.9 uA step: under half of 20 uA
+
+
+def write_settle(tmp_path, up_tau, down_tau, drop=None, garble=None):
+    tu, vu, su = first_order(20e-6, up_tau, True)
+    # the down step: the same shape 2 us later, from the up step's final value
+    td, vd, sd = first_order(20e-6, down_tau, False)
+    shift = 2e-6
+    t = tu + [ti + shift for ti in td if ti + shift > tu[-1]]
+    v = vu + [vi - sd.vg_start + su.vg_final for ti, vi in zip(td, vd) if ti + shift > tu[-1]]
+    lines = [f"settle_step up {su.t0:e} {su.tend:e} {su.vg_start:.9g} {su.vg_final:.9g} {su.vg_cal:.9g} 1",
+             f"settle_step down {sd.t0 + shift:e} {sd.tend + shift:e} {su.vg_final:.9g} "
+             f"{sd.vg_final - sd.vg_start + su.vg_final:.9g} {sd.vg_cal - sd.vg_start + su.vg_final:.9g} 1"]
+    wave = [f" {ti:.9e}  {vi:.9e} " for ti, vi in zip(t, v)]
+    if drop == "down":
+        del lines[1]
+    if garble == "step":
+        lines[0] = lines[0].replace(" 1", " one")
+    if garble == "wave":
+        wave[100] = " 2.0e-6 0.4 0.5"
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    (tmp_path / "settle_vg.txt").write_text("\n".join(wave) + "\n")
+    return [str(tmp_path / "run.log"), str(tmp_path / "settle_vg.txt")]
+
+
+@pytest.mark.parametrize("up_tau,down_tau", [(20e-9, 40e-9), (40e-9, 20e-9)])
+def test_settle_main_prints_the_slower_step_in_either_order(tmp_path, capsys, up_tau, down_tau):
+    assert m.main(["settle", *write_settle(tmp_path, up_tau, down_tau)]) == 0
+    out = capsys.readouterr().out
+    got = float(out.rsplit("settle_ns = ", 1)[1])
+    assert got == pytest.approx(math.log(2000) * 40, rel=3e-3)
+
+
+@pytest.mark.parametrize("bad", ["no down line", "garbled step", "garbled wave", "no wave", "no log"])
+def test_settle_bad_inputs_fail(tmp_path, capsys, bad):
+    args = write_settle(tmp_path, 20e-9, 20e-9,
+                        drop="down" if bad == "no down line" else None,
+                        garble={"garbled step": "step", "garbled wave": "wave"}.get(bad))
+    if bad == "no wave":
+        (tmp_path / "settle_vg.txt").unlink()
+    if bad == "no log":
+        (tmp_path / "run.log").unlink()
+    assert m.main(["settle", *args]) == 1
+    assert capsys.readouterr().out.strip().endswith("settle_ns = 1000.0")
+
+
+def test_settle_window_outside_the_waveform_fails():
+    t, v, s = first_order(20e-6, 10e-9, t_to=2.3e-6)       # the waveform stops before the window ends
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, v, s)
+
+
+def test_unknown_measurement_is_a_usage_error(capsys):
+    assert m.main(["nokind"]) == 2

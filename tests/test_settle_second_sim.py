@@ -1,0 +1,77 @@
+"""The settle bench's figure against a second measurement of the same run (typ, 27 C, the schematic).
+
+signoff runs the settle bench on the extracted netlist, where devices are renumbered, so the bench reads the
+memory gate V(G) and turns its error into a current with the memory's own gm (hoard_bias/measure.py). On the
+schematic M1's drain current can be read directly. This test runs the bench's own deck once on the schematic,
+with M1's drain current saved as well, and holds the V(G) figure to the drain-current figure, each step
+within 5 %: enough to catch a factor of 2 in the band, a swapped step or a wrong final value. It uses the
+simulator accuracy of signoff/si_cell.toml's [spice] options (reltol = 1e-5).
+"""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from hoard_bias import measure as m
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "blocks" / "si_cell" / "benches"
+ID = "@n.xdut.xm1.nsg13_lv_nmos[ids]"
+
+
+def kit_models() -> Path:
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (models / "models" / "cornerMOSlv.lib").is_file():
+        pytest.fail(f"the kit's ngspice models are not under {models}")      # a check that can't run fails
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return models
+
+
+def test_settle_from_gate_voltage_matches_the_drain_current(tmp_path):
+    ngs = kit_models()
+    shutil.copy(ngs / ".spiceinit", tmp_path / ".spiceinit")
+    shutil.copy(BENCHES / "common.inc", tmp_path / "common.inc")
+    body = (BENCHES / "settle.sp").read_text().splitlines()[1:]        # the deck without its title
+    head = ["* settle bench, typ 27 C, schematic, with M1's drain current saved"]
+    for lib, sec in (("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ")):
+        head.append(f".lib {ngs / 'models' / lib} {sec}")
+    head += [".option reltol=1e-5", ".temp 27", ".param vdd=1.2", f".include {ROOT / 'blocks/si_cell/si_cell.spice'}"]
+    deck = []
+    for ln in body:
+        if ln.startswith("save v(xdut.g)"):
+            ln = f"save v(xdut.g) {ID}"
+        if ln.startswith("wrdata settle_vg.txt"):
+            deck.append(ln)
+            ln = f"wrdata settle_id.txt {ID}"
+        deck.append(ln)
+    (tmp_path / "run.sp").write_text("\n".join(head + deck) + "\n")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True,
+                         text=True, timeout=600)
+    (tmp_path / "run.log").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, run.stderr[-2000:]
+
+    steps = m.read_steps(str(tmp_path / "run.log"))
+    t, vg = m.read_waveform(str(tmp_path / "settle_vg.txt"))
+    ti, i_d = m.read_waveform(str(tmp_path / "settle_id.txt"))
+
+    def at(x):                                       # drain current at time x, linear between samples
+        k = next(k for k, tk in enumerate(ti) if tk >= x)
+        return i_d[k - 1] + (i_d[k] - i_d[k - 1]) * (x - ti[k - 1]) / (ti[k] - ti[k - 1])
+
+    # the same steps read in current: start, final and a 1 uA calibration that makes gm = 1, so the band
+    # is 10 nA of drain current
+    finals = {"up": at(3.478e-6), "down": at(5.478e-6)}
+    starts = {"up": at(1.478e-6), "down": finals["up"]}
+    for d, s in steps.items():
+        by_vg = m.settle_time(t, vg, s)
+        direct = m.Step(s.t0, s.tend, starts[d], finals[d], finals[d] - 1e-6 * (1 if finals[d] > starts[d] else -1), 1e-6)
+        by_id = m.settle_time(ti, i_d, direct)
+        print(f"{d}: from V(G) {by_vg.settle_s * 1e9:.1f} ns, from the drain current {by_id.settle_s * 1e9:.1f} ns")
+        assert by_vg.why == by_id.why == "settled", (d, by_vg, by_id)
+        assert by_vg.settle_s == pytest.approx(by_id.settle_s, rel=0.05), (d, by_vg, by_id)
+        assert 100e-9 < by_id.settle_s < 400e-9          # the Miller turn-off at 160 ns is inside it

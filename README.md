@@ -50,7 +50,8 @@ The second-generation switched-current memory cell (regulated cascode, dummy swi
 | `make netlist` | blocks/si_cell/si_cell.spice from the xschem schematic (committed; signoff's [[rebuilt]] holds it equal to a fresh one) |
 | `make build/gds/si_cell.gds` | the layout, from blocks/si_cell/layout.py (klayout.db, the kit's PCells) |
 | `make signoff-si_cell` | both, then `signoff run signoff/si_cell.toml` |
-| `make prelayout` | the benches on the schematic, with and without the dummy switch: docs/si_cell/prelayout.md |
+| `make prelayout` | the benches on the schematic, for the design and for each layout fault drawn into the schematic: docs/si_cell/prelayout.md |
+| `make mc` | the offset bench with 300 fixed-seed mismatch samples at every point, extracted netlist: docs/si_cell/mc.md (outside CI) |
 | `make datasheet` | docs/si_cell/datasheet.md from the last sign-off run |
 | `make docs/si_cell/layout.png` | a picture of the layout |
 
@@ -60,7 +61,8 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
 
     blocks/      one folder per block (si_cell, ref): schematic, symbol, sized netlist, layout.py,
                  benches/, cace/
-    hoard_bias/  the tool (Python, standard library only)
+    hoard_bias/  the tool (Python, standard library only), with the benches' post scripts
+                 (measure.py: best line of the transfer, settling search) and reports
     signoff/     each block's sign-off file, the locked limits, pending (what is not built or not met)
     tests/       pytest cases, faults/ (deliberate test bugs), fixtures/
     docs/        datasheets and short reports, each naming the run that made its figures

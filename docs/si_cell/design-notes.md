@@ -197,9 +197,25 @@ What sets the settling figure is not the input step but A2's turn-off at 160 ns:
 0.11-0.45 V (run op) to vdd, 0.75-1.09 V, and puts C_M dV_m / C_G = 63-92 mV on G (hand with op values)
 while S1 is still closed, i.e. a current error of order gm dV_G = 7-30 uA that the loop then removes:
 t = 160 ns + tau ln(gm dV_G / 10 nA) = 186-237 ns over the 27 points (hand, small-signal; typ/27 C:
-196-219 ns), which agrees with the schematic probe of 190-220 ns noted in signoff/pending (the settle
-bench is not built yet). Margin to 400 ns: about 160 ns; an earlier phim turn-off would gain the same
-number of ns.
+196-219 ns), which agrees with the schematic probe of 190-220 ns of the second review (case 4). Margin to
+400 ns: about 160 ns; an earlier phim turn-off would gain the same number of ns.
+
+**The settle bench** (blocks/si_cell/benches/settle.sp, post script hoard_bias/measure.py) measures this on
+the extracted netlist, where devices are renumbered and M1's drain current can't be read. It reads V(G)
+instead: M1's drain is held by the regulated cascode, so its current is a function of V(G) alone, and near
+the final value an error dV_G is a current error gm dV_G. The bench measures that gm itself, at the final
+value of each step: 1 uA over the V(G) difference between the settled +10 uA and +9 uA samples (up step),
+and -10 and -9 uA (down step). The band is then 10 nA / gm in V(G) (about 30-60 uV). The settling time
+runs from the start of phi1's rising edge to the last time V(G) leaves that band before phi1 falls; the
+final value is V(G) at the end of the next sampling phase with the same input, so a slow creep within the
+480 ns phase is not taken as final. A step that does not happen (gm times the V(G) change under half of
+the 20 uA step) or that is still outside the band when phi1 falls prints the whole window, 480 ns.
+
+Second simulation (tests/test_settle_second_sim.py, typ/27 C, schematic, the bench's own deck with M1's
+drain current saved as well): up step 196.7 ns from V(G), 196.8 ns from the drain current; down step
+218.5 and 218.4 ns. Hand: 196-219 ns (above). The test holds the two within 5 %. Hand check of the
+search itself (tests/test_measure.py): a first-order step of 1000 times the band settles in
+ln(1000) tau = 6.91 tau, the bench's 20 uA step to 10 nA in ln(2000) tau = 7.60 tau.
 
 ## 4. Droop from gate leakage
 
@@ -299,3 +315,52 @@ Current (run op, xm): I(A2) = 2.2-7.0 uA over the nine points and the three inpu
 
 The supply bench (blocks/si_cell/benches/supply.sp, mean over one period) measured 36.4-39.3 uA over the
 nine points and three inputs, against the 60 uA limit: 21 uA of margin. A2 is 1-3 % of the mean supply.
+
+## 7. Simulator accuracy
+
+The held current is read to about 1 nA of a memory current of 10-30 uA, i.e. 1e-4 of it; V(G) must then be
+right to a few uV (gm = 120-330 uS). ngspice's default reltol is 1e-3: each time point's Newton iteration
+may stop with V(G) about 0.5 mV off, which is of order 100 nA of memory current. The transfer bench showed
+it: on the schematic at fast/27 C the residuals from the best line jumped from one 1 uA step to the next,
+and the figures moved with the time step by more than the effects measured.
+
+Table 5. transfer bench, schematic, fast/27 C (`signoff sim` with the bench's time step and [spice]
+options changed in a copy, build/explore/, 2026-12-22).
+
+| reltol | step | nonlinearity (%) | gain error (%) | line at zero input (nA) | largest jump between neighbouring residuals (nA) |
+|---|---|---|---|---|---|
+| 1e-3 (default) | 2 ns | 0.080 | -0.725 | 20.2 | 10.6 |
+| 1e-3 | 1 ns | 0.255 | -0.640 | 10.8 | 37.9 |
+| 1e-3 | 0.5 ns | 0.151 | -0.611 | 8.3 | 16.6 |
+| 1e-3 | 0.2 ns | 0.077 | -0.557 | 7.2 | 2.4 |
+| 1e-3 | 0.1 ns | 0.283 | -0.372 | 0.1 | 36.1 |
+| 1e-4 | 1 ns | 0.111 | -0.364 | -3.3 | 16.2 |
+| 1e-4 | 0.5 ns | 0.066 | -0.339 | -4.0 | 12.3 |
+| 1e-4 | 0.2 ns | 0.065 | -0.351 | -4.3 | 4.8 |
+| **1e-5** | **1 ns** | **0.023** | **-0.281** | **-8.8** | **1.4** |
+| 1e-5 | 0.5 ns | 0.025 | -0.279 | -8.8 | 1.9 |
+| 1e-5 | 0.2 ns | 0.027 | -0.280 | -8.8 | 1.5 |
+
+With reltol = 1e-5 the three steps agree within 0.004 % and 0.002 %, and the residuals are a smooth bow.
+So signoff/si_cell.toml sets [spice] options = "reltol=1e-5" for every bench, and the benches step at 1 ns
+(the settle bench's figure moved by at most 0.06 ns between 1 and 0.5 ns at the nine points, schematic).
+The cost is about the same as the default at 0.5 ns (22-24 s for this bench on the schematic); the
+benches then went to 2 ns steps with only the measured vectors saved (the transfer moved by at most
+0.6 nA between 1 and 2 ns, the offset of one extracted sample by 0.08 nA), which cut an extracted offset
+run from 9.8 to 5.7 s.
+
+The first sign-off's figures were made at the default reltol. Of the extracted offset, 42-79 nA then,
+41-74 nA now (offset_mc's widest 83.9 nA both times; docs/si_cell/datasheet.md): most of it is the
+layout's coupling to G, not numerical. The schematic offset moved more, from -2.7..+15.4 nA to the
+figures of docs/si_cell/prelayout.md.
+
+**The operating point.** At reltol = 1e-5 the bench's operating point failed in every DC method (gmin and
+source stepping) and fell back to ngspice's transient op in 219 of 369 offset runs, and in one mismatch
+sample (fast/27 C, seed 18) that failed too, so the run gave no figure. The cause is the load cell's G: at
+t = 0 the load holds (its S1 is off), and its G has no DC path but leakage. The benches' phases
+(blocks/si_cell/benches/common.inc) now start with ph2 high for the first 5 ns as well, so at the
+operating point both cells sample and both gates are diode-connected; gmin stepping then converges
+(that sample: offset 61.9 nA, against 65.5 nA through the transient op and 61.3 nA at reltol 1e-4).
+From 6 ns on the phases are as before. The held output still moves by about +-2.5 nA from one period to
+the next in that sample (66.5, 61.8, 62.8, 66.4 nA in periods 1-4); the benches read period 2 (offset,
+droop) and each period once (transfer), so this is part of their figures.
