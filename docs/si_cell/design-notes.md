@@ -351,8 +351,8 @@ run from 9.8 to 5.7 s.
 
 The first sign-off's figures were made at the default reltol. Of the extracted offset, 42-79 nA then,
 41-74 nA now (offset_mc's widest 83.9 nA both times; docs/si_cell/datasheet.md): most of it is the
-layout's coupling to G, not numerical. The schematic offset moved more, from -2.7..+15.4 nA to the
-figures of docs/si_cell/prelayout.md.
+layout's coupling to G, not numerical. The schematic offset moved more, from -2.7..+15.4 nA to
+-11.6..+1.3 nA (docs/si_cell/prelayout.md, `make prelayout` at commit 7d2d3af).
 
 **The operating point.** At reltol = 1e-5 the bench's operating point failed in every DC method (gmin and
 source stepping) and fell back to ngspice's transient op in 219 of 369 offset runs, and in one mismatch
@@ -364,3 +364,29 @@ operating point both cells sample and both gates are diode-connected; gmin stepp
 From 6 ns on the phases are as before. The held output still moves by about +-2.5 nA from one period to
 the next in that sample (66.5, 61.8, 62.8, 66.4 nA in periods 1-4); the benches read period 2 (offset,
 droop) and each period once (transfer), so this is part of their figures.
+
+## 8. The layout faults m1_short_l and a1_to_gate
+
+Both faults were drawn into the schematic netlist and run at the nine points before they were planted in
+the layout (`make prelayout`, docs/si_cell/prelayout.md, commit 7d2d3af), then planted as [[fault]]s of
+signoff/si_cell.toml (tests/faults/m1_short_l.patch, tests/faults/a1_to_gate.patch).
+
+**M1 at the kit's minimum length** (0.13 um in place of 1 um, same W and fingers), aimed at nonlinearity.
+A second-generation cell samples and holds with the same transistor, so M1's own square law cancels; what
+is left of M1 in the transfer is its output conductance times the change of its drain voltage between
+sampling and holding. The regulated cascode (A1 holding D through M2) keeps that change small, which is
+the cascode's purpose, so a larger g_ds of M1 changes little. On the schematic the fault moves the
+nonlinearity by -0.030 to +0.049 % of full scale over the nine points; its largest figure is 0.080 %
+(fast, 85 C), the design's own 0.083 % (typ, 85 C). On the extracted netlist (faults check of
+`signoff run signoff/si_cell.toml`, docs/si_cell/datasheet.md names the run) it reads at most 0.212 %
+(slow, -40 C) against the design's 0.127 %: met, with 0.288 % of full scale (29 nA) to the 0.5 % limit.
+The fault is not caught. As DR3 says, it is aimed at a row the design protects; it stands in
+signoff/pending (`si_cell:faults:m1_short_l`) with this margin, and the design is not weakened to catch it.
+
+**A1's output shorted to G**, the dead cell of DR4. XM2's gate and A1's output then sit on G: the cascode
+no longer regulates D, and A1 drives the memory gate during sampling. On the schematic the offset is
+17.3-22.6 uA and the gain error -63 to -102 % at all nine points; the nonlinearity row misses at only 4 of
+the 9 (0.086-5.8 %), which is DR4's point: a nearly flat transfer fits a straight line well. The fault is
+aimed at the gain row (fails = "spec:gain"), and the sign-off run catches it there at all nine points of
+the extracted netlist. It breaks the offset row just as clearly; one row is enough for the catch, and
+the gain row is the one DR4 added for this case.
