@@ -104,6 +104,7 @@ mc: build/gds/si_cell.gds
 	sh blocks/si_cell/mc_md.sh > docs/si_cell/mc.md.tmp && mv docs/si_cell/mc.md.tmp docs/si_cell/mc.md
 
 # --- datasheet: the figures of the last `signoff run signoff/si_cell.toml`, beside the limits
+# (RUN_COMMIT=abc1234 names the run's commit when it is not the checkout's)
 .PHONY: datasheet
 datasheet:
-	sh blocks/si_cell/datasheet_md.sh > docs/si_cell/datasheet.md.tmp && mv docs/si_cell/datasheet.md.tmp docs/si_cell/datasheet.md
+	RUN_COMMIT=$(RUN_COMMIT) sh blocks/si_cell/datasheet_md.sh > docs/si_cell/datasheet.md.tmp && mv docs/si_cell/datasheet.md.tmp docs/si_cell/datasheet.md

@@ -5,9 +5,15 @@
 set -eu
 run=build/signoff/si_cell
 [ -f $run/report.json ] && [ -f $run/spec/values.csv ] || { echo "datasheet: no signoff run in $run" >&2; exit 1; }
-commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
-dirty=$(git status --porcelain -- blocks signoff tests 2>/dev/null | head -n 1)
-[ -n "$dirty" ] && commit="$commit with uncommitted changes"
+# RUN_COMMIT names the commit the run was made at, when the datasheet is written at a later one
+# (make datasheet RUN_COMMIT=abc1234); without it, the checkout as it stands now.
+if [ -n "${RUN_COMMIT:-}" ]; then
+  commit=$RUN_COMMIT
+else
+  commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
+  dirty=$(git status --porcelain -- blocks signoff tests 2>/dev/null | head -n 1)
+  [ -n "$dirty" ] && commit="$commit with uncommitted changes"
+fi
 when=$(date -u -r $run/report.json +%Y-%m-%d)
 summary=$(python3 - "$run/report.json" <<'PY'
 import json, sys
@@ -15,6 +21,10 @@ r = json.load(open(sys.argv[1]))
 print(f"signoff {r['version']}, verdict {r['verdict']}")
 for name, c in r["checks"].items():
     print(f"- {name}: {c['status']}")
+    if name == "faults":
+        for it in c.get("items", []):
+            print(f"  - fault {it['name']}: {it['status']}, {it['text']}"
+                  + (f" (pending: {it['pending']})" if it.get("pending") else ""))
 figs = r.get("figures", {})
 print("- figures: " + ", ".join(f"{k} = {v:.4g}" for k, v in figs.items()))
 PY
