@@ -96,12 +96,15 @@ docs/si_cell/prelayout.md: $(PRE_CSV) blocks/si_cell/prelayout_md.sh
 	sh blocks/si_cell/prelayout_md.sh > $@.tmp && mv $@.tmp $@
 
 # --- mismatch: the offset bench with 300 fixed-seed samples at every point, on the extracted netlist,
-# then docs/si_cell/mc.md (mean, sigma, mean +- 3 sigma). Outside CI: 2,700 runs.
-.PHONY: mc
+# then docs/si_cell/mc.md (mean, sigma, mean +- 3 sigma). Outside CI: 2,700 runs. `make mc-report
+# RUN_COMMIT=abc1234` rewrites the file from runs made at that commit.
+.PHONY: mc mc-report
 mc: build/gds/si_cell.gds
 	mkdir -p build/mc
 	signoff sim signoff/si_cell.toml offset --samples 300 > build/mc/offset.out || grep -q '^row .*missed' build/mc/offset.out
-	sh blocks/si_cell/mc_md.sh > docs/si_cell/mc.md.tmp && mv docs/si_cell/mc.md.tmp docs/si_cell/mc.md
+	$(MAKE) mc-report
+mc-report:
+	RUN_COMMIT=$(RUN_COMMIT) sh blocks/si_cell/mc_md.sh > docs/si_cell/mc.md.tmp && mv docs/si_cell/mc.md.tmp docs/si_cell/mc.md
 
 # --- datasheet: the figures of the last `signoff run signoff/si_cell.toml`, beside the limits
 # (RUN_COMMIT=abc1234 names the run's commit when it is not the checkout's)

@@ -36,9 +36,10 @@ Set-up and tests:
 does the same set-up, then runs the test command `make test` (pytest, every block's views, every
 block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 29 min 56 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 5b62d6d, empty HOME, 2026-12-22 (SIGNOFF OPEN, 27 pytest cases passed; the si_cell sign-off's
-spec check took 29 min of it; peak memory 0.4 GB). The limit is 60 minutes on a 2-core machine.
+CI time on two cores: 33 min 0 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit 6b39da3, empty HOME, 2026-12-22 (SIGNOFF OPEN, 65 pytest cases passed; of the si_cell sign-off,
+the spec check took 25 min 29 s and the faults check 7 min 7 s; peak memory 0.4 GB). The limit is 60
+minutes on a 2-core machine.
 
 ## si_cell
 

@@ -45,6 +45,17 @@ W/L in um; m = multiplier.
 - **offset**: `make -C docs/si_cell/op offsets` (build/si_cell_op/offset.txt), 2026-12-22:
   blocks/si_cell/benches/offset.sp at the nine points, on the netlist as it stands and with S1d's gate
   on vss (the fault dummy_open of tests/faults/dummy_open.patch, made on the netlist).
+- **prelayout**: `make prelayout` at commit 7d2d3af (docs/si_cell/prelayout.md): every bench on the
+  schematic at the nine points, and the three layout faults drawn into the schematic.
+- **accuracy**: `sh blocks/si_cell/probes/accuracy.sh` at commit c9b759b (docs/si_cell/accuracy.md).
+- **second simulation of the settle figure**: `python3 -m pytest tests/test_settle_second_sim.py`
+  (typ/27 C, schematic).
+- **sign-off**: `signoff run signoff/si_cell.toml` at commit 7d2d3af (docs/si_cell/datasheet.md).
+- **mc**: `make mc` at commit f4d9232 (docs/si_cell/mc.md): the offset bench, extracted netlist, 300
+  fixed-seed samples at each of the nine points. sigma is 1.45-3.67 nA and mean +- 3 sigma lies within
+  37.6..83.2 nA: the offset is almost all systematic (the layout's coupling to G), as a cell that samples
+  and holds with one transistor leaves little of its own mismatch. hoard_bias/mc.py's sigma agrees with
+  the one signoff prints for the same runs (2.99 and 2.89 nA at fast, 27 and 85 C).
 
 ## 1. Operating point at 1.2 V (phi1, sampling)
 
@@ -213,7 +224,7 @@ the 20 uA step) or that is still outside the band when phi1 falls prints the who
 
 Second simulation (tests/test_settle_second_sim.py, typ/27 C, schematic, the bench's own deck with M1's
 drain current saved as well): up step 196.7 ns from V(G), 196.8 ns from the drain current; down step
-218.5 and 218.4 ns. Hand: 196-219 ns (above). The test holds the two within 5 %. Hand check of the
+218.5 and 218.3 ns (run at commit c9b759b). Hand: 196-219 ns (above). The test holds the two within 5 %. Hand check of the
 search itself (tests/test_measure.py): a first-order step of 1000 times the band settles in
 ln(1000) tau = 6.91 tau, the bench's 20 uA step to 10 nA in ln(2000) tau = 7.60 tau.
 
@@ -324,30 +335,21 @@ may stop with V(G) about 0.5 mV off, which is of order 100 nA of memory current.
 it: on the schematic at fast/27 C the residuals from the best line jumped from one 1 uA step to the next,
 and the figures moved with the time step by more than the effects measured.
 
-Table 5. transfer bench, schematic, fast/27 C (`signoff sim` with the bench's time step and [spice]
-options changed in a copy, build/explore/, 2026-12-22).
+Table 5 is docs/si_cell/accuracy.md (`sh blocks/si_cell/probes/accuracy.sh`, commit c9b759b): the
+transfer bench on the schematic at fast/27 C, with reltol 1e-3 (the default), 1e-4 and 1e-5 and time steps
+from 2 ns down to 0.1 ns. At 1e-3 the nonlinearity reads 0.077-0.296 % and the gain error -0.37 to
+-0.72 % depending on the step, with jumps of up to 41 nA between neighbouring residuals; at 1e-4 still
+0.058-0.069 % and jumps of 5-12 nA; at 1e-5 0.020-0.024 % and -0.277 to -0.280 % at every step from
+2 ns to 0.2 ns, with jumps under 2 nA.
 
-| reltol | step | nonlinearity (%) | gain error (%) | line at zero input (nA) | largest jump between neighbouring residuals (nA) |
-|---|---|---|---|---|---|
-| 1e-3 (default) | 2 ns | 0.080 | -0.725 | 20.2 | 10.6 |
-| 1e-3 | 1 ns | 0.255 | -0.640 | 10.8 | 37.9 |
-| 1e-3 | 0.5 ns | 0.151 | -0.611 | 8.3 | 16.6 |
-| 1e-3 | 0.2 ns | 0.077 | -0.557 | 7.2 | 2.4 |
-| 1e-3 | 0.1 ns | 0.283 | -0.372 | 0.1 | 36.1 |
-| 1e-4 | 1 ns | 0.111 | -0.364 | -3.3 | 16.2 |
-| 1e-4 | 0.5 ns | 0.066 | -0.339 | -4.0 | 12.3 |
-| 1e-4 | 0.2 ns | 0.065 | -0.351 | -4.3 | 4.8 |
-| **1e-5** | **1 ns** | **0.023** | **-0.281** | **-8.8** | **1.4** |
-| 1e-5 | 0.5 ns | 0.025 | -0.279 | -8.8 | 1.9 |
-| 1e-5 | 0.2 ns | 0.027 | -0.280 | -8.8 | 1.5 |
-
-With reltol = 1e-5 the three steps agree within 0.004 % and 0.002 %, and the residuals are a smooth bow.
-So signoff/si_cell.toml sets [spice] options = "reltol=1e-5" for every bench, and the benches step at 1 ns
-(the settle bench's figure moved by at most 0.06 ns between 1 and 0.5 ns at the nine points, schematic).
-The cost is about the same as the default at 0.5 ns (22-24 s for this bench on the schematic); the
-benches then went to 2 ns steps with only the measured vectors saved (the transfer moved by at most
-0.6 nA between 1 and 2 ns, the offset of one extracted sample by 0.08 nA), which cut an extracted offset
-run from 9.8 to 5.7 s.
+With reltol = 1e-5 the four steps agree within 0.004 % and 0.003 %, and the residuals are a smooth bow.
+So signoff/si_cell.toml sets [spice] options = "reltol=1e-5" for every bench. The transfer, offset, droop
+and supply benches step at 2 ns and save only the vectors they measure; the settle bench steps at 1 ns.
+Those choices rest on runs that were not kept (copies of the benches and of one extracted run folder,
+build/explore/ and a scratch folder, 2026-12-22): the settle figure moved by at most 0.06 ns between 1 and
+0.5 ns at the nine schematic points; one extracted offset sample (fast/27 C, seed 18) moved by 0.08 nA
+between 1 and 2 ns, and its run took 5.7 s at 2 ns with only i(vmeas) saved against 9.8 s at 1 ns with
+every vector.
 
 The first sign-off's figures were made at the default reltol. Of the extracted offset, 42-79 nA then,
 41-74 nA now (offset_mc's widest 83.9 nA both times; docs/si_cell/datasheet.md): most of it is the
@@ -360,7 +362,8 @@ sample (fast/27 C, seed 18) that failed too, so the run gave no figure. The caus
 t = 0 the load holds (its S1 is off), and its G has no DC path but leakage. The benches' phases
 (blocks/si_cell/benches/common.inc) now start with ph2 high for the first 5 ns as well, so at the
 operating point both cells sample and both gates are diode-connected; gmin stepping then converges
-(that sample: offset 61.9 nA, against 65.5 nA through the transient op and 61.3 nA at reltol 1e-4).
+(that sample, run alone from a copy of its folder: offset 61.9 nA, against 65.5 nA through the transient
+op and 61.3 nA at reltol 1e-4).
 From 6 ns on the phases are as before. The held output still moves by about +-2.5 nA from one period to
 the next in that sample (66.5, 61.8, 62.8, 66.4 nA in periods 1-4); the benches read period 2 (offset,
 droop) and each period once (transfer), so this is part of their figures.
