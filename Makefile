@@ -38,12 +38,17 @@ netlist: build/netlist/si_cell.spice
 	cp $< blocks/si_cell/si_cell.spice
 
 # --- layout (klayout.db) -- rule owned by the layout work
+# The kit's PCell library writes a preprocessed module under a fixed name in the temporary folder
+# ($TMPDIR/via_stack_code_pre.py) each time it loads, and deletes it; two KLayout runs at once (signoff
+# builds its faults' layouts side by side) then read each other's half-written or deleted file. Each
+# run gets its own TMPDIR.
+KLAYOUT_RUN = t=$$(mktemp -d) && trap 'rm -rf "$$t"' EXIT && TMPDIR="$$t" klayout -zz -r
 build/gds/si_cell.gds: blocks/si_cell/layout.py blocks/si_cell/si_cell.spice
 	mkdir -p build/gds
-	klayout -zz -r blocks/si_cell/layout.py
+	$(KLAYOUT_RUN) blocks/si_cell/layout.py
 docs/si_cell/layout.png: blocks/si_cell/layout_png.py build/gds/si_cell.gds
 	mkdir -p docs/si_cell
-	klayout -zz -r blocks/si_cell/layout_png.py
+	$(KLAYOUT_RUN) blocks/si_cell/layout_png.py
 
 signoff-si_cell: si_cell
 	signoff run signoff/si_cell.toml -v
