@@ -36,10 +36,11 @@ Set-up and tests:
 does the same set-up, then runs the test command `make test` (pytest, every block's views, every
 block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 33 min 0 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 6b39da3, empty HOME, 2026-12-22 (SIGNOFF OPEN, 65 pytest cases passed; of the si_cell sign-off,
-the spec check took 25 min 29 s and the faults check 7 min 7 s; peak memory 0.4 GB). The limit is 60
-minutes on a 2-core machine.
+CI time on two cores: 25 min 0 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit 9eb2dd2, empty HOME, 2026-12-22, with the machine's other cores idle (SIGNOFF OPEN, 65 pytest
+cases passed; of the si_cell sign-off, the spec check took 18 min 55 s and the faults check 5 min 52 s;
+peak memory 0.4 GB). The same run of commit 6b39da3, with the other six cores busy with simulations,
+took 33 min 0 s. The limit is 60 minutes on a 2-core machine.
 
 ## si_cell
 
