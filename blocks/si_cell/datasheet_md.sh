@@ -7,13 +7,7 @@ run=build/signoff/si_cell
 [ -f $run/report.json ] && [ -f $run/spec/values.csv ] || { echo "datasheet: no signoff run in $run" >&2; exit 1; }
 # RUN_COMMIT names the commit the run was made at, when the datasheet is written at a later one
 # (make datasheet RUN_COMMIT=abc1234); without it, the checkout as it stands now.
-if [ -n "${RUN_COMMIT:-}" ]; then
-  commit=$RUN_COMMIT
-else
-  commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
-  dirty=$(git status --porcelain -- blocks signoff tests 2>/dev/null | head -n 1)
-  [ -n "$dirty" ] && commit="$commit with uncommitted changes"
-fi
+commit=$(sh blocks/si_cell/run_commit.sh blocks signoff tests)
 when=$(date -u -r $run/report.json +%Y-%m-%d)
 summary=$(python3 - "$run/report.json" <<'PY'
 import json, sys

@@ -5,13 +5,7 @@
 set -eu
 runs=build/signoff/si_cell.sim.offset/spec/offset
 # RUN_COMMIT names the commit the runs were made at, when this is written at a later one
-if [ -n "${RUN_COMMIT:-}" ]; then
-  commit=$RUN_COMMIT
-else
-  commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
-  dirty=$(git status --porcelain -- blocks signoff 2>/dev/null | head -n 1)
-  [ -n "$dirty" ] && commit="$commit with uncommitted changes in blocks/ or signoff/"
-fi
+commit=$(sh blocks/si_cell/run_commit.sh blocks signoff)
 when=$(date -u +%Y-%m-%d)
 cat <<TXT
 # si_cell: offset over mismatch, 300 samples

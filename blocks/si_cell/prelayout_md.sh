@@ -4,9 +4,7 @@
 # figure beside its limit (hoard_bias.report). Run by `make prelayout`; the file it writes is generated.
 set -eu
 pre=build/prelayout
-commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
-dirty=$(git status --porcelain -- blocks signoff 2>/dev/null | head -n 1)
-[ -n "$dirty" ] && commit="$commit with uncommitted changes in blocks/ or signoff/"
+commit=$(sh blocks/si_cell/run_commit.sh blocks signoff)
 when=$(date -u +%Y-%m-%d)
 cat <<TXT
 # si_cell: pre-layout proof

@@ -7,9 +7,7 @@
 set -eu
 out=build/probes/accuracy
 mkdir -p $out
-commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
-dirty=$(git status --porcelain -- blocks signoff 2>/dev/null | head -n 1)
-[ -n "$dirty" ] && commit="$commit with uncommitted changes in blocks/ or signoff/"
+commit=$(sh blocks/si_cell/run_commit.sh blocks signoff)
 when=$(date -u +%Y-%m-%d)
 settings="1e-3:2n 1e-3:1n 1e-3:0.5n 1e-3:0.2n 1e-3:0.1n 1e-4:1n 1e-4:0.5n 1e-4:0.2n 1e-5:2n 1e-5:1n 1e-5:0.5n 1e-5:0.2n"
 for s in $settings; do
