@@ -6,7 +6,7 @@ KIT_XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all si_cell signoff-si_cell test prelayout
+.PHONY: all si_cell signoff-si_cell test prelayout gmid gmid-ci perf-gmid
 all: si_cell
 
 si_cell: build/netlist/si_cell.spice build/gds/si_cell.gds
@@ -53,11 +53,25 @@ docs/si_cell/layout.png: blocks/si_cell/layout_png.py build/gds/si_cell.gds
 signoff-si_cell: si_cell
 	signoff run signoff/si_cell.toml -v
 
-# The README's test command: pytest, every block's views, every block's sign-off.
+# The README's test command: pytest, the CI gm/ID tables, every block's views, every block's sign-off.
 test:
 	python3 -m pytest -q
+	$(MAKE) gmid-ci
 	$(MAKE) si_cell
 	signoff run signoff/si_cell.toml -v
+
+# --- gm/ID tables (hoard-bias gmid): build/gmid/DEVICE_CORNER.csv and .png. `make gmid` is the full grid at
+# -40, 27 and 85 C; `make gmid-ci` the coarse grid at 27 C that CI runs; `make perf-gmid` the benchmark,
+# docs/perf/gmid.md, which also runs the full grid (pin it with taskset to time it on fewer cores).
+GMID := python3 -m hoard_bias gmid --dev sg13_lv_nmos,sg13_lv_pmos --corners typ,slow,fast
+gmid:
+	$(GMID) --temps -40,27,85 --grid full
+gmid-ci:
+	$(GMID) --temps 27 --grid ci
+perf-gmid:
+	mkdir -p docs/perf
+	python3 -m hoard_bias.perf_gmid --grid full --temps -40,27,85 $(if $(JOBS),-j $(JOBS)) > docs/perf/gmid.md.tmp
+	mv docs/perf/gmid.md.tmp docs/perf/gmid.md
 
 # --- pre-layout proof (DR1, DR3): the benches on the schematic at every corner and temperature of the
 # limits, for the design and for each layout fault drawn into the schematic, then docs/si_cell/prelayout.md.

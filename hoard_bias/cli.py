@@ -1,18 +1,25 @@
 """Command line of hoard-bias: one subcommand per step of the flow
 ("hoard-bias: architecture", section 3, The tool).
 
-No command is built yet: each says so in one line on stderr and exits with EXIT_NOT_BUILT.
+Built: gmid. Each other command says that it is not built yet in one line on stderr and exits with
+EXIT_NOT_BUILT. A built command that meets bad input, a missing tool or kit, or a failed simulation
+prints one line, "hoard-bias COMMAND: why", and exits 1; argparse's usage errors exit 2.
 """
 
 import argparse
+import re
+import shlex
 import sys
 
-from hoard_bias import __version__
+from hoard_bias import __version__, gmid
+from hoard_bias.errors import HoardError
 
 PROG = "hoard-bias"
 
-# argparse exits 2 on a usage error; 3 says the command exists but is not built yet.
+# argparse exits 2 on a usage error; 3 says the command exists but is not built yet; 1 is a failure.
 EXIT_NOT_BUILT = 3
+EXIT_FAIL = 1
+BUILT = {"gmid": gmid}
 
 # Subcommand and its one-line help, in the order of the flow.
 COMMANDS = {
@@ -32,16 +39,46 @@ def build_parser() -> argparse.ArgumentParser:
     parser.add_argument("--version", action="version", version=f"{PROG} {__version__}")
     sub = parser.add_subparsers(dest="command", metavar="command", required=True)
     for name, help_line in COMMANDS.items():
-        sub.add_parser(name, help=help_line, description=help_line)
+        p = sub.add_parser(name, help=help_line, description=help_line)
+        if name in BUILT:
+            BUILT[name].add_arguments(p)
     return parser
 
 
+def join_negative_values(argv: list[str]) -> list[str]:
+    """`--temps -40,27,85` as `--temps=-40,27,85`: argparse takes a value that starts with '-' and is
+    not a plain number for an option."""
+    out: list[str] = []
+    i = 0
+    while i < len(argv):
+        a = argv[i]
+        if a == "--temps" and i + 1 < len(argv) and re.match(r"-[\d.]", argv[i + 1]):
+            out.append(f"{a}={argv[i + 1]}")
+            i += 2
+            continue
+        out.append(a)
+        i += 1
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
     parser = build_parser()
-    # Further arguments belong to commands not built yet: accept them and ignore them.
-    args, _rest = parser.parse_known_args(argv)
-    print(f"{PROG} {args.command}: not built yet", file=sys.stderr)
-    return EXIT_NOT_BUILT
+    # Arguments of commands not built yet are accepted and ignored; a built command's are checked.
+    args, rest = parser.parse_known_args(join_negative_values(argv))
+    if args.command not in BUILT:
+        print(f"{PROG} {args.command}: not built yet", file=sys.stderr)
+        return EXIT_NOT_BUILT
+    if rest:
+        parser.error(f"unrecognized arguments: {' '.join(rest)}")
+    try:
+        return BUILT[args.command].run(args, shlex.join([PROG, *argv]))
+    except HoardError as e:
+        print(f"{PROG} {args.command}: {e}", file=sys.stderr)
+        return EXIT_FAIL
+    except KeyboardInterrupt:
+        print(f"{PROG} {args.command}: interrupted", file=sys.stderr)
+        return EXIT_FAIL
 
 
 if __name__ == "__main__":

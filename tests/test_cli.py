@@ -1,4 +1,4 @@
-"""The command line: every planned command exists and says it is not built yet."""
+"""The command line: every planned command exists; those not built yet say so."""
 
 import subprocess
 import sys
@@ -6,9 +6,10 @@ import sys
 import pytest
 
 from hoard_bias import __version__
-from hoard_bias.cli import COMMANDS, EXIT_NOT_BUILT, main
+from hoard_bias.cli import COMMANDS, EXIT_NOT_BUILT, join_negative_values, main
 
 PLANNED = ["gmid", "size", "trim", "rsd", "check"]
+NOT_BUILT = ["size", "trim", "rsd", "check"]
 
 
 def run(*args):
@@ -20,7 +21,7 @@ def test_commands_are_the_plans():
     assert list(COMMANDS) == PLANNED
 
 
-@pytest.mark.parametrize("cmd", PLANNED)
+@pytest.mark.parametrize("cmd", NOT_BUILT)
 def test_not_built_yet(cmd):
     r = run(cmd, "--dev", "x")  # further arguments are accepted and ignored
     assert r.returncode == EXIT_NOT_BUILT != 0
@@ -41,3 +42,27 @@ def test_version(capsys):
         main(["--version"])
     assert exc.value.code == 0
     assert capsys.readouterr().out.strip() == f"hoard-bias {__version__}"
+
+
+def test_gmid_is_built_and_checks_its_arguments():
+    r = run("gmid", "--dev", "sg13_lv_nmos")  # --corners is required
+    assert r.returncode == 2
+    assert "--corners" in r.stderr
+    assert "not built yet" not in r.stderr
+
+
+def test_gmid_refuses_an_unknown_option():
+    r = run("gmid", "--dev", "sg13_lv_nmos", "--corners", "typ", "--nooption", "1")
+    assert r.returncode == 2
+    assert "unrecognized arguments: --nooption 1" in r.stderr
+
+
+@pytest.mark.parametrize("argv, want", [
+    (["--temps", "-40,27,85"], ["--temps=-40,27,85"]),
+    (["--temps", "27"], ["--temps", "27"]),
+    (["--temps", "-.5"], ["--temps=-.5"]),
+    (["--temps", "--grid"], ["--temps", "--grid"]),
+    (["--dev", "-40"], ["--dev", "-40"]),
+])
+def test_negative_temperatures_reach_the_option(argv, want):
+    assert join_negative_values(argv) == want

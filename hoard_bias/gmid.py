@@ -1,0 +1,450 @@
+"""`hoard-bias gmid`: device tables of the kit's transistors over corners and temperatures
+("hoard-bias: architecture", section 3, The tool; section 4, Simulation layer).
+
+One ngspice process per device and corner. It loads the corner's three libraries once and, for every
+length (alterparam and reset), temperature (option temp) and source-bulk voltage (alter), runs one nested
+DC sweep of VGS inside VDS, each written by wrdata to its own file. Stored per point: id/W, gm/ID,
+gds/ID, ft = gm / (2 pi cgg), cgg/W, the gate current per gate area (design review DR1), vth and vdsat,
+taken from the PSP model's operating-point values at every sweep point and from the sources' currents.
+
+    hoard-bias gmid --dev sg13_lv_nmos,sg13_lv_pmos --corners typ,slow,fast [--temps -40,27,85]
+                    [--grid ci|full] [-j N] [--out build/gmid]
+
+writes OUT/DEVICE_CORNER.csv (a header naming the command, the kit and the run, then one row per point)
+and OUT/DEVICE_CORNER.png (gm/ID against ID/W and ft against gm/ID, a line for each length). Each
+file is written to a temporary name and renamed only when every run and every table is complete.
+A pmos is tabled as magnitudes from its source: vgs = V(S) - V(G), vds = V(S) - V(D), vsb = V(B) - V(S),
+and its drain current, vth and vdsat are positive where it conducts.
+"""
+
+from __future__ import annotations
+
+import datetime
+import hashlib
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from hoard_bias import __version__
+from hoard_bias import corners as corners_mod
+from hoard_bias import ngspice
+from hoard_bias.errors import HoardError
+
+W_UM = 5.0  # width of the tabled transistor, one finger
+NG = 1
+
+
+@dataclass(frozen=True)
+class Grid:
+    name: str
+    lengths_um: tuple[float, ...]
+    vgs_step: float
+    vds_step: float
+    vsb: tuple[float, ...]
+    vmax: float = 1.2
+
+    @staticmethod
+    def _axis(step: float, vmax: float) -> list[float]:
+        n = round(vmax / step)
+        return [round(i * step, 9) for i in range(n + 1)]
+
+    def vgs(self) -> list[float]:
+        return self._axis(self.vgs_step, self.vmax)
+
+    def vds(self) -> list[float]:
+        return self._axis(self.vds_step, self.vmax)
+
+    def points_per_sweep(self) -> int:
+        return len(self.vgs()) * len(self.vds())
+
+    def text(self) -> str:
+        return (f"l_um = {' '.join(_num(x) for x in self.lengths_um)}; "
+                f"vgs_v 0 to {_num(self.vmax)} in steps of {_num(self.vgs_step)}; "
+                f"vds_v 0 to {_num(self.vmax)} in steps of {_num(self.vds_step)}; "
+                f"vsb_v {' '.join(_num(x) for x in self.vsb)}")
+
+
+GRIDS = {
+    "full": Grid("full", (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
+                 0.025, 0.05, (0.0, 0.2, 0.4)),
+    "ci": Grid("ci", (0.13, 0.25, 0.5, 1.0, 2.0, 3.0, 5.0, 10.0), 0.05, 0.1, (0.0, 0.2, 0.4)),
+}
+
+# device -> polarity (+1 nmos, -1 pmos); each is a subcircuit of cornerMOSlv.lib's models around a
+# PSP device N<name>, whose operating-point values the sweep saves.
+DEVICES = {"sg13_lv_nmos": +1, "sg13_lv_pmos": -1}
+
+# The table's columns and units, in order.
+COLUMNS = (
+    ("temp_c", "C"), ("l_um", "um"), ("vsb_v", "V"), ("vds_v", "V"), ("vgs_v", "V"),
+    ("id_per_w", "A/um"), ("gm_id", "1/V"), ("gds_id", "1/V"), ("ft_hz", "Hz"),
+    ("cgg_per_w", "F/um"), ("ig_per_area", "A/um2"), ("vth_v", "V"), ("vdsat_v", "V"),
+)
+# PSP's cgg is the intrinsic gate capacitance; cgsol and cgdol are the gate's overlap and fringe
+# capacitances to source and drain, which the table's cgg includes (the gate's whole capacitance: what
+# an AC run sees at the gate, and what ft needs).
+OPVARS = ("gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss")
+PLOT_FLOOR = 1e-11  # A/um: the plots start here
+
+
+def _num(x: float) -> str:
+    return f"{x:g}"
+
+
+def opvar(device: str, name: str) -> str:
+    return f"@n.xm.n{device}[{name}]"
+
+
+def vectors(device: str) -> list[str]:
+    """The vectors each sweep writes, after wrdata's scale column."""
+    return ["v(g)", "v(d)", "i(vd)", "i(vg)"] + [opvar(device, v) for v in OPVARS]
+
+
+def sweep_file(ti: int, li: int, bi: int) -> str:
+    return f"t{ti}_l{li}_b{bi}.txt"
+
+
+def deck(device: str, corner: str, grid: Grid, temps: list[float]) -> tuple[str, list[str]]:
+    """The deck of one device at one corner, and the files it writes."""
+    pol = DEVICES[device]
+    vec = " ".join(vectors(device))
+    vmax = pol * grid.vmax
+    lines = [f"* hoard-bias gmid: {device} at corner {corner}, grid {grid.name}",
+             *corners_mod.lib_lines(corner),
+             f".param lx={_num(grid.lengths_um[0])}u",
+             "vg g 0 0", "vd d 0 0", "vb b 0 0",
+             f"xm d g 0 b {device} w={_num(W_UM)}u l={{lx}} ng={NG}",
+             ".control",
+             ngspice.THREADS_LINE,
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    outputs = []
+    for li, length in enumerate(grid.lengths_um):
+        lines += [f"alterparam lx={_num(length)}u", "reset"]
+        for ti, temp in enumerate(temps):
+            lines.append(f"option temp={_num(temp)}")
+            for bi, vsb in enumerate(grid.vsb):
+                # the bulk sits vsb below an nmos source and vsb above a pmos source
+                lines.append(f"alter vb dc={_num(-pol * vsb)}")
+                lines.append(f"save {vec}")
+                lines.append(f"dc vg 0 {_num(vmax)} {_num(pol * grid.vgs_step)} "
+                             f"vd 0 {_num(vmax)} {_num(pol * grid.vds_step)}")
+                name = sweep_file(ti, li, bi)
+                lines.append(f"wrdata {name} {vec}")
+                lines.append("destroy all")
+                outputs.append(name)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+def parse_sweep(path: Path, device: str, grid: Grid) -> list[list[float]]:
+    """Rows of one wrdata file, each [vgs, vds, id, ig, gm, gds, cgg, vth, vdss] (cgg with the overlaps)
+    with the voltages and
+    currents as magnitudes from the source (times the polarity); the file must hold the whole sweep in
+    order, every value a finite number."""
+    pol = DEVICES[device]
+    want = ["v-sweep"] + vectors(device)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as e:
+        raise HoardError(f"{path}: can't read ({e.strerror})") from e
+    if not lines or lines[0].split() != want:
+        raise HoardError(f"{path}: header is not '{' '.join(want)}'")
+    vgs, vds = grid.vgs(), grid.vds()
+    body = [ln for ln in lines[1:] if ln.strip()]
+    if len(body) != len(vgs) * len(vds):
+        raise HoardError(f"{path}: {len(body)} rows, expected {len(vgs) * len(vds)}")
+    rows = []
+    for k, ln in enumerate(body):
+        fields = ln.split()
+        if len(fields) != len(want):
+            raise HoardError(f"{path}: row {k + 1} has {len(fields)} fields, expected {len(want)}")
+        try:
+            vals = [float(f) for f in fields]
+        except ValueError as e:
+            raise HoardError(f"{path}: row {k + 1}: {e}") from e
+        if not all(math.isfinite(v) for v in vals):
+            raise HoardError(f"{path}: row {k + 1} holds a value that is not finite")
+        _, v_g, v_d, i_d, i_g, gm, gds, cgg_i, cgsol, cgdol, vth, vdss = vals
+        eg, ed = vgs[k % len(vgs)], vds[k // len(vgs)]
+        if abs(pol * v_g - eg) > 1e-6 or abs(pol * v_d - ed) > 1e-6:
+            raise HoardError(f"{path}: row {k + 1} is at vgs {pol * v_g:g}, vds {pol * v_d:g}, "
+                             f"expected {eg:g}, {ed:g}")
+        # source currents flow into the source's + node: a conducting nmos draws i(vd) < 0
+        rows.append([eg, ed, -pol * i_d, -pol * i_g, gm, gds, cgg_i + cgsol + cgdol, vth, vdss])
+    return rows
+
+
+def table_rows(raw: dict[tuple[int, int, int], list[list[float]]], grid: Grid,
+               temps: list[float]) -> list[tuple[float, ...]]:
+    """The table's rows in the order temp, length, vsb, vds, vgs (vgs fastest)."""
+    out = []
+    for ti, temp in enumerate(temps):
+        for li, length in enumerate(grid.lengths_um):
+            for bi, vsb in enumerate(grid.vsb):
+                for vgs, vds, i_d, i_g, gm, gds, cgg, vth, vdss in raw[(ti, li, bi)]:
+                    conducts = vds > 0 and i_d > 0
+                    out.append((
+                        temp, length, vsb, vds, vgs,
+                        i_d / W_UM,
+                        gm / i_d if conducts else math.nan,
+                        gds / i_d if conducts else math.nan,
+                        gm / (2 * math.pi * cgg) if cgg > 0 else math.nan,
+                        cgg / W_UM,
+                        i_g / (W_UM * length),
+                        vth, vdss,
+                    ))
+    return out
+
+
+@dataclass(frozen=True)
+class RunInfo:
+    command: str
+    stamp: str
+    commit: str
+    simulator: str
+    kit: str
+
+    def version_text(self) -> str:
+        return f"{__version__} at commit {self.commit}"
+
+
+def tool_commit() -> str:
+    here = Path(__file__).resolve().parent
+    try:
+        r = subprocess.run(["git", "-C", str(here), "rev-parse", "--short", "HEAD"],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if r.returncode != 0:
+            return "not in a git checkout"
+        commit = r.stdout.strip()
+        s = subprocess.run(["git", "-C", str(here), "status", "--porcelain", "--", str(here)],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if s.stdout.strip():
+            commit += " with uncommitted changes in hoard_bias/"
+        return commit
+    except OSError:
+        return "not in a git checkout (no git)"
+
+
+def kit_text(kit: Path) -> str:
+    models = kit / "libs.tech" / "ngspice" / "models"
+    files = [models / "cornerMOSlv.lib", models / "sg13g2_moslv_mod.lib",
+             models / "sg13g2_moslv_parm.lib", kit / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"]
+    h = hashlib.sha256()
+    for f in files:
+        try:
+            h.update(f.read_bytes())
+        except OSError as e:
+            raise HoardError(f"the kit's model file {f} can't be read ({e.strerror})") from e
+    return (f"{ngspice.KIT} at {kit}; sha256 of cornerMOSlv.lib, sg13g2_moslv_mod.lib, "
+            f"sg13g2_moslv_parm.lib and psp103.osdi: {h.hexdigest()[:16]}")
+
+
+def header(device: str, corner: str, grid: Grid, temps: list[float], info: RunInfo) -> list[str]:
+    secs = ", ".join(f"{lib} {sec}" for lib, sec in corners_mod.sections(corner).items())
+    cols = ", ".join(f"{c} [{u}]" for c, u in COLUMNS)
+    pmos = ("; as magnitudes from the source: vgs = V(S) - V(G), vds = V(S) - V(D), vsb = V(B) - V(S)"
+            if DEVICES[device] < 0 else "; vsb = V(S) - V(B)")
+    return [
+        f"# hoard-bias gmid table: {device} at corner {corner} ({secs})",
+        f"# command: {info.command}",
+        f"# run: hoard-bias {info.version_text()}, {info.stamp}; {info.simulator}, "
+        f"one ngspice process for this device and corner",
+        f"# kit: {info.kit}",
+        f"# device: one {device}, w = {_num(W_UM)} um, ng = {NG}, source at 0 V{pmos}",
+        f"# grid {grid.name}: {grid.text()}; temp_c {' '.join(_num(t) for t in temps)}",
+        f"# columns: {cols}",
+        "# id_per_w is the drain current; ig_per_area the gate current over W*L, positive into an nmos gate"
+        " and out of a pmos gate; gm_id and gds_id are nan where the device draws no drain current"
+        " (vds_v = 0); cgg_per_w is the whole gate capacitance, PSP's intrinsic cgg plus the overlaps cgsol"
+        " and cgdol; ft_hz = gm / (2 pi cgg); vth_v and vdsat_v are the PSP model's vth and vdss",
+    ]
+
+
+def csv_text(device: str, corner: str, grid: Grid, temps: list[float], info: RunInfo,
+             rows: list[tuple[float, ...]]) -> str:
+    out = header(device, corner, grid, temps, info)
+    out.append(",".join(c for c, _ in COLUMNS))
+    for r in rows:
+        out.append(",".join("nan" if math.isnan(v) else f"{v + 0.0:.7g}" for v in r))
+    return "\n".join(out) + "\n"
+
+
+def plot_temp(temps: list[float]) -> float:
+    """The temperature the plots show: the one nearest 27 C, the colder of two as near."""
+    return min(temps, key=lambda t: (abs(t - 27), t))
+
+
+def plot(path: Path, device: str, corner: str, grid: Grid, temps: list[float],
+         rows: list[tuple[float, ...]], info: RunInfo) -> None:
+    """gm/ID against ID/W and ft against gm/ID at vds = 0.6 V, vsb = 0, 27 C (or the temperature
+    nearest 27 C), a line for each length, from ID/W = 10 pA/um up: below it the drain current is
+    mostly leakage and gm/ID means nothing (the table keeps those points)."""
+    try:
+        import matplotlib
+
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError as e:
+        raise HoardError(f"the plots need matplotlib, which can't be imported ({e})") from None
+
+    temp = plot_temp(temps)
+    vds = min(grid.vds(), key=lambda v: abs(v - 0.6))
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(11, 4.8))
+    shown = [r for r in rows if r[0] == temp and r[2] == 0.0 and r[3] == vds
+             and not math.isnan(r[6]) and r[5] >= PLOT_FLOOR]
+    for length in grid.lengths_um:
+        pts = [r for r in shown if r[1] == length]
+        idw = [r[5] * 1e6 for r in pts]  # uA/um
+        gmid = [r[6] for r in pts]
+        ft = [r[8] for r in pts]
+        ax1.plot(idw, gmid, label=f"L = {_num(length)} um")
+        ax2.plot(gmid, ft, label=f"L = {_num(length)} um")
+    ax1.set_xscale("log")
+    ax1.set_xlabel("ID/W [uA/um]")
+    ax1.set_ylabel("gm/ID [1/V]")
+    ax2.set_yscale("log")
+    ax2.set_xlabel("gm/ID [1/V]")
+    ax2.set_ylabel("ft = gm / (2 pi cgg) [Hz]")
+    for ax in (ax1, ax2):
+        ax.grid(True, which="both", alpha=0.3)
+    ax1.set_ylim(0, 40)
+    ax2.set_xlim(0, 40)
+    ax2.legend(fontsize=7, loc="lower left")
+    fig.suptitle(f"{device}, corner {corner}, {_num(temp)} C, |VDS| = {_num(vds)} V, VSB = 0, "
+                 f"W = {_num(W_UM)} um, ID/W from {PLOT_FLOOR * 1e6:g} uA/um")
+    fig.text(0.01, 0.01, f"run: {info.command}; hoard-bias {info.version_text()}, {info.stamp}",
+             fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 0.95))
+    fig.savefig(path, format="png", dpi=90)
+    plt.close(fig)
+
+
+# --- command line -------------------------------------------------------------------------------------
+
+def parse_list(text: str, what: str) -> list[str]:
+    items = [x.strip() for x in text.split(",")]
+    if not text.strip() or any(not x for x in items):
+        raise HoardError(f"--{what}: empty list or empty item in '{text}'")
+    if len(set(items)) != len(items):
+        raise HoardError(f"--{what}: an item is listed twice in '{text}'")
+    return items
+
+
+def parse_temps(text: str) -> list[float]:
+    temps = []
+    for item in parse_list(text, "temps"):
+        try:
+            t = float(item)
+        except ValueError:
+            raise HoardError(f"--temps: can't read '{item}' as a temperature in C") from None
+        if not math.isfinite(t) or not -273.15 < t < 1000:
+            raise HoardError(f"--temps: {item} is not a temperature in C")
+        temps.append(t)
+    return temps
+
+
+def parse_devices(text: str) -> list[str]:
+    devs = parse_list(text, "dev")
+    for d in devs:
+        if d not in DEVICES:
+            raise HoardError(f"unknown device '{d}' (known: {', '.join(DEVICES)})")
+    return devs
+
+
+def parse_corners(text: str) -> list[str]:
+    return [corners_mod.check(c) for c in parse_list(text, "corners")]
+
+
+def add_arguments(p) -> None:
+    p.add_argument("--dev", required=True, help="devices, comma-separated (sg13_lv_nmos, sg13_lv_pmos)")
+    p.add_argument("--corners", required=True, help="corners, comma-separated (typ, slow, fast)")
+    p.add_argument("--temps", default="-40,27,85", help="temperatures in C, comma-separated")
+    p.add_argument("--grid", default="full", help="ci (coarse, for CI) or full")
+    p.add_argument("-j", dest="jobs", default=None, help="ngspice processes at once (default: the cores)")
+    p.add_argument("--out", default="build/gmid", help="folder for the tables and plots")
+
+
+def table_path(out: str | Path, device: str, corner: str) -> Path:
+    return Path(out) / f"{device}_{corner}.csv"
+
+
+def run(args, argv_text: str) -> int:
+    devices = parse_devices(args.dev)
+    corners = parse_corners(args.corners)
+    temps = parse_temps(args.temps)
+    if args.grid not in GRIDS:
+        raise HoardError(f"--grid: unknown grid '{args.grid}' (known: {', '.join(GRIDS)})")
+    grid = GRIDS[args.grid]
+    n_jobs = None
+    if args.jobs is not None:
+        try:
+            n_jobs = int(args.jobs)
+        except ValueError:
+            raise HoardError(f"-j: can't read '{args.jobs}' as a count") from None
+        if n_jobs < 1:
+            raise HoardError(f"-j must be at least 1, got {n_jobs}")
+    files = build(devices, corners, temps, grid, Path(args.out), n_jobs=n_jobs, command=argv_text)
+    for f in files:
+        print(f)
+    return 0
+
+
+def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid, out: Path, *,
+          n_jobs: int | None = None, command: str = "", plots: bool = True) -> list[Path]:
+    """Run the sweeps and write the tables (and plots); return the files written."""
+    kit = ngspice.kit_dir()
+    info = RunInfo(command=command or "(called from Python)",
+                   stamp=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                   commit=tool_commit(), simulator=ngspice.ngspice_version(), kit=kit_text(kit))
+    jobs = []
+    for dev in devices:
+        for corner in corners:
+            text, outputs = deck(dev, corner, grid, temps)
+            jobs.append(ngspice.Job(name=f"{dev}_{corner}", deck=text, outputs=tuple(outputs),
+                                    label=f"{dev} {corner}"))
+    n = ngspice.default_jobs() if n_jobs is None else n_jobs
+    per_job = grid.points_per_sweep() * len(grid.lengths_um) * len(grid.vsb) * len(temps)
+    print(f"hoard-bias gmid: {len(jobs)} ngspice runs ({len(devices)} devices x {len(corners)} corners), "
+          f"{min(n, len(jobs))} at a time, {per_job} points each", file=sys.stderr, flush=True)
+
+    def progress(done: int, total: int, job: ngspice.Job, secs: float) -> None:
+        print(f"hoard-bias gmid: {done}/{total} runs done: {job.label} ({secs:.1f} s)",
+              file=sys.stderr, flush=True)
+
+    folders = ngspice.run_jobs(jobs, out / "runs", n_jobs=n, progress=progress)
+
+    # every table is parsed and made before any file is written
+    made: list[tuple[Path, str, str, str, list]] = []
+    for dev in devices:
+        for corner in corners:
+            folder = folders[f"{dev}_{corner}"]
+            raw = {}
+            for ti in range(len(temps)):
+                for li in range(len(grid.lengths_um)):
+                    for bi in range(len(grid.vsb)):
+                        raw[(ti, li, bi)] = parse_sweep(folder / sweep_file(ti, li, bi), dev, grid)
+            rows = table_rows(raw, grid, temps)
+            made.append((table_path(out, dev, corner), dev, corner,
+                         csv_text(dev, corner, grid, temps, info, rows), rows))
+    out.mkdir(parents=True, exist_ok=True)
+    staged: list[tuple[Path, Path]] = []
+    try:
+        for path, dev, corner, text, rows in made:
+            tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            tmp.write_text(text)
+            staged.append((tmp, path))
+            if plots:
+                png = path.with_suffix(".png")
+                tmp_png = png.with_name(f".{png.name}.{os.getpid()}.tmp")
+                plot(tmp_png, dev, corner, grid, temps, rows, info)
+                staged.append((tmp_png, png))
+    except BaseException:
+        for tmp, _ in staged:
+            tmp.unlink(missing_ok=True)
+        raise
+    for tmp, final in staged:
+        os.replace(tmp, final)
+    return [final for _, final in staged]

@@ -1,0 +1,239 @@
+"""`hoard-bias gmid`: bad input, the deck (one process per device and corner), the sweep files it reads,
+the table it writes, and the files written only whole."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hoard_bias import gmid
+from hoard_bias.errors import HoardError
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
+                                   reason="never skipped in CI: .ci/setup fails when ngspice is missing")
+
+SMALL = gmid.Grid("test", (0.5, 1.0), 0.3, 0.6, (0.0, 0.2))
+
+
+def run(*args, cwd):
+    return subprocess.run([sys.executable, "-m", "hoard_bias", "gmid", *args], cwd=cwd, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, timeout=300)
+
+
+# --- bad input: one line, a non-zero exit, no file ---------------------------------------------------
+
+@pytest.mark.parametrize("args, line", [
+    (["--dev", "nokit_lv_nmos", "--corners", "typ"], "unknown device 'nokit_lv_nmos'"),
+    (["--dev", "sg13_lv_nmos,nokit_lv_pmos", "--corners", "typ"], "unknown device 'nokit_lv_pmos'"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ,worst"], "unknown corner 'worst'"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "27,hot"], "can't read 'hot' as a temperature"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "27C"], "can't read '27C' as a temperature"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "nan"], "nan is not a temperature"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "-300"], "-300 is not a temperature"),
+    (["--dev", "", "--corners", "typ"], "--dev: empty list"),
+    (["--dev", "sg13_lv_nmos", "--corners", ""], "--corners: empty list"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", ""], "--temps: empty list"),
+    (["--dev", "sg13_lv_nmos,", "--corners", "typ"], "--dev: empty list or empty item"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ,typ"], "--corners: an item is listed twice"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--grid", "nogrid"], "unknown grid 'nogrid'"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "-j", "two"], "can't read 'two' as a count"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "-j", "0"], "-j must be at least 1"),
+])
+def test_bad_input_is_one_line_and_writes_nothing(tmp_path, args, line):
+    r = run(*args, "--out", "tables", cwd=tmp_path)
+    assert r.returncode == 1
+    assert r.stdout == ""
+    assert len(r.stderr.splitlines()) == 1
+    assert r.stderr.startswith("hoard-bias gmid: ") and line in r.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_kit_writes_nothing(tmp_path):
+    env_root = tmp_path / "nokit"
+    r = subprocess.run([sys.executable, "-m", "hoard_bias", "gmid", "--dev", "sg13_lv_nmos", "--corners", "typ",
+                        "--out", str(tmp_path / "tables")], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL, timeout=60, env={**__import__("os").environ,
+                                                                    "PDK_ROOT": str(env_root)})
+    assert r.returncode == 1
+    assert r.stderr.splitlines() == [f"hoard-bias gmid: the kit ihp-sg13g2 is not under PDK_ROOT={env_root} "
+                                     f"(no ihp-sg13g2/libs.tech/ngspice/.spiceinit)"]
+    assert not (tmp_path / "tables").exists()
+
+
+# --- the deck ------------------------------------------------------------------------------------------
+
+def test_one_deck_holds_every_length_temperature_and_vsb():
+    text, outputs = gmid.deck("sg13_lv_pmos", "fast", SMALL, [-40.0, 85.0])
+    lines = text.splitlines()
+    assert [ln for ln in lines if ln.startswith(".lib")] == [
+        ".lib cornerMOSlv.lib mos_ff", ".lib cornerHBT.lib hbt_bcs", ".lib cornerRES.lib res_bcs"]
+    assert lines.count("reset") == 2
+    assert [ln for ln in lines if ln.startswith("alterparam")] == ["alterparam lx=0.5u", "alterparam lx=1u"]
+    assert sum(ln.startswith("option temp=") for ln in lines) == 4
+    assert sum(ln.startswith("dc ") for ln in lines) == len(outputs) == 2 * 2 * 2
+    # a pmos is swept to negative gate and drain voltages, its bulk above the source
+    assert "dc vg 0 -1.2 -0.3 vd 0 -1.2 -0.6" in lines
+    assert "alter vb dc=0.2" in lines
+    assert lines[lines.index(".control") + 1] == "set num_threads=1"
+
+
+def test_nmos_bulk_goes_below_its_source():
+    text, _ = gmid.deck("sg13_lv_nmos", "typ", SMALL, [27.0])
+    assert "alter vb dc=-0.2" in text.splitlines()
+    assert "dc vg 0 1.2 0.3 vd 0 1.2 0.6" in text.splitlines()
+
+
+def test_grids_meet_the_plan():
+    """At least 8 lengths from 0.13 to 10 um, vgs and vds 0 to 1.2 V, vsb 0, 0.2 and 0.4 V."""
+    for g in gmid.GRIDS.values():
+        assert len(g.lengths_um) >= 8 and g.lengths_um[0] == 0.13 and g.lengths_um[-1] == 10.0
+        assert g.vgs()[0] == 0 and g.vgs()[-1] == 1.2 and g.vds()[0] == 0 and g.vds()[-1] == 1.2
+        assert g.vsb == (0.0, 0.2, 0.4)
+    assert gmid.GRIDS["ci"].points_per_sweep() < gmid.GRIDS["full"].points_per_sweep()
+
+
+# --- reading a sweep file ----------------------------------------------------------------------------
+
+def sweep_text(device, grid, *, drop_row=False, bad=None, header=None):
+    pol = gmid.DEVICES[device]
+    names = ["v-sweep"] + gmid.vectors(device)
+    out = [" ".join(header or names)]
+    for vd in grid.vds():
+        for vg in grid.vgs():
+            # i(vd) is -1e-5 * pol: an nmos draws 10 uA out of the drain source
+            row = [pol * vg, pol * vg, pol * vd, -pol * 1e-5, -pol * 1e-12, 2e-4, 1e-6, 1e-14, 2e-15, 2e-15,
+                   0.3, 0.1]
+            out.append(" ".join(f"{v:.10e}" for v in row))
+    if drop_row:
+        out.pop()
+    if bad is not None:
+        out[bad[0]] = bad[1]
+    return "\n".join(out) + "\n"
+
+
+TINY = gmid.Grid("tiny", (1.0,), 0.6, 0.6, (0.0,))
+
+
+@pytest.mark.parametrize("device", list(gmid.DEVICES))
+def test_sweep_file_read_by_hand(tmp_path, device):
+    p = tmp_path / "s.txt"
+    p.write_text(sweep_text(device, TINY))
+    rows = gmid.parse_sweep(p, device, TINY)
+    assert len(rows) == 9
+    vgs, vds, i_d, i_g, gm, gds, cgg, vth, vdss = rows[4]
+    assert (vgs, vds) == (0.6, 0.6)
+    assert i_d == pytest.approx(1e-5) and i_g == pytest.approx(1e-12)  # magnitudes from the source
+    assert cgg == pytest.approx(1e-14 + 2e-15 + 2e-15)  # intrinsic plus both overlaps
+
+
+@pytest.mark.parametrize("case, why", [
+    ("missing", "can't read"),
+    ("empty", "header is not"),
+    ("header", "header is not"),
+    ("short", "8 rows, expected 9"),
+    ("fields", "row 3 has 3 fields"),
+    ("text", "row 3"),
+    ("nan", "not finite"),
+    ("order", "row 1 is at vgs"),
+])
+def test_garbled_sweep_file_fails(tmp_path, case, why):
+    p = tmp_path / "s.txt"
+    good = sweep_text("sg13_lv_nmos", TINY).splitlines()
+    if case == "empty":
+        p.write_text("")
+    elif case == "header":
+        p.write_text(sweep_text("sg13_lv_nmos", TINY, header=["v-sweep", "v(g)"]))
+    elif case == "short":
+        p.write_text(sweep_text("sg13_lv_nmos", TINY, drop_row=True))
+    elif case == "fields":
+        p.write_text(sweep_text("sg13_lv_nmos", TINY, bad=(3, "1 2 3")))
+    elif case == "text":
+        p.write_text(sweep_text("sg13_lv_nmos", TINY, bad=(3, good[3].replace("e-05", "e-0x", 1))))
+    elif case == "nan":
+        p.write_text(sweep_text("sg13_lv_nmos", TINY, bad=(3, good[3].replace(good[3].split()[5], "nan"))))
+    elif case == "order":
+        p.write_text("\n".join([good[0], good[2], good[1], *good[3:]]) + "\n")
+    with pytest.raises(HoardError, match=why):
+        gmid.parse_sweep(p, "sg13_lv_nmos", TINY)
+
+
+def test_table_rows_by_hand():
+    """One point: id 10 uA, gm 200 uS, gds 1 uS, cgg 10 fF, W = 5 um, L = 2 um: id/W = 2 uA/um,
+    gm/ID = 20/V, gds/ID = 0.1/V, ft = 200e-6 / (2 pi 10e-15) = 3.183 GHz, cgg/W = 2 fF/um,
+    ig/(W L) = 1 pA / 10 um2."""
+    g = gmid.Grid("one", (2.0,), 1.2, 1.2, (0.0,))
+    raw = {(0, 0, 0): [[1.2, 1.2, 10e-6, 1e-12, 200e-6, 1e-6, 10e-15, 0.3, 0.2]] * 4}
+    r = gmid.table_rows(raw, g, [27.0])[0]
+    names = [c for c, _ in gmid.COLUMNS]
+    got = dict(zip(names, r))
+    assert got["id_per_w"] == pytest.approx(2e-6, rel=1e-12)
+    assert got["gm_id"] == pytest.approx(20.0, rel=1e-12)
+    assert got["gds_id"] == pytest.approx(0.1, rel=1e-12)
+    assert got["ft_hz"] == pytest.approx(3.1831e9, rel=1e-4)
+    assert got["cgg_per_w"] == pytest.approx(2e-15, rel=1e-12)
+    assert got["ig_per_area"] == pytest.approx(1e-13, rel=1e-12)
+
+
+def test_no_drain_current_gives_no_ratio():
+    g = gmid.Grid("one", (1.0,), 1.2, 1.2, (0.0,))
+    raw = {(0, 0, 0): [[0.0, 0.0, 0.0, 0.0, 1e-9, 1e-9, 1e-15, 0.3, 0.1],
+                       [1.2, 0.0, -1e-13, 1e-12, 1e-9, 1e-3, 1e-14, 0.3, 0.1],
+                       [0.0, 1.2, 1e-12, 0.0, 1e-11, 1e-13, 1e-15, 0.3, 0.1],
+                       [1.2, 1.2, 1e-4, 0.0, 1e-3, 1e-5, 1e-14, 0.3, 0.1]]}
+    rows = gmid.table_rows(raw, g, [27.0])
+    assert [math.isnan(r[6]) for r in rows] == [True, True, False, False]
+
+
+def test_temperature_nearest_27_is_plotted_either_order():
+    assert gmid.plot_temp([-40.0, 85.0]) == 85.0 and gmid.plot_temp([85.0, -40.0]) == 85.0  # 58 K from 27 C, not 67
+    assert gmid.plot_temp([85.0, 30.0]) == 30.0 and gmid.plot_temp([30.0, 85.0]) == 30.0
+    assert gmid.plot_temp([24.0, 30.0]) == 24.0 and gmid.plot_temp([30.0, 24.0]) == 24.0
+
+
+# --- a whole run on a small grid ---------------------------------------------------------------------
+
+@needs_ngspice
+def test_small_run_writes_tables_and_plots_with_the_run(tmp_path):
+    files = gmid.build(["sg13_lv_nmos"], ["typ", "fast"], [27.0], SMALL, tmp_path, n_jobs=2,
+                       command="hoard-bias gmid (pytest)")
+    names = sorted(f.name for f in files)
+    assert names == ["sg13_lv_nmos_fast.csv", "sg13_lv_nmos_fast.png", "sg13_lv_nmos_typ.csv",
+                     "sg13_lv_nmos_typ.png"]
+    assert not list(tmp_path.glob(".*tmp"))
+    text = (tmp_path / "sg13_lv_nmos_typ.csv").read_text().splitlines()
+    head = [ln for ln in text if ln.startswith("#")]
+    assert head[0].startswith("# hoard-bias gmid table: sg13_lv_nmos at corner typ (cornerMOSlv.lib mos_tt")
+    assert any(ln.startswith("# command: hoard-bias gmid (pytest)") for ln in head)
+    assert any(ln.startswith("# run: hoard-bias ") and "commit" in ln and "ngspice-" in ln for ln in head)
+    assert any(ln.startswith("# kit: ihp-sg13g2 at ") for ln in head)
+    body = [ln for ln in text if not ln.startswith("#")]
+    assert body[0] == ",".join(c for c, _ in gmid.COLUMNS)
+    assert len(body) - 1 == 2 * 2 * 3 * 5  # lengths x vsb x vds x vgs
+    assert (tmp_path / "sg13_lv_nmos_typ.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    # fast draws more current than typ at the same bias
+    def id_at(corner):
+        for ln in (tmp_path / f"sg13_lv_nmos_{corner}.csv").read_text().splitlines():
+            if ln.startswith("27,1,0,0.6,0.6,"):
+                return float(ln.split(",")[5])
+        raise AssertionError("no row at L 1 um, vds = vgs = 0.6 V")
+    assert id_at("fast") > 1.1 * id_at("typ")
+
+
+@needs_ngspice
+def test_failed_run_leaves_the_old_table(tmp_path, monkeypatch):
+    old = tmp_path / "sg13_lv_nmos_typ.csv"
+    old.write_text("old table\n")
+    real_deck = gmid.deck
+
+    def broken(*a, **k):
+        text, outputs = real_deck(*a, **k)
+        return text.replace("wrdata t0_l1_b1.txt", "wrdata elsewhere.txt"), outputs
+
+    monkeypatch.setattr(gmid, "deck", broken)
+    with pytest.raises(HoardError, match="wrote no t0_l1_b1.txt"):
+        gmid.build(["sg13_lv_nmos"], ["typ"], [27.0], SMALL, tmp_path, n_jobs=1, plots=False)
+    assert old.read_text() == "old table\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["runs", "sg13_lv_nmos_typ.csv"]
