@@ -18,7 +18,8 @@ run that made it.
   used with `PDK=ihp-sg13g2`
 - `signoff`, the project's sign-off command. Only its last line `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that what is listed in `signoff/pending` is still open.
-- Python 3.11 or newer and make
+- Python 3.11 or newer and make; the Python package matplotlib (for the gm/ID plots), which the set-up
+  installs with this package
 
 ## On a fresh machine
 
@@ -33,8 +34,8 @@ Set-up and tests:
 `.ci/setup` checks the tools above, installs Debian's package for any that is missing (all but
 `signoff`, which has none), checks the kit and installs this package with its test extra
 (`python3 -m pip install -e '.[test]'`); it stops with one line naming anything missing. `.ci/run`
-does the same set-up, then runs the test command `make test` (pytest, every block's views, every
-block's sign-off) and prints `signoff/pending`.
+does the same set-up, then runs the test command `make test` (pytest, the CI gm/ID tables, every block's
+views, every block's sign-off) and prints `signoff/pending`.
 
 CI time on two cores: 25 min 0 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
 commit 9eb2dd2, empty HOME, 2026-12-22, with the machine's other cores idle (SIGNOFF OPEN, 65 pytest
@@ -63,21 +64,63 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
 
     blocks/      one folder per block (si_cell, ref): schematic, symbol, sized netlist, layout.py,
                  benches/, cace/
-    hoard_bias/  the tool (Python, standard library only), with the benches' post scripts
-                 (measure.py: best line of the transfer, settling search) and reports
+    hoard_bias/  the tool (Python; matplotlib for the plots): one module per command (gmid.py), the
+                 ngspice runner (ngspice.py), the corners (corners.py), the table lookup (lookup.py),
+                 the benches' post scripts (measure.py: best line of the transfer, settling search),
+                 reports and the gmid benchmark (perf_gmid.py)
     signoff/     each block's sign-off file, the locked limits, pending (what is not built or not met)
     tests/       pytest cases, faults/ (deliberate test bugs), fixtures/
     docs/        datasheets and short reports, each naming the run that made its figures
 
 ## Commands
 
-`hoard-bias --version` prints the version. The commands of the plan, none built yet (each says
-`hoard-bias <command>: not built yet` and exits 3):
+`hoard-bias --version` prints the version. Bad input, a missing tool or kit, or a failed simulation stops
+a command with one line, `hoard-bias COMMAND: why`, and exit 1; nothing half-written replaces a file.
 
-| command | will do | status |
+| command | does | status |
 |---|---|---|
-| `hoard-bias gmid` | batch ngspice sweeps of the kit's devices into gm/ID tables per corner and temperature | not built yet |
-| `hoard-bias size` | sizes a block (si-cell, ref) from the tables: sized schematic, netlist, datasheet, hand estimates | not built yet |
-| `hoard-bias trim` | solves the reference's 5-bit trim code at a corner and temperature from one run at the mid code and checks it with a second run | not built yet |
-| `hoard-bias rsd` | runs the RSD converter study with the simulated cell's errors: missing codes, DNL, INL | not built yet |
-| `hoard-bias check` | runs a block's benches and holds each estimate against the figure it predicts | not built yet |
+| `hoard-bias gmid` | batch ngspice sweeps of the kit's devices into gm/ID tables per corner and temperature | built |
+| `hoard-bias size` | sizes a block (si-cell, ref) from the tables: sized schematic, netlist, datasheet, hand estimates | not built yet (says so, exits 3) |
+| `hoard-bias trim` | solves the reference's 5-bit trim code at a corner and temperature from one run at the mid code and checks it with a second run | not built yet (says so, exits 3) |
+| `hoard-bias rsd` | runs the RSD converter study with the simulated cell's errors: missing codes, DNL, INL | not built yet (says so, exits 3) |
+| `hoard-bias check` | runs a block's benches and holds each estimate against the figure it predicts | not built yet (says so, exits 3) |
+
+### hoard-bias gmid
+
+    hoard-bias gmid --dev sg13_lv_nmos,sg13_lv_pmos --corners typ,slow,fast [--temps -40,27,85] \
+                    [--grid ci|full] [-j N] [--out build/gmid]
+
+One ngspice process per device and corner (`-j` of them at once, default the cores this process may use,
+one thread each, each in its own folder under OUT/runs with the kit's .spiceinit). It loads the corner's
+cornerMOSlv.lib, cornerHBT.lib and cornerRES.lib sections once (typ = mos_tt, hbt_typ, res_typ; slow =
+mos_ss, hbt_wcs, res_wcs; fast = mos_ff, hbt_bcs, res_bcs, as in the limits) and runs, for every length
+(alterparam and reset), temperature and VSB, one nested DC sweep of VGS and VDS from 0 to 1.2 V, saving
+the PSP model's operating-point values at every point. The transistor is one finger, W = 5 um.
+
+| grid | lengths [um] | VGS step | VDS step | VSB [V] |
+|---|---|---|---|---|
+| full (default) | 0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 5 10 | 25 mV | 50 mV | 0, 0.2, 0.4 |
+| ci | 0.13 0.25 0.5 1 2 3 5 10 | 50 mV | 100 mV | 0, 0.2, 0.4 |
+
+It writes OUT/DEVICE_CORNER.csv, whose header names the command, the tool's commit, the date, ngspice's
+version and the kit (its folder and a hash of its model files), then one row per point: temp_c, l_um,
+vsb_v, vds_v, vgs_v, id_per_w [A/um], gm_id, gds_id [1/V], ft_hz (gm / (2 pi cgg)), cgg_per_w [F/um, the
+whole gate capacitance, intrinsic plus overlaps], ig_per_area [A/um2, the gate current over W L], vth_v
+and vdsat_v. A pmos is tabled as magnitudes from its source. gm_id and gds_id are `nan` at VDS = 0. It
+also writes OUT/DEVICE_CORNER.png: gm/ID against ID/W, and ft against gm/ID, at |VDS| = 0.6 V, VSB = 0,
+the temperature nearest 27 C, a line for each length. `hoard_bias/lookup.py` interpolates the tables for
+`size` (linear in temperature, VSB, VDS and VGS, in log L between lengths; nothing extrapolated).
+
+Checked against a second simulation (tests/test_gmid_second_sim.py): at one point per device (slow, 85 C,
+L = 1 um, |VGS| = |VDS| = 0.6 V, VSB = 0.2 V) the table's id, gm, gds and cgg agree within 1 % with an
+`op` and two 1 MHz `ac` runs of one transistor, and its ft with gm / (2 pi cgg) from those runs.
+Benchmark: docs/perf/gmid.md, made by `taskset -c 0,1 make perf-gmid JOBS=2` at b0d9a84 with the machine's
+other six cores idle: on the full grid at nine corner-temperature pairs, 23 us of wall time per stored
+point, 1.6 times fewer seconds per point than one ngspice process per length and temperature and about
+2,000 times fewer than one process per point.
+
+| make target | what it runs |
+|---|---|
+| `make gmid` | the full grid, both devices, three corners, -40, 27 and 85 C |
+| `make gmid-ci` | the ci grid at 27 C (part of `make test`; 6.1 s wall on two cores, `taskset -c 0,1 make gmid-ci` at b0d9a84, against a budget of 5 minutes) |
+| `make perf-gmid` | the benchmark, docs/perf/gmid.md (`JOBS=2` sets -j; pin cores with taskset) |
