@@ -140,10 +140,9 @@ def deck(device: str, corner: str, grid: Grid, temps: list[float]) -> tuple[str,
 
 
 def parse_sweep(path: Path, device: str, grid: Grid) -> list[list[float]]:
-    """Rows of one wrdata file, each [vgs, vds, id, ig, gm, gds, cgg, vth, vdss] (cgg with the overlaps)
-    with the voltages and
-    currents as magnitudes from the source (times the polarity); the file must hold the whole sweep in
-    order, every value a finite number."""
+    """Rows of one wrdata file, each [vgs, vds, id, ig, gm, gds, cgg, vth, vdss] (cgg with the overlaps),
+    with the voltages and currents as magnitudes from the source (times the polarity); the file must
+    hold the whole sweep in order, every value a finite number."""
     pol = DEVICES[device]
     want = ["v-sweep"] + vectors(device)
     try:

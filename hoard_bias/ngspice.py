@@ -21,7 +21,7 @@ import shutil
 import subprocess
 import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -193,7 +193,7 @@ def run_jobs(jobs: list[Job], workdir: str | Path, *, n_jobs: int | None = None,
         pending = {pool.submit(timed, j) for j in jobs}
         failure: BaseException | None = None
         while pending:
-            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
             for f in finished:
                 exc = f.exception()
                 if exc is not None:

@@ -181,3 +181,29 @@ def test_corner_sections_exist_in_the_kit():
 def test_unknown_corner_is_one_line(name):
     with pytest.raises(HoardError, match=f"unknown corner '{name}'"):
         corners.lib_lines(name)
+
+
+SLOW_DECK = """* a transient of about a second: 300,000 steps of 1 ns, only the last microsecond saved
+r1 a 0 1k
+c1 a 0 1n
+v1 b 0 sin(0 1 1meg)
+r2 b a 1k
+.control
+tran 1n 300u 299u
+wrdata done.txt v(a)
+.endc
+.end
+"""
+
+
+@needs_ngspice
+def test_progress_is_reported_as_each_job_ends(tmp_path):
+    """The quick job's progress line comes while the slow job still runs, not when all have ended."""
+    seen = []
+
+    def progress(done, total, j, secs):
+        seen.append((done, total, j.name, (tmp_path / "slow" / "done.txt").exists()))
+
+    ngspice.run_jobs([job("slow", deck=SLOW_DECK, outputs=("done.txt",)), job("quick")], tmp_path,
+                     n_jobs=2, progress=progress)
+    assert seen == [(1, 2, "quick", False), (2, 2, "slow", True)]

@@ -37,11 +37,15 @@ Set-up and tests:
 does the same set-up, then runs the test command `make test` (pytest, the CI gm/ID tables, every block's
 views, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 25 min 0 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 9eb2dd2, empty HOME, 2026-12-22, with the machine's other cores idle (SIGNOFF OPEN, 65 pytest
-cases passed; of the si_cell sign-off, the spec check took 18 min 55 s and the faults check 5 min 52 s;
-peak memory 0.4 GB). The same run of commit 6b39da3, with the other six cores busy with simulations,
-took 33 min 0 s. The limit is 60 minutes on a 2-core machine.
+CI time on two cores: 30 min 3 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit 47a69a0, empty HOME, 2026-12-22 (SIGNOFF OPEN, 173 pytest cases passed in 17 s; of the si_cell
+sign-off, the spec check took 22 min 58 s and the faults check 6 min 34 s).
+The machine's other six cores were idle but for about a minute of gm/ID runs on four of them. The
+earlier run of commit 9eb2dd2, before `hoard-bias gmid`, took 25 min 0 s with the other cores idle
+(spec check 18 min 55 s, faults 5 min 52 s; peak memory 0.4 GB). The sign-off part is the same code in
+both; why the spec check took 4 minutes more this time was not looked into. `make gmid-ci` took 6.1 s
+when timed alone on two cores.
+The limit is 60 minutes on a 2-core machine.
 
 ## si_cell
 
