@@ -357,6 +357,25 @@ def parse_corners(text: str) -> list[str]:
     return [corners_mod.check(c) for c in parse_list(text, "corners")]
 
 
+def parse_grid(name: str) -> Grid:
+    if name not in GRIDS:
+        raise HoardError(f"--grid: unknown grid '{name}' (known: {', '.join(GRIDS)})")
+    return GRIDS[name]
+
+
+def parse_jobs(text: str | None) -> int | None:
+    """-j as a count of at least 1; None (not given) leaves the runner's default."""
+    if text is None:
+        return None
+    try:
+        n = int(text)
+    except ValueError:
+        raise HoardError(f"-j: can't read '{text}' as a count") from None
+    if n < 1:
+        raise HoardError(f"-j must be at least 1, got {n}")
+    return n
+
+
 def add_arguments(p) -> None:
     p.add_argument("--dev", required=True, help="devices, comma-separated (sg13_lv_nmos, sg13_lv_pmos)")
     p.add_argument("--corners", required=True, help="corners, comma-separated (typ, slow, fast)")
@@ -374,17 +393,8 @@ def run(args, argv_text: str) -> int:
     devices = parse_devices(args.dev)
     corners = parse_corners(args.corners)
     temps = parse_temps(args.temps)
-    if args.grid not in GRIDS:
-        raise HoardError(f"--grid: unknown grid '{args.grid}' (known: {', '.join(GRIDS)})")
-    grid = GRIDS[args.grid]
-    n_jobs = None
-    if args.jobs is not None:
-        try:
-            n_jobs = int(args.jobs)
-        except ValueError:
-            raise HoardError(f"-j: can't read '{args.jobs}' as a count") from None
-        if n_jobs < 1:
-            raise HoardError(f"-j must be at least 1, got {n_jobs}")
+    grid = parse_grid(args.grid)
+    n_jobs = parse_jobs(args.jobs)
     files = build(devices, corners, temps, grid, Path(args.out), n_jobs=n_jobs, command=argv_text)
     for f in files:
         print(f)

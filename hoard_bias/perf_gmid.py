@@ -188,18 +188,14 @@ def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m hoard_bias.perf_gmid", description=__doc__.split("\n")[0])
     p.add_argument("--grid", default="full")
     p.add_argument("--temps", default="-40,27,85")
-    p.add_argument("-j", dest="jobs", type=int, default=None)
+    p.add_argument("-j", dest="jobs", default=None)
     p.add_argument("--sample", type=int, default=200)
     p.add_argument("--work", default=None, help="folder for the runs (default: a temporary one)")
     args = p.parse_args(join_negative_values(argv))
     try:
-        if args.grid not in gmid.GRIDS:
-            raise HoardError(f"--grid: unknown grid '{args.grid}'")
-        grid = gmid.GRIDS[args.grid]
+        grid = gmid.parse_grid(args.grid)
         temps = gmid.parse_temps(args.temps)
-        n_jobs = ngspice.default_jobs() if args.jobs is None else args.jobs
-        if n_jobs < 1:
-            raise HoardError(f"-j must be at least 1, got {n_jobs}")
+        n_jobs = gmid.parse_jobs(args.jobs) or ngspice.default_jobs()
         if args.sample < 2:
             raise HoardError(f"--sample must be at least 2, got {args.sample}")
         with tempfile.TemporaryDirectory(prefix="hoard-perf-") as tmp:
@@ -209,7 +205,6 @@ def main(argv: list[str] | None = None) -> int:
                 "per_length_temp": timed(lambda: run_per_length_temp(grid, temps, work, n_jobs)),
                 "per_point": timed(lambda: run_per_point(grid, temps, work, n_jobs, args.sample)),
             }
-            results = {k: (pts, wall, cpu) for k, (pts, wall, cpu) in results.items()}
     except HoardError as e:
         print(f"perf_gmid: {e}", file=sys.stderr)
         return 1
