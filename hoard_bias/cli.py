@@ -2,8 +2,11 @@
 ("hoard-bias: architecture", section 3, The tool).
 
 Built: gmid. Each other command says that it is not built yet in one line on stderr and exits with
-EXIT_NOT_BUILT. A built command that meets bad input, a missing tool or kit, or a failed simulation
-prints one line, "hoard-bias COMMAND: why", and exits 1; argparse's usage errors exit 2.
+EXIT_NOT_BUILT; --help says which are built. A built command that meets bad input, a missing tool or
+kit, a file it can't write or a failed simulation prints one line, "hoard-bias COMMAND: why", and exits
+1; argparse's usage errors exit 2. SIGTERM or SIGINT stops a command with one line, "hoard-bias COMMAND:
+stopped by SIGTERM; ...", after the ngspice runs it started are ended and its half-made files removed,
+and exits 128 plus the signal's number (143, 130), as a shell reports a process ended by it.
 """
 
 import argparse
@@ -11,7 +14,7 @@ import re
 import shlex
 import sys
 
-from hoard_bias import __version__, gmid
+from hoard_bias import __version__, gmid, signals
 from hoard_bias.errors import HoardError
 
 PROG = "hoard-bias"
@@ -31,17 +34,26 @@ COMMANDS = {
 }
 
 
+NOT_BUILT_NOTE = f"not built yet: it says so and exits {EXIT_NOT_BUILT}"
+
+
 def build_parser() -> argparse.ArgumentParser:
+    not_built = [n for n in COMMANDS if n not in BUILT]
     parser = argparse.ArgumentParser(
         prog=PROG,
         description="Sizing tool for current-mode blocks on IHP SG13G2 at 1.2 V.",
+        epilog=f"Built: {', '.join(BUILT)}. Not built yet: {', '.join(not_built)} (each says so and exits "
+               f"{EXIT_NOT_BUILT}).",
     )
     parser.add_argument("--version", action="version", version=f"{PROG} {__version__}")
     sub = parser.add_subparsers(dest="command", metavar="command", required=True)
     for name, help_line in COMMANDS.items():
-        p = sub.add_parser(name, help=help_line, description=help_line)
         if name in BUILT:
+            p = sub.add_parser(name, help=help_line, description=help_line)
             BUILT[name].add_arguments(p)
+        else:
+            sub.add_parser(name, help=f"{help_line} ({NOT_BUILT_NOTE})",
+                           description=f"{help_line}. {NOT_BUILT_NOTE[0].upper()}{NOT_BUILT_NOTE[1:]}.")
     return parser
 
 
@@ -72,12 +84,18 @@ def main(argv: list[str] | None = None) -> int:
     if rest:
         parser.error(f"unrecognized arguments: {' '.join(rest)}")
     try:
-        return BUILT[args.command].run(args, shlex.join([PROG, *argv]))
+        with signals.raised():
+            return BUILT[args.command].run(args, shlex.join([PROG, *argv]))
     except HoardError as e:
         print(f"{PROG} {args.command}: {e}", file=sys.stderr)
         return EXIT_FAIL
-    except KeyboardInterrupt:
-        print(f"{PROG} {args.command}: interrupted", file=sys.stderr)
+    except signals.Stopped as e:
+        print(f"{PROG} {args.command}: {e}", file=sys.stderr)
+        return 128 + e.signum
+    except OSError as e:
+        # a file error that no check named more closely: still one line, never a traceback
+        name = f"{e.filename}: " if e.filename else ""
+        print(f"{PROG} {args.command}: {name}{e.strerror or e}", file=sys.stderr)
         return EXIT_FAIL
 
 

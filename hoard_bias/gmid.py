@@ -12,7 +12,9 @@ taken from the PSP model's operating-point values at every sweep point and from 
 
 writes OUT/DEVICE_CORNER.csv (a header naming the command, the kit and the run, then one row per point)
 and OUT/DEVICE_CORNER.png (gm/ID against ID/W and ft against gm/ID, a line for each length). Each
-file is written to a temporary name and renamed only when every run and every table is complete.
+file is written to a temporary name and renamed only when every run and every table is complete; the
+sweeps run in OUT/runs.new and replace OUT/runs in the same step, so a failed or stopped run leaves
+the tables and sweeps of the last good one as they were (hoard_bias/files.py).
 A pmos is tabled as magnitudes from its source: vgs = V(S) - V(G), vds = V(S) - V(D), vsb = V(B) - V(S),
 and its drain current, vth and vdsat are positive where it conducts.
 """
@@ -23,14 +25,16 @@ import datetime
 import hashlib
 import math
 import os
+import shutil
 import subprocess
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
 from hoard_bias import __version__
 from hoard_bias import corners as corners_mod
-from hoard_bias import ngspice
+from hoard_bias import files, ngspice, signals
 from hoard_bias.errors import HoardError
 
 W_UM = 5.0  # width of the tabled transistor, one finger
@@ -190,7 +194,7 @@ def table_rows(raw: dict[tuple[int, int, int], list[list[float]]], grid: Grid,
                         i_d / W_UM,
                         gm / i_d if conducts else math.nan,
                         gds / i_d if conducts else math.nan,
-                        gm / (2 * math.pi * cgg) if cgg > 0 else math.nan,
+                        gm / (2 * math.pi * cgg) if conducts and cgg > 0 else math.nan,
                         cgg / W_UM,
                         i_g / (W_UM * length),
                         vth, vdss,
@@ -256,7 +260,7 @@ def header(device: str, corner: str, grid: Grid, temps: list[float], info: RunIn
         f"# grid {grid.name}: {grid.text()}; temp_c {' '.join(_num(t) for t in temps)}",
         f"# columns: {cols}",
         "# id_per_w is the drain current; ig_per_area the gate current over W*L, positive into an nmos gate"
-        " and out of a pmos gate; gm_id and gds_id are nan where the device draws no drain current"
+        " and out of a pmos gate; gm_id, gds_id and ft_hz are nan where the device draws no drain current"
         " (vds_v = 0); cgg_per_w is the whole gate capacitance, PSP's intrinsic cgg plus the overlaps cgsol"
         " and cgdol; ft_hz = gm / (2 pi cgg); vth_v and vdsat_v are the PSP model's vth and vdss",
     ]
@@ -276,11 +280,25 @@ def plot_temp(temps: list[float]) -> float:
     return min(temps, key=lambda t: (abs(t - 27), t))
 
 
-def plot(path: Path, device: str, corner: str, grid: Grid, temps: list[float],
-         rows: list[tuple[float, ...]], info: RunInfo) -> None:
+LINE_STYLES = ("-", "--", "-.", ":")
+
+
+def length_styles(n: int) -> list[tuple[tuple[float, float, float, float], str]]:
+    """A colour and a line style for each of n lengths, shortest first: colours run along viridis
+    (short L dark, long L light; its yellow end, hard to see on white, left out), line styles cycle
+    through four, so neighbours differ in both and no two lengths share a colour."""
+    from matplotlib import colormaps
+
+    cmap = colormaps["viridis"]
+    return [(cmap(0.85 * k / max(n - 1, 1)), LINE_STYLES[k % len(LINE_STYLES)]) for k in range(n)]
+
+
+def figure(device: str, corner: str, grid: Grid, temps: list[float], rows: list[tuple[float, ...]],
+           info: RunInfo):
     """gm/ID against ID/W and ft against gm/ID at vds = 0.6 V, vsb = 0, 27 C (or the temperature
     nearest 27 C), a line for each length, from ID/W = 10 pA/um up: below it the drain current is
-    mostly leakage and gm/ID means nothing (the table keeps those points)."""
+    mostly leakage and gm/ID means nothing (the table keeps those points). One legend, to the right of
+    both panels; the run that made the figure along its foot."""
     try:
         import matplotlib
 
@@ -291,16 +309,17 @@ def plot(path: Path, device: str, corner: str, grid: Grid, temps: list[float],
 
     temp = plot_temp(temps)
     vds = min(grid.vds(), key=lambda v: abs(v - 0.6))
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(11, 4.8))
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(12.5, 5.4))
     shown = [r for r in rows if r[0] == temp and r[2] == 0.0 and r[3] == vds
              and not math.isnan(r[6]) and r[5] >= PLOT_FLOOR]
-    for length in grid.lengths_um:
+    for length, (colour, style) in zip(grid.lengths_um, length_styles(len(grid.lengths_um))):
         pts = [r for r in shown if r[1] == length]
         idw = [r[5] * 1e6 for r in pts]  # uA/um
         gmid = [r[6] for r in pts]
         ft = [r[8] for r in pts]
-        ax1.plot(idw, gmid, label=f"L = {_num(length)} um")
-        ax2.plot(gmid, ft, label=f"L = {_num(length)} um")
+        kw = dict(color=colour, linestyle=style, linewidth=1.6)
+        ax1.plot(idw, gmid, label=f"L = {_num(length)} um", **kw)
+        ax2.plot(gmid, ft, **kw)
     ax1.set_xscale("log")
     ax1.set_xlabel("ID/W [uA/um]")
     ax1.set_ylabel("gm/ID [1/V]")
@@ -311,14 +330,26 @@ def plot(path: Path, device: str, corner: str, grid: Grid, temps: list[float],
         ax.grid(True, which="both", alpha=0.3)
     ax1.set_ylim(0, 40)
     ax2.set_xlim(0, 40)
-    ax2.legend(fontsize=7, loc="lower left")
+    fig.legend(*ax1.get_legend_handles_labels(), loc="center right", fontsize=9, handlelength=3,
+               title="length", title_fontsize=9, frameon=False)
     fig.suptitle(f"{device}, corner {corner}, {_num(temp)} C, |VDS| = {_num(vds)} V, VSB = 0, "
                  f"W = {_num(W_UM)} um, ID/W from {PLOT_FLOOR * 1e6:g} uA/um")
-    fig.text(0.01, 0.01, f"run: {info.command}; hoard-bias {info.version_text()}, {info.stamp}",
-             fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 0.95))
-    fig.savefig(path, format="png", dpi=90)
-    plt.close(fig)
+    fig.text(0.01, 0.015, textwrap.fill(f"run: {info.command}; hoard-bias {info.version_text()}, "
+                                        f"{info.stamp}", 150), fontsize=8, va="bottom")
+    fig.tight_layout(rect=(0, 0.06, 0.86, 0.95))
+    return fig
+
+
+def plot(path: Path, device: str, corner: str, grid: Grid, temps: list[float],
+         rows: list[tuple[float, ...]], info: RunInfo) -> None:
+    """The figure (see `figure`) as a PNG."""
+    import matplotlib.pyplot as plt
+
+    fig = figure(device, corner, grid, temps, rows, info)
+    try:
+        fig.savefig(path, format="png", dpi=90)
+    finally:
+        plt.close(fig)
 
 
 # --- command line -------------------------------------------------------------------------------------
@@ -395,19 +426,35 @@ def run(args, argv_text: str) -> int:
     temps = parse_temps(args.temps)
     grid = parse_grid(args.grid)
     n_jobs = parse_jobs(args.jobs)
-    files = build(devices, corners, temps, grid, Path(args.out), n_jobs=n_jobs, command=argv_text)
-    for f in files:
+    files.check_folder_name(args.out)  # before the kit and ngspice are asked, as every other argument
+    written = build(devices, corners, temps, grid, Path(args.out), n_jobs=n_jobs, command=argv_text)
+    for f in written:
         print(f)
     return 0
 
 
 def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid, out: Path, *,
           n_jobs: int | None = None, command: str = "", plots: bool = True) -> list[Path]:
-    """Run the sweeps and write the tables (and plots); return the files written."""
+    """Run the sweeps and write the tables (and plots); return the files written. Every target is
+    checked before the first run; the sweeps run in OUT/runs.new, and the tables, plots and sweeps
+    replace the old ones all at once (files.write_all) or not at all."""
     kit = ngspice.kit_dir()
     info = RunInfo(command=command or "(called from Python)",
                    stamp=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                    commit=tool_commit(), simulator=ngspice.ngspice_version(), kit=kit_text(kit))
+    out = files.out_folder(str(out))
+    runs, runs_new = out / "runs", out / "runs.new"
+    targets = [table_path(out, d, c) for d in devices for c in corners]
+    if plots:
+        targets += [t.with_suffix(".png") for t in targets]
+    files.check_targets(targets, folders=(runs, runs_new))
+    try:
+        if runs_new.exists():
+            shutil.rmtree(runs_new)  # an earlier failed run's sweeps
+        runs_new.mkdir()
+    except OSError as e:
+        raise HoardError(f"can't make the run folder {runs_new} ({e.strerror or e})") from None
+
     jobs = []
     for dev in devices:
         for corner in corners:
@@ -423,37 +470,34 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
         print(f"hoard-bias gmid: {done}/{total} runs done: {job.label} ({secs:.1f} s)",
               file=sys.stderr, flush=True)
 
-    folders = ngspice.run_jobs(jobs, out / "runs", n_jobs=n, progress=progress)
+    def where() -> str:
+        """What the files of OUT are after a failure: runs.new is gone only once it replaced runs."""
+        if os.path.lexists(runs_new):
+            return f"; the tables in {out} are unchanged, this run's sweeps are in {runs_new}"
+        return f"; this run's tables, plots and sweeps were all put in place in {out}"
 
-    # every table is parsed and made before any file is written
-    made: list[tuple[Path, str, str, str, list]] = []
-    for dev in devices:
-        for corner in corners:
-            folder = folders[f"{dev}_{corner}"]
-            raw = {}
-            for ti in range(len(temps)):
-                for li in range(len(grid.lengths_um)):
-                    for bi in range(len(grid.vsb)):
-                        raw[(ti, li, bi)] = parse_sweep(folder / sweep_file(ti, li, bi), dev, grid)
-            rows = table_rows(raw, grid, temps)
-            made.append((table_path(out, dev, corner), dev, corner,
-                         csv_text(dev, corner, grid, temps, info, rows), rows))
-    out.mkdir(parents=True, exist_ok=True)
-    staged: list[tuple[Path, Path]] = []
     try:
-        for path, dev, corner, text, rows in made:
-            tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-            tmp.write_text(text)
-            staged.append((tmp, path))
-            if plots:
-                png = path.with_suffix(".png")
-                tmp_png = png.with_name(f".{png.name}.{os.getpid()}.tmp")
-                plot(tmp_png, dev, corner, grid, temps, rows, info)
-                staged.append((tmp_png, png))
-    except BaseException:
-        for tmp, _ in staged:
-            tmp.unlink(missing_ok=True)
-        raise
-    for tmp, final in staged:
-        os.replace(tmp, final)
-    return [final for _, final in staged]
+        folders = ngspice.run_jobs(jobs, runs_new, n_jobs=n, progress=progress)
+        # every table is parsed and made before any file is written
+        writers = {}
+        for dev in devices:
+            for corner in corners:
+                folder = folders[f"{dev}_{corner}"]
+                raw = {}
+                for ti in range(len(temps)):
+                    for li in range(len(grid.lengths_um)):
+                        for bi in range(len(grid.vsb)):
+                            raw[(ti, li, bi)] = parse_sweep(folder / sweep_file(ti, li, bi), dev, grid)
+                rows = table_rows(raw, grid, temps)
+                text = csv_text(dev, corner, grid, temps, info, rows)
+                csv = table_path(out, dev, corner)
+                writers[csv] = lambda tmp, text=text: tmp.write_text(text)
+                if plots:
+                    writers[csv.with_suffix(".png")] = (
+                        lambda tmp, dev=dev, corner=corner, rows=rows:
+                        plot(tmp, dev, corner, grid, temps, rows, info))
+        return files.write_all(writers, folders=[(runs_new, runs)])
+    except HoardError as e:
+        raise HoardError(f"{e}{where()}") from None
+    except signals.Stopped as e:
+        raise e.more(where()) from None

@@ -11,6 +11,11 @@ Results are read from the files that ngspice writes, never from its screen text;
 to the run folder's ngspice.log and is only searched for errors. A job fails on a non-zero exit, an
 error line in its log, or an output file that is missing or empty; then the jobs still running are
 stopped and the whole call fails with one line (HoardError). There is no partial result.
+
+Each ngspice runs in a process group of its own, and the runner ends every group it started when a job
+fails, when SIGTERM or SIGINT reaches the command (then it raises signals.Stopped), or on any other
+exception, and waits for them before it returns: no ngspice outlives the call. Only SIGKILL of the
+command itself, which no process can catch, leaves its ngspice runs to finish on their own.
 """
 
 from __future__ import annotations
@@ -18,6 +23,7 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import signal
 import subprocess
 import threading
 import time
@@ -26,6 +32,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from hoard_bias import signals
 from hoard_bias.errors import HoardError
 
 KIT = "ihp-sg13g2"
@@ -125,11 +132,14 @@ class _Runner:
 
     def prepare(self, job: Job) -> Path:
         folder = self.workdir / job.name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copyfile(self.spiceinit, folder / ".spiceinit")
-        (folder / DECK).write_text(with_one_thread(job.deck))
+        try:
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            shutil.copyfile(self.spiceinit, folder / ".spiceinit")
+            (folder / DECK).write_text(with_one_thread(job.deck))
+        except OSError as e:
+            raise HoardError(f"can't prepare the run folder {folder} ({e.strerror or e})") from None
         return folder
 
     def run(self, job: Job) -> Path:
@@ -137,9 +147,11 @@ class _Runner:
         with open(folder / LOG, "w") as log:
             with self.lock:
                 if self.stopping:
-                    raise HoardError(f"{folder}: not started, another job failed")
+                    raise HoardError(f"{folder}: not started, the run was stopped")
+                # a process group of its own: stop_all ends ngspice and anything it starts
                 proc = subprocess.Popen([self.exe, "-b", DECK], cwd=folder, env=self.env,
-                                        stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+                                        stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+                                        start_new_session=True)
                 self.procs.add(proc)
             try:
                 rc = proc.wait()
@@ -158,11 +170,19 @@ class _Runner:
                 raise HoardError(f"ngspice wrote no {name} in {folder} (see {folder / LOG})")
         return folder
 
-    def stop_all(self) -> None:
+    def stop_all(self) -> int:
+        """Ends every running ngspice (its whole process group) and lets no further one start; returns
+        how many were running."""
         with self.lock:
             self.stopping = True
             for p in self.procs:
-                p.kill()
+                if p.returncode is not None:
+                    continue  # reaped by its thread already: its pid may belong to another process now
+                try:
+                    os.killpg(p.pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass  # already ended; wait() in its thread reaps it
+            return len(self.procs)
 
 
 def run_jobs(jobs: list[Job], workdir: str | Path, *, n_jobs: int | None = None,
@@ -180,7 +200,10 @@ def run_jobs(jobs: list[Job], workdir: str | Path, *, n_jobs: int | None = None,
     exe = find_ngspice()
     spiceinit = kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        workdir.mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise HoardError(f"can't make the run folder {workdir} ({e.strerror or e})") from None
     runner = _Runner(workdir, exe, spiceinit)
 
     def timed(job: Job) -> tuple[Job, Path, float]:
@@ -189,27 +212,35 @@ def run_jobs(jobs: list[Job], workdir: str | Path, *, n_jobs: int | None = None,
         return job, folder, time.monotonic() - t0
 
     done: dict[str, Path] = {}
-    with ThreadPoolExecutor(max_workers=min(n, len(jobs))) as pool:
-        pending = {pool.submit(timed, j) for j in jobs}
-        failure: BaseException | None = None
-        while pending:
-            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for f in finished:
-                exc = f.exception()
-                if exc is not None:
-                    if failure is None:
-                        failure = exc
-                    continue
-                job, folder, secs = f.result()
-                done[job.name] = folder
-                if progress is not None and failure is None:
-                    progress(len(done), len(jobs), job, secs)
-            if failure is not None:
-                runner.stop_all()
-                for f in pending:
-                    f.cancel()
-                wait(pending)
-                break
+    failure: BaseException | None = None
+    with signals.raised():
+        pool = ThreadPoolExecutor(max_workers=min(n, len(jobs)))
+        pending = set()
+        try:
+            pending = {pool.submit(timed, j) for j in jobs}
+            while pending:
+                finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+                for f in finished:
+                    exc = f.exception()
+                    if exc is not None:
+                        if failure is None:
+                            failure = exc
+                        continue
+                    job, folder, secs = f.result()
+                    done[job.name] = folder
+                    if progress is not None and failure is None:
+                        progress(len(done), len(jobs), job, secs)
+                if failure is not None:
+                    break
+        except signals.Stopped as stop:
+            ended = runner.stop_all()
+            raise stop.more(f"; {ended} ngspice run{'s' if ended != 1 else ''} ended, "
+                            f"{len(done)} of {len(jobs)} had finished") from None
+        finally:
+            runner.stop_all()  # ends whatever still runs after a failure or an exception
+            for f in pending:
+                f.cancel()
+            pool.shutdown(wait=True)
     if failure is not None:
         if isinstance(failure, HoardError):
             raise failure

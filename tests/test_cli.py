@@ -66,3 +66,38 @@ def test_gmid_refuses_an_unknown_option():
 ])
 def test_negative_temperatures_reach_the_option(argv, want):
     assert join_negative_values(argv) == want
+
+
+def test_help_says_which_commands_are_built():
+    r = run("--help")
+    assert r.returncode == 0
+    text = " ".join(r.stdout.split())  # argparse wraps lines
+    assert "Built: gmid. Not built yet: size, trim, rsd, check (each says so and exits 3)." in text
+    for cmd in NOT_BUILT:
+        line = [ln for ln in r.stdout.splitlines() if ln.strip().startswith(cmd + " ")]
+        assert line, cmd
+    assert text.count(f"(not built yet: it says so and exits {EXIT_NOT_BUILT})") == len(NOT_BUILT)
+
+
+@pytest.mark.parametrize("cmd", NOT_BUILT)
+def test_a_command_not_built_says_so_in_its_help(cmd):
+    r = run(cmd, "--help")
+    assert r.returncode == 0
+    assert f"Not built yet: it says so and exits {EXIT_NOT_BUILT}." in " ".join(r.stdout.split())
+
+
+def test_gmid_help_does_not_say_not_built():
+    r = run("gmid", "--help")
+    assert r.returncode == 0 and "not built" not in r.stdout.lower()
+
+
+def test_a_file_error_no_check_named_is_still_one_line(monkeypatch, capsys):
+    """The net under the command: an OSError that no check turned into a HoardError."""
+    from hoard_bias import gmid
+
+    def fails(*a, **k):
+        raise PermissionError(13, "Permission denied", "build/gmid/x.csv")
+
+    monkeypatch.setattr(gmid, "build", fails)
+    assert main(["gmid", "--dev", "sg13_lv_nmos", "--corners", "typ"]) == 1
+    assert capsys.readouterr().err.splitlines() == ["hoard-bias gmid: build/gmid/x.csv: Permission denied"]

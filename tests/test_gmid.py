@@ -185,6 +185,65 @@ def test_no_drain_current_gives_no_ratio():
                        [1.2, 1.2, 1e-4, 0.0, 1e-3, 1e-5, 1e-14, 0.3, 0.1]]}
     rows = gmid.table_rows(raw, g, [27.0])
     assert [math.isnan(r[6]) for r in rows] == [True, True, False, False]
+    assert [math.isnan(r[7]) for r in rows] == [True, True, False, False]
+    # ft too: at vds = 0 PSP's gm can be of either sign, and gm / (2 pi cgg) means nothing there
+    assert [math.isnan(r[8]) for r in rows] == [True, True, False, False]
+
+
+def test_ft_is_nan_where_gm_is_negative_at_vds_zero():
+    """The case seen in the CI table: vds = 0 with a drain current of either sign and a negative gm gave a
+    negative ft; now nan."""
+    g = gmid.Grid("one", (1.0,), 1.2, 1.2, (0.0,))
+    raw = {(0, 0, 0): [[0.0, 0.0, 1e-12, 0.0, -1e-9, 1e-9, 1e-15, 0.3, 0.1],
+                       [1.2, 0.0, 1e-9, 0.0, -2e-6, 1e-3, 1e-14, 0.3, 0.1],
+                       [0.0, 1.2, 1e-12, 0.0, 1e-11, 1e-13, 1e-15, 0.3, 0.1],
+                       [1.2, 1.2, 1e-4, 0.0, 1e-3, 1e-5, 1e-14, 0.3, 0.1]]}
+    ft = [r[8] for r in gmid.table_rows(raw, g, [27.0])]
+    assert math.isnan(ft[0]) and math.isnan(ft[1])
+    assert ft[3] == pytest.approx(1e-3 / (2 * math.pi * 1e-14), rel=1e-12)
+
+
+# --- the plot --------------------------------------------------------------------------------------------
+
+def test_every_length_has_its_own_colour_and_neighbours_differ_in_style():
+    styles = gmid.length_styles(len(gmid.GRIDS["full"].lengths_um))
+    assert len(styles) == 12
+    colours = [c for c, _ in styles]
+    # no two colours closer than 0.05 in any RGB channel's sum of differences
+    for i in range(12):
+        for j in range(i + 1, 12):
+            assert sum(abs(a - b) for a, b in zip(colours[i][:3], colours[j][:3])) > 0.05, (i, j)
+    assert all(styles[k][1] != styles[k + 1][1] for k in range(11))
+    assert len(set((c, s) for c, s in styles)) == 12
+
+
+def test_legend_lies_outside_both_panels_and_the_run_line_is_readable():
+    g = gmid.GRIDS["full"]
+    rows = []
+    for k, length in enumerate(g.lengths_um):
+        for i in range(1, 9):
+            # temp, L, vsb, vds, vgs, id/W, gm/ID, gds/ID, ft, ...
+            rows.append((27.0, length, 0.0, 0.6, 0.1 * i, 10.0 ** (i - 9), 30.0 - 3 * i, 0.1,
+                         10.0 ** (10 - k / 4 - i / 8), 1e-15, 1e-13, 0.3, 0.1))
+    info = gmid.RunInfo("hoard-bias gmid --dev sg13_lv_nmos --corners typ (pytest)", "2026-12-22 00:00 UTC",
+                        "abc1234", "ngspice-45", "kit")
+    fig = gmid.figure("sg13_lv_nmos", "typ", g, [27.0], rows, info)
+    try:
+        fig.canvas.draw()
+        r = fig.canvas.get_renderer()
+        assert len(fig.legends) == 1
+        assert [t.get_text() for t in fig.legends[0].get_texts()] == [f"L = {gmid._num(x)} um"
+                                                                      for x in g.lengths_um]
+        box = fig.legends[0].get_window_extent(r)
+        for ax in fig.axes:
+            assert not box.overlaps(ax.get_window_extent(r)), "the legend covers a panel"
+            assert ax.get_legend() is None
+        run = [t for t in fig.texts if t.get_text().startswith("run: ")]
+        assert len(run) == 1 and run[0].get_fontsize() >= 8
+        assert run[0].get_window_extent(r).x1 <= fig.bbox.x1
+    finally:
+        import matplotlib.pyplot as plt
+        plt.close(fig)
 
 
 def test_temperature_nearest_27_is_plotted_either_order():
@@ -213,6 +272,9 @@ def test_small_run_writes_tables_and_plots_with_the_run(tmp_path):
     assert body[0] == ",".join(c for c, _ in gmid.COLUMNS)
     assert len(body) - 1 == 2 * 2 * 3 * 5  # lengths x vsb x vds x vgs
     assert (tmp_path / "sg13_lv_nmos_typ.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    ft = [float(ln.split(",")[8]) for ln in body[1:]]
+    assert not [f for f in ft if f <= 0], "ft_hz must be nan or positive"
+    assert sum(math.isnan(f) for f in ft) == 2 * 2 * 5  # nan at vds = 0 only: lengths x vsb x vgs
     # fast draws more current than typ at the same bias
     def id_at(corner):
         for ln in (tmp_path / f"sg13_lv_nmos_{corner}.csv").read_text().splitlines():
@@ -236,4 +298,5 @@ def test_failed_run_leaves_the_old_table(tmp_path, monkeypatch):
     with pytest.raises(HoardError, match="wrote no t0_l1_b1.txt"):
         gmid.build(["sg13_lv_nmos"], ["typ"], [27.0], SMALL, tmp_path, n_jobs=1, plots=False)
     assert old.read_text() == "old table\n"
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["runs", "sg13_lv_nmos_typ.csv"]
+    # the failed run's sweeps stay in runs.new; there was no earlier good run, so there is no runs/
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["runs.new", "sg13_lv_nmos_typ.csv"]

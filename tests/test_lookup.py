@@ -37,9 +37,11 @@ def table_text(device="sg13_lv_nmos", corner="typ", rows=None, columns=None, tit
                 for vsb in VSBS:
                     for vds in VDSS:
                         for vgs in VGSS:
+                            # gm_id and ft_hz are nan at vds = 0, as in a table that gmid writes
                             gi = "nan" if vds == 0 else f"{gmid_made(vgs):g}"
+                            ft = "nan" if vds == 0 else f"{ft_made(vgs):g}"
                             rows.append(f"{t:g},{l_um:g},{vsb:g},{vds:g},{vgs:g},{idw(t, l_um, vsb, vds, vgs):.12g},"
-                                        f"{gi},0.1,{ft_made(vgs):g},1e-15,1e-12,0.3,0.1")
+                                        f"{gi},0.1,{ft},1e-15,1e-12,0.3,0.1")
     return "\n".join(head + rows) + "\n"
 
 
@@ -92,6 +94,9 @@ def test_nothing_is_extrapolated(table, where, axis):
 def test_undefined_ratio_is_an_error(table):
     with pytest.raises(HoardError, match="gm_id is not defined"):
         table.value("gm_id", temp=27, l_um=1, vsb=0, vds=0.3, vgs=0.3)  # half its weight at vds = 0
+    with pytest.raises(HoardError, match="ft_hz is not defined"):
+        table.value("ft_hz", temp=27, l_um=1, vsb=0, vds=0.3, vgs=0.3)
+    assert table.value("ft_hz", temp=27, l_um=1, vsb=0, vds=0.6, vgs=0.3) == pytest.approx(1e9, rel=1e-12)
 
 
 def test_unknown_quantity_is_an_error(table):

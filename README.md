@@ -17,7 +17,8 @@ run that made it.
 - the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`, so the kit is `/opt/pdk/ihp-sg13g2`),
   used with `PDK=ihp-sg13g2`
 - `signoff`, the project's sign-off command. Only its last line `SIGNOFF PASS` is signed off;
-  `SIGNOFF OPEN` means that what is listed in `signoff/pending` is still open.
+  `SIGNOFF OPEN` means that what is listed in `signoff/pending` is still open. Both exit 0, so the exit
+  code does not tell them apart (see "On a fresh machine" for how a script reads the verdict).
 - Python 3.11 or newer and make; the Python package matplotlib (for the gm/ID plots), which the set-up
   installs with this package
 
@@ -26,6 +27,15 @@ run that made it.
 Set-up and main job (builds si_cell's netlist and layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
+
+The sign-off takes about 25 to 30 minutes on two cores (about 9 on eight). Its spec check, the first
+long step, prints nothing for about 20 minutes on two cores (1205 s in the run at 47a69a0): it is
+running, not stuck. `make signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on
+`SIGNOFF FAIL` and 2 on a configuration it can't read, and make then exits 2), so only the last line
+tells PASS from OPEN. A script reads that line:
+
+    mkdir -p build && make signoff-si_cell | tee build/signoff-si_cell.out
+    test "$(tail -n 1 build/signoff-si_cell.out)" = "SIGNOFF PASS"    # true only when signed off
 
 Set-up and tests:
 
@@ -66,20 +76,29 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
 
 ## Repository
 
-    blocks/      one folder per block (si_cell, ref): schematic, symbol, sized netlist, layout.py,
-                 benches/, cace/
+    blocks/      one folder per block: si_cell/ holds its schematic, symbol, sized netlist, layout.py,
+                 benches/ (the sign-off decks), probes/ and the report scripts; ref/ and the CACE
+                 testbenches (cace/) are not built yet (signoff/pending)
     hoard_bias/  the tool (Python; matplotlib for the plots): one module per command (gmid.py), the
                  ngspice runner (ngspice.py), the corners (corners.py), the table lookup (lookup.py),
-                 the benches' post scripts (measure.py: best line of the transfer, settling search),
-                 reports and the gmid benchmark (perf_gmid.py)
+                 output files written all or none (files.py), signals (signals.py), the benches' post
+                 scripts (measure.py: best line of the transfer, settling search), reports and the gmid
+                 benchmark (perf_gmid.py)
     signoff/     each block's sign-off file, the locked limits, pending (what is not built or not met)
-    tests/       pytest cases, faults/ (deliberate test bugs), fixtures/
-    docs/        datasheets and short reports, each naming the run that made its figures
+    tests/       pytest cases; faults/ (deliberate test bugs)
+    docs/        datasheets and short reports, each naming the run that made its figures; review.md, the
+                 table of the plan's first design review
+    doc/         design_review.rst, the cases of the plan's second design review and what was done
 
 ## Commands
 
-`hoard-bias --version` prints the version. Bad input, a missing tool or kit, or a failed simulation stops
-a command with one line, `hoard-bias COMMAND: why`, and exit 1; nothing half-written replaces a file.
+`hoard-bias --version` prints the version; `hoard-bias --help` lists the commands and says which are
+built. Bad input, a missing tool or kit, a file or folder that can't be written, or a failed simulation
+stops a command with one line, `hoard-bias COMMAND: why`, and exit 1; nothing half-written replaces a
+file. SIGTERM or SIGINT (Ctrl-C) stops it with one line, `hoard-bias COMMAND: stopped by SIGTERM; ...`,
+after every ngspice run it started has been ended and its temporary files removed, and exit 128 plus
+the signal's number (143, 130), as a shell reports it. Only SIGKILL, which no program can catch, leaves
+ngspice runs going.
 
 | command | does | status |
 |---|---|---|
@@ -95,7 +114,7 @@ a command with one line, `hoard-bias COMMAND: why`, and exit 1; nothing half-wri
                     [--grid ci|full] [-j N] [--out build/gmid]
 
 One ngspice process per device and corner (`-j` of them at once, default the cores this process may use,
-one thread each, each in its own folder under OUT/runs with the kit's .spiceinit). It loads the corner's
+one thread each, each in its own folder under OUT/runs.new with the kit's .spiceinit). It loads the corner's
 cornerMOSlv.lib, cornerHBT.lib and cornerRES.lib sections once (typ = mos_tt, hbt_typ, res_typ; slow =
 mos_ss, hbt_wcs, res_wcs; fast = mos_ff, hbt_bcs, res_bcs, as in the limits) and runs, for every length
 (alterparam and reset), temperature and VSB, one nested DC sweep of VGS and VDS from 0 to 1.2 V, saving
@@ -110,10 +129,36 @@ It writes OUT/DEVICE_CORNER.csv, whose header names the command, the tool's comm
 version and the kit (its folder and a hash of its model files), then one row per point: temp_c, l_um,
 vsb_v, vds_v, vgs_v, id_per_w [A/um], gm_id, gds_id [1/V], ft_hz (gm / (2 pi cgg)), cgg_per_w [F/um, the
 whole gate capacitance, intrinsic plus overlaps], ig_per_area [A/um2, the gate current over W L], vth_v
-and vdsat_v. A pmos is tabled as magnitudes from its source. gm_id and gds_id are `nan` at VDS = 0. It
-also writes OUT/DEVICE_CORNER.png: gm/ID against ID/W, and ft against gm/ID, at |VDS| = 0.6 V, VSB = 0,
-the temperature nearest 27 C, a line for each length. `hoard_bias/lookup.py` interpolates the tables for
-`size` (linear in temperature, VSB, VDS and VGS, in log L between lengths; nothing extrapolated).
+and vdsat_v. A pmos is tabled as magnitudes from its source. gm_id, gds_id and ft_hz are `nan` where the
+device draws no drain current, at VDS = 0 (there PSP's gm is near zero and of either sign, so gm / (2 pi
+cgg) means nothing; before this was said, ft_hz held negative values there). It also writes
+OUT/DEVICE_CORNER.png: gm/ID against ID/W, and ft against gm/ID, at |VDS| = 0.6 V, VSB = 0, the
+temperature nearest 27 C, a line for each length, each length with its own colour (viridis, short L
+dark) and neighbours in different line styles, one legend to the right of both panels, and the run
+that made it along the foot. `hoard_bias/lookup.py` interpolates the tables for `size` (linear in
+temperature, VSB, VDS and VGS, in log L between lengths; nothing extrapolated).
+
+Files, failures and signals:
+- `--out` is checked before the kit is asked and before any run: an empty name, a path that is a file or
+  lies under one, a folder that can't be made, or a table or plot path that is a folder stops the
+  command with one line and exit 1, and nothing is written.
+- The sweeps run in OUT/runs.new (emptied first). The tables and plots are written to hidden temporary
+  names beside their final ones, and only when every run, every table and every plot is made are they
+  and the sweeps put in place together: each old file (and the old OUT/runs) is set aside, each new one
+  renamed in, and if any rename fails, all that was done is undone, so OUT holds either the whole new
+  run or the whole old one, and no temporary file. A signal that comes during the renames waits until
+  they are done. (A machine that stops in the middle of the renames can still leave a mix: several
+  renames are not one step for the filesystem.)
+- A failed run (an ngspice error, a missing or garbled sweep, a file that can't be written) keeps OUT's
+  tables, plots and runs/ as they were, and its one line ends with where the failed run's sweeps are:
+  `...; the tables in OUT are unchanged, this run's sweeps are in OUT/runs.new`.
+- SIGTERM or SIGINT ends every ngspice run the command started (each runs in its own process group) and
+  stops it with one line, for example `hoard-bias gmid: stopped by SIGINT; 4 ngspice runs ended, 0 of 4
+  had finished; the tables in build/gmid are unchanged, this run's sweeps are in build/gmid/runs.new`,
+  and exit 130 (SIGINT) or 143 (SIGTERM).
+
+Each case is held by a test in tests/test_gmid_out.py (the command as a user runs it; the signal case
+with a stand-in ngspice on PATH that waits) and tests/test_files.py (every rename failing in turn).
 
 Checked against a second simulation (tests/test_gmid_second_sim.py): at one point per device (slow, 85 C,
 L = 1 um, |VGS| = |VDS| = 0.6 V, VSB = 0.2 V) the table's id, gm, gds and cgg agree within 1 % with an
