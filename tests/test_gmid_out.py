@@ -42,19 +42,14 @@ def listing(folder: Path) -> dict[str, bytes | None]:
 
 # --- --out that is no folder -------------------------------------------------------------------------
 
-def test_out_under_a_regular_file_is_one_line(tmp_path):
+@pytest.mark.parametrize("out, why", [
+    ("afile/tables", "--out afile/tables: can't make the folder (Not a directory)"),  # under a file
+    ("afile", "--out afile: not a folder"),                                           # a file itself
+])
+def test_out_that_is_or_lies_under_a_regular_file_is_one_line(tmp_path, out, why):
     (tmp_path / "afile").write_text("keep\n")
-    r = run("--dev", "sg13_lv_nmos", "--corners", "typ", *CI, "--out", "afile/tables", cwd=tmp_path)
-    line = one_line(r)
-    assert "--out afile/tables" in line and "Not a directory" in line
-    assert listing(tmp_path) == {"afile": b"keep\n"}
-
-
-def test_out_naming_a_regular_file_is_one_line(tmp_path):
-    (tmp_path / "afile").write_text("keep\n")
-    r = run("--dev", "sg13_lv_nmos", "--corners", "typ", *CI, "--out", "afile", cwd=tmp_path)
-    line = one_line(r)
-    assert "--out afile" in line and "not a folder" in line
+    r = run("--dev", "sg13_lv_nmos", "--corners", "typ", *CI, "--out", out, cwd=tmp_path)
+    assert one_line(r) == f"hoard-bias gmid: {why}"
     assert listing(tmp_path) == {"afile": b"keep\n"}
 
 

@@ -29,13 +29,17 @@ Set-up and main job (builds si_cell's netlist and layout and runs its sign-off):
     bash .ci/setup && make signoff-si_cell
 
 The sign-off takes about 25 to 30 minutes on two cores (about 9 on eight). Its spec check, the first
-long step, prints nothing for about 20 minutes on two cores (1205 s in the run at 47a69a0): it is
-running, not stuck. `make signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on
+long step, prints nothing for about 20 minutes on two cores (1240 s in the CI run at 7b36dca): it is
+running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on
 `SIGNOFF FAIL` and 2 on a configuration it can't read, and make then exits 2), so only the last line
-tells PASS from OPEN. A script reads that line:
+tells PASS from OPEN. That line is signoff's last line on stdout, such as `SIGNOFF OPEN si_cell (not
+signed off): 6 passed; open: faults; ...`. A script reads it:
 
     mkdir -p build && make signoff-si_cell | tee build/signoff-si_cell.out
-    test "$(tail -n 1 build/signoff-si_cell.out)" = "SIGNOFF PASS"    # true only when signed off
+    tail -n 1 build/signoff-si_cell.out | grep -q '^SIGNOFF PASS'    # true only when signed off
+
+or reads `verdict` (`PASS`, `OPEN`, `FAIL`, ...) from build/signoff/si_cell/report.json, which each run
+writes anew.
 
 Set-up and tests:
 
@@ -47,14 +51,14 @@ Set-up and tests:
 does the same set-up, then runs the test command `make test` (pytest, the CI gm/ID tables, every block's
 views, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 30 min 3 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 47a69a0, empty HOME, 2026-12-22 (SIGNOFF OPEN, 173 pytest cases passed in 17 s; of the si_cell
-sign-off, the spec check took 22 min 58 s and the faults check 6 min 34 s).
-The machine's other six cores were idle but for about a minute of gm/ID runs on four of them. The
-earlier run of commit 9eb2dd2, before `hoard-bias gmid`, took 25 min 0 s with the other cores idle
-(spec check 18 min 55 s, faults 5 min 52 s; peak memory 0.4 GB). The sign-off part is the same code in
-both; why the spec check took 4 minutes more this time was not looked into. `make gmid-ci` took 6.1 s
-when timed alone on two cores.
+CI time on two cores: 28 min 11 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit 7b36dca, empty HOME, 2026-12-22 (exit 0, SIGNOFF OPEN, 217 pytest cases passed in 26 s; of the
+si_cell sign-off, the spec check took 20 min 40 s and the faults check 6 min 49 s; peak memory 0.4 GB).
+The machine's other six cores were idle but for a few seconds of pytest. Earlier runs of the same
+sign-off code: 30 min 3 s at 47a69a0 (spec 22 min 58 s, with about a minute of gm/ID runs on four other
+cores) and 25 min 0 s at 9eb2dd2, before `hoard-bias gmid` (spec 18 min 55 s, faults 5 min 52 s, the
+other cores idle); why the spec check's time moves by 4 minutes between runs of the same benches was not
+looked into. `make gmid-ci` took 6.1 s when timed alone on two cores (b0d9a84).
 The limit is 60 minutes on a 2-core machine.
 
 ## si_cell
