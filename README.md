@@ -28,12 +28,13 @@ Set-up and main job (builds si_cell's netlist and layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
 
-The sign-off takes about 25 to 30 minutes on two cores (about 9 on eight). Its spec check, the first
-long step, prints nothing for about 20 minutes on two cores (1240 s in the CI run at 7b36dca): it is
-running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on
-`SIGNOFF FAIL` and 2 on a configuration it can't read, and make then exits 2), so only the last line
-tells PASS from OPEN. That line is signoff's last line on stdout, such as `SIGNOFF OPEN si_cell (not
-signed off): 6 passed; open: faults; ...`. A script reads it:
+The sign-off takes about 25 to 30 minutes on two cores (9 min 51 s on eight, CI run at 76b078f). Its spec
+check, the first long step, prints nothing for about 20 minutes on two cores (1240 s in the CI run at
+7b36dca): it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
+signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on `SIGNOFF FAIL` and 2
+on a configuration it can't read, and make then exits 2), so only the last line tells PASS from OPEN.
+That line is signoff's last line on stdout, such as
+`SIGNOFF OPEN si_cell (not signed off): 6 passed; open: faults; ...`. A script reads it:
 
     mkdir -p build && make signoff-si_cell | tee build/signoff-si_cell.out
     tail -n 1 build/signoff-si_cell.out | grep -q '^SIGNOFF PASS'    # true only when signed off
