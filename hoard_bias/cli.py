@@ -15,7 +15,7 @@ import shlex
 import sys
 
 from hoard_bias import __version__, gmid, signals
-from hoard_bias.errors import HoardError
+from hoard_bias.errors import HoardError, reason
 
 PROG = "hoard-bias"
 
@@ -95,7 +95,7 @@ def main(argv: list[str] | None = None) -> int:
     except OSError as e:
         # a file error that no check named more closely: still one line, never a traceback
         name = f"{e.filename}: " if e.filename else ""
-        print(f"{PROG} {args.command}: {name}{e.strerror or e}", file=sys.stderr)
+        print(f"{PROG} {args.command}: {name}{reason(e)}", file=sys.stderr)
         return EXIT_FAIL
 
 

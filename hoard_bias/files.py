@@ -19,11 +19,7 @@ from collections.abc import Callable
 from pathlib import Path
 
 from hoard_bias import signals
-from hoard_bias.errors import HoardError
-
-
-def _why(e: OSError) -> str:
-    return e.strerror or type(e).__name__
+from hoard_bias.errors import HoardError, reason
 
 
 def check_folder_name(text: str, option: str = "--out") -> None:
@@ -42,7 +38,7 @@ def out_folder(text: str, option: str = "--out") -> Path:
     try:
         path.mkdir(parents=True, exist_ok=True)
     except OSError as e:
-        raise HoardError(f"{option} {text}: can't make the folder ({_why(e)})") from None
+        raise HoardError(f"{option} {text}: can't make the folder ({reason(e)})") from None
     return path
 
 
@@ -98,11 +94,11 @@ def replace_all(pairs: list[tuple[Path, Path]]) -> None:
                 moved.append((staged, final, aside))
                 os.replace(staged, final)
         except (OSError, HoardError) as e:
-            why = str(e) if isinstance(e, HoardError) else f"can't put {final} in place ({_why(e)})"
+            why = str(e) if isinstance(e, HoardError) else f"can't put {final} in place ({reason(e)})"
             try:
                 _undo(moved)
             except OSError as e2:
-                raise HoardError(f"{why}; undoing the other renames failed too ({_why(e2)}): the old files "
+                raise HoardError(f"{why}; undoing the other renames failed too ({reason(e2)}): the old files "
                                  f"are at their .old names beside them") from None
             raise HoardError(f"{why}; no file of this run was put in place") from None
         for _, _, aside in moved:
@@ -128,7 +124,7 @@ def write_all(writers: dict[Path, Callable[[Path], None]],
             try:
                 write(tmp)
             except OSError as e:
-                raise HoardError(f"can't write {final} ({_why(e)})") from None
+                raise HoardError(f"can't write {final} ({reason(e)})") from None
         replace_all(staged + folders)
     finally:
         for tmp, _ in staged:

@@ -35,7 +35,7 @@ from pathlib import Path
 from hoard_bias import __version__
 from hoard_bias import corners as corners_mod
 from hoard_bias import files, ngspice, signals
-from hoard_bias.errors import HoardError
+from hoard_bias.errors import HoardError, reason
 
 W_UM = 5.0  # width of the tabled transistor, one finger
 NG = 1
@@ -453,7 +453,7 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
             shutil.rmtree(runs_new)  # an earlier failed run's sweeps
         runs_new.mkdir()
     except OSError as e:
-        raise HoardError(f"can't make the run folder {runs_new} ({e.strerror or e})") from None
+        raise HoardError(f"can't make the run folder {runs_new} ({reason(e)})") from None
 
     jobs = []
     for dev in devices:

@@ -33,7 +33,7 @@ from pathlib import Path
 from typing import Callable
 
 from hoard_bias import signals
-from hoard_bias.errors import HoardError
+from hoard_bias.errors import HoardError, reason
 
 KIT = "ihp-sg13g2"
 DECK = "deck.sp"
@@ -139,7 +139,7 @@ class _Runner:
             shutil.copyfile(self.spiceinit, folder / ".spiceinit")
             (folder / DECK).write_text(with_one_thread(job.deck))
         except OSError as e:
-            raise HoardError(f"can't prepare the run folder {folder} ({e.strerror or e})") from None
+            raise HoardError(f"can't prepare the run folder {folder} ({reason(e)})") from None
         return folder
 
     def run(self, job: Job) -> Path:
@@ -203,7 +203,7 @@ def run_jobs(jobs: list[Job], workdir: str | Path, *, n_jobs: int | None = None,
     try:
         workdir.mkdir(parents=True, exist_ok=True)
     except OSError as e:
-        raise HoardError(f"can't make the run folder {workdir} ({e.strerror or e})") from None
+        raise HoardError(f"can't make the run folder {workdir} ({reason(e)})") from None
     runner = _Runner(workdir, exe, spiceinit)
 
     def timed(job: Job) -> tuple[Job, Path, float]:
