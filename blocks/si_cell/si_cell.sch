@@ -6,11 +6,14 @@ V {}
 S {}
 E {}
 T {si_cell -- switched-current memory cell (regulated-cascode memory M1/M2, gate switch S1, hold cap CH, Miller amplifier A2)} -300 -300 0 0 0.6 0.6 {}
-T {ports (.subckt order): in out phi1 phi1b phi2 ibias vdd vss phi2b phim        supply 1.2 V, IHP SG13G2 sg13_lv devices} -300 -250 0 0 0.4 0.4 {}
+T {ports (.subckt order): in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab        supply 1.2 V, IHP SG13G2 sg13_lv devices} -300 -250 0 0 0.4 0.4 {}
 T {control phases} -300 190 0 0 0.35 0.35 {}
 T {Bias: 5 uA into ibias (MB0 diode),
 mirrored by MB1/MB2 into the PMOS
-diodes MPB (vbp) and MPC (vbpc)} -120 800 0 0 0.35 0.35 {}
+diodes MPB (vbp) and MPC (vbpc);
+MB1C/MB2C cascode the mirror legs
+(gates on ibias), so J does not
+follow the supply} -120 800 0 0 0.35 0.35 {}
 T {J: cascoded PMOS source, 20 uA
 MP1 (m=4) + cascode MP2 (m=4)} 980 -160 0 0 0.35 0.35 {}
 T {A1 regulating amplifier
@@ -19,15 +22,16 @@ drives the M2 gate ncg} 560 380 0 0 0.35 0.35 {}
 T {M2 cascode over M1 memory;
 M1 = 2 halves, common centroid
 with the dummy MD} 1000 800 0 0 0.35 0.35 {}
-T {S1 gate switch (NMOS), closed in phi1;
-S1D half-width dummy on phi1b
-(charge-injection cancel)} 1360 800 0 0 0.35 0.35 {}
+T {S1 gate switch (NMOS), closed in phi1a, which opens
+ahead of phi1 (advanced sampling phase); S1D half-width
+dummy on phi1ab, phi1a's complement (charge-injection cancel)} 1360 800 0 0 0.35 0.35 {}
 T {S_in: in -> X during phi1} 1540 -160 0 0 0.35 0.35 {}
 T {S_out: X -> out during phi2} 2020 -160 0 0 0.35 0.35 {}
 T {CH: hold capacitance on G} 2340 800 0 0 0.35 0.35 {}
-T {A2 Miller amplifier, on only while phim
-is high inside phi1 (MMS tail switch,
-MMC parks m at vdd when off);
+T {A2 Miller amplifier, on only while phimb
+is low inside phi1a (MMT connects the load
+MML to vdd; when off, the NMOS clamp MMC
+holds m at vss, so CM is referred to M1's source);
 CM from G to its output m} 2500 -220 0 0 0.35 0.35 {}
 N 20 710 20 760 {}
 N 20 680 80 680 {}
@@ -45,7 +49,10 @@ N 220 60 200 60 {}
 N 200 60 200 120 {}
 N 200 120 260 120 {}
 N 260 90 260 120 {}
-N 260 120 260 650 {}
+N 260 120 260 530 {}
+N 260 590 260 650 {}
+N 260 560 320 560 {}
+N 220 560 200 560 {}
 N 460 680 440 680 {}
 N 500 710 500 760 {}
 N 500 680 560 680 {}
@@ -55,7 +62,10 @@ N 460 60 440 60 {}
 N 440 60 440 120 {}
 N 440 120 500 120 {}
 N 500 90 500 120 {}
-N 500 120 500 650 {}
+N 500 120 500 530 {}
+N 500 590 500 650 {}
+N 500 560 560 560 {}
+N 460 560 440 560 {}
 N 860 270 860 -40 {}
 N 860 300 800 300 {}
 N 900 300 920 300 {}
@@ -132,32 +142,21 @@ N 2580 360 2680 360 {}
 N 2580 300 2580 360 {}
 N 2580 240 2580 200 {}
 N 2580 200 2720 200 {}
-N 2720 30 2720 -40 {}
 N 2720 60 2780 60 {}
 N 2680 60 2660 60 {}
 N 2660 60 2660 120 {}
 N 2660 120 2720 120 {}
-N 2960 30 2960 -40 {}
-N 2960 60 3020 60 {}
-N 2920 60 2900 60 {}
 N 2720 90 2720 120 {}
 N 2720 120 2720 140 {}
 N 2720 140 2720 200 {}
 N 2720 200 2720 330 {}
-N 2960 90 2960 140 {}
-N 2960 140 2720 140 {}
 N 2720 360 2780 360 {}
-N 2720 500 2780 500 {}
-N 2680 500 2660 500 {}
 N 2720 390 2720 430 {}
-N 2720 430 2720 470 {}
-N 2720 530 2720 760 {}
 N -120 -40 260 -40 {}
 N 260 -40 500 -40 {}
 N 500 -40 860 -40 {}
 N 860 -40 1060 -40 {}
 N 1060 -40 2720 -40 {}
-N 2720 -40 2960 -40 {}
 N -120 760 20 760 {}
 N 20 760 260 760 {}
 N 260 760 500 760 {}
@@ -175,26 +174,28 @@ C {ipin.sym} 20 560 0 0 {name=p6 lab=ibias sim_pinnumber=6}
 C {iopin.sym} -120 -40 0 1 {name=p7 lab=vdd sim_pinnumber=7}
 C {iopin.sym} -120 760 0 1 {name=p8 lab=vss sim_pinnumber=8}
 C {ipin.sym} -300 360 0 0 {name=p9 lab=phi2b sim_pinnumber=9}
-C {ipin.sym} -300 400 0 0 {name=p10 lab=phim sim_pinnumber=10}
+C {ipin.sym} -300 400 0 0 {name=p10 lab=phimb sim_pinnumber=10}
+C {ipin.sym} -300 440 0 0 {name=p11 lab=phi1a sim_pinnumber=11}
+C {ipin.sym} -300 480 0 0 {name=p12 lab=phi1ab sim_pinnumber=12}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 680 0 0 {name=MB0
-l=2u
-w=2u
+l=4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 680 0 0 {name=MB1
-l=2u
-w=2u
+l=4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 680 0 0 {name=MB2
-l=2u
-w=2u
+l=4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -334,24 +335,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 500 0 0 {name=MMS
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 60 0 0 {name=MML
 l=2u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 60 0 0 {name=MMC
-l=0.13u
 w=0.5u
 ng=1
 m=1
@@ -391,9 +376,9 @@ C {lab_pin.sym} 1240 680 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 630 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 300 0 0 {name=l47 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1480 420 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1360 420 0 0 {name=l50 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 1360 420 0 0 {name=l50 sig_type=std_logic lab=phi1a}
 C {lab_pin.sym} 1480 540 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1360 540 0 0 {name=l53 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 1360 540 0 0 {name=l53 sig_type=std_logic lab=phi1ab}
 C {lab_pin.sym} 1420 590 0 0 {name=l54 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1640 180 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 180 0 0 {name=l57 sig_type=std_logic lab=phi1}
@@ -406,9 +391,56 @@ C {lab_pin.sym} 2240 180 0 0 {name=l66 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 1900 480 0 0 {name=l67 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2580 200 0 0 {name=l70 sig_type=std_logic lab=m}
 C {lab_pin.sym} 2780 60 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3020 60 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2900 60 0 0 {name=l75 sig_type=std_logic lab=phim}
 C {lab_pin.sym} 2780 360 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 500 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2660 500 0 0 {name=l80 sig_type=std_logic lab=phim}
-C {lab_pin.sym} 2720 430 0 0 {name=l81 sig_type=std_logic lab=ms}
+C {lab_pin.sym} 2720 430 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 60 0 0 {name=MMT
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 360 0 0 {name=MMC
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 30 0 1 {name=l82 sig_type=std_logic lab=mt}
+C {lab_pin.sym} 3220 30 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3280 60 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3160 60 0 0 {name=l85 sig_type=std_logic lab=phimb}
+C {lab_pin.sym} 3220 90 0 1 {name=l86 sig_type=std_logic lab=mt}
+C {lab_pin.sym} 3220 330 0 1 {name=l87 sig_type=std_logic lab=m}
+C {lab_pin.sym} 3160 360 0 0 {name=l88 sig_type=std_logic lab=phimb}
+C {lab_pin.sym} 3280 360 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 390 0 1 {name=l90 sig_type=std_logic lab=vss}
+N 3220 60 3280 60 {}
+N 3180 60 3160 60 {}
+N 3220 360 3280 360 {}
+N 3180 360 3160 360 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 560 0 0 {name=MB1C
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 560 0 0 {name=MB2C
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 560 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 560 0 0 {name=l92 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 560 560 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 560 0 0 {name=l94 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 260 620 0 1 {name=l95 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 500 620 0 1 {name=l96 sig_type=std_logic lab=n2}

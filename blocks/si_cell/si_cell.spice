@@ -2,11 +2,11 @@
 * made by: make netlist (build/netlist/si_cell.spice, copied here), which runs
 *   xschem -n -s -q -x --rcfile $PDK_ROOT/$PDK/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' blocks/si_cell/si_cell.sch
 * and drops xschem's sch_path comment line. Edit the schematic, then re-make.
-.subckt si_cell in out phi1 phi1b phi2 ibias vdd vss phi2b phim
-*.PININFO in:I out:O phi1:I phi1b:I phi2:I ibias:I vdd:B vss:B phi2b:I phim:I
-XMB0 ibias ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XMB1 vbp ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XMB2 vbpc ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
+.subckt si_cell in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab
+*.PININFO in:I out:O phi1:I phi1b:I phi2:I ibias:I vdd:B vss:B phi2b:I phimb:I phi1a:I phi1ab:I
+XMB0 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XMB1 n1 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XMB2 n2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1
 XMPC vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 m=1
 XMP1 nj vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=4
@@ -16,16 +16,18 @@ XMD vss vss vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2
 XM2 x ncg d vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1
 XMA ncg d vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 XMAL ncg vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
-XS1 x phi1 g vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XS1D g phi1b g vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XS1 x phi1a g vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XS1D g phi1ab g vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSINN in phi1 x vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XSINP in phi1b x vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XSOUTN x phi2 out vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XSOUTP x phi2b out vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XCH g vss cap_cmim w=26u l=26u m=1
-XMM1 m g ms vss sg13_lv_nmos w=1u l=1u ng=1 m=1
-XMMS ms phim vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMML m m vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
-XMMC m phim vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMM1 m g vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+XMML m m mt vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 XCM g m cap_cmim w=8u l=8u m=1
+XMMT mt phimb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMMC m phimb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMB1C vbp ibias n1 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
+XMB2C vbpc ibias n2 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
 .ends

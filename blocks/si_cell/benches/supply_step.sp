@@ -1,0 +1,32 @@
+* supply_step: change of si_cell's held output over one hold phase when the cell's supply steps by +10 mV
+* in the middle of that hold, 1 MHz clock, at -10, 0 and +10 uA input
+* The cell under test (xdut) samples in phi1 and holds in phi2 (G floats from 475 ns to the next period);
+* its output feeds a second si_cell (xload) that samples in phi2. Phases, input and bias currents are ideal
+* bench sources. xdut's supply vdut steps from 1.2 V to 1.21 V at 2.750-2.751 us, halfway through the hold
+* of 2.50-2.98 us; xload has its own supply, which does not move. 10 mV is the project's assumption for
+* the movement of a shared 1.2 V rail (docs/si_cell/design-notes.md, section 6).
+* The output is read as 10 ns means at 2.60 us (after the load cell has settled) and at 2.97 us (just
+* before phi2 ends), as in the droop bench: change_na = -(i(2.97u) - i(2.60u)), sign of the held output,
+* not scaled: the change over that hold, the step's share and 370 ns of droop together.
+* Prints change_na once for each input; a read that finds nothing is preset so that the figure fails.
+.param iin=0
+.include common.inc
+.control
+set num_threads=1
+* common.inc's step of xdut's supply at t_step = 2.75 us, 0 there, is set to 10 mV here
+alterparam vdd_step = 10m
+foreach iin_a -10u 0 10u
+  alterparam iin = $iin_a
+  reset
+  save i(vmeas)
+  tran 2n 3u
+  let i_early = 1
+  let i_late = -1
+  meas tran i_early avg i(vmeas) from=2.595u to=2.605u
+  meas tran i_late avg i(vmeas) from=2.965u to=2.975u
+  let change_na = -(i_late - i_early) * 1e9
+  echo "change_na = $&change_na"
+  destroy all
+end
+.endc
+.end
