@@ -11,9 +11,10 @@ T {control phases} -300 190 0 0 0.35 0.35 {}
 T {Bias: 5 uA into ibias (MB0 diode),
 mirrored by MB1/MB2 into the PMOS
 diodes MPB (vbp) and MPC (vbpc);
-MB1C/MB2C cascode the mirror legs
-(gates on ibias), so J does not
-follow the supply} -120 800 0 0 0.35 0.35 {}
+MB0C/MB1C/MB2C cascode the mirror
+(wide-swing: gates on vcn, made by
+MPN into the diode MBN), so J does
+not follow the supply} -120 800 0 0 0.35 0.35 {}
 T {J: cascoded PMOS source, 20 uA
 MP1 (m=4) + cascode MP2 (m=4)} 980 -160 0 0 0.35 0.35 {}
 T {A1 regulating amplifier
@@ -36,7 +37,6 @@ CM from G to its output m} 2500 -220 0 0 0.35 0.35 {}
 N 20 710 20 760 {}
 N 20 680 80 680 {}
 N 20 560 20 620 {}
-N 20 620 20 650 {}
 N -20 680 -40 680 {}
 N -40 680 -40 620 {}
 N -40 620 20 620 {}
@@ -439,8 +439,51 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 320 560 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 200 560 0 0 {name=l92 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 200 560 0 0 {name=l92 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 560 560 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 560 0 0 {name=l94 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 440 560 0 0 {name=l94 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 260 620 0 1 {name=l95 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 500 620 0 1 {name=l96 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 20 650 0 1 {name=l100 sig_type=std_logic lab=n0}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 560 0 0 {name=MB0C
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -520 560 -540 560 {}
+N -480 560 -420 560 {}
+C {lab_pin.sym} -480 530 0 1 {name=l101 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -540 560 0 0 {name=l102 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -480 590 0 1 {name=l103 sig_type=std_logic lab=n0}
+C {lab_pin.sym} -420 560 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 60 0 0 {name=MPN
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -520 60 -540 60 {}
+N -480 60 -420 60 {}
+C {lab_pin.sym} -480 90 0 1 {name=l105 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -540 60 0 0 {name=l106 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -480 30 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -420 60 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 680 0 0 {name=MBN
+l=24u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -520 680 -540 680 {}
+N -480 680 -420 680 {}
+C {lab_pin.sym} -480 650 0 1 {name=l109 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -540 680 0 0 {name=l110 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -480 710 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -420 680 0 1 {name=l112 sig_type=std_logic lab=vss}

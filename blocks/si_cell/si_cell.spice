@@ -4,7 +4,7 @@
 * and drops xschem's sch_path comment line. Edit the schematic, then re-make.
 .subckt si_cell in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab
 *.PININFO in:I out:O phi1:I phi1b:I phi2:I ibias:I vdd:B vss:B phi2b:I phimb:I phi1a:I phi1ab:I
-XMB0 ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XMB0 n0 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMB1 n1 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMB2 n2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1
@@ -28,6 +28,9 @@ XMML m m mt vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 XCM g m cap_cmim w=8u l=8u m=1
 XMMT mt phimb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMMC m phimb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMB1C vbp ibias n1 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
-XMB2C vbpc ibias n2 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
+XMB1C vbp vcn n1 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
+XMB2C vbpc vcn n2 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
+XMB0C ibias vcn n0 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
+XMPN vcn vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+XMBN vcn vcn vss vss sg13_lv_nmos w=1u l=24u ng=1 m=1
 .ends
