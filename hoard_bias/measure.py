@@ -1,10 +1,12 @@
 """Measurements of the si_cell benches that need more than ngspice's meas: the best straight line of the
-transfer and the settling search. signoff runs them as the `post` script of the transfer and settle
-benches (blocks/si_cell/benches/); each reads what its bench printed into the run's log (and, for settle,
-the V(G) waveform the bench wrote) and prints its figures as `name = number`.
+transfer, the settling search and the worst of the skewed offsets. signoff runs them as the `post` script
+of the transfer, settle and offset_skew benches (blocks/si_cell/benches/); each reads what its bench
+printed into the run's log (and, for settle, the V(G) waveforms the bench wrote) and prints its figures
+as `name = number`.
 
     python3 -m hoard_bias.measure transfer [RUN.log]
-    python3 -m hoard_bias.measure settle [RUN.log [settle_vg.txt]]
+    python3 -m hoard_bias.measure settle [RUN.log [settle_vg.txt settle_vg_load.txt]]
+    python3 -m hoard_bias.measure offset_skew [RUN.log]
 
 Without file arguments it reads $SIGNOFF_DIR/run.log (and $SIGNOFF_DIR/settle_vg.txt). A missing file, a
 garbled line or a missing sample prints the figure's failing value and exits 1: a voided measurement is
@@ -27,6 +29,10 @@ SETTLE_STEP_A = 20e-6      # the settle bench's steps: -10 to +10 uA and back
 FAIL_NONLINEARITY_PCT = 100.0
 FAIL_GAIN_ERR_PCT = -100.0
 FAIL_SETTLE_NS = 1000.0    # a whole clock period: more than any sampling phase
+FAIL_OFFSET_NA = 1e6       # 1 mA: far outside the offset row's +-200 nA
+# the offset_skew bench's cases: each complementary pair's complement delayed by -0.5 and +0.5 ns
+SKEW_PAIRS = ("phi1a", "phi1", "phi2")
+SKEWS = ("-0.5n", "0.5n")
 
 
 class MeasureError(Exception):
@@ -128,7 +134,11 @@ def settle_time(t: list[float], vg: list[float], step: Step,
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _TRANSFER = re.compile(rf"^transfer_sample\s+(\d+)\s+({_NUM})\s+({_NUM})$")
-_SETTLE = re.compile(rf"^settle_step\s+(up|down)((?:\s+{_NUM}){{6}})$")
+_SETTLE = re.compile(rf"^settle_step\s+(dut|load)\s+(up|down)((?:\s+{_NUM}){{6}})$")
+# the settle bench's two cells: the cell under test, driven by the ideal input, and the load cell, driven by
+# the held output of the cell under test through two transmission gates; V(G) of each in its own file
+SETTLE_CELLS = {"dut": "settle_vg.txt", "load": "settle_vg_load.txt"}
+_SKEW = re.compile(rf"^offset_skew_case\s+(\S+)\s+(\S+)\s+({_NUM})$")
 
 
 def _lines(path: str) -> list[str]:
@@ -171,18 +181,20 @@ def read_transfer(path: str) -> tuple[list[float], list[float]]:
     return [got[j][0] for j in range(TRANSFER_STEPS)], [got[j][1] for j in range(TRANSFER_STEPS)]
 
 
-def read_steps(path: str) -> dict[str, Step]:
-    """The lines 'settle_step DIR T0 TEND VG_START VG_FINAL VG_CAL CAL_UA', one for up and one for down."""
-    out: dict[str, Step] = {}
+def read_steps(path: str) -> dict[tuple[str, str], Step]:
+    """The lines 'settle_step CELL DIR T0 TEND VG_START VG_FINAL VG_CAL CAL_UA': for each cell of
+    SETTLE_CELLS (dut, load), one up and one down step; keyed (cell, dir)."""
+    out: dict[tuple[str, str], Step] = {}
     for where, m in _tagged(path, "settle_step", _SETTLE):
-        d = m.group(1)
-        if d in out:
-            raise MeasureError(f"{where}: the {d} step twice")
-        t0, tend, vs, vf, vc, cal_ua = (_number(x, where) for x in m.group(2).split())
-        out[d] = Step(t0, tend, vs, vf, vc, cal_ua * 1e-6)
-    for d in ("up", "down"):
-        if d not in out:
-            raise MeasureError(f"{path}: no line for the {d} step")
+        key = (m.group(1), m.group(2))
+        if key in out:
+            raise MeasureError(f"{where}: the {key[0]} {key[1]} step twice")
+        t0, tend, vs, vf, vc, cal_ua = (_number(x, where) for x in m.group(3).split())
+        out[key] = Step(t0, tend, vs, vf, vc, cal_ua * 1e-6)
+    for c in SETTLE_CELLS:
+        for d in ("up", "down"):
+            if (c, d) not in out:
+                raise MeasureError(f"{path}: no line for the {c} {d} step")
     return out
 
 
@@ -207,6 +219,32 @@ def read_waveform(path: str) -> tuple[list[float], list[float]]:
     if len(t) < 2:
         raise MeasureError(f"{path}: no waveform")
     return t, v
+
+
+def read_skew_cases(path: str) -> dict[tuple[str, str], float]:
+    """The lines 'offset_skew_case PAIR SKEW OFFSET_NA' of a run log: each pair of SKEW_PAIRS at each skew of
+    SKEWS exactly once."""
+    got: dict[tuple[str, str], float] = {}
+    for where, m in _tagged(path, "offset_skew_case", _SKEW):
+        key = (m.group(1), m.group(2))
+        if key[0] not in SKEW_PAIRS or key[1] not in SKEWS:
+            raise MeasureError(f"{where}: unknown case {key[0]} {key[1]}")
+        if key in got:
+            raise MeasureError(f"{where}: the case {key[0]} {key[1]} twice")
+        got[key] = _number(m.group(3), where)
+    missing = [f"{p} {k}" for p in SKEW_PAIRS for k in SKEWS if (p, k) not in got]
+    if missing:
+        raise MeasureError(f"{path}: offset_skew cases missing: {', '.join(missing)}")
+    return got
+
+
+def worst_offset(cases: dict[tuple[str, str], float]) -> tuple[tuple[str, str], float]:
+    """The case of largest magnitude, with its signed offset (the first such case in SKEW_PAIRS, SKEWS order)."""
+    if not cases:
+        raise MeasureError("no offset_skew cases")
+    order = [(p, k) for p in SKEW_PAIRS for k in SKEWS if (p, k) in cases]
+    key = max(order, key=lambda c: abs(cases[c]))
+    return key, cases[key]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -239,24 +277,49 @@ def transfer_main(args: list[str]) -> int:
 def settle_main(args: list[str]) -> int:
     try:
         steps = read_steps(_run_file(args, 0, "run.log"))
-        t, vg = read_waveform(_run_file(args, 1, "settle_vg.txt"))
-        res = {d: settle_time(t, vg, s) for d, s in steps.items()}
+        res = {}
+        for k, (cell, name) in enumerate(SETTLE_CELLS.items(), start=1):
+            t, vg = read_waveform(_run_file(args, k, name))
+            for d in ("up", "down"):
+                res[(cell, d)] = settle_time(t, vg, steps[(cell, d)])
     except MeasureError as e:
         print(f"measure settle: {e}", file=sys.stderr)
         print(f"settle_ns = {FAIL_SETTLE_NS}")
         return 1
-    for d in ("up", "down"):
-        print(f"# settle, {d} step: {res[d].settle_s * 1e9:.6g} ns ({res[d].why})")
-    print(f"settle_ns = {max(r.settle_s for r in res.values()) * 1e9:.6g}")
+    for (cell, d), r in res.items():
+        print(f"# settle, {cell} {d} step: {r.settle_s * 1e9:.6g} ns ({r.why})")
+    slow = max(res, key=lambda key: res[key].settle_s)
+    print(f"# settle, the slower: {slow[0]} {slow[1]} step")
+    print(f"settle_ns = {res[slow].settle_s * 1e9:.6g}")
     return 0
+
+
+def offset_skew_main(args: list[str]) -> int:
+    try:
+        cases = read_skew_cases(_run_file(args, 0, "run.log"))
+        (pair, skew), worst = worst_offset(cases)
+    except MeasureError as e:
+        print(f"measure offset_skew: {e}", file=sys.stderr)
+        print(f"offset_na = {FAIL_OFFSET_NA}")
+        return 1
+    for p in SKEW_PAIRS:
+        for k in SKEWS:
+            print(f"# offset_skew, {p}'s complement skewed by {k}s: {cases[(p, k)]:.6g} nA")
+    print(f"# offset_skew, worst: {pair}'s complement skewed by {skew}s")
+    print(f"offset_na = {worst:.6g}")
+    return 0
+
+
+COMMANDS = {"transfer": transfer_main, "settle": settle_main, "offset_skew": offset_skew_main}
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("transfer", "settle"):
-        print("usage: python3 -m hoard_bias.measure transfer|settle [RUN.log [settle_vg.txt]]", file=sys.stderr)
+    if not argv or argv[0] not in COMMANDS:
+        print("usage: python3 -m hoard_bias.measure transfer|settle|offset_skew [RUN.log [settle_vg.txt ...]]",
+              file=sys.stderr)
         return 2
-    return (transfer_main if argv[0] == "transfer" else settle_main)(argv[1:])
+    return COMMANDS[argv[0]](argv[1:])
 
 
 if __name__ == "__main__":

@@ -161,26 +161,38 @@ def test_never_settling_and_no_step_print_the_whole_window():
     assert m.settle_time(t, stuck, small).why == "no step"   # a 9.9 uA step: under half of 20 uA
 
 
-def write_settle(tmp_path, up_tau, down_tau, drop=None, garble=None):
+def settle_files(up_tau, down_tau):
+    """One cell's two steps, as the settle bench prints and writes them: (lines without the cell, wave lines)."""
     tu, vu, su = first_order(20e-6, up_tau, True)
     # the down step: the same shape 2 us later, from the up step's final value
     td, vd, sd = first_order(20e-6, down_tau, False)
     shift = 2e-6
     t = tu + [ti + shift for ti in td if ti + shift > tu[-1]]
     v = vu + [vi - sd.vg_start + su.vg_final for ti, vi in zip(td, vd) if ti + shift > tu[-1]]
-    lines = [f"settle_step up {su.t0:e} {su.tend:e} {su.vg_start:.9g} {su.vg_final:.9g} {su.vg_cal:.9g} 1",
-             f"settle_step down {sd.t0 + shift:e} {sd.tend + shift:e} {su.vg_final:.9g} "
+    lines = [f"up {su.t0:e} {su.tend:e} {su.vg_start:.9g} {su.vg_final:.9g} {su.vg_cal:.9g} 1",
+             f"down {sd.t0 + shift:e} {sd.tend + shift:e} {su.vg_final:.9g} "
              f"{sd.vg_final - sd.vg_start + su.vg_final:.9g} {sd.vg_cal - sd.vg_start + su.vg_final:.9g} 1"]
-    wave = [f" {ti:.9e}  {vi:.9e} " for ti, vi in zip(t, v)]
-    if drop == "down":
-        del lines[1]
+    return lines, [f" {ti:.9e}  {vi:.9e} " for ti, vi in zip(t, v)]
+
+
+def write_settle(tmp_path, up_tau, down_tau, load_taus=(20e-9, 20e-9), drop=None, garble=None):
+    """The run log and the two waveform files of a settle run: the cell under test's steps with up_tau and
+    down_tau, the load cell's with load_taus."""
+    lines, files = [], {}
+    for cell, (tu, td) in (("dut", (up_tau, down_tau)), ("load", load_taus)):
+        cl, wave = settle_files(tu, td)
+        lines += [f"settle_step {cell} {ln}" for ln in cl]
+        files[m.SETTLE_CELLS[cell]] = wave
+    if drop:
+        lines = [ln for ln in lines if not ln.startswith(f"settle_step {drop}")]
     if garble == "step":
         lines[0] = lines[0].replace(" 1", " one")
     if garble == "wave":
-        wave[100] = " 2.0e-6 0.4 0.5"
+        files["settle_vg_load.txt"][100] = " 2.0e-6 0.4 0.5"
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-    (tmp_path / "settle_vg.txt").write_text("\n".join(wave) + "\n")
-    return [str(tmp_path / "run.log"), str(tmp_path / "settle_vg.txt")]
+    for name, wave in files.items():
+        (tmp_path / name).write_text("\n".join(wave) + "\n")
+    return [str(tmp_path / "run.log"), *(str(tmp_path / name) for name in m.SETTLE_CELLS.values())]
 
 
 @pytest.mark.parametrize("up_tau,down_tau", [(20e-9, 40e-9), (40e-9, 20e-9)])
@@ -191,13 +203,26 @@ def test_settle_main_prints_the_slower_step_in_either_order(tmp_path, capsys, up
     assert got == pytest.approx(math.log(2000) * 40, rel=3e-3)
 
 
-@pytest.mark.parametrize("bad", ["no down line", "garbled step", "garbled wave", "no wave", "no log"])
+@pytest.mark.parametrize("dut_tau,load_tau", [(20e-9, 40e-9), (40e-9, 20e-9)])
+def test_settle_main_prints_the_slower_cell_in_either_order(tmp_path, capsys, dut_tau, load_tau):
+    # issue: the settle bench reads the load cell too and prints the slower of the two cells
+    args = write_settle(tmp_path, dut_tau, dut_tau, load_taus=(load_tau, 10e-9))
+    assert m.main(["settle", *args]) == 0
+    out = capsys.readouterr().out
+    assert float(out.rsplit("settle_ns = ", 1)[1]) == pytest.approx(math.log(2000) * 40, rel=3e-3)
+    assert f"the slower: {'dut' if dut_tau > load_tau else 'load'} " in out
+
+
+@pytest.mark.parametrize("bad", ["no dut down line", "no load lines", "garbled step", "garbled load wave",
+                                 "no load wave", "no wave", "no log"])
 def test_settle_bad_inputs_fail(tmp_path, capsys, bad):
     args = write_settle(tmp_path, 20e-9, 20e-9,
-                        drop="down" if bad == "no down line" else None,
-                        garble={"garbled step": "step", "garbled wave": "wave"}.get(bad))
+                        drop={"no dut down line": "dut down", "no load lines": "load"}.get(bad),
+                        garble={"garbled step": "step", "garbled load wave": "wave"}.get(bad))
     if bad == "no wave":
         (tmp_path / "settle_vg.txt").unlink()
+    if bad == "no load wave":
+        (tmp_path / "settle_vg_load.txt").unlink()
     if bad == "no log":
         (tmp_path / "run.log").unlink()
     assert m.main(["settle", *args]) == 1
@@ -212,3 +237,48 @@ def test_settle_window_outside_the_waveform_fails():
 
 def test_unknown_measurement_is_a_usage_error(capsys):
     assert m.main(["nokind"]) == 2
+
+
+# --- offset_skew ----------------------------------------------------------------------------------
+
+def skew_log(tmp_path, values, extra=(), drop=None):
+    """A run log with the six offset_skew cases, values in SKEW_PAIRS x SKEWS order (nA)."""
+    cases = [(p, k) for p in m.SKEW_PAIRS for k in m.SKEWS]
+    lines = [f"offset_skew_case {p} {k} {v}" for (p, k), v in zip(cases, values) if (p, k) != drop]
+    (tmp_path / "run.log").write_text("\n".join([*lines, *extra]) + "\n")
+    return str(tmp_path / "run.log")
+
+
+def test_offset_skew_worst_is_the_largest_magnitude_in_either_order(tmp_path, capsys):
+    # -150 and +120 nA: the worst is -150 whichever case holds it, and its sign is kept
+    for values in ([10, -150, 20, 120, 5, 0], [10, 120, 20, -150, 5, 0]):
+        assert m.main(["offset_skew", skew_log(tmp_path, values)]) == 0
+        assert capsys.readouterr().out.strip().endswith("offset_na = -150")
+    for values in ([10, 150, 20, -120, 5, 0], [10, -120, 20, 150, 5, 0]):
+        assert m.main(["offset_skew", skew_log(tmp_path, values)]) == 0
+        assert capsys.readouterr().out.strip().endswith("offset_na = 150")
+
+
+def test_offset_skew_just_past_the_limit(tmp_path, capsys):
+    # the row's limit is +-200 nA: a case at 200.1 nA must come out as the figure, not be averaged away
+    assert m.main(["offset_skew", skew_log(tmp_path, [0, 0, 0, 0, 200.1, -199.9])]) == 0
+    assert capsys.readouterr().out.strip().endswith("offset_na = 200.1")
+    assert m.main(["offset_skew", skew_log(tmp_path, [0, -200.1, 0, 0, 199.9, 0])]) == 0
+    assert capsys.readouterr().out.strip().endswith("offset_na = -200.1")
+
+
+@pytest.mark.parametrize("bad", ["missing case", "repeated case", "unknown pair", "garbled number", "no log"])
+def test_offset_skew_bad_logs_fail(tmp_path, capsys, bad):
+    values = [1, 2, 3, 4, 5, 6]
+    extra = {"repeated case": ["offset_skew_case phi2 0.5n 7"],
+             "unknown pair": ["offset_skew_case phi3 0.5n 7"],
+             "garbled number": ["offset_skew_case phi1 0.5n seven"]}.get(bad, [])
+    path = skew_log(tmp_path, values, extra, drop=("phi1a", "-0.5n") if bad == "missing case" else None)
+    if bad == "no log":
+        (tmp_path / "run.log").unlink()
+    assert m.main(["offset_skew", path]) == 1
+    assert capsys.readouterr().out.strip().endswith(f"offset_na = {m.FAIL_OFFSET_NA}")
+
+
+def test_offset_skew_failing_value_fails_the_row():
+    assert abs(m.FAIL_OFFSET_NA) > 200

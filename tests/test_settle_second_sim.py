@@ -1,4 +1,5 @@
-"""The settle bench's figure against a second measurement of the same run (typ, 27 C, the schematic).
+"""The settle bench's figure against a second measurement of the same run (typ, 27 C, the schematic), for
+both cells the bench reads: the cell under test and the load cell.
 
 signoff runs the settle bench on the extracted netlist, where devices are renumbered, so the bench reads the
 memory gate V(G) and turns its error into a current with the memory's own gm (hoard_bias/measure.py). On the
@@ -19,7 +20,10 @@ from hoard_bias import measure as m
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "blocks" / "si_cell" / "benches"
-ID = "@n.xdut.xm1.nsg13_lv_nmos[ids]"
+ID = {"dut": "@n.xdut.xm1.nsg13_lv_nmos[ids]", "load": "@n.xload.xm1.nsg13_lv_nmos[ids]"}
+# where each step's start and final value are read: 2 ns before S1 opens in the periods the bench names
+READS = {("dut", "up"): (1.472e-6, 3.472e-6), ("dut", "down"): (3.472e-6, 5.472e-6),
+         ("load", "down"): (1.973e-6, 3.973e-6), ("load", "up"): (3.973e-6, 5.973e-6)}
 
 
 def kit_models() -> Path:
@@ -43,10 +47,11 @@ def test_settle_from_gate_voltage_matches_the_drain_current(tmp_path):
     deck = []
     for ln in body:
         if ln.startswith("save v(xdut.g)"):
-            ln = f"save v(xdut.g) {ID}"
-        if ln.startswith("wrdata settle_vg.txt"):
+            ln = f"{ln} {ID['dut']} {ID['load']}"
+        if ln.startswith("wrdata settle_vg_load.txt"):
             deck.append(ln)
-            ln = f"wrdata settle_id.txt {ID}"
+            deck.append(f"wrdata settle_id.txt {ID['dut']}")
+            ln = f"wrdata settle_id_load.txt {ID['load']}"
         deck.append(ln)
     (tmp_path / "run.sp").write_text("\n".join(head + deck) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -56,22 +61,26 @@ def test_settle_from_gate_voltage_matches_the_drain_current(tmp_path):
     assert run.returncode == 0, run.stderr[-2000:]
 
     steps = m.read_steps(str(tmp_path / "run.log"))
-    t, vg = m.read_waveform(str(tmp_path / "settle_vg.txt"))
-    ti, i_d = m.read_waveform(str(tmp_path / "settle_id.txt"))
+    assert set(steps) == set(READS)
+    for cell, vg_file, id_file in (("dut", "settle_vg.txt", "settle_id.txt"),
+                                   ("load", "settle_vg_load.txt", "settle_id_load.txt")):
+        t, vg = m.read_waveform(str(tmp_path / vg_file))
+        ti, i_d = m.read_waveform(str(tmp_path / id_file))
 
-    def at(x):                                       # drain current at time x, linear between samples
-        k = next(k for k, tk in enumerate(ti) if tk >= x)
-        return i_d[k - 1] + (i_d[k] - i_d[k - 1]) * (x - ti[k - 1]) / (ti[k] - ti[k - 1])
+        def at(x):                                   # drain current at time x, linear between samples
+            k = next(k for k, tk in enumerate(ti) if tk >= x)
+            return i_d[k - 1] + (i_d[k] - i_d[k - 1]) * (x - ti[k - 1]) / (ti[k] - ti[k - 1])
 
-    # the same steps read in current: start, final and a 1 uA calibration that makes gm = 1, so the band
-    # is 10 nA of drain current
-    finals = {"up": at(3.478e-6), "down": at(5.478e-6)}
-    starts = {"up": at(1.478e-6), "down": finals["up"]}
-    for d, s in steps.items():
-        by_vg = m.settle_time(t, vg, s)
-        direct = m.Step(s.t0, s.tend, starts[d], finals[d], finals[d] - 1e-6 * (1 if finals[d] > starts[d] else -1), 1e-6)
-        by_id = m.settle_time(ti, i_d, direct)
-        print(f"{d}: from V(G) {by_vg.settle_s * 1e9:.1f} ns, from the drain current {by_id.settle_s * 1e9:.1f} ns")
-        assert by_vg.why == by_id.why == "settled", (d, by_vg, by_id)
-        assert by_vg.settle_s == pytest.approx(by_id.settle_s, rel=0.05), (d, by_vg, by_id)
-        assert 100e-9 < by_id.settle_s < 400e-9          # the Miller turn-off at 160 ns is inside it
+        # the same steps read in current: start, final and a 1 uA calibration that makes gm = 1, so the
+        # band is 10 nA of drain current
+        for d in ("up", "down"):
+            s = steps[(cell, d)]
+            start, final = (at(x) for x in READS[(cell, d)])
+            by_vg = m.settle_time(t, vg, s)
+            direct = m.Step(s.t0, s.tend, start, final, final - 1e-6 * (1 if final > start else -1), 1e-6)
+            by_id = m.settle_time(ti, i_d, direct)
+            print(f"{cell} {d}: from V(G) {by_vg.settle_s * 1e9:.1f} ns, "
+                  f"from the drain current {by_id.settle_s * 1e9:.1f} ns")
+            assert by_vg.why == by_id.why == "settled", (cell, d, by_vg, by_id)
+            assert by_vg.settle_s == pytest.approx(by_id.settle_s, rel=0.05), (cell, d, by_vg, by_id)
+            assert 100e-9 < by_id.settle_s < 400e-9          # the Miller turn-off at 160 ns is inside it

@@ -10,8 +10,12 @@ save i(vmeas)
 tran 2n 3u
 * the held output: mean current out of xdut's out pin late in the third phi2 (2.80-2.95 us);
 * preset to a value that fails, so a measure that finds nothing prints a failing figure
+* a run that stopped short of the reads keeps the presets (a window past the end would read 0, not fail)
 let iout = -1
-meas tran iout avg i(vmeas) from=2.80u to=2.95u
+let t_end = time[length(time) - 1]
+if t_end >= 2.95u
+  meas tran iout avg i(vmeas) from=2.80u to=2.95u
+end
 let offset_na = (-iout - 0) * 1e9
 echo "offset_na = $&offset_na"
 .endc

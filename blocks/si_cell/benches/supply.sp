@@ -1,7 +1,8 @@
 * supply: mean supply current of si_cell over one whole 1 MHz clock period, bias included, at -10, 0 and +10 uA input
 * The cell under test (xdut) has its own supply source vdut; its 5 uA bias current is drawn from that supply too.
 * Its output feeds a second si_cell (xload) on a separate supply. Phases, input and bias currents are ideal bench sources.
-* Prints idd_ua once for each input.
+* Prints idd_ua once for each input. The read is preset to -1 A (a current of 1 A out of the supply, 1e6 uA),
+* so a measure that finds nothing prints a figure that fails the row's 60 uA.
 .param iin=0
 .include common.inc
 .control
@@ -11,8 +12,11 @@ foreach iin_a -10u 0 10u
   reset
   save i(vdut)
   tran 2n 3u
-  let idd = 1
-  meas tran idd avg i(vdut) from=2u to=3u
+  let idd = -1
+  let t_end = time[length(time) - 1]
+  if t_end >= 3u
+    meas tran idd avg i(vdut) from=2u to=3u
+  end
   let idd_ua = -idd * 1e6
   echo "idd_ua = $&idd_ua"
   destroy all

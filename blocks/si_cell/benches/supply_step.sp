@@ -22,8 +22,11 @@ foreach iin_a -10u 0 10u
   tran 2n 3u
   let i_early = 1
   let i_late = -1
-  meas tran i_early avg i(vmeas) from=2.595u to=2.605u
-  meas tran i_late avg i(vmeas) from=2.965u to=2.975u
+  let t_end = time[length(time) - 1]
+  if t_end >= 2.975u
+    meas tran i_early avg i(vmeas) from=2.595u to=2.605u
+    meas tran i_late avg i(vmeas) from=2.965u to=2.975u
+  end
   let change_na = -(i_late - i_early) * 1e9
   echo "change_na = $&change_na"
   destroy all

@@ -9,7 +9,9 @@
 *   transfer_sample J X_NA Y_NA
 * and signoff's post script (python3 -m hoard_bias.measure transfer) fits the best straight line to the 21
 * pairs and prints nonlinearity_pct (largest deviation from it, in % of the 10 uA full-scale input) and
-* gain_err_pct (its slope less one). A read that finds nothing is preset to 1 A, so it fails both rows.
+* gain_err_pct (its slope less one). A read that finds nothing is preset to +1 A and -1 A in turn, so that
+* one failed read is a 1 A spike and a run whose reads all fail is a +-1 A zigzag, not a flat line (which
+* would meet the nonlinearity row): either fails both rows.
 .param iin=0
 .include common.inc
 * the stepped input, added to common.inc's iin (0 here)
@@ -23,12 +25,18 @@ istep 0 nin pwl(0 -10u 1.699u -10u 1.700u -9u 2.699u -9u 2.700u -8u 3.699u -8u 3
 set num_threads=1
 save i(vmeas)
 tran 2n 22u
+* a run that stopped short of the reads keeps the presets (a window past the end would read 0, not fail)
+let t_end = time[length(time) - 1]
 let j = 0
+let preset = 1
 while j < 21
   let t_from = (j + 1 + 0.80) * 1u
   let t_to = (j + 1 + 0.95) * 1u
-  let iout = 1
-  meas tran iout avg i(vmeas) from=$&t_from to=$&t_to
+  let iout = preset
+  let preset = -preset
+  if t_end >= t_to
+    meas tran iout avg i(vmeas) from=$&t_from to=$&t_to
+  end
   let x_na = (-10 + j) * 1e3
   let y_na = -iout * 1e9
   echo "transfer_sample $&j $&x_na $&y_na"
