@@ -98,6 +98,17 @@ def read_limits(path: str | Path) -> dict[str, Limit]:
     return out
 
 
+def merge_limits(parts: list[dict[str, Limit]], names: list[str]) -> dict[str, Limit]:
+    """The rows of several limits files together; a row in two of them is an error (none may override another)."""
+    out: dict[str, Limit] = {}
+    for part, name in zip(parts, names):
+        for row, lim in part.items():
+            if row in out:
+                raise ReportError(f"{name}: row {row} is already in another limits file")
+            out[row] = lim
+    return out
+
+
 def margin(value: float, limit: Limit) -> float:
     """Distance to the nearer limit, in the row's unit: negative when the value is outside."""
     m = math.inf
@@ -147,13 +158,15 @@ def _num(v: float) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m hoard_bias.report", description=__doc__.splitlines()[0])
-    ap.add_argument("--limits", required=True)
+    ap.add_argument("--limits", required=True, action="append",
+                    help="a file of [[spec]] rows; given more than once (the locked limits and the project's own rows), "
+                         "their rows add up and a row named twice is an error")
     ap.add_argument("--run", required=True, help="the command, date and commit that made the figures")
     ap.add_argument("--title", required=True)
     ap.add_argument("values", nargs="+")
     a = ap.parse_args(argv)
     try:
-        limits = read_limits(a.limits)
+        limits = merge_limits([read_limits(p) for p in a.limits], a.limits)
         figures = [f for v in a.values for f in read_values(v)]
         lines = [f"### {a.title}", "", f"Run: {a.run}", ""] + table(figures, limits)
     except ReportError as e:

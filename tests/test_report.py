@@ -85,3 +85,12 @@ def test_limits_garbled_fails(tmp_path):
     p.write_text("[[spec]\n")
     with pytest.raises(ReportError):
         read_limits(p)
+
+
+def test_limits_files_add_up_and_a_row_twice_fails():
+    from hoard_bias.report import merge_limits
+    both = merge_limits([read_limits(LIMITS), read_limits("signoff/si_cell.toml")], [LIMITS, "signoff/si_cell.toml"])
+    assert {"offset", "offset_skew", "supply_step"} <= set(both)
+    assert both["offset_skew"].lo == -200 and both["supply_step"].hi == 10
+    with pytest.raises(ReportError, match="already in another"):
+        merge_limits([read_limits(LIMITS), read_limits(LIMITS)], [LIMITS, LIMITS])

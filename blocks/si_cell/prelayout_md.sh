@@ -33,7 +33,7 @@ runs: not a sign-off.
 TXT
 for variant in design nodummy m1_short_l a1_to_gate; do
   case $variant in
-    design) benches="offset droop supply transfer settle"; cfg=signoff/si_cell.toml; opt="" ;;
+    design) benches="offset offset_skew droop supply supply_step transfer settle"; cfg=signoff/si_cell.toml; opt="" ;;
     nodummy) benches="offset droop supply"; cfg=$pre/$variant/si_cell.toml; opt=" --samples 0" ;;
     m1_short_l) benches="transfer"; cfg=$pre/$variant/si_cell.toml; opt=" --samples 0" ;;
     a1_to_gate) benches="offset transfer"; cfg=$pre/$variant/si_cell.toml; opt=" --samples 0" ;;
@@ -47,7 +47,7 @@ for variant in design nodummy m1_short_l a1_to_gate; do
   done
   echo
   for b in $benches; do
-    python3 -m hoard_bias.report --limits signoff/si_cell.limits.toml \
+    python3 -m hoard_bias.report --limits signoff/si_cell.limits.toml --limits signoff/si_cell.toml \
       --title "$b ($variant)" --run "signoff sim $cfg $b --schematic$opt, $when, commit $commit" "$pre/$variant/$b.csv"
     echo
   done

@@ -27,7 +27,7 @@ $(RUN)/offset.txt: $(NET) $(ROOT)/blocks/si_cell/benches/offset.sp $(ROOT)/block
 	@mkdir -p $(RUN)/offset
 	cp $(ROOT)/blocks/si_cell/benches/common.inc $(SPICEINIT) $(RUN)/offset/
 	cp $(NET) $(RUN)/offset/si_cell_dummy.spice
-	sed 's/^XS1D g phi1b g vss /XS1D g vss g vss /' $(NET) > $(RUN)/offset/si_cell_gatevss.spice
+	sed 's/^XS1D g phi1ab g vss /XS1D g vss g vss /' $(NET) > $(RUN)/offset/si_cell_gatevss.spice
 	cd $(RUN)/offset && rm -f ../offset.txt.tmp && \
 	for v in dummy gatevss; do for mc in tt:typ ss:wcs ff:bcs; do m=$${mc%%:*}; k=$${mc#*:}; for t in -40 27 85; do \
 	  { echo "* offset bench, $$v, mos_$$m cap_$$k, $$t C"; echo ".lib cornerMOSlv.lib mos_$$m"; \

@@ -1,10 +1,11 @@
 * si_cell operating point, body shared by op_typ.sp, op_slow.sp and op_fast.sp (which pick the kit corner).
 * Three copies of the cell at 1.2 V, each with its own supply and 5 uA into ibias:
-*   xa  sampling (phi1 state: phi1=1.2 phi1b=0 phi2=0 phi2b=1.2 phim=0), i_in into in, out at 0.5 V;
-*   xh  holding (phi2 state), its G forced by eh to xa's V(G), i.e. the value xa sampled (injection left out);
+*   xa  sampling (phi1 state: phi1 = phi1a = 1.2, phi1b = phi1ab = 0, phi2 = 0, phi2b = 1.2, phimb = 1.2 so A2 is
+*       off), i_in into in, out at 0.5 V;
+*   xh  holding (phi2 state; phi1a = 0, phi1ab = 1.2), its G forced by eh to xa's V(G), i.e. the value xa sampled (injection left out);
 *       its out drives xn's in, as in the benches' chain; i(eh) is then the DC leakage current of the held G;
 *   xn  the next cell, sampling what xh gives out: its M1 carries J - i_in, and xh's X sits at xn's V(G);
-*   xm  as xa but with the Miller amplifier A2 on (phim=1.2), for A2's current and gain.
+*   xm  as xa but with the Miller amplifier A2 on (phimb = 0), for A2's current and gain.
 * Loops -40, 27, 85 C and i_in = -10, 0, +10 uA (M1 at J + i_in = 10, 20, 30 uA), one op per point.
 * Prints one line per point: "pt <corner> <temp> <iin_ua>" then name=value pairs.
 .include si_cell.spice
@@ -20,24 +21,24 @@ vdda vdda 0 1.2
 iba vdda iba 5u
 iin 0 ina 0
 voa oa 0 0.5
-xa ina oa p1 p1b p2 iba vdda 0 p2b poff si_cell
+xa ina oa p1 p1b p2 iba vdda 0 p2b pon p1 p1b si_cell
 * held cell: phases swapped, G forced to xa's sampled V(G)
 vddh vddh 0 1.2
 ibh vddh ibh 5u
 vinh inh 0 0.5
-xh inh oh p2 p2b p1 ibh vddh 0 p1b poff si_cell
+xh inh oh p2 p2b p1 ibh vddh 0 p1b pon p2 p2b si_cell
 eh xh.g 0 xa.g 0 1
 * next cell sampling xh's output
 vddn vddn 0 1.2
 ibn vddn ibn 5u
 von on 0 0.5
-xn oh on p1 p1b p2 ibn vddn 0 p2b poff si_cell
+xn oh on p1 p1b p2 ibn vddn 0 p2b pon p1 p1b si_cell
 * sampling cell with the Miller amplifier on
 vddm vddm 0 1.2
 ibm vddm ibm 5u
 iinm 0 inm 0
 vom om 0 0.5
-xm inm om p1 p1b p2 ibm vddm 0 p2b pon si_cell
+xm inm om p1 p1b p2 ibm vddm 0 p2b poff p1 p1b si_cell
 .control
 set num_threads=1
 set noaskquit
