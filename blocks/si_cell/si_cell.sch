@@ -461,7 +461,7 @@ C {lab_pin.sym} -480 590 0 1 {name=l103 sig_type=std_logic lab=n0}
 C {lab_pin.sym} -420 560 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 60 0 0 {name=MPN
 l=2u
-w=2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -474,7 +474,7 @@ C {lab_pin.sym} -540 60 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -480 30 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 60 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 680 0 0 {name=MBN
-l=24u
+l=8u
 w=1u
 ng=1
 m=1

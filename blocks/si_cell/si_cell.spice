@@ -31,6 +31,6 @@ XMMC m phimb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMB1C vbp vcn n1 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
 XMB2C vbpc vcn n2 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
 XMB0C ibias vcn n0 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
-XMPN vcn vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XMBN vcn vcn vss vss sg13_lv_nmos w=1u l=24u ng=1 m=1
+XMPN vcn vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 m=1
+XMBN vcn vcn vss vss sg13_lv_nmos w=1u l=8u ng=1 m=1
 .ends
