@@ -45,7 +45,7 @@ netlist: build/netlist/si_cell.spice
 KLAYOUT_RUN = t=$$(mktemp -d) && trap 'rm -rf "$$t"' EXIT && TMPDIR="$$t" klayout -zz -r
 build/gds/si_cell.gds: blocks/si_cell/layout.py blocks/si_cell/si_cell.spice
 	mkdir -p build/gds
-	$(KLAYOUT_RUN) blocks/si_cell/layout.py
+	$(KLAYOUT_RUN) blocks/si_cell/layout.py -rd out=$@
 docs/si_cell/layout.png: blocks/si_cell/layout_png.py build/gds/si_cell.gds
 	mkdir -p docs/si_cell
 	$(KLAYOUT_RUN) blocks/si_cell/layout_png.py
