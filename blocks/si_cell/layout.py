@@ -458,6 +458,7 @@ class Channel:
         self.first = []         # nets given tracks first, in this order, nearest the row first
         self.cover = {}         # net -> (x0, x1) its piece must span as well
         self.taps = []          # x of the rail net's stubs that also land a Via1 on its shield piece
+        self.floating = []      # (port, x): a label's own piece, no pin
 
     def nets(self):
         return {p[0] for p in self.pins if p[0] != self.rail}
@@ -467,6 +468,8 @@ class Channel:
         for net, x, _ in self.pins:
             if net != self.rail:
                 spans.setdefault(net, []).append(x)
+        for net, x in self.floating:
+            spans.setdefault(net, []).append(x)
         for net in spans:
             if net in spines:
                 spans[net].append(spines[net])
@@ -677,6 +680,12 @@ def floorplan():
     width = snap(max(width, cap_right + TM1_W + ISLAND + TM2_W))
     strip_x0, strip_x1 = TAP_EDGE, width - TAP_EDGE
 
+    # a port that reaches no device (only a fault's layout has one) keeps its label on a Metal2
+    # piece of its own in the N-gates channel, joined to nothing, so LVS reports it open
+    for port in PORTS:
+        if port not in where:
+            sys.stderr.write(f"layout.py: warning: port {port} reaches no device; labelled, unconnected\n")
+            ng.floating.append((port, snap(width - ROW_EDGE - TRACK_MIN)))
     spine_nets = [n for n, w in where.items() if len(w["ch"]) > 1 or n in cap_nets]
     spines = spine_positions(spine_nets, where, {g_net: axis}, width - ROW_EDGE, keep_out,
                              free={g_net, SUB_NET})
