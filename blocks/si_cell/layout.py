@@ -562,11 +562,10 @@ def capacitors(gx, gy):
     if ch["top_net"] != cm["top_net"]:
         fail(f"{HOLD_CAP} and {MILLER_CAP} top plates ({ch['top_net']}, {cm['top_net']}) differ; "
              "the floorplan joins them on TopMetal1")
-    py0 = snap(gy - G_PAD_H // 2)
-    lo = max(ch["top"].bottom, cm["top"].bottom)
-    hi = min(ch["top"].top, cm["top"].top)
-    if py0 - 400 < lo or py0 + G_PAD_H + 400 > hi:
-        fail(f"the g pad at y={gy} is not beside both capacitors' top plates")
+    # halfway up g's spine, or as near as the bridge between the top plates allows
+    lo = max(ch["top"].bottom, cm["top"].bottom) + 400
+    hi = min(ch["top"].top, cm["top"].top) - 400 - G_PAD_H
+    py0 = snap(min(max(gy - G_PAD_H // 2, lo), hi))
     pad = db.Box(gx - G_PAD_W // 2, py0, gx + G_PAD_W // 2, py0 + G_PAD_H)
     box("Metal5", pad.left, pad.bottom, pad.right, pad.top)
     tv_y = pad.top - TV1_M5 - TV1 // 2
@@ -670,7 +669,9 @@ def floorplan():
     near = [x for x in taps if x < gs[0]]
     ns.cover[SUB_NET] = (min(gs[0], max(near) if near else gs[0]) - SHIELD_EXT, gs[1] + SHIELD_EXT)
     # no other net's spine over g's devices
-    g_pins = [x for c in ch.values() for net, x, _ in c.pins if net == g_net]
+    cell_devs = {MEMORY, DUMMY, GATE_SWITCH, GATE_DUMMY} | set(MILLER_N)
+    g_pins = [snap(b.center().x) for t in nmos if t.spec["name"] in cell_devs
+              for net, b in t.columns() + t.gates() if net == g_net]
     keep_out = (min(g_pins) - SPINE_KEEPOUT, max(g_pins) + SPINE_KEEPOUT)
 
     # the cell is as wide as the longer row, or as the two capacitors side by side
