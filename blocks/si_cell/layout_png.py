@@ -19,7 +19,7 @@ WIDTH = 1600
 # kit texts, markers, pin boxes and the MIM's via field are left out; the capacitor layers are
 # drawn hollow so the devices under them stay visible
 HIDE = {(63, 0), (51, 0), (40, 0), (189, 0), (8, 2), (10, 2), (5, 2), (129, 0)}
-HOLLOW = {(126, 0), (67, 0), (36, 0)}     # TopMetal1, Metal5, MIM
+HOLLOW = {(134, 0), (126, 0), (67, 0), (36, 0)}     # TopMetal2 (the vss shield), TopMetal1, Metal5, MIM
 SOLID = {(10, 0): 0x3050ff}               # Metal2 tracks, in a stronger colour than the kit's
 
 if not os.path.exists(GDS):
