@@ -424,7 +424,7 @@ N 3220 360 3280 360 {}
 N 3180 360 3160 360 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 560 0 0 {name=MB1C
 l=1u
-w=16u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -432,7 +432,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 560 0 0 {name=MB2C
 l=1u
-w=16u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -447,7 +447,7 @@ C {lab_pin.sym} 500 620 0 1 {name=l96 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 20 650 0 1 {name=l100 sig_type=std_logic lab=n0}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 560 0 0 {name=MB0C
 l=1u
-w=16u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -474,8 +474,8 @@ C {lab_pin.sym} -540 60 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -480 30 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 60 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 680 0 0 {name=MBN
-l=8u
-w=1u
+l=4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos

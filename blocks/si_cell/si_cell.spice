@@ -28,9 +28,9 @@ XMML m m mt vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 XCM g m cap_cmim w=8u l=8u m=1
 XMMT mt phimb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMMC m phimb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMB1C vbp vcn n1 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
-XMB2C vbpc vcn n2 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
-XMB0C ibias vcn n0 vss sg13_lv_nmos w=16u l=1u ng=1 m=1
+XMB1C vbp vcn n1 vss sg13_lv_nmos w=8u l=1u ng=1 m=1
+XMB2C vbpc vcn n2 vss sg13_lv_nmos w=8u l=1u ng=1 m=1
+XMB0C ibias vcn n0 vss sg13_lv_nmos w=8u l=1u ng=1 m=1
 XMPN vcn vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 m=1
-XMBN vcn vcn vss vss sg13_lv_nmos w=1u l=8u ng=1 m=1
+XMBN vcn vcn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1
 .ends
