@@ -17,7 +17,7 @@ PMOS row by its model in the netlist, in the order of the groups below):
     channel P-sd     : Metal2 tracks for the PMOS sources and drains
     ntap strip       : vdd (Metal2 rail), bottom edge of the one NWell
     channel N-gates  : Metal2 tracks for the NMOS gates
-    NMOS row         : XMMC XMM1 | XMD XM1 XM1 XMD | XS1 |g| XS1D | XMB0 XMB0C XMB1C XMB2C XMB1 XMB2 XMBN | XM2 XMA | XSINN XSOUTN
+    NMOS row         : XMMC XMM1 | XMD XM1 XM1 XMD | XS1 |g| XS1D | XMB0 XMB0C XMB1C XMB1 XMB2 XMBN | XM2 XMA | XSINN XSOUTN
     channel N-sd     : Metal2 tracks for the NMOS sources and drains
     ptap strip       : vss (Metal2 rail), the one substrate tie net
 
@@ -57,7 +57,7 @@ MILLER_N = ["XMMC", "XMM1"]                 # Miller amplifier A2: its clamp, it
 MILLER_P = ["XMMT", "XMML"]                 # Miller amplifier A2: its switch and its load
 MEMORY, DUMMY = "XM1", "XMD"                # memory transistor and its dummy, common centroid
 GATE_SWITCH, GATE_DUMMY = "XS1", "XS1D"     # S1 and its half-width dummy, mirror pair about g
-BIAS_N = ["XMB0", "XMB0C", "XMB1C", "XMB2C", "XMB1", "XMB2", "XMBN"]  # ibias mirror, its cascodes and their bias diode; XMB0 (source vss) beside S1D
+BIAS_N = ["XMB0", "XMB0C", "XMB1C", "XMB1", "XMB2", "XMBN"]  # ibias mirror, its cascodes and their bias diode; XMB0 (source vss) beside S1D
 BIAS_P = ["XMPB", "XMP1", "XMP2", "XMPC", "XMPN"]   # bias diodes, the cascoded source J, the cascode bias leg
 CASCODE_AMP_N = ["XM2", "XMA"]              # cascode M2 and the regulating amplifier A1
 AMP_P = ["XMAL"]                            # load of A1

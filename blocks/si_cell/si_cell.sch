@@ -8,13 +8,13 @@ E {}
 T {si_cell -- switched-current memory cell (regulated-cascode memory M1/M2, gate switch S1, hold cap CH, Miller amplifier A2)} -300 -300 0 0 0.6 0.6 {}
 T {ports (.subckt order): in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab        supply 1.2 V, IHP SG13G2 sg13_lv devices} -300 -250 0 0 0.4 0.4 {}
 T {control phases} -300 190 0 0 0.35 0.35 {}
-T {Bias: 5 uA into ibias (MB0 diode),
-mirrored by MB1/MB2 into the PMOS
-diodes MPB (vbp) and MPC (vbpc);
-MB0C/MB1C/MB2C cascode the mirror
-(wide-swing: gates on vcn, made by
-MPN into the diode MBN), so J does
-not follow the supply} -120 800 0 0 0.35 0.35 {}
+T {Bias: 5 uA into ibias (MB0 with
+its cascode MB0C), mirrored by MB1
+into the PMOS diode MPB (vbp) and by
+MB2 into MPC (vbpc); MB0C/MB1C cascode
+the vbp leg (wide-swing: gates on vcn,
+made by MPN into the diode MBN), so
+J does not follow the supply} -120 800 0 0 0.35 0.35 {}
 T {J: cascoded PMOS source, 20 uA
 MP1 (m=4) + cascode MP2 (m=4)} 980 -160 0 0 0.35 0.35 {}
 T {A1 regulating amplifier
@@ -62,10 +62,7 @@ N 460 60 440 60 {}
 N 440 60 440 120 {}
 N 440 120 500 120 {}
 N 500 90 500 120 {}
-N 500 120 500 530 {}
-N 500 590 500 650 {}
-N 500 560 560 560 {}
-N 460 560 440 560 {}
+N 500 120 500 650 {}
 N 860 270 860 -40 {}
 N 860 300 800 300 {}
 N 900 300 920 300 {}
@@ -430,20 +427,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 560 0 0 {name=MB2C
-l=1u
-w=8u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
 C {lab_pin.sym} 320 560 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 560 0 0 {name=l92 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 560 560 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 560 0 0 {name=l94 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 260 620 0 1 {name=l95 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 500 620 0 1 {name=l96 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 20 650 0 1 {name=l100 sig_type=std_logic lab=n0}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 560 0 0 {name=MB0C
 l=1u

@@ -6,7 +6,7 @@
 *.PININFO in:I out:O phi1:I phi1b:I phi2:I ibias:I vdd:B vss:B phi2b:I phimb:I phi1a:I phi1ab:I
 XMB0 n0 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMB1 n1 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMB2 n2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XMB2 vbpc ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1
 XMPC vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 m=1
 XMP1 nj vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=4
@@ -29,7 +29,6 @@ XCM g m cap_cmim w=8u l=8u m=1
 XMMT mt phimb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMMC m phimb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMB1C vbp vcn n1 vss sg13_lv_nmos w=8u l=1u ng=1 m=1
-XMB2C vbpc vcn n2 vss sg13_lv_nmos w=8u l=1u ng=1 m=1
 XMB0C ibias vcn n0 vss sg13_lv_nmos w=8u l=1u ng=1 m=1
 XMPN vcn vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 m=1
 XMBN vcn vcn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1
