@@ -304,8 +304,8 @@ def offset_skew_main(args: list[str]) -> int:
         return 1
     for p in SKEW_PAIRS:
         for k in SKEWS:
-            print(f"# offset_skew, {p}'s complement skewed by {k}s: {cases[(p, k)]:.6g} nA")
-    print(f"# offset_skew, worst: {pair}'s complement skewed by {skew}s")
+            print(f"# offset_skew, {p}'s complement skewed by {k[:-1]} ns: {cases[(p, k)]:.6g} nA")
+    print(f"# offset_skew, worst: {pair}'s complement skewed by {skew[:-1]} ns")
     print(f"offset_na = {worst:.6g}")
     return 0
 

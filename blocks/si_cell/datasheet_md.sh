@@ -45,6 +45,13 @@ The cell: blocks/si_cell/si_cell.sch (netlist blocks/si_cell/si_cell.spice), lay
 blocks/si_cell/layout.py, benches blocks/si_cell/benches/. Rows not measured yet are listed in
 signoff/pending.
 
+Layout: the memory gate G floats through every hold, so the layout keeps other nets off it. Its devices
+stand together at one end of the NMOS row, away from the transmission gates; its Metal2 tracks have vss
+shield tracks beside them; all Metal5 but G's pad is one vss plane with the hold capacitor's bottom plate;
+and G's TopMetal1 (the two capacitors' top plates and the bridge between them) is covered by a TopMetal2
+plate on vss, so routing above the cell does not reach G. The extracted capacitances from G to each net,
+before and after, are in docs/si_cell/design-notes.md, section 9.3.
+
 ## Verdict of the run
 
 $summary

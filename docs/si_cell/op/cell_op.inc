@@ -122,14 +122,14 @@ foreach t -40 27 85
     echo "pt $corner $t $&iin_ua i_m1_ua=$&ia_m1_ua j_ua=$&j_ua vg=$&vg vd=$&vd vx=$&vx vncg=$&vncg vnj=$&vnj vth_m1=$&vth_m1 vdsat_m1=$&vdsat_m1 vds_m2=$&vds_m2 vdsat_m2=$&vdsat_m2 vdsat_ma=$&vdsat_ma vsd_mal=$&vsd_mal vdsat_mal=$&vdsat_mal i_mal_ua=$&ia_mal_ua vsd_p1=$&vsd_p1 vdsat_p1=$&vdsat_p1 vsd_p2=$&vsd_p2 vdsat_p2=$&vdsat_p2 vdd_vx=$&vdd_vx gm_m1_us=$&gm_m1_us gds_m1_us=$&gds_m1_us gmid_m1=$&gmid_m1 cgg_m1_ff=$&cgg_m1_ff cgg_mm1_ff=$&cgg_mm1_ff ron_s1_k=$&ron_s1_k vth_s1=$&vth_s1 vgt_s1=$&vgt_s1 cov_s1_ff=$&cov_s1_ff cgg_s1_ff=$&cgg_s1_ff idd_ua=$&idd_a_ua"
     echo "cap $corner $t $&iin_ua c_h_ff=$&c_h_ff c_m_ff=$&c_m_ff cg_m1_ff=$&cg_m1_ff cg_mm1_ff=$&cg_mm1_ff c_s1_ff=$&c_s1_ff c_s1d_ff=$&c_s1d_ff c_g_ff=$&c_g_ff c_x_ff=$&c_x_ff"
     echo "ph2 $corner $t $&iin_ua vx_hold=$&vxh vd_hold=$&vdh vds_m2_hold=$&vds_m2h vdsat_m2_hold=$&vdsat_m2h vdd_vx_hold=$&vdd_vxh vncg_hold=$&vncgh vsd_mal_hold=$&vsd_malh vdsat_mal_hold=$&vdsat_malh vdsat_m1_hold=$&vdsat_m1h gm_m1_hold_us=$&gm_m1h_us di_hold_na=$&di_hold_na vg_next=$&vgn i_m1_next_ua=$&in_m1_ua ileak_g_pa=$&ileak_g_pa ig_m1_pa=$&ig_m1_pa ig_mm1_pa=$&ig_mm1_pa ig_s1d_pa=$&ig_s1d_pa"
-    * bias: the cascoded NMOS mirror (xa), each device's V_DS less its V_dsat (PSP's vdss)
+    * bias: the NMOS mirror, its vbp leg cascoded (xa), each device's V_DS less its V_dsat (PSP's vdss)
     let vcn = v(xa.vcn)
     let vn1 = v(xa.n1)
     let m_mb0 = @n.xa.xmb0.nsg13_lv_nmos[vds] - @n.xa.xmb0.nsg13_lv_nmos[vdss]
     let m_mb1 = @n.xa.xmb1.nsg13_lv_nmos[vds] - @n.xa.xmb1.nsg13_lv_nmos[vdss]
     let m_mb1c = @n.xa.xmb1c.nsg13_lv_nmos[vds] - @n.xa.xmb1c.nsg13_lv_nmos[vdss]
-    let m_mb2c = @n.xa.xmb2c.nsg13_lv_nmos[vds] - @n.xa.xmb2c.nsg13_lv_nmos[vdss]
-    echo "bias $corner $t $&iin_ua vcn=$&vcn n1=$&vn1 margin_mb0=$&m_mb0 margin_mb1=$&m_mb1 margin_mb1c=$&m_mb1c margin_mb2c=$&m_mb2c"
+    let m_mb2 = @n.xa.xmb2.nsg13_lv_nmos[vds] - @n.xa.xmb2.nsg13_lv_nmos[vdss]
+    echo "bias $corner $t $&iin_ua vcn=$&vcn n1=$&vn1 margin_mb0=$&m_mb0 margin_mb1=$&m_mb1 margin_mb1c=$&m_mb1c margin_mb2=$&m_mb2"
     echo "a2 $corner $t $&iin_ua vm=$&vm i_a2_ua=$&i_a2_ua gm_mm1_us=$&gm_mm1_us gds_mm1_us=$&gds_mm1_us gm_mml_us=$&gm_mml_us gds_mml_us=$&gds_mml_us a2_gain=$&a2_gain idd_a2on_ua=$&idd_m_ua"
   end
 end

@@ -67,6 +67,14 @@ The limit is 60 minutes on a 2-core machine.
 The second-generation switched-current memory cell (regulated cascode, dummy switch, Miller amplifier,
 1 pF MIM hold capacitance), sized by hand for now: docs/si_cell/design-notes.md.
 
+Ports, in order: `in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab`. phi1/phi1b drive the
+input switch and phi2/phi2b the output switch; S1 and its dummy run on the advanced pair phi1a/phi1ab,
+which falls 5 ns before phi1, so S1 has opened before the input switch does; phimb enables the Miller
+amplifier while low, inside the sampling phase. 5 uA into ibias. The phases come from the bench
+(blocks/si_cell/benches/common.inc). The project assumes 0.5 ns of skew between a clock and its complement
+and 10 mV of movement of the 1.2 V rail; the rows offset_skew and supply_step of signoff/si_cell.toml hold
+the cell to them (design notes, section 9).
+
 | make target | what it builds |
 |---|---|
 | `make netlist` | blocks/si_cell/si_cell.spice from the xschem schematic (committed; signoff's [[rebuilt]] holds it equal to a fresh one) |

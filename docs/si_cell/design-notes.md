@@ -1,8 +1,14 @@
 # si_cell: design notes (hand calculations)
 
 Second-generation switched-current memory cell, IHP SG13G2 lv devices, VDD = 1.2 V, 1 MHz
-(phi1 samples 0-480 ns, phi2 holds 500-980 ns). The hand equations are set beside ngspice operating
-points of the cell itself; every number says whether it is **hand** or which **run** it comes from.
+(phi1 samples 0-480 ns, phi2 holds 500-980 ns; S1 opens at 475 ns, on the advanced phase phi1a). The
+hand equations are set beside ngspice operating points of the cell itself; every number says whether it
+is **hand** or which **run** it comes from.
+
+Sections 1-8 were worked out on the cell as it stood before the repairs of section 9 (netlist md5
+7883a2b4b63c2a39443f9e93f409b87f: S1 and S1d on phi1/phi1b, the Miller plate clamped to vdd in hold,
+an uncascoded bias mirror), and their tables are from runs of that cell; section 9 gives what the
+repairs changed, from runs of the cell as it is now, and says which of the earlier figures moved.
 
 Sources: the paper 'Switched currents algorithmic AD converter' §2 (second-generation cell with a
 regulated cascode, a dummy switch and a Miller amplifier); the monograph 'Design aspects of
@@ -13,25 +19,31 @@ T_S much shorter than the discharge time constant C_in/G_in of the gate); 'hoard
 
 ## 0. Sizes used
 
-Netlist blocks/si_cell/si_cell.spice as it stood for these runs (md5 7883a2b4b63c2a39443f9e93f409b87f;
-the first runs were made on a copy that differed only in its header comment and gave the same figures).
-W/L in um; m = multiplier.
+The cell as it is now (blocks/si_cell/si_cell.spice); the rows marked * changed in section 9's repairs.
+Sections 1-8 used the netlist of md5 7883a2b4b63c2a39443f9e93f409b87f (its first runs a copy that
+differed only in its header comment and gave the same figures). W/L in um; m = multiplier.
 
 | device | role | W/L (m) |
 |---|---|---|
-| XMB0, XMB1, XMB2 | NMOS bias diode (ibias, 5 uA) and its two mirror legs | 2/2 |
+| XMB0, XMB1, XMB2 * | NMOS bias input (ibias, 5 uA) and its two mirror legs (were 2/2, XMB0 a plain diode) | 1/4 |
+| XMB0C, XMB1C * | wide-swing cascodes of the input and the vbp leg, gates on vcn (new) | 8/1 |
+| XMPN, XMBN * | the cascodes' gate bias vcn: PMOS leg (gate vbp, 3.75 uA) into an NMOS diode (new) | 6/2, 0.5/4 |
 | XMPB / XMPC | PMOS diodes making vbp / vbpc | 8/2 / 1/1.5 |
 | XMP1, XMP2 | J: cascoded PMOS source, gates vbp, vbpc | 8/2 (m=4), 8/1 (m=4) |
 | XM1 (+ dummy XMD) | memory M1 | 2/1 (m=2), i.e. 4/1 |
 | XM2 | cascode M2 | 8/0.5 |
 | XMA, XMAL | A1: common source (gate D) and PMOS load (gate vbp) | 2/1, 1/2 |
-| XS1, XS1D | S1 (phi1) and its dummy (phi1b, D = S = G) | 1/0.13, 0.5/0.13 |
+| XS1, XS1D * | S1 (phi1a, was phi1) and its dummy (phi1ab, was phi1b; D = S = G) | 1/0.13, 0.5/0.13 |
 | XSINN/XSINP, XSOUTN/XSOUTP | S_in (phi1), S_out (phi2) transmission gates | 2/0.13 N, 4/0.13 P |
 | XCH | hold capacitance C_H, cap_cmim on G | 26 x 26 |
-| XMM1, XMMS, XMML, XMMC | A2: copy of M1, enable (phim), PMOS diode load, clamp of m to vdd | 1/1, 1/0.13, 0.5/2, 0.5/0.13 |
+| XMM1, XMML | A2: copy of M1 (source now on vss), PMOS diode load | 1/1, 0.5/2 |
+| XMMT, XMMC * | A2's enable, both on phimb (active low): PMOS switch feeding the load from vdd (new), NMOS clamp of m to vss in hold (was a PMOS clamp to vdd on phim; XMMS, the old tail switch on phim, is gone) | 1/0.13, 0.5/0.13 |
 | XCM | Miller capacitance C_M, cap_cmim G to m | 8 x 8 |
 
 ## Runs
+
+The runs below (sections 1-8) are of the earlier cell; `make -C docs/si_cell/op` and `make -C docs/si_cell/op
+offsets` now run the cell as it is (section 9).
 
 - **op**: `make -C docs/si_cell/op` (decks docs/si_cell/op/op_{typ,slow,fast}.sp, body
   docs/si_cell/op/cell_op.inc; one ngspice-45 process per corner, one thread, run folders
@@ -301,6 +313,13 @@ is caught by the sign-off run on the extracted netlist: -365 nA at fast/-40 C, 7
 (`signoff run signoff/si_cell.toml`, faults check; docs/si_cell/datasheet.md names the run). The layout's
 wiring adds coupling to G, which is why the extracted figure is larger than the schematic's.
 
+*Now (section 9):* S1d's gate is phi1ab, and the fault draws it on vss. On the schematic the dummy's
+absence gives -103 to -227 nA (`make -C docs/si_cell/op offsets` on the present cell: -227 nA at fast,
+-40 C, the only point past -200 nA), much as before. The new layout adds far less to G, so the sign-off
+run at f606ca6 catches the fault at that one point only: -220.4 nA at fast, -40 C, 20 nA past the limit
+(the other eight points -108 to -184 nA). It is still caught, with a thin margin; the design is not made
+weaker to widen it.
+
 ## 6. The Miller amplifier: when it switches, its current
 
 A2 (XMM1 1/1, a quarter of M1, on G; load XMML; C_M from G to m) is enabled by phim, high 10-160 ns into
@@ -310,6 +329,13 @@ values), the turn-off step of m, 0.75-1.09 V, puts C_M dV_m / C_G = 63-92 mV on 
 7-30 uA of error against a droop row of +-10 nA (about 50 uV on G) and an offset row of +-200 nA
 (about 1 mV). Driven, the diode loop removes it in 7-8 tau (section 3), finished by about 240 ns,
 well before S1 opens at 480 ns (after 160 ns, 320 ns = 28 tau or more remain).
+
+*Now (section 9):* A2 is enabled by phimb, low 10-160 ns into each sampling phase. XMMT (PMOS, gate
+phimb) feeds the load XMML from vdd while phimb is low; in hold phimb is high, XMMT is off and the NMOS
+XMMC clamps m to vss, so C_M is referred to M1's source and the supply no longer reaches G through it.
+The turn-off step of m is now from V(m) = 0.11-0.47 V (run op of the present cell, xm) down to 0, so it
+puts C_M dV_m / C_G = 8-44 mV on G (hand, C_M = 97 fF, C_G = 1047-1273 fF from the same run), half of
+the step to vdd or less; the loop removes it while S1 still drives G, as before.
 
 Current (run op, xm): I(A2) = 2.2-7.0 uA over the nine points and the three inputs, for 150 ns of each
 1 us period: 0.3-1.1 uA on the mean. Supply budget:
@@ -386,6 +412,10 @@ nonlinearity by -0.030 to +0.049 % of full scale over the nine points; its large
 The fault is not caught. As DR3 says, it is aimed at a row the design protects; it stands in
 signoff/pending (`si_cell:faults:m1_short_l`) with this margin, and the design is not weakened to catch it.
 
+*Now (section 9):* the sign-off run at f606ca6 reads 0.014-0.035 % with the fault (largest at slow,
+-40 C), below the design's own 0.013-0.182 %: still met, 0.465 % of full scale (46 nA) from the limit.
+The a1_to_gate fault is caught by the gain row at all nine points (-67.9 to -103.8 %).
+
 **A1's output shorted to G**, the dead cell of DR4. XM2's gate and A1's output then sit on G: the cascode
 no longer regulates D, and A1 drives the memory gate during sampling. On the schematic the offset is
 17.3-22.6 uA and the gain error -63 to -102 % at all nine points; the nonlinearity row misses at only 4 of
@@ -393,3 +423,187 @@ the 9 (0.086-5.8 %), which is DR4's point: a nearly flat transfer fits a straigh
 aimed at the gain row (fails = "spec:gain"), and the sign-off run catches it there at all nine points of
 the extracted netlist. It breaks the offset row just as clearly; one row is enough for the catch, and
 the gain row is the one DR4 added for this case.
+
+## 9. Robust to clock skew, supply steps and its own wiring
+
+A circuit review of the signed-off cell (runs on the extracted netlist of commit dbe79c2, offset bench,
+fast corner, -40 C; its figures are quoted here, not rerun) found five cases in which a row passed in the
+project's benches while a chip, or the cell in a chain, would fail. Each is mended below; docs/review.md
+names the test or run that now holds each one.
+
+**Assumptions of the project.** The skew between a clock and its complement is taken as 0.5 ns (a real
+driver at every corner, against the 0.16 ns within which the old cell held its offset row). A shared
+1.2 V rail is taken to move by 10 mV between sample and hold.
+
+### 9.1 S1 opens on its own, advanced phase
+
+In the old cell S1 and the input switch opened on the same edge: moving only the cell's phi1b earlier
+gave 153, 331 and 674 nA of offset at 0.1, 0.3 and 0.7 ns (the review; 74 nA aligned), and moving only
+XSINP's gate 0.7 ns early gave 567 nA, so the input switch's charge reached G while S1 was still closed.
+Now S1 runs on phi1a and the dummy S1d on its complement phi1ab; phi1a falls `adv` before phi1
+(blocks/si_cell/benches/common.inc), so the input switch's charge lands on X while G is already held,
+and X's final value in hold is set by the next cell, not by that charge. phi1ab is the exact complement
+of phi1a (its edge starts with phi1a's). The ports grew by phi1a and phi1ab; the benches make every phase
+pair from bench sources, non-overlapping between a cell's sampling and holding phases.
+
+The advance, from a run (`signoff sim signoff/si_cell.toml offset --schematic --samples 0 --corner fast
+--at "adv=0,0.5n,1n,2n,3n,5n" --at "sk_1=-0.5n,0,0.5n"` at commit f0815b6): the offset on the schematic,
+fast corner, with phi1b (the input switch's PMOS) 0.5 ns early, aligned, and 0.5 ns late (nA):
+
+| adv | -40 C: early / aligned / late | 27 C | 85 C |
+|---|---|---|---|
+| 0 | **+2640** / -15.0 / -126 | **+2698** / -11.3 / -133 | **+2150** / -1.2 / -114 |
+| 0.5 ns | +83.4 / -24.7 / -25.0 | +101 / -26.6 / -26.3 | +104 / -22.8 / -23.0 |
+| 1 ns | -24.4 / -25.1 / -25.0 | -26.1 / -26.5 / -26.7 | -23.1 / -23.3 / -23.1 |
+| 2 ns | -24.9 / -24.8 / -24.9 | -26.6 / -26.4 / -27.0 | -23.4 / -23.3 / -23.2 |
+| 5 ns | -25.2 / -25.0 / -25.1 | -27.0 / -27.0 / -26.7 | -23.6 / -23.1 / -23.4 |
+
+With adv = 0 an input switch 0.5 ns early breaks the row by more than ten times (it opens while S1 still
+conducts, and the sampled current loses the input); at 0.5 ns it still moves the offset by 110-130 nA;
+from 1 ns on the skew of phi1 moves it by less than 1 nA. The cell uses **adv = 5 ns**: 4 ns beyond the
+first advance that holds, for edges slower than the benches' 1 ns. It costs 5 ns of the 480 ns phase;
+the settling row's window now ends where S1 opens, at 475 ns.
+
+The bench **offset_skew** (blocks/si_cell/benches/offset_skew.sp) is the offset bench run six times, the
+complement of each pair of the cell under test (phi1a/phi1ab, phi1/phi1b, phi2/phi2b) skewed by -0.5 and
+by +0.5 ns, one pair at a time; its post script prints the worst (largest magnitude, signed). Its row in
+signoff/si_cell.toml takes the offset row's +-200 nA at the nine points. On the extracted netlist (sign-off
+run at f606ca6, the same run as the tables below) the six cases read, in nA:
+
+| point | phi1ab -0.5 / +0.5 ns | phi1b -0.5 / +0.5 | phi2b -0.5 / +0.5 | offset, no skew |
+|---|---|---|---|---|
+| typ -40 C | -9.0 / -3.4 | -3.6 / -3.6 | -3.8 / -3.6 | -3.6 |
+| typ 27 C | -9.7 / -4.9 | -5.6 / -5.5 | -5.1 / -5.3 | -5.4 |
+| typ 85 C | -9.4 / -5.8 | -6.2 / -6.0 | -6.2 / -6.0 | -6.2 |
+| slow -40 C | -2.6 / +0.3 | +0.2 / +0.2 | +0.2 / +0.2 | +0.2 |
+| slow 27 C | -3.2 / -0.5 | -0.7 / -0.6 | -0.6 / -0.6 | -0.6 |
+| slow 85 C | -3.7 / -1.3 | -1.4 / -1.4 | -1.4 / -1.4 | -1.4 |
+| fast -40 C | -22.9 / -12.9 | -14.1 / -13.9 | -14.2 / -13.7 | -14.1 |
+| fast 27 C | -22.2 / -14.5 | -15.3 / -15.5 | -15.7 / -15.5 | -15.5 |
+| fast 85 C | -18.1 / -13.0 | -13.8 / -14.2 | -13.8 / -14.2 | -14.0 |
+
+Only the dummy's own edge matters: phi1ab 0.5 ns early (S1d's channel starts to form while S1 is still
+turning off, so part of its charge comes through S1 from the loop) moves the offset by up to 8.8 nA; the
+input and output switches' skews move it by under 1.2 nA. Worst -22.9 nA against +-200 nA.
+
+### 9.2 The Miller plate goes to vss in hold, and J no longer follows the supply
+
+In the old cell XMMC tied m to vdd in hold, so C_M (97 fF of the 1.05 pF on G) coupled vdd into G: a
++1 mV step of the supply during hold moved the held output by 16.9 nA (the review). Now A2 is enabled by
+phimb (active low): XMMT feeds its load from vdd while phimb is low, and in hold the NMOS XMMC clamps m to
+vss (section 6).
+
+That alone did not mend the row. A probe on the schematic with the plate on vss but the old bias mirror
+(the new bench supply_step, 27 C; the netlist between the two commits, not kept) read -47 to -49 nA for
+the 10 mV step at all three corners and inputs: the rest was J. With vdd 10 mV higher, V(vbp) rose 9.88
+mV, so XMPB's V_SG fell by 118 uV (typ, 27 C, probe of the run's node voltages): XMB1's drain is vbp, and
+its output conductance let 10 mV of V_DS change its current, which XMP1 copies four times into J; the held
+output is J less M1's current, so the whole change of J appears in it. Longer mirror devices helped little
+(L = 2, 4, 8 um: 47, 30, 19 nA; a part of about 12 nA did not scale with L). Cascoding the mirror did:
+- first with the cascodes' gates on ibias (commit b1eb4d3): 3 nA at 27 C, but droop 27.9 nA at slow,
+  85 C, -10 uA input (`signoff sim signoff/si_cell.toml droop --schematic` at b1eb4d3): the non-overlap gap
+  swings X to the rail, the swing kicks vbp through XMP1, the kick reaches ibias through the cascode's
+  gate-drain capacitance, and ibias (about 0.6 pF of gates behind a 1/4 diode, tens of ns) took J with it
+  for most of the hold;
+- so the cascodes are wide-swing, with their gates on their own node vcn (XMPN, gate vbp, into the diode
+  XMBN), and the input leg has its own cascode XMB0C, so the input and the vbp leg stand at the same V_DS.
+  A kick on vcn moves n1 only, which XMB1 sees through its output conductance.
+
+The vbp leg alone is cascoded: vbpc only biases J's cascode gate, and its leg's cascode left saturation
+when hot (vbpc = 0.39-0.47 V). Margins of the bias devices now (run op, `make -C docs/si_cell/op` at the
+present cell; V_DS less PSP's vdss, at i_in = 0): XMB0 28-56 mV, XMB1 35-57 mV, XMB1C 100-347 mV, XMB2
+31-266 mV. J = 19.3-19.7 uA at the nine points (was 20.3-21.7 uA: the old XMB1 stood at V_DS = V(vbp),
+above XMB0's, about +5 %), and the static supply 38.9-39.4 uA (A2 off; the vcn leg adds 3.75 uA).
+
+The bench **supply_step** (blocks/si_cell/benches/supply_step.sp) steps the cell's supply by +10 mV at
+2.75 us, in the middle of the hold of 2.50-2.98 us, and prints the change of the held output over that
+hold (the same reads as the droop bench, 2.60 and 2.97 us, unscaled, so 370 ns of droop is in it), at
+-10, 0 and +10 uA. Its row in signoff/si_cell.toml takes the droop row's +-10 nA at the nine points.
+Extracted netlist (sign-off run at f606ca6): **-3.53 to -0.49 nA**; the 27 figures lie within 3.6 nA of
+zero. The droop row on the same run: -2.68 to +3.18 nA (was -3.0 to +3.0 nA at 7d2d3af).
+
+### 9.3 The wiring's coupling to G
+
+In the old layout g coupled to phi2 (0.18 fF) and not to phi2b (0.003 fF); phi2 rises while G floats,
+about 0.2 mV on G, 40-60 nA, most of the gap between the extracted offset (41-74 nA) and the schematic's.
+The layout (blocks/si_cell/layout.py) now puts the devices on g together at the left end of the NMOS row
+(XMMC, XMM1, MD M1 M1 MD, S1 | S1D), takes g straight up from the S1/S1D axis to a pad between the two
+capacitors, runs vss shield tracks beside g's Metal2 tracks, makes every other Metal5 one vss plane with
+the hold capacitor's bottom plate, and covers g's TopMetal1 with a TopMetal2 plate on vss. The
+transmission gates stand about 35 um from g at the far end of both rows, so phi2 and phi2b pass nowhere
+near g; routing phi2b alongside phi2 is not needed there. phi1a and phi1ab share one track beside the
+S1/S1D pair, so their couplings to g are equal.
+
+Extracted capacitance between g and each net (fF, summed over the net's pieces, `python3 /tmp/probe/caps.py`
+-style sum of the extracted netlist's capacitors: before, `signoff run signoff/si_cell.toml --only pex` at
+7886327, the layout of 7d2d3af; after, the sign-off run at f606ca6):
+
+| net | before | after |
+|---|---|---|
+| phi2 | 0.181 | 0 |
+| phi2b | 0.003 | 0 |
+| out | 0.464 | 0.001 |
+| phi1 / phi1b | 0.634 / 0.684 (S1 and S1d's gates then) | 0 / 0 |
+| phi1a / phi1ab | (new) | 0.196 / 0.202 |
+| vdd | 0.996 | 0.107 |
+| in | 0.233 | 0.001 |
+| x | 0.560 | 0.195 |
+| d / ncg | 0.693 / 0.685 | 0.175 / 0 |
+| phim, phimb | 0.191 (phim) | 0.078 (phimb) |
+| m | 0.938 | 1.335 (m is on vss in hold) |
+| vss | 11.67 | 24.51 (the shields and the Metal5 plane: +1.2 % of C_G) |
+
+Offset on the extracted netlist at the nine points (nA; before: sign-off run at 7d2d3af, the datasheet of
+that run; after: the sign-off run at f606ca6):
+
+| | typ -40 | typ 27 | typ 85 | slow -40 | slow 27 | slow 85 | fast -40 | fast 27 | fast 85 |
+|---|---|---|---|---|---|---|---|---|---|
+| before | 67.2 | 52.6 | 44.9 | 60.7 | 49.9 | 41.4 | 74.5 | 59.9 | 51.0 |
+| after | -3.6 | -5.4 | -6.2 | +0.2 | -0.6 | -1.4 | -14.1 | -15.5 | -14.0 |
+
+The schematic reads -1.8 to -26.9 nA (`make prelayout`, docs/si_cell/prelayout.md), so the layout now
+adds +2.0 to +11.3 nA, point by point, where it added tens of nA (the old schematic read -11.6 to +1.3 nA
+against 41-74 nA extracted). The margin to +-200 nA grew from 126 nA to 184 nA.
+
+### 9.4 The output node floats, as in a chain
+
+The benches parked `out` at 0.45 V while the cell sampled; in a chain that node floats, and with it
+floating the old cell's zero-input read moved by up to 21 nA peak to peak with the previous sample
+(the review, fast/-40 C), through 0.46 fF from g to out. The benches now leave it floating
+(blocks/si_cell/benches/common.inc), and g to out is 0.001 fF (above). A probe of the offset and
+transfer benches with the parking put back (copies of the benches in build/try/park, not kept; schematic,
+nine points, at the netlist of commit 63f7d13's parent) read within 0.1 nA of the floating benches (offset
+-26.89 against -26.99 nA at fast, 27 C; nonlinearity 0.1648 against 0.1642 % at fast, 85 C): on the
+schematic nothing couples out to g. The pattern test of the next issue measures the chain itself.
+
+### 9.5 Settling of a cell driven by a real cell
+
+The settle bench now also reads xload's gate: xload samples xdut's held output through xdut's output and
+its own input transmission gates while xdut's cascode moves, as the next cell of a chain. The post script
+prints the slowest of the four steps (two per cell). Extracted netlist (sign-off run at f606ca6), ns:
+
+| point | xdut up / down | xload up / down |
+|---|---|---|
+| typ -40 C | 185.0 / 213.0 | 183.7 / 213.9 |
+| typ 27 C | 188.7 / 220.7 | 187.9 / 222.2 |
+| typ 85 C | 193.9 / 228.5 | 193.7 / 232.1 |
+| slow -40 C | 183.8 / 217.6 | 186.1 / 217.7 |
+| slow 27 C | 189.4 / 225.8 | 184.7 / 226.6 |
+| slow 85 C | 194.3 / 234.0 | 192.7 / **235.6** |
+| fast -40 C | 183.6 / 208.2 | 183.0 / 210.0 |
+| fast 27 C | 187.1 / 215.3 | 186.8 / 218.3 |
+| fast 85 C | 193.9 / 223.6 | 194.1 / 231.8 |
+
+The load cell is the slower by 0-8 ns; its down step sets the row at every point. Second simulation
+(tests/test_settle_second_sim.py, typ/27 C, schematic): both cells' steps from V(G) agree with M1's drain
+current within 0.3 ns.
+
+### 9.6 What moved elsewhere
+
+- Nonlinearity on the extracted netlist: 0.013-0.182 % (was 0.041-0.127 %); the largest at fast, 85 C, where
+  M1 is linear (section 1). Schematic: 0.010-0.164 % (was 0.014-0.083 %). The parking probe above shows
+  that the floating output is not the cause on the schematic; J is about 1.3 uA lower (M1 at 9.3-9.7 uA
+  for a -10 uA input), which was not separated from the rest by a run.
+- Gain error: -0.08 to -0.27 % (was -0.19 to -0.72 %). Supply: 39.2-40.4 uA (was 36.4-39.3 uA).
+- Area 1385 um2 (was 1048 um2), against the 1500 um2 stretch row: the bias cascodes, A2's switch and the
+  NMOS fingers folded to 4 um.
