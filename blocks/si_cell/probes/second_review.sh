@@ -4,7 +4,8 @@
 #          source in its place, at -10 and +10 uA input;
 #  case 4: settling of the memory current (M1's drain current) for the -10 -> +10 uA step and the
 #          +10 -> -10 uA step, from the start of the sampling phase to the last time it is 10 nA away
-#          from its value at 478 ns.
+#          from its value at 472 ns (2 ns before S1 opens on the advanced phase phi1a; 478 ns when S1
+#          opened with phi1, before docs/si_cell/design-notes.md section 9).
 # typ/27 C, slow/-40 C, fast/85 C. Run from the repository root: sh blocks/si_cell/probes/second_review.sh
 # Decks and logs go to build/probes/. One ngspice process per deck, one thread each.
 set -eu
@@ -55,9 +56,9 @@ tran 0.2n 2.5u
 let im = @n.xdut.xm1.nsg13_lv_nmos[ids]
 let ifin = 1
 let tlast = 1
-meas tran ifin find im at=2.478u
+meas tran ifin find im at=2.472u
 let err = abs(im - ifin)
-meas tran tlast when err=10n fall=last from=2.0u to=2.478u
+meas tran tlast when err=10n fall=last from=2.0u to=2.472u
 let ts = (tlast - 2.0u) * 1e9
 echo "settle_ns = \$&ts"
 .endc

@@ -499,7 +499,8 @@ the 10 mV step at all three corners and inputs: the rest was J. With vdd 10 mV h
 mV, so XMPB's V_SG fell by 118 uV (typ, 27 C, probe of the run's node voltages): XMB1's drain is vbp, and
 its output conductance let 10 mV of V_DS change its current, which XMP1 copies four times into J; the held
 output is J less M1's current, so the whole change of J appears in it. Longer mirror devices helped little
-(L = 2, 4, 8 um: 47, 30, 19 nA; a part of about 12 nA did not scale with L). Cascoding the mirror did:
+(L = 2, 4, 8 um: about 48, 30, 19 nA at the three corners, 27 C, on copies of the netlist, not kept; a part of about 12 nA
+did not scale with L). Cascoding the mirror did:
 - first with the cascodes' gates on ibias (commit b1eb4d3): 3 nA at 27 C, but droop 27.9 nA at slow,
   85 C, -10 uA input (`signoff sim signoff/si_cell.toml droop --schematic` at b1eb4d3): the non-overlap gap
   swings X to the rail, the swing kicks vbp through XMP1, the kick reaches ibias through the cascode's
@@ -572,7 +573,7 @@ floating the old cell's zero-input read moved by up to 21 nA peak to peak with t
 (the review, fast/-40 C), through 0.46 fF from g to out. The benches now leave it floating
 (blocks/si_cell/benches/common.inc), and g to out is 0.001 fF (above). A probe of the offset and
 transfer benches with the parking put back (copies of the benches in build/try/park, not kept; schematic,
-nine points, at the netlist of commit 63f7d13's parent) read within 0.1 nA of the floating benches (offset
+nine points, the netlist of commit 2926756) read within 0.1 nA of the floating benches (offset
 -26.89 against -26.99 nA at fast, 27 C; nonlinearity 0.1648 against 0.1642 % at fast, 85 C): on the
 schematic nothing couples out to g. The pattern test of the next issue measures the chain itself.
 
