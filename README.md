@@ -28,9 +28,9 @@ Set-up and main job (builds si_cell's netlist and layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
 
-The sign-off takes about 25 to 30 minutes on two cores (9 min 51 s on eight, CI run at 76b078f). Its spec
-check, the first long step, prints nothing for about 20 minutes on two cores (1240 s in the CI run at
-7b36dca): it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
+The sign-off takes about 44 minutes on two cores and about 14 on eight (spec check 544 s and faults
+263 s in the run at f606ca6). Its spec check, the first long step, prints nothing for about 34 minutes
+on two cores (2020 s in the CI run at ca6d582): it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
 signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on `SIGNOFF FAIL` and 2
 on a configuration it can't read, and make then exits 2), so only the last line tells PASS from OPEN.
 That line is signoff's last line on stdout, such as
@@ -52,14 +52,14 @@ Set-up and tests:
 does the same set-up, then runs the test command `make test` (pytest, the CI gm/ID tables, every block's
 views, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 28 min 11 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 7b36dca, empty HOME, 2026-12-22 (exit 0, SIGNOFF OPEN, 217 pytest cases passed in 26 s; of the
-si_cell sign-off, the spec check took 20 min 40 s and the faults check 6 min 49 s; peak memory 0.4 GB).
-The machine's other six cores were idle but for a few seconds of pytest. Earlier runs of the same
-sign-off code: 30 min 3 s at 47a69a0 (spec 22 min 58 s, with about a minute of gm/ID runs on four other
-cores) and 25 min 0 s at 9eb2dd2, before `hoard-bias gmid` (spec 18 min 55 s, faults 5 min 52 s, the
-other cores idle); why the spec check's time moves by 4 minutes between runs of the same benches was not
-looked into. `make gmid-ci` took 6.1 s when timed alone on two cores (b0d9a84).
+CI time on two cores: 44 min 40 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit ca6d582, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN, 238 pytest cases passed in 40 s; of the
+si_cell sign-off, the spec check took 2020 s and the faults check 601 s; peak memory 0.4 GB). The
+machine's other six cores were not idle: `make mc` (2,700 extracted offset runs, pinned to them with
+taskset) ran through the whole of it; a run with those cores idle was not made. The sign-off grew with
+the benches offset_skew (six offset runs at each point) and supply_step (three runs), and with the
+settle bench's longer run and second cell: the run at 7b36dca took 28 min 11 s (spec 20 min 40 s,
+faults 6 min 49 s). `make gmid-ci` took 6.1 s when timed alone on two cores (b0d9a84).
 The limit is 60 minutes on a 2-core machine.
 
 ## si_cell

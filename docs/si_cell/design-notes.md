@@ -62,11 +62,14 @@ offsets` now run the cell as it is (section 9).
 - **accuracy**: `sh blocks/si_cell/probes/accuracy.sh` at commit c9b759b (docs/si_cell/accuracy.md).
 - **second simulation of the settle figure**: `python3 -m pytest tests/test_settle_second_sim.py`
   (typ/27 C, schematic).
-- **sign-off**: `signoff run signoff/si_cell.toml` at commit 7d2d3af (docs/si_cell/datasheet.md).
-- **mc**: `make mc` at commit f4d9232 (docs/si_cell/mc.md): the offset bench, extracted netlist, 300
-  fixed-seed samples at each of the nine points. sigma is 1.45-3.67 nA and mean +- 3 sigma lies within
+- **sign-off**: `signoff run signoff/si_cell.toml` at commit 7d2d3af (the datasheet of that commit). *Now*:
+  at f606ca6 (section 9's tables) and, with the same figures, in the CI run at ca6d582 that
+  docs/si_cell/datasheet.md is made from.
+- **mc**: `make mc` at commit f4d9232 (the mc report of that commit): the offset bench, extracted netlist,
+  300 fixed-seed samples at each of the nine points. sigma was 1.45-3.67 nA and mean +- 3 sigma lay within
   37.6..83.2 nA: the offset is almost all systematic (the layout's coupling to G), as a cell that samples
-  and holds with one transistor leaves little of its own mismatch. hoard_bias/mc.py's sigma agrees with
+  and holds with one transistor leaves little of its own mismatch. *Now* (`make mc` at ca6d582,
+  docs/si_cell/mc.md): sigma 1.02-2.75 nA, mean +- 3 sigma within -22.7..+3.9 nA. hoard_bias/mc.py's sigma agrees with
   the one signoff prints for the same runs (2.99 and 2.89 nA at fast, 27 and 85 C).
 
 ## 1. Operating point at 1.2 V (phi1, sampling)
@@ -495,10 +498,12 @@ vss (section 6).
 
 That alone did not mend the row. A probe on the schematic with the plate on vss but the old bias mirror
 (the new bench supply_step, 27 C; the netlist between the two commits, not kept) read -47 to -49 nA for
-the 10 mV step at all three corners and inputs: the rest was J. With vdd 10 mV higher, V(vbp) rose 9.88
-mV, so XMPB's V_SG fell by 118 uV (typ, 27 C, probe of the run's node voltages): XMB1's drain is vbp, and
-its output conductance let 10 mV of V_DS change its current, which XMP1 copies four times into J; the held
-output is J less M1's current, so the whole change of J appears in it. Longer mirror devices helped little
+the 10 mV step at all three corners and inputs: the rest was J. XMB1's drain is vbp, which follows vdd
+through the diode XMPB, so XMB1's output conductance turns the 10 mV into a change of its current, which
+XMP1 copies four times into J; the held output is J less M1's current, so the whole change of J appears in
+it. A probe of the node voltages (typ, 27 C, on a copy with XMB0-XMB2 at 4/8 um and no cascode, where the
+step moved the held output by 24.8 nA) showed it: V(vbp) rose 9.88 mV, XMPB's and XMP1's V_SG fell by
+118 uV, or 24 nA of J at a gm of about 200 uS for XMP1 (hand), while V(G) moved by 2 uV. Longer mirror devices helped little
 (L = 2, 4, 8 um: about 48, 30, 19 nA at the three corners, 27 C, on copies of the netlist, not kept; a part of about 12 nA
 did not scale with L). Cascoding the mirror did:
 - first with the cascodes' gates on ibias (commit b1eb4d3): 3 nA at 27 C, but droop 27.9 nA at slow,
