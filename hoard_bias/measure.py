@@ -8,9 +8,9 @@ as `name = number`.
     python3 -m hoard_bias.measure settle [RUN.log [settle_vg.txt settle_vg_load.txt]]
     python3 -m hoard_bias.measure offset_skew [RUN.log]
 
-Without file arguments it reads $SIGNOFF_DIR/run.log (and $SIGNOFF_DIR/settle_vg.txt). A missing file, a
-garbled line or a missing sample prints the figure's failing value and exits 1: a voided measurement is
-never a pass (DR4).
+Without file arguments it reads $SIGNOFF_DIR/run.log (and, for settle, $SIGNOFF_DIR/settle_vg.txt and
+$SIGNOFF_DIR/settle_vg_load.txt). A missing file, a garbled line or a missing sample prints the figure's
+failing value and exits 1: a voided measurement is never a pass (DR4).
 """
 
 from __future__ import annotations

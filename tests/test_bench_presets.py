@@ -18,6 +18,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from si_cell_deck import run_typ_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "si_cell.toml"
@@ -31,15 +32,6 @@ def config():
 
 
 BENCHES, ROWS = config()
-
-
-def kit_models() -> Path:
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (models / "models" / "cornerMOSlv.lib").is_file():
-        pytest.fail(f"the kit's ngspice models are not under {models}")      # a check that can't run fails
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    return models
 
 
 def cut_deck(text: str) -> str:
@@ -67,25 +59,14 @@ def fails(row: dict, value: float) -> bool:
 
 
 def run_void_bench(bench: dict, tmp_path: Path) -> dict[str, list[float]]:
-    ngs = kit_models()
-    shutil.copy(ngs / ".spiceinit", tmp_path / ".spiceinit")
     deck = ROOT / bench["deck"]
     for inc in re.findall(r"^\.include\s+(\S+)", deck.read_text(), flags=re.M):
         shutil.copy(deck.parent / inc, tmp_path / inc)
     body = cut_deck(deck.read_text()).splitlines()[1:]                # the deck without its title
-    head = [f"* {bench['name']}, typ 27 C, schematic, transient cut to 10 ns"]
-    for lib, sec in (("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ")):
-        head.append(f".lib {ngs / 'models' / lib} {sec}")
-    head += [".option reltol=1e-5", ".temp 27", ".param vdd=1.2",
-             f".include {ROOT / 'blocks/si_cell/si_cell.spice'}"]
-    (tmp_path / "run.sp").write_text("\n".join(head + body) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", SIGNOFF_DIR=str(tmp_path))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True,
-                         text=True, timeout=600)
-    log = run.stdout + run.stderr
-    (tmp_path / "run.log").write_text(log)
+    run = run_typ_deck(tmp_path, f"{bench['name']}, typ 27 C, schematic, transient cut to 10 ns", body)
     got = figures(run.stdout)
     if "post" in bench:
+        env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
         post = subprocess.run(shlex.split(bench["post"].replace("python3", sys.executable, 1)), cwd=ROOT,
                               env=env, capture_output=True, text=True, timeout=120)
         for name, values in figures(post.stdout).items():

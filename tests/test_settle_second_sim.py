@@ -9,12 +9,11 @@ within 5 %: enough to catch a factor of 2 in the band, a swapped step or a wrong
 simulator accuracy of signoff/si_cell.toml's [spice] options (reltol = 1e-5).
 """
 
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from si_cell_deck import run_typ_deck
 
 from hoard_bias import measure as m
 
@@ -26,24 +25,9 @@ READS = {("dut", "up"): (1.472e-6, 3.472e-6), ("dut", "down"): (3.472e-6, 5.472e
          ("load", "down"): (1.973e-6, 3.973e-6), ("load", "up"): (3.973e-6, 5.973e-6)}
 
 
-def kit_models() -> Path:
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (models / "models" / "cornerMOSlv.lib").is_file():
-        pytest.fail(f"the kit's ngspice models are not under {models}")      # a check that can't run fails
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    return models
-
-
 def test_settle_from_gate_voltage_matches_the_drain_current(tmp_path):
-    ngs = kit_models()
-    shutil.copy(ngs / ".spiceinit", tmp_path / ".spiceinit")
     shutil.copy(BENCHES / "common.inc", tmp_path / "common.inc")
     body = (BENCHES / "settle.sp").read_text().splitlines()[1:]        # the deck without its title
-    head = ["* settle bench, typ 27 C, schematic, with M1's drain current saved"]
-    for lib, sec in (("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ")):
-        head.append(f".lib {ngs / 'models' / lib} {sec}")
-    head += [".option reltol=1e-5", ".temp 27", ".param vdd=1.2", f".include {ROOT / 'blocks/si_cell/si_cell.spice'}"]
     deck = []
     for ln in body:
         if ln.startswith("save v(xdut.g)"):
@@ -53,11 +37,7 @@ def test_settle_from_gate_voltage_matches_the_drain_current(tmp_path):
             deck.append(f"wrdata settle_id.txt {ID['dut']}")
             ln = f"wrdata settle_id_load.txt {ID['load']}"
         deck.append(ln)
-    (tmp_path / "run.sp").write_text("\n".join(head + deck) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True,
-                         text=True, timeout=600)
-    (tmp_path / "run.log").write_text(run.stdout + run.stderr)
+    run = run_typ_deck(tmp_path, "settle bench, typ 27 C, schematic, with M1's drain current saved", deck)
     assert run.returncode == 0, run.stderr[-2000:]
 
     steps = m.read_steps(str(tmp_path / "run.log"))
