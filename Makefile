@@ -9,33 +9,30 @@ export KLAYOUT_PATH
 .PHONY: all si_cell signoff-si_cell test prelayout gmid gmid-ci perf-gmid
 all: si_cell
 
-si_cell: build/netlist/si_cell.spice build/gds/si_cell.gds
+si_cell: build/si_cell.spice build/gds/si_cell.gds
 
-# --- netlist from the schematic (xschem) -- DR7: the same bytes from any folder and from an empty HOME.
-# xschem runs in a private HOME that already holds .xschem, with undo in memory (parallel runs: see the
-# known trap), top cell as .subckt with the symbol's pin order; its log must be clean; the absolute
-# sch_path line is dropped; the result is written to a temporary file and renamed.
-build/netlist/si_cell.spice: blocks/si_cell/si_cell.sch blocks/si_cell/si_cell.sym
-	@mkdir -p $(@D)
-	@t=$$(mktemp -d) && trap 'rm -rf "$$t" $@.tmp' EXIT && mkdir -p "$$t/home/.xschem" && \
-	HOME="$$t/home" xschem -n -s -q -x --rcfile $(KIT_XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -l "$$t/xschem.log" -o "$$t" -N si_cell.spice $< && \
-	if grep -Ei 'error|warning|not found' "$$t/xschem.log" >&2; then \
-	  echo "$@: xschem reported problems netlisting $<" >&2; exit 1; fi && \
-	test -s "$$t/si_cell.spice" && grep -q '^\.subckt si_cell ' "$$t/si_cell.spice" && \
-	{ echo "* GENERATED -- do not edit. Netlist of the schematic blocks/si_cell/si_cell.sch,"; \
-	  echo "* made by: make netlist (build/netlist/si_cell.spice, copied here), which runs"; \
-	  echo "*   xschem -n -s -q -x --rcfile \$$PDK_ROOT/\$$PDK/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' blocks/si_cell/si_cell.sch"; \
-	  echo "* and drops xschem's sch_path comment line. Edit the schematic, then re-make."; \
-	  sed '/^\*\* sch_path:/d' "$$t/si_cell.spice"; } > $@.tmp && \
-	mv -f $@.tmp $@ && echo "netlisted $< -> $@"
-# The committed netlist is what the schematic gives: `make netlist` renews it; signoff's [[rebuilt]]
-# holds it equal to build/netlist/si_cell.spice, which every sign-off run rebuilds. No file rule
-# writes the committed copy, so a build never silently replaces it.
+# --- sizing (hoard-bias size si-cell): the sized schematic, its netlist, the CACE datasheet and the hand
+# estimates, from the template schematic and the gm/ID tables (the command runs `hoard-bias gmid` first when the
+# full tables at -40, 27 and 85 C are missing). xschem netlists the sized schematic as design review DR7 says
+# (top cell as .subckt, private HOME, clean log, no sch_path line: hoard_bias/xschem.py), so the same bytes
+# come from any folder and from an empty HOME. The command writes all four files or none.
+SIZE_SI_CELL := python3 -m hoard_bias size si-cell --range 10u --clock 1M --settle 0.1%
+SIZE_OUT := build/si_cell.sch build/si_cell.spice build/si_cell.yaml build/si_cell.estimates.json
+$(SIZE_OUT) &: blocks/si_cell/template/si_cell.sch signoff/si_cell.limits.toml $(wildcard hoard_bias/*.py)
+	$(SIZE_SI_CELL) --out build
+# The committed schematic and netlist are what the tool makes: `make netlist` renews them; signoff's [[rebuilt]]
+# holds them equal to build/si_cell.sch and build/si_cell.spice, which every CI run rebuilds. No file rule
+# writes the committed copies, so a build never silently replaces them.
 .PHONY: netlist
-netlist: build/netlist/si_cell.spice
-	cp $< blocks/si_cell/si_cell.spice
+netlist: build/si_cell.sch build/si_cell.spice
+	cp build/si_cell.sch blocks/si_cell/si_cell.sch
+	cp build/si_cell.spice blocks/si_cell/si_cell.spice
+
+# --- hand estimates against ngspice: the sign-off run's figures (build/signoff/si_cell) and operating points
+# of the sized netlist. `make estimates RUN_COMMIT=abc1234` names the commit of the sign-off run.
+.PHONY: estimates
+estimates: build/si_cell.estimates.json
+	RUN_COMMIT=$(RUN_COMMIT) sh blocks/si_cell/estimates_md.sh > docs/si_cell/estimates.md.tmp && mv docs/si_cell/estimates.md.tmp docs/si_cell/estimates.md
 
 # --- layout (klayout.db) -- rule owned by the layout work
 # The kit's PCell library writes a preprocessed module under a fixed name in the temporary folder
@@ -53,15 +50,16 @@ docs/si_cell/layout.png: blocks/si_cell/layout_png.py build/gds/si_cell.gds
 signoff-si_cell: si_cell
 	signoff run signoff/si_cell.toml -v
 
-# The README's test command: pytest, the CI gm/ID tables, every block's views, every block's sign-off.
+# The README's test command: pytest, the gm/ID tables that sizing reads (the full grid at -40, 27 and 85 C),
+# every block's views (si_cell sized by hoard-bias size, then its layout), every block's sign-off.
 test:
 	python3 -m pytest -q
-	$(MAKE) gmid-ci
+	$(MAKE) gmid
 	$(MAKE) si_cell
 	signoff run signoff/si_cell.toml -v
 
 # --- gm/ID tables (hoard-bias gmid): build/gmid/DEVICE_CORNER.csv and .png. `make gmid` is the full grid at
-# -40, 27 and 85 C; `make gmid-ci` the coarse grid at 27 C that CI runs; `make perf-gmid` the benchmark,
+# -40, 27 and 85 C, which sizing reads and CI runs; `make gmid-ci` the coarse grid at 27 C (not enough for size); `make perf-gmid` the benchmark,
 # docs/perf/gmid.md, which also runs the full grid (pin it with taskset to time it on fewer cores).
 GMID := python3 -m hoard_bias gmid --dev sg13_lv_nmos,sg13_lv_pmos --corners typ,slow,fast
 gmid:

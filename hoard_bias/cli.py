@@ -1,7 +1,7 @@
 """Command line of hoard-bias: one subcommand per step of the flow
 ("hoard-bias: architecture", section 3, The tool).
 
-Built: gmid. Each other command says that it is not built yet in one line on stderr and exits with
+Built: gmid, size (si-cell; `size ref` says it is not built yet and exits EXIT_NOT_BUILT). Each other command says that it is not built yet in one line on stderr and exits with
 EXIT_NOT_BUILT; --help says which are built. A built command that meets bad input, a missing tool or
 kit, a file it can't write or a failed simulation prints one line, "hoard-bias COMMAND: why", and exits
 1; argparse's usage errors exit 2. SIGTERM or SIGINT stops a command with one line, "hoard-bias COMMAND:
@@ -14,7 +14,7 @@ import re
 import shlex
 import sys
 
-from hoard_bias import __version__, gmid, signals
+from hoard_bias import __version__, gmid, signals, size
 from hoard_bias.errors import HoardError, reason
 
 PROG = "hoard-bias"
@@ -22,7 +22,7 @@ PROG = "hoard-bias"
 # argparse exits 2 on a usage error; 3 says the command exists but is not built yet; 1 is a failure.
 EXIT_NOT_BUILT = 3
 EXIT_FAIL = 1
-BUILT = {"gmid": gmid}
+BUILT = {"gmid": gmid, "size": size}
 
 # Subcommand and its one-line help, in the order of the flow.
 COMMANDS = {
@@ -57,6 +57,10 @@ def build_parser() -> argparse.ArgumentParser:
     return parser
 
 
+# options whose value may start with a minus sign (a bad --range of -1u must reach the check that names it)
+NUMBER_OPTIONS = ("--temps", "--range", "--clock", "--settle")
+
+
 def join_negative_values(argv: list[str]) -> list[str]:
     """`--temps -40,27,85` as `--temps=-40,27,85`: argparse takes a value that starts with '-' and is
     not a plain number for an option."""
@@ -64,7 +68,7 @@ def join_negative_values(argv: list[str]) -> list[str]:
     i = 0
     while i < len(argv):
         a = argv[i]
-        if a == "--temps" and i + 1 < len(argv) and re.match(r"-[\d.]", argv[i + 1]):
+        if a in NUMBER_OPTIONS and i + 1 < len(argv) and re.match(r"-[\d.]", argv[i + 1]):
             out.append(f"{a}={argv[i + 1]}")
             i += 2
             continue
@@ -80,6 +84,11 @@ def main(argv: list[str] | None = None) -> int:
     args, rest = parser.parse_known_args(join_negative_values(argv))
     if args.command not in BUILT:
         print(f"{PROG} {args.command}: not built yet", file=sys.stderr)
+        return EXIT_NOT_BUILT
+    # a built command may still have a part not built yet (size ref): it says so before its options are checked
+    part = getattr(BUILT[args.command], "not_built_part", lambda a: None)(args)
+    if part is not None:
+        print(f"{PROG} {part}: not built yet", file=sys.stderr)
         return EXIT_NOT_BUILT
     if rest:
         parser.error(f"unrecognized arguments: {' '.join(rest)}")

@@ -9,7 +9,7 @@ from hoard_bias import __version__
 from hoard_bias.cli import COMMANDS, EXIT_NOT_BUILT, join_negative_values, main
 
 PLANNED = ["gmid", "size", "trim", "rsd", "check"]
-NOT_BUILT = ["size", "trim", "rsd", "check"]
+NOT_BUILT = ["trim", "rsd", "check"]
 
 
 def run(*args):
@@ -72,7 +72,7 @@ def test_help_says_which_commands_are_built():
     r = run("--help")
     assert r.returncode == 0
     text = " ".join(r.stdout.split())  # argparse wraps lines
-    assert "Built: gmid. Not built yet: size, trim, rsd, check (each says so and exits 3)." in text
+    assert "Built: gmid, size. Not built yet: trim, rsd, check (each says so and exits 3)." in text
     for cmd in NOT_BUILT:
         line = [ln for ln in r.stdout.splitlines() if ln.strip().startswith(cmd + " ")]
         assert line, cmd
@@ -89,6 +89,19 @@ def test_a_command_not_built_says_so_in_its_help(cmd):
 def test_gmid_help_does_not_say_not_built():
     r = run("gmid", "--help")
     assert r.returncode == 0 and "not built" not in r.stdout.lower()
+
+
+def test_size_ref_is_not_built_yet():
+    """size is built for si-cell; its other block, ref, says it is not built and exits 3."""
+    r = run("size", "ref", "--iref", "10u")
+    assert r.returncode == EXIT_NOT_BUILT
+    assert r.stderr.splitlines() == ["hoard-bias size ref: not built yet"]
+
+
+def test_size_refuses_an_unknown_block():
+    r = run("size", "nocell", "--range", "10u", "--clock", "1M", "--settle", "0.1%")
+    assert r.returncode == 1
+    assert r.stderr.splitlines() == ["hoard-bias size: unknown block 'nocell' (known: si-cell; ref is not built yet)"]
 
 
 def test_a_file_error_no_check_named_is_still_one_line(monkeypatch, capsys):

@@ -2,6 +2,7 @@
 
 Run from the repository root (the Makefile does):
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds/si_cell.gds -r blocks/si_cell/layout.py
+(-rd netlist=FILE reads the sizes from FILE instead.)
 It reads the device sizes from blocks/si_cell/si_cell.spice, the layer numbers by name from the kit's
 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp, and writes the GDS named by 'out'.
 
@@ -866,6 +867,9 @@ def main(gds):
 
 if __name__ == "__main__":
     # klayout -zz -rd out=FILE.gds -r layout.py: -rd sets the global 'out'
+    # -rd netlist=FILE reads the sizes from another netlist (a test's copy); the default is the committed one
     if not globals().get("out"):
         fail("no output file: run as klayout -zz -rd out=FILE.gds -r blocks/si_cell/layout.py")
+    if globals().get("netlist"):
+        NETLIST = globals()["netlist"]
     main(globals()["out"])

@@ -1,7 +1,9 @@
-* GENERATED -- do not edit. Netlist of the schematic blocks/si_cell/si_cell.sch,
-* made by: make netlist (build/netlist/si_cell.spice, copied here), which runs
-*   xschem -n -s -q -x --rcfile $PDK_ROOT/$PDK/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' blocks/si_cell/si_cell.sch
-* and drops xschem's sch_path comment line. Edit the schematic, then re-make.
+* GENERATED -- do not edit. Netlist of the sized schematic that
+*   hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%
+* writes (OUT/si_cell.sch, from the template blocks/si_cell/template/si_cell.sch), made by
+*   xschem -n -s -q -x --rcfile $PDK_ROOT/$PDK/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+* with xschem's sch_path comment line dropped (design review DR7). `make netlist` copies the
+* schematic and this netlist from build/ to blocks/si_cell/.
 .subckt si_cell in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab
 *.PININFO in:I out:O phi1:I phi1b:I phi2:I ibias:I vdd:B vss:B phi2b:I phimb:I phi1a:I phi1ab:I
 XMB0 n0 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
@@ -22,7 +24,7 @@ XSINN in phi1 x vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XSINP in phi1b x vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XSOUTN x phi2 out vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XSOUTP x phi2b out vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XCH g vss cap_cmim w=26u l=26u m=1
+XCH g vss cap_cmim w=24u l=24u m=1
 XMM1 m g vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 XMML m m mt vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 XCM g m cap_cmim w=8u l=8u m=1

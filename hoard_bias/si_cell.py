@@ -1,0 +1,752 @@
+"""Sizing of si_cell, the second-generation switched-current memory cell, from its target by gm/ID
+("hoard-bias: architecture", section 2.1 and section 3; docs/si_cell/design-notes.md, sections 1-6 and 10,
+whose hand calculation this module repeats with the gm/ID tables in place of the hand's device model).
+
+    kit = Kit.load("build/gmid")                  # the gm/ID tables at typ, slow, fast and -40, 27, 85 C
+    design = size(Target(10e-6, 1e6, 1e-3), kit, Limits.read("signoff/si_cell.limits.toml"))
+    design.sizes["M1"]                            # Mos(w_um=2.0, l_um=1.0, m=2)
+    design.estimates                              # the hand estimates, {name: Estimate}
+
+The cell's topology is the template schematic's (blocks/si_cell/template/si_cell.sch). Every device is sized
+here: the ones that carry a bias current by gm/ID at typ and 27 C (a choice of gm/ID and length for each role,
+class Choices, then W from the table's current density), the switches and the Miller amplifier's parts by
+fixed rules, the hold capacitance C_H by the constraints. The constraints are then checked with the tables at
+every corner and temperature (typ, slow, fast; -40, 27, 85 C) and at the three memory currents J - R, J, J + R:
+headroom of every device that must stay saturated (the regulating amplifier A1 included), settling, droop from
+gate current (design review DR1), supply current, and the kT/C noise of the stretch row.
+
+Each function is one step of the hand calculation; none starts a process or writes a file.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hoard_bias import lookup
+from hoard_bias.errors import HoardError
+from hoard_bias.report import ReportError, read_limits
+
+VDD_V = 1.2
+CORNERS = ("typ", "slow", "fast")
+TEMPS_C = (-40.0, 27.0, 85.0)
+NOMINAL = ("typ", 27.0)
+K_BOLTZMANN = 1.380649e-23
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+L_MIN_UM = 0.13
+# widths a device is drawn with, um (one finger); a computed width goes to the nearest on a log scale
+PREFERRED_W_UM = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0)
+# a device that must stay saturated may sit this far below its V_dsat (PSP's vdss, the middle of a smooth
+# knee): design notes section 1 and section 10, where the cascode M2 at J - R sits 0-6 mV under it
+KNEE_V = 0.010
+# the hold capacitance's side is searched in whole um between these (a 60 x 60 um cmim is about 5.4 pF)
+CH_SIDE_MIN_UM, CH_SIDE_MAX_UM = 4, 60
+CAP_BOUND = ("droop", "noise (stretch)")   # the constraints that set C_H
+
+
+# ------------------------------------------------------------------------------------------------------
+# Target, timing, limits
+# ------------------------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Target:
+    """The command's target: input range R (A), clock (Hz), settling band as a share of R."""
+    range_a: float
+    clock_hz: float
+    settle_frac: float
+
+    def check(self) -> "Target":
+        if not self.range_a > 0:
+            raise HoardError(f"--range: must be above 0, got {self.range_a:g} A")
+        if not self.clock_hz > 0:
+            raise HoardError(f"--clock: must be above 0, got {self.clock_hz:g} Hz")
+        if not 0 < self.settle_frac < 1:
+            raise HoardError(f"--settle: must be above 0 and below 100 %, got {self.settle_frac * 100:g} %")
+        return self
+
+    @property
+    def band_a(self) -> float:
+        """The settling band, 0.1 % of 10 uA = 10 nA (the settling row's band)."""
+        return self.settle_frac * self.range_a
+
+    def command(self) -> str:
+        """The canonical command line, as generated files name it."""
+        return (f"hoard-bias size si-cell --range {_eng_arg(self.range_a)} --clock {_eng_arg(self.clock_hz)} "
+                f"--settle {self.settle_frac * 100:g}%")
+
+
+def _eng_arg(v: float) -> str:
+    for s, f in (("G", 1e9), ("M", 1e6), ("k", 1e3), ("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+                 ("p", 1e-12)):
+        if abs(v) >= f * 0.9995:
+            return f"{v / f:.6g}{s}"
+    return f"{v:.6g}"
+
+
+@dataclass(frozen=True)
+class Timing:
+    """The benches' phase plan (blocks/si_cell/benches/common.inc) at the target's clock: the sampling phase
+    is high for 0.479 T; S1 opens on the advanced phase 5 ns before it falls; the Miller amplifier is on from
+    0.01 T to 0.16 T of the sampling phase; the droop row holds for half a period (500 ns at 1 MHz)."""
+    period_s: float
+    edge_s: float = 1e-9
+    advance_s: float = 5e-9
+
+    @property
+    def s1_open_s(self) -> float:
+        return 0.479 * self.period_s - self.advance_s
+
+    @property
+    def a2_on_s(self) -> float:
+        return 0.01 * self.period_s
+
+    @property
+    def a2_off_s(self) -> float:
+        return 0.16 * self.period_s
+
+    @property
+    def a2_duty(self) -> float:
+        return (self.a2_off_s - self.a2_on_s) / self.period_s
+
+    @property
+    def hold_s(self) -> float:
+        return 0.5 * self.period_s
+
+
+def timing(target: Target) -> Timing:
+    """The phase plan at the target's clock; a clock at which S1 opens before the Miller amplifier's window
+    ends leaves no time to settle, whatever the sizes."""
+    target.check()
+    tim = Timing(1.0 / target.clock_hz)
+    if tim.s1_open_s <= tim.a2_off_s:
+        raise HoardError(f"settling: at {target.clock_hz:g} Hz the sampling phase ({tim.s1_open_s * 1e9:.3g} ns "
+                         f"to S1's opening) is not longer than the Miller amplifier's window "
+                         f"({tim.a2_off_s * 1e9:.3g} ns); no sizing settles")
+    return tim
+
+
+@dataclass(frozen=True)
+class Limits:
+    """The specification's limits that the sizing uses, read from the locked limits file, never typed here."""
+    settle_max_s: float
+    droop_max_a: float
+    supply_max_a: float
+    noise_max_a: float
+    path: str
+
+    ROWS = {"settling": "ns", "droop": "nA", "supply": "uA", "noise": "nA rms"}
+
+    @staticmethod
+    def read(path: str | Path) -> "Limits":
+        try:
+            rows = read_limits(path)
+        except ReportError as e:
+            raise HoardError(f"limits: {e}") from None
+        except (KeyError, TypeError):
+            raise HoardError(f"limits: {path}: a [[spec]] row has no name") from None
+        scale = {"ns": 1e-9, "nA": 1e-9, "uA": 1e-6, "nA rms": 1e-9}
+        got = {}
+        for row, unit in Limits.ROWS.items():
+            lim = rows.get(row)
+            if lim is None:
+                raise HoardError(f"limits: {path} has no [[spec]] row '{row}'")
+            if lim.unit != unit:
+                raise HoardError(f"limits: {path}: row '{row}' is in '{lim.unit}', expected '{unit}'")
+            hi = lim.hi
+            if row == "droop":
+                if lim.lo is None or lim.hi is None:
+                    raise HoardError(f"limits: {path}: row 'droop' needs min and max")
+                hi = min(-lim.lo, lim.hi)
+            if not isinstance(hi, (int, float)) or not hi > 0:
+                raise HoardError(f"limits: {path}: row '{row}' has no positive max")
+            got[row] = hi * scale[unit]
+        return Limits(got["settling"], got["droop"], got["supply"], got["noise"], str(path))
+
+
+# ------------------------------------------------------------------------------------------------------
+# The designer's choices: gm/ID and length for each role, and the fixed rules
+# ------------------------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Choices:
+    """Each a choice of the design, with its reason in design notes section 10; none is a limit."""
+    ibias_share: float = 0.5        # ibias = R/2: the bias current the benches (and ref) give the cell
+    j_share: float = 2.0            # J = 2 R: M1 carries J + i_in from R to 3 R (architecture, section 2.1)
+    gmid_p: float = 10.0            # PMOS mirror on vbp (XMPB, XMP1, XMPN, XMAL): moderate inversion
+    l_p_um: float = 2.0
+    gmid_n: float = 6.0             # NMOS mirror on ibias (XMB0-2): strong inversion, for the mirror ratio
+    l_n_um: float = 4.0
+    gmid_nc: float = 20.0           # the NMOS mirror's wide-swing cascodes XMB0C, XMB1C: weak inversion
+    l_nc_um: float = 1.0
+    cn_share: float = 0.75          # the cascodes' gate leg XMPN -> XMBN carries 3/4 of ibias
+    l_bn_um: float = 4.0
+    l_p2_um: float = 1.0            # J's cascode XMP2
+    l_pc_um: float = 1.5            # XMPC, the diode that makes XMP2's gate vbpc
+    margin_v: float = 0.06          # V_DS over V_dsat designed into XMP1 and XMB1 at typ, 27 C (XMP1 had
+                                    # 59-66 mV in the hand design, design notes section 1)
+    gmid_m1: float = 10.0           # memory M1 at J, typ 27 C: moderate inversion
+    l_m1_um: float = 1.0
+    m1_units: int = 2               # M1 in two equal halves, common centroid with its dummy MD (same halves)
+    gmid_m2: float = 20.0           # cascode M2 at J - R: weak inversion, the smallest V_dsat
+    l_m2_um: float = 0.5
+    a1_share: float = 0.125         # A1's load XMAL: 1/8 of the vbp unit, so A1 carries ibias / 8
+    gmid_ma: float = 24.0           # A1's input XMA: weak inversion, V(D) as low as the window allows
+    l_ma_um: float = 1.0
+    w_s1_um: float = 1.0            # S1: small, minimum length (its channel charge goes onto G)
+    w_sw_n_um: float = 2.0          # S_in and S_out, NMOS half; the PMOS half twice as wide
+    w_en_um: float = 1.0            # XMMT, A2's enable switch (PMOS); XMMC, the clamp of m (NMOS), half
+    a2_share: float = 0.25          # A2's input XMM1: a quarter of M1, the same length
+    a2_gain: float = 4.0            # A2's gain gm(XMM1)/gm(XMML) for the load's gm/ID
+    l_ml_um: float = 2.0
+    cm_area_share: float = 0.1      # C_M: a tenth of C_H's area
+
+
+CHOICES = Choices()
+
+
+# ------------------------------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Mos:
+    w_um: float
+    l_um: float
+    m: int = 1
+    model: str = NMOS
+
+    @property
+    def w_total_um(self) -> float:
+        return self.w_um * self.m
+
+    @property
+    def area_um2(self) -> float:
+        return self.w_um * self.l_um * self.m
+
+
+@dataclass(frozen=True)
+class Cap:
+    w_um: float
+    l_um: float
+
+
+def preferred_w(w_um: float, what: str) -> float:
+    """The drawn width nearest to w_um on a log scale among PREFERRED_W_UM."""
+    if not (w_um > 0 and math.isfinite(w_um)):
+        raise HoardError(f"{what}: no width for {w_um:g} um")
+    if w_um > PREFERRED_W_UM[-1] * 1.5:
+        raise HoardError(f"{what}: width {w_um:.3g} um is above the widest finger drawn "
+                         f"({PREFERRED_W_UM[-1]:g} um); the range is too large for this template")
+    if w_um < PREFERRED_W_UM[0] / 1.5:
+        raise HoardError(f"{what}: width {w_um:.3g} um is below the narrowest drawn ({PREFERRED_W_UM[0]:g} um); "
+                         f"the range is too small for this template")
+    return min(PREFERRED_W_UM, key=lambda p: abs(math.log(p / w_um)))
+
+
+# ------------------------------------------------------------------------------------------------------
+# The kit: gm/ID tables and the MIM capacitance per corner
+# ------------------------------------------------------------------------------------------------------
+# the specification's corners: the cmim section of each (signoff/si_cell.limits.toml: slow = wcs, fast = bcs)
+CAP_SECTION = {"typ": "cap_typ", "slow": "cap_wcs", "fast": "cap_bcs"}
+
+
+@dataclass
+class Kit:
+    tables: dict[tuple[str, str], lookup.Table]
+    carea_f_per_um2: dict[str, float]     # cmim area capacitance by corner
+    cjsw_f_per_um: float                  # cmim perimeter capacitance
+
+    @staticmethod
+    def load(gmid_dir: str | Path, models_dir: str | Path) -> "Kit":
+        tables = {(dev, c): lookup.table(gmid_dir, dev, c) for dev in (NMOS, PMOS) for c in CORNERS}
+        for (dev, c), t in tables.items():
+            missing = [x for x in TEMPS_C if not any(abs(x - v) < 1e-9 for v in t.axes["temp_c"])]
+            if missing:
+                raise HoardError(f"{t.path}: no table at {', '.join(f'{x:g}' for x in missing)} C")
+        carea, cjsw = read_cmim(Path(models_dir))
+        return Kit(tables, carea, cjsw)
+
+    def t(self, dev: str, corner: str) -> lookup.Table:
+        return self.tables[(dev, corner)]
+
+    def cmim_f(self, cap: Cap, corner: str) -> float:
+        """C = area x cap_carea + perimeter x CJSW (the kit's cmim_core model)."""
+        return (cap.w_um * cap.l_um * self.carea_f_per_um2[corner]
+                + 2 * (cap.w_um + cap.l_um) * self.cjsw_f_per_um)
+
+
+def read_cmim(models: Path) -> tuple[dict[str, float], float]:
+    """cap_carea of each corner section of cornerCAP.lib (a number or a product of numbers, F/m2 scaled as
+    the kit writes it: 1.5E-15 is F per um2) and CJSW of the cmim_core model (F per um) in capacitors_mod.lib."""
+    corner_lib, mod_lib = models / "cornerCAP.lib", models / "capacitors_mod.lib"
+    try:
+        ctext, mtext = corner_lib.read_text(), mod_lib.read_text()
+    except OSError as e:
+        raise HoardError(f"the kit's capacitor model {e.filename} can't be read ({e.strerror})") from None
+    carea = {}
+    for corner, sec in CAP_SECTION.items():
+        m = re.search(rf"^\.LIB\s+{sec}\s*$(.*?)^\.ENDL\s+{sec}\s*$", ctext, re.M | re.S | re.I)
+        if not m:
+            raise HoardError(f"{corner_lib}: no section {sec}")
+        p = re.search(r"^\.param\s+cap_carea\s*=\s*([0-9.eE+\-*\s]+?)\s*$", m.group(1), re.M | re.I)
+        if not p:
+            raise HoardError(f"{corner_lib}: section {sec} sets no cap_carea")
+        carea[corner] = _product(p.group(1), f"{corner_lib} {sec} cap_carea")
+    m = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", mtext, re.M | re.I)
+    j = re.search(r"\bCJSW\s*=\s*([0-9.eE+\-]+)", m.group(1)) if m else None
+    if not j:
+        raise HoardError(f"{mod_lib}: no CJSW in the cmim_core model")
+    # the subcircuit hands the model its geometry in um (l=l/sf, sf = 1e-6), so CJ (cap_carea) is F per um2
+    # and CJSW F per um: 1.5E-15 and 40E-18 are 1.5 fF/um2 and 0.04 fF/um (design notes, section 2)
+    return carea, float(j.group(1))
+
+
+def _product(text: str, what: str) -> float:
+    try:
+        v = math.prod(float(x) for x in text.replace(" ", "").split("*"))
+    except ValueError:
+        raise HoardError(f"{what}: can't read '{text.strip()}'") from None
+    if not v > 0:
+        raise HoardError(f"{what}: '{text.strip()}' is not positive")
+    return v
+
+
+# ------------------------------------------------------------------------------------------------------
+# Device equations on the tables (one lookup each)
+# ------------------------------------------------------------------------------------------------------
+def vgs_for(kit: Kit, dev: str, corner: str, temp: float, i_a: float, mos: Mos, vds: float,
+            vsb: float = 0.0) -> float:
+    """V_GS at which the device carries i_a (magnitudes for the pmos)."""
+    t = kit.t(dev, corner)
+    return t.vgs_at("id_per_w", i_a / mos.w_total_um, temp=temp, l_um=mos.l_um,
+                    vsb=_clip(vsb, t, "vsb_v"), vds=_clip(vds, t, "vds_v", low=0.05))
+
+
+def q_at(kit: Kit, dev: str, corner: str, temp: float, name: str, i_a: float, mos: Mos, vds: float,
+         vsb: float = 0.0) -> float:
+    """A table quantity of the device at the bias where it carries i_a."""
+    t = kit.t(dev, corner)
+    vds_c, vsb_c = _clip(vds, t, "vds_v", low=0.05), _clip(vsb, t, "vsb_v")
+    v = t.vgs_at("id_per_w", i_a / mos.w_total_um, temp=temp, l_um=mos.l_um, vsb=vsb_c, vds=vds_c)
+    return t.value(name, temp=temp, l_um=mos.l_um, vsb=vsb_c, vds=vds_c, vgs=v)
+
+
+def _clip(x: float, t: lookup.Table, axis: str, low: float = 0.0) -> float:
+    a = t.axes[axis]
+    return min(max(x, max(a[0], low)), a[-1])
+
+
+def density_a_per_um(kit: Kit, dev: str, gm_id: float, l_um: float, vds: float) -> float:
+    """id/W at the gm/ID wanted, typ and 27 C, vsb = 0 (the gm/ID method: W = I / (id/W))."""
+    t = kit.t(dev, NOMINAL[0])
+    v = t.vgs_at("gm_id", gm_id, temp=NOMINAL[1], l_um=l_um, vsb=0.0, vds=vds)
+    return t.value("id_per_w", temp=NOMINAL[1], l_um=l_um, vsb=0.0, vds=vds, vgs=v)
+
+
+def diode_vgs(kit: Kit, dev: str, corner: str, temp: float, i_a: float, mos: Mos, vsb: float = 0.0) -> float:
+    """V_GS of a diode-connected device (V_DS = V_GS), by fixed-point iteration."""
+    v = 0.6
+    for _ in range(30):
+        nv = vgs_for(kit, dev, corner, temp, i_a, mos, v, vsb)
+        if abs(nv - v) < 1e-5:
+            return nv
+        v = nv
+    return v
+
+
+# ------------------------------------------------------------------------------------------------------
+# Currents and sizes
+# ------------------------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Currents:
+    r: float        # input range
+    j: float        # the cascoded PMOS source J
+    ib: float       # ibias, and each vbp unit's current
+    cn: float       # the cascode gate leg (XMPN, XMBN)
+
+    @property
+    def memory(self) -> tuple[float, float, float]:
+        """M1's current at i_in = -R, 0, +R."""
+        return (self.j - self.r, self.j, self.j + self.r)
+
+
+def currents(target: Target, ch: Choices = CHOICES) -> Currents:
+    """J = 2 R (M1 from R to 3 R), ibias = R / 2 (architecture, section 2.1; design notes, section 2)."""
+    return Currents(target.range_a, ch.j_share * target.range_a, ch.ibias_share * target.range_a,
+                    ch.cn_share * ch.ibias_share * target.range_a)
+
+
+def size_devices(kit: Kit, cur: Currents, ch_side_um: int, ch: Choices = CHOICES) -> dict[str, Mos | Cap]:
+    """Every device of the template, for a hold capacitance of ch_side_um x ch_side_um."""
+    s: dict[str, Mos | Cap] = {}
+    # PMOS mirror unit on vbp: one unit per ibias; J is j_share / ibias_share units (4)
+    d_p = density_a_per_um(kit, PMOS, ch.gmid_p, ch.l_p_um, vds=0.25)
+    w_unit = preferred_w(cur.ib / d_p, "XMPB")
+    units = round(cur.j / cur.ib)
+    s["MPB"] = Mos(w_unit, ch.l_p_um, 1, PMOS)
+    s["MP1"] = Mos(w_unit, ch.l_p_um, units, PMOS)
+    s["MP2"] = Mos(w_unit, ch.l_p2_um, units, PMOS)
+    s["MPN"] = Mos(preferred_w(w_unit * ch.cn_share, "XMPN"), ch.l_p_um, 1, PMOS)
+    s["MAL"] = Mos(preferred_w(w_unit * ch.a1_share, "XMAL"), ch.l_p_um, 1, PMOS)
+    i_a1 = cur.ib * s["MAL"].w_total_um / w_unit
+    # NMOS mirror on ibias and its wide-swing cascodes
+    d_n = density_a_per_um(kit, NMOS, ch.gmid_n, ch.l_n_um, vds=0.6)
+    w_n = preferred_w(cur.ib / d_n, "XMB0")
+    for name in ("MB0", "MB1", "MB2"):
+        s[name] = Mos(w_n, ch.l_n_um)
+    d_nc = density_a_per_um(kit, NMOS, ch.gmid_nc, ch.l_nc_um, vds=0.4)
+    w_nc = preferred_w(cur.ib / d_nc, "XMB0C")
+    s["MB0C"] = Mos(w_nc, ch.l_nc_um)
+    s["MB1C"] = Mos(w_nc, ch.l_nc_um)
+    # XMBN: vcn = V_GS(XMB1C) + V_dsat(XMB1) + margin at typ, 27 C
+    c, t = NOMINAL
+    vds_b1 = q_at(kit, NMOS, c, t, "vdsat_v", cur.ib, s["MB1"], 0.4) + ch.margin_v
+    vcn = vgs_for(kit, NMOS, c, t, cur.ib, s["MB1C"], 0.4, vsb=vds_b1) + vds_b1
+    s["MBN"] = Mos(_w_for_diode(kit, NMOS, cur.cn, ch.l_bn_um, vcn, "XMBN"), ch.l_bn_um)
+    # XMPC: vbpc so that XMP1 keeps V_dsat + margin: V_SG(XMPC) = V_SG(XMP2) + V_dsat(XMP1) + margin
+    vsd_p1 = q_at(kit, PMOS, c, t, "vdsat_v", cur.j, s["MP1"], 0.25) + ch.margin_v
+    vsg_p2 = vgs_for(kit, PMOS, c, t, cur.j, s["MP2"], 0.3, vsb=vsd_p1)
+    s["MPC"] = Mos(_w_for_diode(kit, PMOS, cur.ib, ch.l_pc_um, vsg_p2 + vsd_p1, "XMPC"), ch.l_pc_um, 1, PMOS)
+    # memory M1 (two halves) and its dummy MD, the cascode M2, A1's input XMA
+    d_m1 = density_a_per_um(kit, NMOS, ch.gmid_m1, ch.l_m1_um, vds=0.25)
+    w_half = preferred_w(cur.j / d_m1 / ch.m1_units, "XM1")
+    s["M1"] = Mos(w_half, ch.l_m1_um, ch.m1_units)
+    s["MD"] = Mos(w_half, ch.l_m1_um, ch.m1_units)
+    d_m2 = density_a_per_um(kit, NMOS, ch.gmid_m2, ch.l_m2_um, vds=0.15)
+    s["M2"] = Mos(preferred_w(cur.memory[0] / d_m2, "XM2"), ch.l_m2_um)
+    d_ma = density_a_per_um(kit, NMOS, ch.gmid_ma, ch.l_ma_um, vds=0.6)
+    s["MA"] = Mos(preferred_w(i_a1 / d_ma, "XMA"), ch.l_ma_um)
+    # switches: minimum length; S1d half of S1 (the dummy's rule); the PMOS halves twice the NMOS
+    s["S1"] = Mos(ch.w_s1_um, L_MIN_UM)
+    s["S1D"] = Mos(ch.w_s1_um / 2, L_MIN_UM)
+    for n in ("SINN", "SOUTN"):
+        s[n] = Mos(ch.w_sw_n_um, L_MIN_UM)
+    for n in ("SINP", "SOUTP"):
+        s[n] = Mos(2 * ch.w_sw_n_um, L_MIN_UM, 1, PMOS)
+    s["MMT"] = Mos(ch.w_en_um, L_MIN_UM, 1, PMOS)
+    s["MMC"] = Mos(ch.w_en_um / 2, L_MIN_UM)
+    # Miller amplifier A2: XMM1 a quarter of M1; its diode load XMML at gm/ID = gm/ID(XMM1) / a2_gain
+    s["MM1"] = Mos(preferred_w(s["M1"].w_total_um * ch.a2_share, "XMM1"), ch.l_m1_um)
+    i_a2 = cur.j * ch.a2_share
+    d_ml = density_a_per_um(kit, PMOS, ch.gmid_m1 / ch.a2_gain, ch.l_ml_um, vds=0.8)
+    s["MML"] = Mos(preferred_w(i_a2 / d_ml, "XMML"), ch.l_ml_um, 1, PMOS)
+    # capacitors
+    s["CH"] = Cap(float(ch_side_um), float(ch_side_um))
+    cm_side = max(1, round(ch_side_um * math.sqrt(ch.cm_area_share)))
+    s["CM"] = Cap(float(cm_side), float(cm_side))
+    return s
+
+
+def _w_for_diode(kit: Kit, dev: str, i_a: float, l_um: float, vgs: float, what: str) -> float:
+    """The drawn width at which a diode-connected device carries i_a at V_GS = vgs (typ, 27 C)."""
+    t = kit.t(dev, NOMINAL[0])
+    idw = t.value("id_per_w", temp=NOMINAL[1], l_um=l_um, vsb=0.0, vds=_clip(vgs, t, "vds_v"),
+                  vgs=_clip(vgs, t, "vgs_v"))
+    if not idw > 0:
+        raise HoardError(f"{what}: no current at V_GS = {vgs:.3f} V")
+    return preferred_w(i_a / idw, what)
+
+
+# ------------------------------------------------------------------------------------------------------
+# Operating point at one corner and temperature (design notes, sections 1-6)
+# ------------------------------------------------------------------------------------------------------
+@dataclass
+class Point:
+    corner: str
+    temp: float
+    vd: float = 0.0
+    vg: tuple[float, float, float] = (0.0, 0.0, 0.0)
+    gm: tuple[float, float, float] = (0.0, 0.0, 0.0)
+    c_g_f: float = 0.0
+    margins: dict[str, float] = field(default_factory=dict)   # V_DS - V_dsat of each device, V
+    settle_s: float = 0.0
+    droop_a: float = 0.0
+    supply_a: float = 0.0
+    noise_a: float = 0.0
+    vm: float = 0.0
+    a2_gain: float = 0.0
+    i_a2: float = 0.0
+
+    @property
+    def where(self) -> str:
+        return f"{self.corner}, {self.temp:g} C"
+
+
+def operating_point(kit: Kit, s: dict, cur: Currents, tim: Timing, target: Target, corner: str,
+                    temp: float) -> Point:
+    p = Point(corner, temp)
+    n, pm = NMOS, PMOS
+    i_a1 = cur.ib * s["MAL"].w_total_um / s["MPB"].w_total_um
+    # A1 holds V(D) at V_GS(XMA) (its output near mid-rail)
+    p.vd = vgs_for(kit, n, corner, temp, i_a1, s["MA"], 0.6)
+    # M1 at J - R, J, J + R: V(G) = V(X) in phi1, gm, V_DS - V_dsat (allowed below zero: the regulated
+    # cascode holds V(D), design notes section 1; the cost is gm, counted at M1's real bias)
+    vg, gm = [], []
+    for i in cur.memory:
+        vg.append(vgs_for(kit, n, corner, temp, i, s["M1"], p.vd))
+        gm.append(q_at(kit, n, corner, temp, "gm_id", i, s["M1"], p.vd) * i)
+    p.vg, p.gm = tuple(vg), tuple(gm)
+    p.margins["M1 (may be linear)"] = p.vd - q_at(kit, n, corner, temp, "vdsat_v", cur.memory[2], s["M1"], p.vd)
+    # M2 at J - R, where V(X) - V(D) is least
+    vds2 = p.vg[0] - p.vd
+    p.margins["M2"] = vds2 - q_at(kit, n, corner, temp, "vdsat_v", cur.memory[0], s["M2"], vds2, vsb=p.vd)
+    # A1's output ncg must reach M2's gate at every current: XMAL and XMA saturated
+    ncg = [p.vd + vgs_for(kit, n, corner, temp, i, s["M2"], vgx - p.vd, vsb=p.vd)
+           for i, vgx in zip(cur.memory, p.vg)]
+    vsg_pb = diode_vgs(kit, pm, corner, temp, cur.ib, s["MPB"])
+    p.margins["MAL (A1 load)"] = (VDD_V - max(ncg)) - q_at(kit, pm, corner, temp, "vdsat_v", i_a1, s["MAL"],
+                                                           VDD_V - max(ncg))
+    p.margins["MA (A1 input)"] = min(ncg) - q_at(kit, n, corner, temp, "vdsat_v", i_a1, s["MA"], min(ncg))
+    # J: XMP1 under XMP2, gates vbp and vbpc
+    vsg_pc = diode_vgs(kit, pm, corner, temp, cur.ib, s["MPC"])
+    vsd_p1 = 0.2
+    for _ in range(30):
+        vsg_p2 = vgs_for(kit, pm, corner, temp, cur.j, s["MP2"], max(VDD_V - vsd_p1 - max(p.vg), 0.05),
+                         vsb=vsd_p1)
+        new = vsg_pc - vsg_p2
+        if abs(new - vsd_p1) < 1e-5:
+            break
+        vsd_p1 = max(new, 0.0)
+    p.margins["MP1 (J)"] = vsd_p1 - q_at(kit, pm, corner, temp, "vdsat_v", cur.j, s["MP1"], max(vsd_p1, 0.05))
+    vsd_p2 = VDD_V - vsd_p1 - max(p.vg)
+    p.margins["MP2 (J cascode)"] = vsd_p2 - q_at(kit, pm, corner, temp, "vdsat_v", cur.j, s["MP2"], vsd_p2,
+                                                 vsb=vsd_p1)
+    # the NMOS mirror: XMB1 under its cascode XMB1C (gate vcn), XMB2 into the diode XMPC (vbpc)
+    vcn = diode_vgs(kit, n, corner, temp, cur.cn, s["MBN"])
+    vds_b1 = 0.2
+    for _ in range(30):
+        new = vcn - vgs_for(kit, n, corner, temp, cur.ib, s["MB1C"], max(VDD_V - vsg_pb - vds_b1, 0.05),
+                            vsb=vds_b1)
+        if abs(new - vds_b1) < 1e-5:
+            break
+        vds_b1 = max(new, 0.0)
+    p.margins["MB1 (mirror)"] = vds_b1 - q_at(kit, n, corner, temp, "vdsat_v", cur.ib, s["MB1"], max(vds_b1, 0.05))
+    vds_b1c = VDD_V - vsg_pb - vds_b1
+    p.margins["MB1C (mirror cascode)"] = vds_b1c - q_at(kit, n, corner, temp, "vdsat_v", cur.ib, s["MB1C"],
+                                                        vds_b1c, vsb=vds_b1)
+    vds_b2 = VDD_V - vsg_pc
+    p.margins["MB2 (vbpc leg)"] = vds_b2 - q_at(kit, n, corner, temp, "vdsat_v", cur.ib, s["MB2"], vds_b2)
+    vsd_pn = VDD_V - vcn
+    p.margins["MPN (vcn leg)"] = vsd_pn - q_at(kit, pm, corner, temp, "vdsat_v", cur.cn, s["MPN"], vsd_pn)
+    # gate capacitance in hold (design notes, section 2): C_H + C_M (m clamped) + M1 + XMM1
+    cgg_m1 = q_at(kit, n, corner, temp, "cgg_per_w", cur.j, s["M1"], p.vd) * s["M1"].w_total_um
+    i_mm1 = cur.j * s["MM1"].w_total_um / s["M1"].w_total_um
+    cgg_mm1 = q_at(kit, n, corner, temp, "cgg_per_w", i_mm1, s["MM1"], 0.2) * s["MM1"].w_total_um
+    c_h, c_m = kit.cmim_f(s["CH"], corner), kit.cmim_f(s["CM"], corner)
+    p.c_g_f = c_h + c_m + cgg_m1 + cgg_mm1
+    # the Miller amplifier, on: V(m) where XMM1 (gate at V(G)) and its diode load XMML carry the same current
+    settle, noise, droop = [], [], []
+    a2_currents = []
+    for k, (i, vgi, gmi) in enumerate(zip(cur.memory, p.vg, p.gm)):
+        vm, i_a2, gain = miller_point(kit, s, corner, temp, vgi)
+        a2_currents.append(i_a2)
+        if k == 1:
+            p.vm, p.a2_gain, p.i_a2 = vm, gain, i_a2
+        settle.append(settle_time_s(p.c_g_f, c_m, gmi, gain, vm, target, tim))
+        noise.append(ktc_noise_a(gmi, p.c_g_f, temp))
+        ig = q_at(kit, n, corner, temp, "ig_per_area", i, s["M1"], p.vd) * s["M1"].area_um2
+        droop.append(droop_a(gmi, ig, p.c_g_f, tim.hold_s))
+    p.settle_s = max(settle)
+    p.noise_a = max(noise)
+    p.droop_a = max(droop, key=abs)
+    p.supply_a = supply_a(cur, i_a1, max(a2_currents), tim)
+    return p
+
+
+def miller_point(kit: Kit, s: dict, corner: str, temp: float, vg: float) -> tuple[float, float, float]:
+    """A2 on: V(m) where XMM1 (gate V(G), drain m) and the PMOS diode XMML (from vdd through the enable
+    switch, left out) carry the same current; returns V(m), that current and A2's gain
+    gm(XMM1) / (gm(XMML) + gds(XMML) + gds(XMM1)) (design notes, section 3)."""
+    tn, tp = kit.t(NMOS, corner), kit.t(PMOS, corner)
+    mm1, ml = s["MM1"], s["MML"]
+
+    def i_n(vm: float) -> float:
+        return tn.value("id_per_w", temp=temp, l_um=mm1.l_um, vsb=0.0, vds=_clip(vm, tn, "vds_v"),
+                        vgs=_clip(vg, tn, "vgs_v")) * mm1.w_total_um
+
+    def i_p(vm: float) -> float:
+        v = _clip(VDD_V - vm, tp, "vds_v")
+        return tp.value("id_per_w", temp=temp, l_um=ml.l_um, vsb=0.0, vds=v, vgs=v) * ml.w_total_um
+
+    lo, hi = 0.05, VDD_V - 0.05
+    if i_n(lo) - i_p(lo) > 0:
+        raise HoardError(f"A2 at {corner}, {temp:g} C: XMM1 pulls m below 0.05 V")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if i_n(mid) - i_p(mid) > 0:
+            hi = mid
+        else:
+            lo = mid
+    vm = 0.5 * (lo + hi)
+    i = i_n(vm)
+    vds_n, vsd_p = _clip(vm, tn, "vds_v"), _clip(VDD_V - vm, tp, "vds_v")
+    g = {}
+    for key, t, mos, vgs, vds in (("n", tn, mm1, _clip(vg, tn, "vgs_v"), vds_n), ("p", tp, ml, vsd_p, vsd_p)):
+        g[key] = (t.value("gm_id", temp=temp, l_um=mos.l_um, vsb=0.0, vds=vds, vgs=vgs) * i,
+                  t.value("gds_id", temp=temp, l_um=mos.l_um, vsb=0.0, vds=vds, vgs=vgs) * i)
+    gain = g["n"][0] / (g["p"][0] + g["p"][1] + g["n"][1])
+    return vm, i, gain
+
+
+# ------------------------------------------------------------------------------------------------------
+# The estimates' equations
+# ------------------------------------------------------------------------------------------------------
+def settle_time_s(c_g_f: float, c_m_f: float, gm_s: float, a2_gain: float, vm_v: float, target: Target,
+                  tim: Timing) -> float:
+    """Design notes, section 3: the loop is first order, tau = C_G / gm. The input step (2 R) settles with A2
+    on, tau_A2 = (C_G + A C_M) / gm: edge + tau_A2 ln(2 R / band). A2's turn-off at a2_off steps m from V(m)
+    to vss and puts C_M V(m) / C_G on G, which the loop removes: a2_off + tau ln(gm dV_G / band) (nothing when
+    gm dV_G is inside the band). The later of the two."""
+    tau = c_g_f / gm_s
+    tau_a2 = (c_g_f + a2_gain * c_m_f) / gm_s
+    t_step = tim.edge_s + tau_a2 * math.log(2 * target.range_a / target.band_a)
+    kick_a = gm_s * c_m_f * vm_v / c_g_f
+    t_kick = tim.a2_off_s + tau * math.log(kick_a / target.band_a) if kick_a > target.band_a else 0.0
+    return max(t_step, t_kick)
+
+
+def droop_a(gm_s: float, ig_a: float, c_g_f: float, hold_s: float) -> float:
+    """Design notes, section 4: M1's gate current ig (into the gate) lowers V(G) by ig t / C_G in the hold,
+    so the held current falls by gm ig t / C_G (negative, in the droop bench's sign)."""
+    return -gm_s * ig_a * hold_s / c_g_f
+
+
+def ktc_noise_a(gm_s: float, c_g_f: float, temp_c: float) -> float:
+    """kT/C noise sampled on G, as a held current: gm sqrt(k T / C_G) (rms)."""
+    return gm_s * math.sqrt(K_BOLTZMANN * (temp_c + 273.15) / c_g_f)
+
+
+def supply_a(cur: Currents, i_a1: float, i_a2: float, tim: Timing) -> float:
+    """Design notes, section 6: ibias (drawn from the cell's supply in the benches), the vbp and vbpc legs
+    (ibias each), the cascode gate leg, J, A1, and A2 for its share of the period."""
+    return cur.ib + cur.ib + cur.ib + cur.cn + cur.j + i_a1 + tim.a2_duty * i_a2
+
+
+# ------------------------------------------------------------------------------------------------------
+# The search and the result
+# ------------------------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Estimate:
+    name: str
+    value: float
+    unit: str
+    where: str
+    predicts: str          # the ngspice figure it is held against
+    about: str
+
+
+@dataclass
+class Design:
+    target: Target
+    sizes: dict
+    points: list[Point]
+    currents: Currents
+    timing: Timing
+    estimates: dict[str, Estimate]
+    constraints: list[tuple[str, str, float, float, str]]   # (name, where, value, limit, unit), all met
+
+
+def check_constraints(points: list[Point], limits: Limits, tim: Timing) -> list[tuple[str, str, float, float, str]]:
+    """Every constraint at its worst point: (name, where, value, limit, unit). A value past its limit
+    is a miss: headroom margins below -KNEE_V, settling after the settling row's limit or S1's opening,
+    droop, supply and noise past their rows."""
+    out = []
+    names = [k for k in points[0].margins if not k.startswith("M1 ")]
+    for k in names:
+        w = min(points, key=lambda p: p.margins[k])
+        out.append((f"headroom {k}", w.where, w.margins[k], -KNEE_V, "V"))
+    w = max(points, key=lambda p: p.settle_s)
+    out.append(("settling", w.where, w.settle_s, min(limits.settle_max_s, tim.s1_open_s), "s"))
+    w = max(points, key=lambda p: abs(p.droop_a))
+    out.append(("droop", w.where, abs(w.droop_a), limits.droop_max_a, "A"))
+    w = max(points, key=lambda p: p.supply_a)
+    out.append(("supply current", w.where, w.supply_a, limits.supply_max_a, "A"))
+    w = max(points, key=lambda p: p.noise_a)
+    out.append(("noise (stretch)", w.where, w.noise_a, limits.noise_max_a, "A"))
+    return out
+
+
+def missed(c: tuple[str, str, float, float, str]) -> bool:
+    name, _, value, limit, _ = c
+    return value < limit if name.startswith("headroom") else value > limit
+
+
+def size(target: Target, kit: Kit, limits: Limits, ch: Choices = CHOICES) -> Design:
+    """The sizing: every device from its rule; C_H the smallest square (whole um) that meets droop and
+    noise at every point; then every constraint at every point. A constraint that no C_H meets is an
+    error naming it."""
+    tim = timing(target)
+    cur = currents(target, ch)
+    tried: dict[int, tuple] = {}
+
+    def attempt(side: int) -> tuple:
+        if side not in tried:
+            sizes = size_devices(kit, cur, side, ch)
+            pts = [operating_point(kit, sizes, cur, tim, target, c, t) for c in CORNERS for t in TEMPS_C]
+            cons = check_constraints(pts, limits, tim)
+            tried[side] = (sizes, pts, cons)
+        return tried[side]
+
+    def cap_met(side: int) -> bool:
+        return not any(c[0] in CAP_BOUND and missed(c) for c in attempt(side)[2])
+
+    # droop and kT/C noise fall as C_H grows: the smallest side that meets both, by bisection
+    lo, hi = CH_SIDE_MIN_UM, CH_SIDE_MAX_UM
+    if not cap_met(hi):
+        name, where, value, limit, unit = [c for c in attempt(hi)[2] if c[0] in CAP_BOUND and missed(c)][0]
+        raise HoardError(f"{name}: no sizing meets it; with C_H up to {hi} x {hi} um it is {_fmt(value, unit)} "
+                         f"at {where} against {_fmt(limit, unit)}")
+    if not cap_met(lo):
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if cap_met(mid):
+                hi = mid
+            else:
+                lo = mid
+        lo = hi
+    sizes, pts, cons = attempt(lo)
+    bad = [c for c in cons if missed(c)]
+    if bad:
+        name, where, value, limit, unit = bad[0]
+        raise HoardError(f"{name}: no sizing meets it; with C_H = {lo} x {lo} um, the smallest hold "
+                         f"capacitance that meets droop and noise, it is {_fmt(value, unit)} at {where} "
+                         f"against {_fmt(limit, unit)}")
+    return Design(target, sizes, pts, cur, tim, estimates(sizes, pts, cur, tim), cons)
+
+
+def _fmt(v: float, unit: str) -> str:
+    if unit == "s":
+        return f"{v * 1e9:.4g} ns"
+    if unit == "A":
+        return f"{v * 1e9:.4g} nA" if abs(v) < 1e-6 else f"{v * 1e6:.4g} uA"
+    return f"{v * 1e3:.4g} mV"
+
+
+def estimates(s: dict, pts: list[Point], cur: Currents, tim: Timing) -> dict[str, Estimate]:
+    """The hand estimates that `size` prints, each with the ngspice figure it predicts."""
+    nom = next(p for p in pts if (p.corner, p.temp) == NOMINAL)
+    vg_all = [(v, p) for p in pts for v in p.vg]
+    lo = min(vg_all, key=lambda x: x[0])
+    hi = max(vg_all, key=lambda x: x[0])
+    st = max(pts, key=lambda p: p.settle_s)
+    dr = max(pts, key=lambda p: abs(p.droop_a))
+    su = max(pts, key=lambda p: p.supply_a)
+    no = max(pts, key=lambda p: p.noise_a)
+    e = [
+        Estimate("gm", nom.gm[1] * 1e6, "uS", "typ, 27 C, i_in = 0", "op:gm_m1_us",
+                 "memory gm: gm/ID x J from the table at V(D)"),
+        Estimate("c_g", nom.c_g_f * 1e15, "fF", "typ, 27 C, i_in = 0", "op:c_g_ff",
+                 "gate capacitance in hold: C_H + C_M + C_gg(M1) + C_gg(XMM1)"),
+        Estimate("vg_min", lo[0], "V", f"{lo[1].where}, i_in = -R", "op:vg_min",
+                 "V(G) range, lowest: M1's V_GS at J - R"),
+        Estimate("vg_max", hi[0], "V", f"{hi[1].where}, i_in = +R", "op:vg_max",
+                 "V(G) range, highest: M1's V_GS at J + R"),
+        Estimate("settle", st.settle_s * 1e9, "ns", f"worst of nine, {st.where}", "spec:settling",
+                 "settling time: the later of the input step with A2 on and A2's turn-off kick"),
+        Estimate("droop", dr.droop_a * 1e9, "nA", f"largest of nine, {dr.where}", "spec:droop",
+                 "droop: gm ig t_hold / C_G, M1's gate current"),
+        Estimate("supply", su.supply_a * 1e6, "uA", f"largest of nine, {su.where}", "spec:supply",
+                 "supply current: ibias, three bias legs, J, A1, A2 for its share of the period"),
+        Estimate("noise", no.noise_a * 1e9, "nA rms", f"largest of nine, {no.where}", "spec:noise",
+                 "kT/C noise as a held current: gm sqrt(kT / C_G)"),
+    ]
+    return {x.name: x for x in e}

@@ -1,0 +1,572 @@
+"""`hoard-bias size`: a block from its target to the sized schematic, netlist, CACE datasheet and hand
+estimates ("hoard-bias: architecture", sections 3 and 5).
+
+    hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% [--out build] [--gmid build/gmid]
+    hoard-bias size si-cell --compare [--out build] [--report build/signoff/si_cell/report.json]
+
+The first form reads the gm/ID tables (running `hoard-bias gmid` first, and saying so, when they are missing
+or do not cover typ, slow and fast at -40, 27 and 85 C on the full grid), sizes every device of the template
+schematic blocks/si_cell/template/si_cell.sch (hoard_bias/si_cell.py) and writes, all or none:
+
+    OUT/si_cell.sch             the sized xschem schematic (the template with its size names filled in)
+    OUT/si_cell.spice           its netlist, made by xschem as the make rule of design review DR7 made it
+    OUT/si_cell.yaml            a CACE 2.x datasheet (format 5.2) whose limits are the limits file's rows
+    OUT/si_cell.estimates.json  the sizes, the constraints at their worst points and the hand estimates
+
+then prints the table of hand estimates. The schematic and netlist hold no date or path of the run, so a
+rebuild in any folder gives the same bytes (signoff's [[rebuilt]] holds the committed copies equal to them).
+
+`--compare` holds each estimate of OUT/si_cell.estimates.json against the ngspice figure it predicts: the
+sign-off run's figures (report.json's spec.ROW, the row's worst over its points) for settling, droop, supply
+current and noise, and a direct simulation (an operating point of OUT/si_cell.spice at the nine points) for the memory gm,
+the gate capacitance and the V(G) range. It prints each pair with its ratio and marks a pair whose ratio is
+outside 0.85-1.15 as a MISS; a figure that is missing is a MISS too. It exits 1 when any pair misses.
+
+`size ref` is not built yet: it says so and exits 3.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from hoard_bias import __version__, files, gmid, ngspice, si_cell, xschem
+from hoard_bias.errors import HoardError, reason
+from hoard_bias.units import fraction, si
+
+CELL = "si_cell"
+TEMPLATE = "blocks/si_cell/template/si_cell.sch"
+LIMITS = "signoff/si_cell.limits.toml"
+REPORT = "build/signoff/si_cell/report.json"
+TOLERANCE = 0.15          # each estimate within 15 % of the figure it predicts (architecture, section 3)
+_TOKEN = re.compile(r"\b([WLM])_([A-Z][A-Z0-9]*)\b")
+_TEXT_TOKENS = ("J_UA", "IBIAS_UA")
+_TEMPLATE_NOTE = re.compile(r"^T \{template: [^}]*\}(.*)$", re.M)
+
+
+def add_arguments(p: argparse.ArgumentParser) -> None:
+    p.add_argument("block", help="si-cell (ref: not built yet)")
+    p.add_argument("--range", dest="range_", help="input range R, such as 10u (A)")
+    p.add_argument("--clock", help="clock frequency, such as 1M (Hz)")
+    p.add_argument("--settle", help="settling band as a share of the range, such as 0.1%%")
+    p.add_argument("--out", default="build", help="folder of the written files (default build)")
+    p.add_argument("--gmid", default="build/gmid", help="folder of the gm/ID tables (default build/gmid)")
+    p.add_argument("--template", default=TEMPLATE, help=f"template schematic (default {TEMPLATE})")
+    p.add_argument("--limits", default=LIMITS, help=f"the specification's limits (default {LIMITS})")
+    p.add_argument("--compare", action="store_true",
+                   help="hold the estimates of OUT/si_cell.estimates.json against their ngspice figures")
+    p.add_argument("--report", default=REPORT, help=f"the sign-off run's report.json (default {REPORT})")
+    p.add_argument("-j", type=int, default=None, help="ngspice runs at once (default: the cores allowed)")
+
+
+def not_built_part(args: argparse.Namespace) -> str | None:
+    """'size ref' while the reference's sizing is not built (the command line says so and exits 3)."""
+    return "size ref" if args.block == "ref" else None
+
+
+def run(args: argparse.Namespace, argv_text: str) -> int:
+    if args.block != "si-cell":
+        raise HoardError(f"unknown block '{args.block}' (known: si-cell; ref is not built yet)")
+    if args.compare:
+        return compare_main(args)
+    missing = [o for o, v in (("--range", args.range_), ("--clock", args.clock), ("--settle", args.settle))
+               if v is None]
+    if missing:
+        raise HoardError(f"{', '.join(missing)} {'is' if len(missing) == 1 else 'are'} needed "
+                         f"(such as --range 10u --clock 1M --settle 0.1%)")
+    target = si_cell.Target(si(args.range_, "--range"), si(args.clock, "--clock"),
+                            fraction(args.settle, "--settle")).check()
+    si_cell.timing(target)
+    template_path = Path(args.template)
+    try:
+        template = template_path.read_text()
+    except OSError as e:
+        raise HoardError(f"template {template_path} can't be read ({reason(e)})") from None
+    check_template(template, template_path)
+    limits = si_cell.Limits.read(args.limits)
+    out = files.out_folder(args.out)
+    names = {k: out / f"{CELL}.{k}" for k in ("sch", "spice", "yaml")}
+    names["json"] = out / f"{CELL}.estimates.json"
+    files.check_targets(list(names.values()))
+    ensure_tables(Path(args.gmid), args.j)
+    kit = si_cell.Kit.load(args.gmid, ngspice.kit_dir() / "libs.tech" / "ngspice" / "models")
+    design = si_cell.size(target, kit, limits)
+    sch = render_schematic(template, design, args.template)
+    spice = netlist_text(sch, design)
+    yaml_text = datasheet_yaml(design, args.limits, spice)
+    est = estimates_json(design, kit, args)
+    files.write_all({
+        names["sch"]: lambda p: p.write_text(sch),
+        names["spice"]: lambda p: p.write_text(spice),
+        names["yaml"]: lambda p: p.write_text(yaml_text),
+        names["json"]: lambda p: p.write_text(est),
+    })
+    print_table(design)
+    for p in names.values():
+        print(f"wrote {p}")
+    return 0
+
+
+# ------------------------------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------------------------------
+def tables_ok(folder: Path) -> str | None:
+    """None when the tables are there on the full grid at -40, 27 and 85 C, else why not."""
+    for dev in (si_cell.NMOS, si_cell.PMOS):
+        for corner in si_cell.CORNERS:
+            p = gmid.table_path(folder, dev, corner)
+            try:
+                with p.open() as f:
+                    head = [next(f) for _ in range(8)]
+            except OSError:
+                return f"no table {p}"
+            except StopIteration:
+                return f"{p} is cut short"
+            grid = [h for h in head if h.startswith("# grid ")]
+            if not grid or not grid[0].startswith("# grid full:"):
+                return f"{p} is not on the full grid"
+            temps = grid[0].split("temp_c", 1)[-1].split()
+            if any(t not in temps for t in ("-40", "27", "85")):
+                return f"{p} lacks -40, 27 or 85 C"
+    return None
+
+
+def ensure_tables(folder: Path, n_jobs: int | None) -> None:
+    why = tables_ok(folder)
+    if why is None:
+        return
+    cmd = ("hoard-bias gmid --dev sg13_lv_nmos,sg13_lv_pmos --corners typ,slow,fast --temps -40,27,85 "
+           f"--grid full --out {folder}")
+    print(f"hoard-bias size: {why}; running `{cmd}` first", file=sys.stderr)
+    gmid.build([si_cell.NMOS, si_cell.PMOS], list(si_cell.CORNERS), list(si_cell.TEMPS_C), gmid.GRIDS["full"],
+               folder, n_jobs=n_jobs, command=cmd)
+    why = tables_ok(folder)
+    if why is not None:
+        raise HoardError(f"after running gmid: {why}")
+
+
+# ------------------------------------------------------------------------------------------------------
+# The sized schematic and its netlist
+# ------------------------------------------------------------------------------------------------------
+def check_template(text: str, path: Path) -> None:
+    if not text.startswith("v {xschem version="):
+        raise HoardError(f"template {path} is not an xschem schematic")
+    if not _TOKEN.search(text):
+        raise HoardError(f"template {path} names no size (W_..., L_..., M_...)")
+
+
+def _um(v: float) -> str:
+    return f"{v:g}u"
+
+
+def render_schematic(template: str, design: si_cell.Design, template_name: str) -> str:
+    """The template with each size name replaced by its value; every name must be one the sizing makes and
+    every device the sizing makes must appear."""
+    sizes = design.sizes
+    used: set[str] = set()
+
+    def fill(m: re.Match[str]) -> str:
+        kind, dev = m.group(1), m.group(2)
+        d = sizes.get(dev)
+        if d is None:
+            raise HoardError(f"template names {m.group(0)}, but the sizing makes no device {dev}")
+        used.add(dev)
+        if kind == "W":
+            return _um(d.w_um)
+        if kind == "L":
+            return _um(d.l_um)
+        if not isinstance(d, si_cell.Mos):
+            raise HoardError(f"template names {m.group(0)}, but {dev} is a capacitor")
+        return str(d.m)
+
+    text = _TOKEN.sub(fill, template)
+    lacking = sorted(set(sizes) - used)
+    if lacking:
+        raise HoardError(f"template has no size names for {', '.join(lacking)}")
+    text = text.replace("J_UA", f"{design.currents.j * 1e6:g}").replace("IBIAS_UA", f"{design.currents.ib * 1e6:g}")
+    note = (f"GENERATED by {design.target.command()} from the template {template_name}: do not edit, "
+            f"size again")
+    text, n = _TEMPLATE_NOTE.subn(lambda m: "T {" + note + "}" + m.group(1), text)
+    if n != 1:
+        raise HoardError(f"template {template_name} needs one 'T {{template: ...}}' note, it has {n}")
+    return text
+
+
+def netlist_header(design: si_cell.Design, template_name: str) -> str:
+    return (
+        "* GENERATED -- do not edit. Netlist of the sized schematic that\n"
+        f"*   {design.target.command()}\n"
+        f"* writes (OUT/si_cell.sch, from the template {template_name}), made by\n"
+        f"*   {xschem.COMMAND}\n"
+        "* with xschem's sch_path comment line dropped (design review DR7). `make netlist` copies the\n"
+        "* schematic and this netlist from build/ to blocks/si_cell/.\n"
+    )
+
+
+def netlist_text(sch: str, design: si_cell.Design) -> str:
+    import tempfile
+    with tempfile.TemporaryDirectory(prefix="hoard-size-") as tmp:
+        p = Path(tmp) / f"{CELL}.sch"
+        p.write_text(sch)
+        body = xschem.netlist(p, CELL)
+    return netlist_header(design, TEMPLATE) + body
+
+
+# ------------------------------------------------------------------------------------------------------
+# CACE datasheet
+# ------------------------------------------------------------------------------------------------------
+def _ports(spice: str) -> list[str]:
+    m = re.search(rf"^\.subckt {CELL} (.*)$", spice, re.M)
+    if not m:
+        raise HoardError(f"the netlist has no .subckt {CELL} line")
+    return m.group(1).split()
+
+
+PORT_ABOUT = {
+    "in": ("input current while sampling (phi1)", "input", "signal"),
+    "out": ("held output current (phi2)", "output", "signal"),
+    "phi1": ("input switch, NMOS half (sampling phase)", "input", "digital"),
+    "phi1b": ("input switch, PMOS half (complement of phi1)", "input", "digital"),
+    "phi2": ("output switch, NMOS half (hold phase)", "input", "digital"),
+    "ibias": ("bias current input", "input", "signal"),
+    "vdd": ("supply, 1.2 V", "inout", "power"),
+    "vss": ("ground, substrate tie", "inout", "ground"),
+    "phi2b": ("output switch, PMOS half (complement of phi2)", "input", "digital"),
+    "phimb": ("Miller amplifier enable, active low", "input", "digital"),
+    "phi1a": ("S1, advanced sampling phase", "input", "digital"),
+    "phi1ab": ("S1's dummy, complement of phi1a", "input", "digital"),
+}
+
+
+def datasheet_yaml(design: si_cell.Design, limits_path: str, spice: str) -> str:
+    """CACE datasheet, format 5.2: one parameter per bench, one spec entry per row of the limits file, each
+    limit read from that file. The xschem testbenches it names (cace/BENCH.sch) come with `check`."""
+    import tomllib
+
+    import yaml
+    try:
+        data = tomllib.loads(Path(limits_path).read_text())
+    except OSError as e:
+        raise HoardError(f"limits: {limits_path} can't be read ({reason(e)})") from None
+    except tomllib.TOMLDecodeError as e:
+        raise HoardError(f"limits: {limits_path} is not TOML ({e})") from None
+    rows = data.get("spec")
+    if not isinstance(rows, list) or not rows:
+        raise HoardError(f"limits: {limits_path} has no [[spec]] rows")
+    corners = [c["name"] for c in data.get("corner", [])]
+    if not corners:
+        raise HoardError(f"limits: {limits_path} has no [[corner]]")
+    params: dict = {}
+    for row in rows:
+        try:
+            bench, result = row["figure"].split(".", 1)
+            name = row["name"]
+        except (KeyError, ValueError, AttributeError):
+            raise HoardError(f"limits: {limits_path}: a [[spec]] row without name or BENCH.NAME figure") from None
+        spec: dict = {"display": name, "description": row.get("about", name), "unit": row.get("unit", "")}
+        for key, cace in (("min", "minimum"), ("max", "maximum")):
+            if key in row:
+                spec[cace] = {"value": row[key], "fail": not row.get("stretch", False)}
+        key = f"{result}_{name}" if row.get("statistic") else result
+        if bench == CELL:
+            p = params.setdefault("area", {"description": "layout area", "tool": {"magic_area": None},
+                                           "spec": {}})
+            p["spec"]["area"] = spec
+            continue
+        p = params.setdefault(bench, {
+            "description": f"bench {bench}: blocks/si_cell/benches/{bench}.sp, as signoff runs it",
+            "tool": {"ngspice": {"template": f"{bench}.sch", "format": "ascii", "suffix": ".data",
+                                 "variables": []}},
+            "conditions": {"corner": {"enumerate": corners},
+                           "temperature": {"enumerate": list(row.get("at", {}).get("temp", [27]))}},
+            "spec": {},
+        })
+        if key not in p["tool"]["ngspice"]["variables"]:
+            p["tool"]["ngspice"]["variables"].append(key)
+        if row.get("samples"):
+            p.setdefault("conditions", {})["mismatch_samples"] = {"typical": row["samples"]}
+            spec["description"] += f" ({row.get('statistic')} over {row['samples']} mismatch samples)"
+        p["spec"][key] = spec
+    pins = {}
+    for port in _ports(spice):
+        about, direction, kind = PORT_ABOUT.get(port, (port, "inout", "signal"))
+        pins[port] = {"description": about, "direction": direction, "type": kind}
+    sheet = {
+        "name": CELL,
+        "description": "second-generation switched-current memory cell (regulated cascode, dummy switch, "
+                       "Miller amplifier), sized by hoard-bias",
+        "PDK": "ihp-sg13g2",
+        "cace_format": 5.2,
+        "authorship": {"designer": f"hoard-bias {__version__} ({design.target.command()})",
+                       "license": "Apache 2.0"},
+        "paths": {"root": "..", "schematic": "blocks/si_cell", "netlist": "build", "layout": "build/gds",
+                  "documentation": "docs/si_cell"},
+        "pins": pins,
+        "default_conditions": {
+            "vdd": {"description": "supply", "unit": "V", "typical": si_cell.VDD_V},
+            "ibias": {"description": "bias current into ibias", "unit": "uA",
+                      "typical": round(design.currents.ib * 1e6, 6)},
+            "clock": {"description": "clock", "unit": "MHz", "typical": round(design.target.clock_hz / 1e6, 6)},
+            "corner": {"description": "process corner", "enumerate": corners},
+            "temperature": {"description": "temperature", "unit": "C", "typical": 27},
+        },
+        "parameters": params,
+    }
+    head = (f"# GENERATED by {design.target.command()}: do not edit.\n"
+            f"# Every limit is read from {limits_path} (the specification's locked rows); a stretch row has "
+            f"fail: false.\n"
+            "# The xschem testbenches it names (blocks/si_cell/cace/BENCH.sch) come with `hoard-bias check`.\n")
+    return head + yaml.safe_dump(sheet, sort_keys=False, default_flow_style=False)
+
+
+# ------------------------------------------------------------------------------------------------------
+# Estimates file and table
+# ------------------------------------------------------------------------------------------------------
+def _table_run(kit: si_cell.Kit) -> str:
+    t = kit.t(si_cell.NMOS, "typ")
+    runs = [h for h in t.header if h.startswith("# run: ")]
+    return runs[0][len("# run: "):] if runs else "(no run line)"
+
+
+def estimates_json(design: si_cell.Design, kit: si_cell.Kit, args: argparse.Namespace) -> str:
+    sizes = {}
+    for k, d in design.sizes.items():
+        if isinstance(d, si_cell.Mos):
+            sizes[k] = {"model": d.model, "w_um": d.w_um, "l_um": d.l_um, "m": d.m}
+        else:
+            sizes[k] = {"model": "cap_cmim", "w_um": d.w_um, "l_um": d.l_um}
+    doc = {
+        "generated_by": design.target.command(),
+        "tool": f"hoard-bias {__version__} at commit {gmid.tool_commit()}",
+        "gmid_tables": f"{args.gmid} ({_table_run(kit)})",
+        "limits": args.limits,
+        "target": {"range_a": design.target.range_a, "clock_hz": design.target.clock_hz,
+                   "settle_frac": design.target.settle_frac},
+        "currents_a": {"j": design.currents.j, "ibias": design.currents.ib, "cascode_gate_leg": design.currents.cn},
+        "sizes": sizes,
+        "constraints": [{"name": n, "where": w, "value": v, "limit": lim, "unit": u,
+                         "kind": "at least" if n.startswith("headroom") else "at most"}
+                        for n, w, v, lim, u in design.constraints],
+        "estimates": {e.name: {"value": e.value, "unit": e.unit, "where": e.where, "predicts": e.predicts,
+                               "about": e.about} for e in design.estimates.values()},
+    }
+    return json.dumps(doc, indent=1) + "\n"
+
+
+def print_table(design: si_cell.Design) -> None:
+    print(f"si_cell sized for {design.target.command()}")
+    print(f"J = {design.currents.j * 1e6:g} uA, ibias = {design.currents.ib * 1e6:g} uA, "
+          f"C_H = {design.sizes['CH'].w_um:g} x {design.sizes['CH'].l_um:g} um")
+    print()
+    print("constraint                         worst at          value        limit")
+    for n, w, v, lim, u in design.constraints:
+        print(f"{n:34s} {w:17s} {si_cell._fmt(v, u):>12s} {('>= ' if n.startswith('headroom') else '<= ') + si_cell._fmt(lim, u):>12s}")
+    print()
+    print("hand estimate   value            where                              predicts")
+    for e in design.estimates.values():
+        print(f"{e.name:15s} {e.value:9.4g} {e.unit:6s} {e.where:34s} {e.predicts}")
+
+
+# ------------------------------------------------------------------------------------------------------
+# --compare
+# ------------------------------------------------------------------------------------------------------
+def compare_pair(estimate: float, figure: float | None, tol: float = TOLERANCE) -> tuple[float | None, bool]:
+    """(ratio estimate / figure, missed). A missing figure, a zero figure or a ratio outside 1 +- tol
+    (or of the other sign) is a miss."""
+    if figure is None or not math.isfinite(figure) or figure == 0:
+        return None, True
+    ratio = estimate / figure
+    return ratio, not (1 - tol <= ratio <= 1 + tol)
+
+
+def read_estimates(path: Path) -> dict[str, dict]:
+    try:
+        doc = json.loads(path.read_text())
+    except OSError as e:
+        raise HoardError(f"{path} can't be read ({reason(e)}): run hoard-bias size si-cell first") from None
+    except json.JSONDecodeError as e:
+        raise HoardError(f"{path} is not JSON ({e.msg}, line {e.lineno})") from None
+    est = doc.get("estimates") if isinstance(doc, dict) else None
+    if not isinstance(est, dict) or not est:
+        raise HoardError(f"{path} holds no estimates")
+    for k, v in est.items():
+        if not isinstance(v, dict) or not isinstance(v.get("value"), (int, float)) or "predicts" not in v:
+            raise HoardError(f"{path}: estimate {k} has no value or predicts")
+    return est
+
+
+def signoff_figures(report: Path) -> dict[str, float]:
+    """{row: figure} of the sign-off run: report.json's spec.ROW figures, each the row's worst over its points
+    as signoff picked it. A report that is missing, not JSON or without figures is an error."""
+    try:
+        doc = json.loads(report.read_text())
+    except OSError as e:
+        raise HoardError(f"no sign-off report {report} ({reason(e)}): run signoff run signoff/si_cell.toml "
+                         f"first") from None
+    except json.JSONDecodeError as e:
+        raise HoardError(f"{report} is not JSON ({e.msg}, line {e.lineno})") from None
+    figs = doc.get("figures") if isinstance(doc, dict) else None
+    if not isinstance(figs, dict):
+        raise HoardError(f"{report} holds no figures")
+    out = {}
+    for k, v in figs.items():
+        if k.startswith("spec."):
+            if not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise HoardError(f"{report}: figure {k} = {v!r} is not a number")
+            out[k[5:]] = float(v)
+    if not out:
+        raise HoardError(f"{report} holds no spec figures: the run's spec check did not run")
+    return out
+
+
+def compare_rows(est: dict[str, dict], signoff: dict[str, float],
+                 op: dict[str, float]) -> list[tuple[str, float, str, float | None, str, float | None, bool]]:
+    """(name, estimate, unit, figure, figure's source, ratio, missed) for each estimate."""
+    rows = []
+    for name, e in est.items():
+        src = e["predicts"]
+        if src.startswith("op:"):
+            fig = op.get(src[3:])
+        elif src.startswith("spec:"):
+            fig = signoff.get(src[5:])
+        else:
+            raise HoardError(f"estimate {name}: unknown source '{src}'")
+        ratio, miss = compare_pair(float(e["value"]), fig)
+        rows.append((name, float(e["value"]), e.get("unit", ""), fig, src, ratio, miss))
+    return rows
+
+
+OP_TAGS = {"gm_m1_us", "c_g_ff", "vg"}
+
+
+def op_deck(corner: str, cap: str, netlist: Path) -> str:
+    """An operating point of the cell sampling (phi1 state, the Miller amplifier off) at -40, 27 and 85 C and
+    i_in = -R, 0, +R, and of a holding copy whose G is forced to the sampled V(G) for the gate capacitance:
+    the part of docs/si_cell/op/cell_op.inc that the estimates need."""
+    libs = "\n".join(ngspice_corner_libs(corner, cap))
+    return f"""* hoard-bias size --compare: si_cell operating points at {corner}
+{libs}
+.include {netlist.name}
+.param iin=0
+vp1 p1 0 1.2
+vp0 p0 0 0
+vdda vdda 0 1.2
+iba vdda iba IBIAS
+iin 0 ina 0
+voa oa 0 0.5
+xa ina oa p1 p0 p0 iba vdda 0 p1 p1 p1 p0 si_cell
+vddh vddh 0 1.2
+ibh vddh ibh IBIAS
+vinh inh 0 0.5
+voh oh 0 0.5
+xh inh oh p0 p1 p0 ibh vddh 0 p1 p1 p0 p1 si_cell
+eh xh.g 0 xa.g 0 1
+.control
+foreach t -40 27 85
+  option temp=$t
+  foreach i -RANGE 0 RANGE
+    alter iin dc = $i
+    op
+    let gm_m1_us = @n.xa.xm1.nsg13_lv_nmos[gm] * 1e6
+    let vg = v(xa.g)
+    let c_h = @c.xh.xch.c1[capacitance]
+    let c_m = @c.xh.xcm.c1[capacitance]
+    let cg1 = @n.xh.xm1.nsg13_lv_nmos[cgg] + @n.xh.xm1.nsg13_lv_nmos[cgsol] + @n.xh.xm1.nsg13_lv_nmos[cgdol]
+    let cgm = @n.xh.xmm1.nsg13_lv_nmos[cgg] + @n.xh.xmm1.nsg13_lv_nmos[cgsol] + @n.xh.xmm1.nsg13_lv_nmos[cgdol]
+    let c_g_ff = (c_h + c_m + cg1 + cgm) * 1e15
+    echo "pt {corner} $t $i gm_m1_us=$&gm_m1_us c_g_ff=$&c_g_ff vg=$&vg" >> op.txt
+  end
+end
+.endc
+.end
+"""
+
+
+def ngspice_corner_libs(corner: str, cap: str) -> list[str]:
+    from hoard_bias import corners
+    return corners.lib_lines(corner) + [f".lib cornerCAP.lib {cap}"]
+
+
+def parse_op(text: str, corner: str) -> list[tuple[float, float, dict[str, float]]]:
+    """Lines 'pt CORNER TEMP IIN name=value ...' -> [(temp, iin, {name: value})]; a garbled line is an error."""
+    out = []
+    for ln in text.splitlines():
+        if not ln.strip():
+            continue
+        f = ln.split()
+        if len(f) < 4 or f[0] != "pt" or f[1] != corner or not all("=" in x for x in f[4:]):
+            raise HoardError(f"operating point output: line '{ln.strip()}' is not 'pt {corner} T I name=value ...'")
+        try:
+            vals = {k: float(v) for k, v in (x.split("=", 1) for x in f[4:])}
+            temp, iin = float(f[2]), float(f[3])
+        except ValueError:
+            raise HoardError(f"operating point output: line '{ln.strip()}' holds a field that is not a number") from None
+        if set(vals) != OP_TAGS or not all(math.isfinite(v) for v in vals.values()):
+            raise HoardError(f"operating point output: line '{ln.strip()}' lacks a figure")
+        out.append((temp, iin, vals))
+    if len(out) != 9:
+        raise HoardError(f"operating point output at {corner}: {len(out)} points, expected 9")
+    return out
+
+
+def op_figures(netlist: Path, work: Path, range_a: float, ibias_a: float, n_jobs: int | None,
+               limits_path: str) -> dict[str, float]:
+    """gm and C_G at typ, 27 C, i_in = 0, and V(G)'s least and greatest over the nine points and three inputs."""
+    import tomllib
+    try:
+        text = netlist.read_text()
+        lim = tomllib.loads(Path(limits_path).read_text())
+    except OSError as e:
+        raise HoardError(f"{e.filename} can't be read ({reason(e)})") from None
+    caps = {c["name"]: f"cap_{c.get('cap', 'typ')}" for c in lim.get("corner", [])}
+    jobs = []
+    for corner in si_cell.CORNERS:
+        deck = (op_deck(corner, caps.get(corner, "cap_typ"), netlist)
+                .replace("IBIAS", f"{ibias_a:g}").replace("-RANGE", f"{-range_a:g}")
+                .replace("RANGE", f"{range_a:g}"))
+        jobs.append(ngspice.Job(corner, deck.replace(f".include {netlist.name}", ".include si_cell.spice"),
+                                ("op.txt",), corner))
+    # the runner writes only the deck into a run folder: the netlist goes into the deck in place of its include
+    inline = [ngspice.Job(j.name, j.deck.replace(".include si_cell.spice", text), j.outputs, j.label)
+              for j in jobs]
+    folders = ngspice.run_jobs(inline, work, n_jobs=n_jobs)
+    pts = {c: parse_op((folders[c] / "op.txt").read_text(), c) for c in si_cell.CORNERS}
+    nominal = [v for t, i, v in pts["typ"] if t == 27 and i == 0]
+    if len(nominal) != 1:
+        raise HoardError("operating point output: no typ, 27 C, i_in = 0 point")
+    vg = [v["vg"] for c in pts.values() for _, _, v in c]
+    return {"gm_m1_us": nominal[0]["gm_m1_us"], "c_g_ff": nominal[0]["c_g_ff"], "vg_min": min(vg),
+            "vg_max": max(vg)}
+
+
+def compare_main(args: argparse.Namespace) -> int:
+    out = Path(args.out)
+    est_path = out / f"{CELL}.estimates.json"
+    est = read_estimates(est_path)
+    try:
+        doc = json.loads(est_path.read_text())
+        range_a, ibias_a = float(doc["target"]["range_a"]), float(doc["currents_a"]["ibias"])
+    except (KeyError, TypeError, ValueError):
+        raise HoardError(f"{est_path}: no target range or ibias") from None
+    signoff = signoff_figures(Path(args.report))
+    op = op_figures(out / f"{CELL}.spice", out / "size_compare", range_a, ibias_a, args.j, args.limits)
+    rows = compare_rows(est, signoff, op)
+    print(f"Estimates of {est_path} ({doc.get('generated_by', '?')}; gm/ID tables {doc.get('gmid_tables', '?')}) "
+          f"against ngspice: spec:ROW is the sign-off run's figure ({args.report}, the row's worst of its nine "
+          f"points as signoff reports it), op:NAME an operating point of {out / (CELL + '.spice')} (run folders {out / 'size_compare'}).")
+    print()
+    print("| estimate | hand | unit | ngspice | ratio | within 15 % | ngspice figure |")
+    print("|---|---:|---|---:|---:|---|---|")
+    misses = 0
+    for name, value, unit, fig, where, ratio, miss in rows:
+        misses += miss
+        f = "missing" if fig is None else f"{fig:.4g}"
+        r = "-" if ratio is None else f"{ratio:.3f}"
+        print(f"| {name} | {value:.4g} | {unit} | {f} | {r} | {'MISS' if miss else 'yes'} | {where} |")
+    print()
+    print(f"{misses} of {len(rows)} estimates miss 15 %." if misses else f"All {len(rows)} estimates are within 15 %.")
+    return 1 if misses else 0
