@@ -43,7 +43,7 @@ PREFERRED_W_UM = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0
 KNEE_V = 0.010
 # the hold capacitance's side is searched in whole um between these (a 60 x 60 um cmim is about 5.4 pF)
 CH_SIDE_MIN_UM, CH_SIDE_MAX_UM = 4, 60
-CAP_BOUND = ("droop", "noise (stretch)")   # the constraints that set C_H
+CAP_BOUND = ("droop", "kT/C noise (stretch)")   # the constraints that set C_H
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -202,6 +202,22 @@ class Choices:
 
 
 CHOICES = Choices()
+
+# what sets each device (printed with the sizes; the reasons are in design notes section 10)
+RULES = {
+    "MPB": "vbp diode: ibias at gm/ID 10, L 2", "MP1": "J: J/ibias units of XMPB",
+    "MP2": "J's cascode: XMP1's units at L 1", "MPC": "vbpc diode: XMP1 kept 60 mV over V_dsat",
+    "MPN": "vcn leg: 3/4 of an XMPB unit", "MAL": "A1's load: 1/8 of an XMPB unit",
+    "MB0": "ibias input: gm/ID 6, L 4", "MB1": "vbp leg: as XMB0", "MB2": "vbpc leg: as XMB0",
+    "MB0C": "wide-swing cascode: gm/ID 20, L 1", "MB1C": "wide-swing cascode: as XMB0C",
+    "MBN": "vcn diode: XMB1 kept 60 mV over V_dsat", "M1": "memory: gm/ID 10 at J, L 1, two halves",
+    "MD": "M1's dummy: as M1", "M2": "cascode: gm/ID 20 at J - R, L 0.5", "MA": "A1's input: gm/ID 24, L 1",
+    "S1": "gate switch: 1 um, minimum L", "S1D": "S1's dummy: half of S1", "SINN": "S_in, NMOS: 2 um, minimum L",
+    "SINP": "S_in, PMOS: twice the NMOS", "SOUTN": "S_out, NMOS: as S_in", "SOUTP": "S_out, PMOS: as S_in",
+    "MMT": "A2's enable: 1 um, minimum L", "MMC": "m's clamp: half of XMMT", "MM1": "A2's input: 1/4 of M1",
+    "MML": "A2's load: gm/ID of M1 / 4, L 2", "CH": "smallest square meeting droop and kT/C noise",
+    "CM": "a tenth of C_H's area",
+}
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -375,46 +391,53 @@ def currents(target: Target, ch: Choices = CHOICES) -> Currents:
                     ch.cn_share * ch.ibias_share * target.range_a)
 
 
-def size_devices(kit: Kit, cur: Currents, ch_side_um: int, ch: Choices = CHOICES) -> dict[str, Mos | Cap]:
-    """Every device of the template, for a hold capacitance of ch_side_um x ch_side_um."""
+def size_devices(kit: Kit, cur: Currents, ch_side_um: int, ch: Choices = CHOICES,
+                 computed: dict[str, float] | None = None) -> dict[str, Mos | Cap]:
+    """Every device of the template, for a hold capacitance of ch_side_um x ch_side_um. `computed` receives
+    the width each gm/ID rule gave before it was rounded to a drawn width (um, per finger)."""
     s: dict[str, Mos | Cap] = {}
+    rec = computed if computed is not None else {}
+
+    def pw(w: float, what: str) -> float:
+        rec[what[1:]] = w
+        return preferred_w(w, what)
     # PMOS mirror unit on vbp: one unit per ibias; J is j_share / ibias_share units (4)
     d_p = density_a_per_um(kit, PMOS, ch.gmid_p, ch.l_p_um, vds=0.25)
-    w_unit = preferred_w(cur.ib / d_p, "XMPB")
+    w_unit = pw(cur.ib / d_p, "XMPB")
     units = round(cur.j / cur.ib)
     s["MPB"] = Mos(w_unit, ch.l_p_um, 1, PMOS)
     s["MP1"] = Mos(w_unit, ch.l_p_um, units, PMOS)
     s["MP2"] = Mos(w_unit, ch.l_p2_um, units, PMOS)
-    s["MPN"] = Mos(preferred_w(w_unit * ch.cn_share, "XMPN"), ch.l_p_um, 1, PMOS)
-    s["MAL"] = Mos(preferred_w(w_unit * ch.a1_share, "XMAL"), ch.l_p_um, 1, PMOS)
+    s["MPN"] = Mos(pw(w_unit * ch.cn_share, "XMPN"), ch.l_p_um, 1, PMOS)
+    s["MAL"] = Mos(pw(w_unit * ch.a1_share, "XMAL"), ch.l_p_um, 1, PMOS)
     i_a1 = cur.ib * s["MAL"].w_total_um / w_unit
     # NMOS mirror on ibias and its wide-swing cascodes
     d_n = density_a_per_um(kit, NMOS, ch.gmid_n, ch.l_n_um, vds=0.6)
-    w_n = preferred_w(cur.ib / d_n, "XMB0")
+    w_n = pw(cur.ib / d_n, "XMB0")
     for name in ("MB0", "MB1", "MB2"):
         s[name] = Mos(w_n, ch.l_n_um)
     d_nc = density_a_per_um(kit, NMOS, ch.gmid_nc, ch.l_nc_um, vds=0.4)
-    w_nc = preferred_w(cur.ib / d_nc, "XMB0C")
+    w_nc = pw(cur.ib / d_nc, "XMB0C")
     s["MB0C"] = Mos(w_nc, ch.l_nc_um)
     s["MB1C"] = Mos(w_nc, ch.l_nc_um)
     # XMBN: vcn = V_GS(XMB1C) + V_dsat(XMB1) + margin at typ, 27 C
     c, t = NOMINAL
     vds_b1 = q_at(kit, NMOS, c, t, "vdsat_v", cur.ib, s["MB1"], 0.4) + ch.margin_v
     vcn = vgs_for(kit, NMOS, c, t, cur.ib, s["MB1C"], 0.4, vsb=vds_b1) + vds_b1
-    s["MBN"] = Mos(_w_for_diode(kit, NMOS, cur.cn, ch.l_bn_um, vcn, "XMBN"), ch.l_bn_um)
+    s["MBN"] = Mos(_w_for_diode(kit, NMOS, cur.cn, ch.l_bn_um, vcn, "XMBN", rec), ch.l_bn_um)
     # XMPC: vbpc so that XMP1 keeps V_dsat + margin: V_SG(XMPC) = V_SG(XMP2) + V_dsat(XMP1) + margin
     vsd_p1 = q_at(kit, PMOS, c, t, "vdsat_v", cur.j, s["MP1"], 0.25) + ch.margin_v
     vsg_p2 = vgs_for(kit, PMOS, c, t, cur.j, s["MP2"], 0.3, vsb=vsd_p1)
-    s["MPC"] = Mos(_w_for_diode(kit, PMOS, cur.ib, ch.l_pc_um, vsg_p2 + vsd_p1, "XMPC"), ch.l_pc_um, 1, PMOS)
+    s["MPC"] = Mos(_w_for_diode(kit, PMOS, cur.ib, ch.l_pc_um, vsg_p2 + vsd_p1, "XMPC", rec), ch.l_pc_um, 1, PMOS)
     # memory M1 (two halves) and its dummy MD, the cascode M2, A1's input XMA
     d_m1 = density_a_per_um(kit, NMOS, ch.gmid_m1, ch.l_m1_um, vds=0.25)
-    w_half = preferred_w(cur.j / d_m1 / ch.m1_units, "XM1")
+    w_half = pw(cur.j / d_m1 / ch.m1_units, "XM1")
     s["M1"] = Mos(w_half, ch.l_m1_um, ch.m1_units)
     s["MD"] = Mos(w_half, ch.l_m1_um, ch.m1_units)
     d_m2 = density_a_per_um(kit, NMOS, ch.gmid_m2, ch.l_m2_um, vds=0.15)
-    s["M2"] = Mos(preferred_w(cur.memory[0] / d_m2, "XM2"), ch.l_m2_um)
+    s["M2"] = Mos(pw(cur.memory[0] / d_m2, "XM2"), ch.l_m2_um)
     d_ma = density_a_per_um(kit, NMOS, ch.gmid_ma, ch.l_ma_um, vds=0.6)
-    s["MA"] = Mos(preferred_w(i_a1 / d_ma, "XMA"), ch.l_ma_um)
+    s["MA"] = Mos(pw(i_a1 / d_ma, "XMA"), ch.l_ma_um)
     # switches: minimum length; S1d half of S1 (the dummy's rule); the PMOS halves twice the NMOS
     s["S1"] = Mos(ch.w_s1_um, L_MIN_UM)
     s["S1D"] = Mos(ch.w_s1_um / 2, L_MIN_UM)
@@ -425,10 +448,10 @@ def size_devices(kit: Kit, cur: Currents, ch_side_um: int, ch: Choices = CHOICES
     s["MMT"] = Mos(ch.w_en_um, L_MIN_UM, 1, PMOS)
     s["MMC"] = Mos(ch.w_en_um / 2, L_MIN_UM)
     # Miller amplifier A2: XMM1 a quarter of M1; its diode load XMML at gm/ID = gm/ID(XMM1) / a2_gain
-    s["MM1"] = Mos(preferred_w(s["M1"].w_total_um * ch.a2_share, "XMM1"), ch.l_m1_um)
+    s["MM1"] = Mos(pw(s["M1"].w_total_um * ch.a2_share, "XMM1"), ch.l_m1_um)
     i_a2 = cur.j * ch.a2_share
     d_ml = density_a_per_um(kit, PMOS, ch.gmid_m1 / ch.a2_gain, ch.l_ml_um, vds=0.8)
-    s["MML"] = Mos(preferred_w(i_a2 / d_ml, "XMML"), ch.l_ml_um, 1, PMOS)
+    s["MML"] = Mos(pw(i_a2 / d_ml, "XMML"), ch.l_ml_um, 1, PMOS)
     # capacitors
     s["CH"] = Cap(float(ch_side_um), float(ch_side_um))
     cm_side = max(1, round(ch_side_um * math.sqrt(ch.cm_area_share)))
@@ -436,13 +459,15 @@ def size_devices(kit: Kit, cur: Currents, ch_side_um: int, ch: Choices = CHOICES
     return s
 
 
-def _w_for_diode(kit: Kit, dev: str, i_a: float, l_um: float, vgs: float, what: str) -> float:
+def _w_for_diode(kit: Kit, dev: str, i_a: float, l_um: float, vgs: float, what: str,
+                 rec: dict[str, float]) -> float:
     """The drawn width at which a diode-connected device carries i_a at V_GS = vgs (typ, 27 C)."""
     t = kit.t(dev, NOMINAL[0])
     idw = t.value("id_per_w", temp=NOMINAL[1], l_um=l_um, vsb=0.0, vds=_clip(vgs, t, "vds_v"),
                   vgs=_clip(vgs, t, "vgs_v"))
     if not idw > 0:
         raise HoardError(f"{what}: no current at V_GS = {vgs:.3f} V")
+    rec[what[1:]] = i_a / idw
     return preferred_w(i_a / idw, what)
 
 
@@ -643,6 +668,7 @@ class Design:
     timing: Timing
     estimates: dict[str, Estimate]
     constraints: list[tuple[str, str, float, float, str]]   # (name, where, value, limit, unit), all met
+    computed_w_um: dict[str, float] = field(default_factory=dict)  # each gm/ID rule's width before rounding
 
 
 def check_constraints(points: list[Point], limits: Limits, tim: Timing) -> list[tuple[str, str, float, float, str]]:
@@ -661,7 +687,7 @@ def check_constraints(points: list[Point], limits: Limits, tim: Timing) -> list[
     w = max(points, key=lambda p: p.supply_a)
     out.append(("supply current", w.where, w.supply_a, limits.supply_max_a, "A"))
     w = max(points, key=lambda p: p.noise_a)
-    out.append(("noise (stretch)", w.where, w.noise_a, limits.noise_max_a, "A"))
+    out.append(("kT/C noise (stretch)", w.where, w.noise_a, limits.noise_max_a, "A"))
     return out
 
 
@@ -677,10 +703,11 @@ def size(target: Target, kit: Kit, limits: Limits, ch: Choices = CHOICES) -> Des
     tim = timing(target)
     cur = currents(target, ch)
     tried: dict[int, tuple] = {}
+    computed: dict[str, float] = {}
 
     def attempt(side: int) -> tuple:
         if side not in tried:
-            sizes = size_devices(kit, cur, side, ch)
+            sizes = size_devices(kit, cur, side, ch, computed)
             pts = [operating_point(kit, sizes, cur, tim, target, c, t) for c in CORNERS for t in TEMPS_C]
             cons = check_constraints(pts, limits, tim)
             tried[side] = (sizes, pts, cons)
@@ -710,7 +737,7 @@ def size(target: Target, kit: Kit, limits: Limits, ch: Choices = CHOICES) -> Des
         raise HoardError(f"{name}: no sizing meets it; with C_H = {lo} x {lo} um, the smallest hold "
                          f"capacitance that meets droop and noise, it is {_fmt(value, unit)} at {where} "
                          f"against {_fmt(limit, unit)}")
-    return Design(target, sizes, pts, cur, tim, estimates(sizes, pts, cur, tim), cons)
+    return Design(target, sizes, pts, cur, tim, estimates(sizes, pts, cur, tim), cons, dict(computed))
 
 
 def _fmt(v: float, unit: str) -> str:
@@ -746,7 +773,9 @@ def estimates(s: dict, pts: list[Point], cur: Currents, tim: Timing) -> dict[str
                  "droop: gm ig t_hold / C_G, M1's gate current"),
         Estimate("supply", su.supply_a * 1e6, "uA", f"largest of nine, {su.where}", "spec:supply",
                  "supply current: ibias, three bias legs, J, A1, A2 for its share of the period"),
-        Estimate("noise", no.noise_a * 1e9, "nA rms", f"largest of nine, {no.where}", "spec:noise",
-                 "kT/C noise as a held current: gm sqrt(kT / C_G)"),
+        Estimate("noise", ktc_noise_a(nom.gm[1], nom.c_g_f, nom.temp) * 1e9, "nA rms", "typ, 27 C, i_in = 0",
+                 "op:noise_held_na",
+                 "kT/C noise as a held current: gm sqrt(kT / C_G); the sizing holds it at every point "
+                 f"(largest {no.noise_a * 1e9:.3g} nA at {no.where})"),
     ]
     return {x.name: x for x in e}

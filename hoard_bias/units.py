@@ -45,13 +45,3 @@ def fraction(text: str, option: str) -> float:
         raise HoardError(f"{option}: '{text}' is not a finite number")
     return v
 
-
-def eng(v: float, unit: str = "", digits: int = 3) -> str:
-    """1e-05, 'A' -> '10 uA' (for tables and messages)."""
-    if v == 0 or not math.isfinite(v):
-        return f"{v:g} {unit}".strip()
-    for s, f in (("G", 1e9), ("M", 1e6), ("k", 1e3), ("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
-                 ("p", 1e-12), ("f", 1e-15)):
-        if abs(v) >= f * 0.9995:
-            return f"{v / f:.{digits}g} {s}{unit}".strip()
-    return f"{v:.{digits}g} {unit}".strip()

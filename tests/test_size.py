@@ -192,7 +192,7 @@ def test_compare_pair(estimate, figure, missed):
 
 def _est(**kw):
     base = {"settle": ("spec:settling", 217.0), "droop": ("spec:droop", -3.7), "gm": ("op:gm_m1_us", 203.0),
-            "noise": ("spec:noise", 19.1)}
+            "noise": ("spec:noise", 19.1)}     # spec:noise: the row has no bench yet, so no figure
     base.update(kw)
     return {k: {"value": v, "unit": "", "predicts": p} for k, (p, v) in base.items()}
 
@@ -229,15 +229,30 @@ def test_compare_without_estimates_or_report_fails(tmp_path):
     assert size.signoff_figures(rep) == {"settling": 235.56, "droop": 3.177}
 
 
-@pytest.mark.parametrize("text, why", [
-    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2\n", "lacks a figure"),
-    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2 vg=x\n", "not a number"),
-    ("pt slow 27 0 gm_m1_us=1 c_g_ff=2 vg=0.4\n", "is not 'pt typ"),
-    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2 vg=0.4\n", "1 points, expected 9"),
+GOOD_PT = "".join(f"pt slow {t} {i} gm_m1_us=200 c_g_ff=1000 vg=0.4\n" for t in (-40, 27, 85) for i in (-1, 0, 1))
+NZ = "nz typ 27 0 vg_noise_uv=135 held_na=27\n"
+
+
+@pytest.mark.parametrize("text, corner, why", [
+    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2\n" + NZ, "typ", "lacks a figure"),
+    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2 vg=x\n" + NZ, "typ", "not a number"),
+    ("pt slow 27 0 gm_m1_us=1 c_g_ff=2 vg=0.4\n", "typ", "is not 'pt typ"),
+    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2 vg=0.4\n" + NZ, "typ", "1 points, expected 9"),
+    (GOOD_PT.replace("slow", "typ"), "typ", "no noise line"),
+    (GOOD_PT.replace("slow", "typ") + "nz typ 27 0 vg_noise_uv=135\n", "typ", "lacks a figure"),
+    (GOOD_PT.replace("slow", "typ") + "nz typ 27 0 vg_noise_uv=135 held_na=nan\n", "typ", "lacks a figure"),
+    (GOOD_PT + NZ, "slow", "is not 'pt slow"),
 ])
-def test_garbled_operating_point_output_fails(text, why):
+def test_garbled_operating_point_output_fails(text, corner, why):
     with pytest.raises(HoardError, match=why):
-        size.parse_op(text, "typ")
+        size.parse_op(text, corner)
+
+
+def test_operating_point_output_read():
+    pts, noise = size.parse_op(GOOD_PT, "slow")
+    assert len(pts) == 9 and noise is None and pts[4] == (27.0, 0.0, {"gm_m1_us": 200.0, "c_g_ff": 1000.0, "vg": 0.4})
+    pts, noise = size.parse_op(GOOD_PT.replace("slow", "typ") + NZ, "typ")
+    assert noise == {"vg_noise_uv": 135.0, "held_na": 27.0}
 
 
 def test_estimates_against_a_second_simulation(sized, tmp_path):
@@ -251,6 +266,21 @@ def test_estimates_against_a_second_simulation(sized, tmp_path):
     for name, key in (("gm", "gm_m1_us"), ("c_g", "c_g_ff"), ("vg_min", "vg_min"), ("vg_max", "vg_max")):
         ratio, miss = size.compare_pair(est[name]["value"], op[key])
         assert not miss, f"{name}: estimate {est[name]['value']:.4g} against ngspice {op[key]:.4g} ({ratio:.3f})"
+
+
+def test_noise_estimate_against_the_noise_analysis(sized, tmp_path):
+    """A listed miss (signoff/pending estimate:si_cell:noise): the kT/C estimate at typ, 27 C against gm times
+    the rms noise of V(G) from ngspice's .noise of the sampling cell. It stays in, failing being its result
+    while the estimate leaves out the noise of M1's channel, of J and of the bias mirror."""
+    _, out, _ = sized
+    est = json.loads((out / "si_cell.estimates.json").read_text())["estimates"]["noise"]
+    op = size.op_figures(ROOT / "blocks/si_cell/si_cell.spice", tmp_path / "runs", 10e-6, 5e-6, None,
+                         str(ROOT / "signoff/si_cell.limits.toml"))
+    # the second simulation's own hand check: kT/C at about 1 pF is 64 uV; the loop's noise is above it
+    assert 64 < op["vg_noise_uv"] < 400
+    ratio, miss = size.compare_pair(est["value"], op["noise_held_na"])
+    if miss:
+        pytest.xfail(f"listed miss: kT/C {est['value']:.3g} nA against {op['noise_held_na']:.3g} nA ({ratio:.2f})")
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -373,7 +403,7 @@ def test_constraints_and_estimates_take_the_worst_point_in_either_order(order):
     lim = si_cell.Limits(400e-9, 10e-9, 60e-6, 19.5e-9, "x")
     tim = si_cell.Timing(1e-6)
     cons = {c[0]: c for c in si_cell.check_constraints(pts, lim, tim)}
-    assert set(cons) == {"headroom M2", "settling", "droop", "supply current", "noise (stretch)"}
+    assert set(cons) == {"headroom M2", "settling", "droop", "supply current", "kT/C noise (stretch)"}
     assert cons["headroom M2"][1:3] == ("fast, 85 C", -0.015) and si_cell.missed(cons["headroom M2"])
     assert cons["settling"][1:3] == ("fast, 85 C", 230e-9) and not si_cell.missed(cons["settling"])
     assert cons["droop"][1:3] == ("fast, 85 C", 4e-9)

@@ -41,9 +41,12 @@ and its memory's own gm (docs/si_cell/design-notes.md, section 3). Two rows are 
 supply_step, the droop row's +-10 nA with the cell's supply stepped by 10 mV in the middle of a hold.
 Simulator: reltol = 1e-5 ([spice] options of signoff/si_cell.toml).
 
-The cell: blocks/si_cell/si_cell.sch (netlist blocks/si_cell/si_cell.spice), layout
-blocks/si_cell/layout.py, benches blocks/si_cell/benches/. Rows not measured yet are listed in
-signoff/pending.
+The cell: blocks/si_cell/si_cell.sch (netlist blocks/si_cell/si_cell.spice), as
+\`hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%\` makes them from the template
+blocks/si_cell/template/si_cell.sch (signoff's [[rebuilt]] holds them equal; the rules and what they
+changed from the hand-sized cell: docs/si_cell/design-notes.md, section 10; the tool's estimates against
+these figures: docs/si_cell/estimates.md); layout blocks/si_cell/layout.py, which reads the sizes from the
+netlist; benches blocks/si_cell/benches/. Rows not measured yet are listed in signoff/pending.
 
 Layout: the memory gate G floats through every hold, so the layout keeps other nets off it. Its devices
 stand together at one end of the NMOS row, away from the transmission gates; its Metal2 tracks have vss

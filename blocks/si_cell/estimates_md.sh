@@ -25,11 +25,16 @@ ngspice figure it predicts ("hoard-bias: architecture", section 3):
   netlist, three corners at -40, 27 and 85 C), the worst of the row's figures: the largest for settling,
   supply and noise, the largest in size, with its sign, for droop (whose estimate is signed: a gate current
   that lowers V(G) lowers the held current);
-- op:NAME: ngspice operating points of the sized netlist build/si_cell.spice (the schematic, no layout),
-  made by the comparison itself on $today: the memory gm and the gate capacitance in hold at typ, 27 C and
-  i_in = 0, and V(G)'s least and greatest over the nine points and the inputs -10, 0, +10 uA.
+- op:NAME: ngspice runs of the sized netlist build/si_cell.spice (the schematic, no layout), made by the
+  comparison itself on $today: operating points for the memory gm and the gate capacitance in hold at typ,
+  27 C and i_in = 0, and for V(G)'s least and greatest over the nine points and the inputs -10, 0, +10 uA;
+  a .noise analysis of the sampling cell at typ, 27 C, i_in = 0 for the noise of the held current (M1's gm
+  times the rms noise of V(G) from 1 kHz to 100 GHz, which S1 samples as it opens; the noise row itself has
+  no bench yet).
 
-Every miss is a row \`si_cell:estimate:NAME\` in signoff/pending, with its figures.
+Every miss is a row \`estimate:si_cell:NAME\` in signoff/pending, with its figures. The droop estimate counts
+M1's gate current only; its pair is held at the row's worst, and design notes section 10 sets the bench's
+droop beside the estimate point by point, where they part when hot.
 
 $out
 TXT

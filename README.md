@@ -19,8 +19,8 @@ run that made it.
 - `signoff`, the project's sign-off command. Only its last line `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that what is listed in `signoff/pending` is still open. Both exit 0, so the exit
   code does not tell them apart (see "On a fresh machine" for how a script reads the verdict).
-- Python 3.11 or newer and make; the Python package matplotlib (for the gm/ID plots), which the set-up
-  installs with this package
+- Python 3.11 or newer and make; the Python packages matplotlib (for the gm/ID plots) and PyYAML (for the
+  CACE datasheet), which the set-up installs with this package
 
 ## On a fresh machine
 
@@ -49,8 +49,8 @@ Set-up and tests:
 `.ci/setup` checks the tools above, installs Debian's package for any that is missing (all but
 `signoff`, which has none), checks the kit and installs this package with its test extra
 (`python3 -m pip install -e '.[test]'`); it stops with one line naming anything missing. `.ci/run`
-does the same set-up, then runs the test command `make test` (pytest, the CI gm/ID tables, every block's
-views, every block's sign-off) and prints `signoff/pending`.
+does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
+views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
 CI time on two cores: 44 min 40 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
 commit ca6d582, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN, 238 pytest cases passed in 40 s; of the
@@ -65,7 +65,11 @@ The limit is 60 minutes on a 2-core machine.
 ## si_cell
 
 The second-generation switched-current memory cell (regulated cascode, dummy switch, Miller amplifier,
-1 pF MIM hold capacitance), sized by hand for now: docs/si_cell/design-notes.md.
+MIM hold capacitance of about 0.9 pF), sized by `hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%`
+from the template schematic blocks/si_cell/template/si_cell.sch: the committed schematic and netlist are the
+tool's, and signoff's [[rebuilt]] holds them equal to a fresh run. The hand calculation it repeats, its rules
+and what it changed from the hand-sized cell: docs/si_cell/design-notes.md (section 10); its estimates against
+ngspice: docs/si_cell/estimates.md.
 
 Ports, in order: `in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab`. phi1/phi1b drive the
 input switch and phi2/phi2b the output switch; S1 and its dummy run on the advanced pair phi1a/phi1ab,
@@ -77,9 +81,11 @@ the cell to them (design notes, section 9).
 
 | make target | what it builds |
 |---|---|
-| `make netlist` | blocks/si_cell/si_cell.spice from the xschem schematic (committed; signoff's [[rebuilt]] holds it equal to a fresh one) |
+| `make build/si_cell.spice` | `hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%`: build/si_cell.sch (sized schematic), build/si_cell.spice (its xschem netlist), build/si_cell.yaml (CACE datasheet), build/si_cell.estimates.json |
+| `make netlist` | copies the sized schematic and netlist to blocks/si_cell/ (committed; signoff's [[rebuilt]] holds both equal to fresh ones) |
+| `make estimates` | docs/si_cell/estimates.md: each hand estimate against its ngspice figure (`hoard-bias size si-cell --compare`), after a sign-off run |
 | `make build/gds/si_cell.gds` | the layout, from blocks/si_cell/layout.py (klayout.db, the kit's PCells) |
-| `make signoff-si_cell` | both, then `signoff run signoff/si_cell.toml` |
+| `make signoff-si_cell` | the sizing and the layout, then `signoff run signoff/si_cell.toml` |
 | `make prelayout` | the benches on the schematic, for the design and for each layout fault drawn into the schematic: docs/si_cell/prelayout.md |
 | `make mc` | the offset bench with 300 fixed-seed mismatch samples at every point, extracted netlist: docs/si_cell/mc.md (outside CI) |
 | `make datasheet` | docs/si_cell/datasheet.md from the last sign-off run |
@@ -89,10 +95,13 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
 
 ## Repository
 
-    blocks/      one folder per block: si_cell/ holds its schematic, symbol, sized netlist, layout.py,
-                 benches/ (the sign-off decks), probes/ and the report scripts; ref/ and the CACE
-                 testbenches (cace/) are not built yet (signoff/pending)
-    hoard_bias/  the tool (Python; matplotlib for the plots): one module per command (gmid.py), the
+    blocks/      one folder per block: si_cell/ holds its template schematic (template/), the sized
+                 schematic and netlist that `hoard-bias size` makes, the symbol, layout.py (sizes read
+                 from the netlist), benches/ (the sign-off decks), probes/ and the report scripts; ref/
+                 and the CACE testbenches (cace/) are not built yet (signoff/pending)
+    hoard_bias/  the tool (Python; matplotlib for the plots, PyYAML for the CACE datasheet): one module per
+                 command (gmid.py, size.py with the cell's hand calculation in si_cell.py), xschem as
+                 netlister (xschem.py), numbers with SI suffixes (units.py), the
                  ngspice runner (ngspice.py), the corners (corners.py), the table lookup (lookup.py),
                  output files written all or none (files.py), signals (signals.py), the benches' post
                  scripts (measure.py: best line of the transfer, settling search), reports and the gmid
@@ -116,7 +125,7 @@ ngspice runs going.
 | command | does | status |
 |---|---|---|
 | `hoard-bias gmid` | batch ngspice sweeps of the kit's devices into gm/ID tables per corner and temperature | built |
-| `hoard-bias size` | sizes a block (si-cell, ref) from the tables: sized schematic, netlist, datasheet, hand estimates | not built yet (says so, exits 3) |
+| `hoard-bias size` | sizes a block (si-cell, ref) from the tables: sized schematic, netlist, datasheet, hand estimates | built for si-cell; `size ref` not built yet (says so, exits 3) |
 | `hoard-bias trim` | solves the reference's 5-bit trim code at a corner and temperature from one run at the mid code and checks it with a second run | not built yet (says so, exits 3) |
 | `hoard-bias rsd` | runs the RSD converter study with the simulated cell's errors: missing codes, DNL, INL | not built yet (says so, exits 3) |
 | `hoard-bias check` | runs a block's benches and holds each estimate against the figure it predicts | not built yet (says so, exits 3) |
@@ -184,5 +193,34 @@ point, 1.6 times fewer seconds per point than one ngspice process per length and
 | make target | what it runs |
 |---|---|
 | `make gmid` | the full grid, both devices, three corners, -40, 27 and 85 C |
-| `make gmid-ci` | the ci grid at 27 C (part of `make test`; 6.1 s wall on two cores, `taskset -c 0,1 make gmid-ci` at b0d9a84, against a budget of 5 minutes) |
+| `make gmid-ci` | the ci grid at 27 C (6.1 s wall on two cores, `taskset -c 0,1 make gmid-ci` at b0d9a84); not enough for `size`, which needs the full grid at three temperatures. `make test` now runs `make gmid` (the full grid: 18.4 s wall on two cores in the benchmark above), against a budget of 5 minutes |
 | `make perf-gmid` | the benchmark, docs/perf/gmid.md (`JOBS=2` sets -j; pin cores with taskset) |
+
+### hoard-bias size
+
+    hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% [--out build] [--gmid build/gmid]
+                            [--template blocks/si_cell/template/si_cell.sch] [--limits signoff/si_cell.limits.toml]
+    hoard-bias size si-cell --compare [--out build] [--report build/signoff/si_cell/report.json]
+
+Numbers take the suffixes f p n u m k M meg G (m is milli, M mega); `--settle` a share (0.1% or 0.001). The
+command reads the gm/ID tables of `--gmid`; when they are missing, or not the full grid at -40, 27 and 85 C
+for both devices at typ, slow and fast, it runs `hoard-bias gmid` there first and says so on stderr. It sizes
+every device of the template schematic by gm/ID (hoard_bias/si_cell.py: a gm/ID and a length for each role,
+W from the table's current density at typ and 27 C, rounded to the drawn widths 0.5, 1, 1.5, 2, 3, 4, 6, 8,
+12, 16, 24 and 32 um; the switches and the Miller amplifier by fixed rules; the hold capacitance as the
+smallest square that meets droop and kT/C noise at every point), checks the constraints with the tables at
+the three corners, -40, 27 and 85 C and the memory currents J - R, J, J + R (headroom of each device that must
+stay saturated, A1 included; settling; droop from gate current; supply current; noise), and writes, all or
+none: OUT/si_cell.sch (opens in xschem with the kit's xschemrc), OUT/si_cell.spice (netlisted by xschem as
+design review DR7 says), OUT/si_cell.yaml (a CACE 2.x datasheet, format 5.2, every limit read from the limits
+file) and OUT/si_cell.estimates.json. It prints the constraints at their worst points and the hand estimates:
+memory gm, gate capacitance, V(G) range, settling time, droop, supply current and kT/C noise. Bad input (a
+range of 0 or below, a number it can't read such as `10q`, a clock at which no sizing settles, a missing or
+garbled template or limits file) stops it with one line and exit 1 before anything is written; a constraint
+that no sizing meets is named in that line.
+
+`--compare` holds each estimate within 15 % of the ngspice figure it predicts: the sign-off run's figure
+(report.json) for settling, droop, supply current and noise, and operating points of OUT/si_cell.spice that it
+runs itself for gm, gate capacitance and V(G)'s range. It prints a Markdown table with each ratio, marks each
+miss (a missing figure is a miss) and exits 1 when any estimate misses; each miss is a row
+`estimate:si_cell:NAME` in signoff/pending. Tests: tests/test_size.py.

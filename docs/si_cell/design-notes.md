@@ -19,7 +19,9 @@ T_S much shorter than the discharge time constant C_in/G_in of the gate); 'hoard
 
 ## 0. Sizes used
 
-The cell as it is now (blocks/si_cell/si_cell.spice); the rows marked * changed in section 9's repairs.
+The cell as it is now (blocks/si_cell/si_cell.spice, made by `hoard-bias size si-cell`, section 10); the rows
+marked * changed in section 9's repairs, the row marked ** in section 10 (the tool's sizing: every other size
+is the same as the hand design's).
 Sections 1-8 used the netlist of md5 7883a2b4b63c2a39443f9e93f409b87f (its first runs a copy that
 differed only in its header comment and gave the same figures). W/L in um; m = multiplier.
 
@@ -35,7 +37,7 @@ differed only in its header comment and gave the same figures). W/L in um; m = m
 | XMA, XMAL | A1: common source (gate D) and PMOS load (gate vbp) | 2/1, 1/2 |
 | XS1, XS1D * | S1 (phi1a, was phi1) and its dummy (phi1ab, was phi1b; D = S = G) | 1/0.13, 0.5/0.13 |
 | XSINN/XSINP, XSOUTN/XSOUTP | S_in (phi1), S_out (phi2) transmission gates | 2/0.13 N, 4/0.13 P |
-| XCH | hold capacitance C_H, cap_cmim on G | 26 x 26 |
+| XCH ** | hold capacitance C_H, cap_cmim on G (26 x 26 in sections 1-9) | 24 x 24 |
 | XMM1, XMML | A2: copy of M1 (source now on vss), PMOS diode load | 1/1, 0.5/2 |
 | XMMT, XMMC * | A2's enable, both on phimb (active low): PMOS switch feeding the load from vdd (new), NMOS clamp of m to vss in hold (was a PMOS clamp to vdd on phim; XMMS, the old tail switch on phim, is gone) | 1/0.13, 0.5/0.13 |
 | XCM | Miller capacitance C_M, cap_cmim G to m | 8 x 8 |
@@ -613,3 +615,126 @@ current within 0.3 ns.
 - Gain error: -0.08 to -0.27 % (was -0.19 to -0.72 %). Supply: 39.2-40.4 uA (was 36.4-39.3 uA).
 - Area 1385 um2 (was 1048 um2), against the 1500 um2 stretch row: the bias cascodes, A2's switch and the
   NMOS fingers folded to 4 um.
+
+## 10. Sizing by the tool: `hoard-bias size si-cell`
+
+Sections 1-9 sized the cell by hand. The cell signed off now is the one that
+`hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%` makes from the template schematic
+blocks/si_cell/template/si_cell.sch (the schematic of section 9 with a name such as W_M1, L_M1, M_M1 in
+place of each size) and the gm/ID tables of `make gmid` (the full grid at -40, 27 and 85 C). The hand
+calculation of sections 1-6 is hoard_bias/si_cell.py, one function per equation, with the tables in place of
+the hand's device model (n, mu C_ox, V_T). It writes the sized schematic and its netlist, which are committed
+(blocks/si_cell/si_cell.sch, si_cell.spice) and which signoff's [[rebuilt]] holds equal to a fresh run in
+every CI run.
+
+### 10.1 The rules
+
+Currents: J = 2 R and ibias = R / 2 (20 and 5 uA for R = 10 uA); M1 then carries R to 3 R. Each device that
+carries a bias current gets a gm/ID and a length for its role (class Choices), and its width is the current
+over the table's current density id/W at that gm/ID, typ and 27 C, rounded to the nearest drawn width on a
+log scale (0.5, 1, 1.5, 2, 3, 4, 6, 8, 12, 16, 24, 32 um per finger). The two diodes that bias cascodes are
+sized from the voltage they must make instead. Widths are per finger; run: the command above at 747397d (the
+sizes are the same with this section's later edits of hoard_bias/).
+
+| device | role | rule (choice and why) | computed W | drawn W/L (m) | hand (section 0) |
+|---|---|---|---|---|---|
+| XMPB, XMP1, XMPN, XMAL | PMOS mirror on vbp | gm/ID 10, L 2: moderate inversion, a V_dsat of about 0.18 V that XMP1 can afford under XMP2; XMP1 = J / ibias = 4 units; XMPN 3/4 of a unit (vcn leg, 3.75 uA), XMAL 1/8 (A1's bias, 0.625 uA) | 7.52 (XMPB) | 8/2, 8/2 (4), 6/2, 1/2 | same |
+| XMP2 | J's cascode | XMP1's units at L 1 | - | 8/1 (4) | same |
+| XMPC | vbpc diode | V_SG(XMPC) = V_SG(XMP2) + V_dsat(XMP1) + 60 mV at typ, 27 C, so XMP1 keeps 60 mV over V_dsat (the hand design had 59-66 mV by run op, section 1) | 1.17 | 1/1.5 | same |
+| XMB0, XMB1, XMB2 | NMOS mirror on ibias | gm/ID 6, L 4: strong inversion, for the mirror ratio | 1.05 | 1/4 | same |
+| XMB0C, XMB1C | wide-swing cascodes | gm/ID 20, L 1: weak inversion, the smallest V_GS | 7.03 | 8/1 | same |
+| XMBN | vcn diode | vcn = V_GS(XMB1C) + V_dsat(XMB1) + 60 mV at typ, 27 C | 0.405 | 0.5/4 | same |
+| XM1, XMD | memory and its dummy | gm/ID 10 at J, L 1 (the plan's 4/1 probe geometry, section 1), two halves for the common-centroid row | 1.9 (a half) | 2/1 (2) | same |
+| XM2 | cascode | gm/ID 20 at J - R, L 0.5: the smallest V_dsat where V(X) - V(D) is least | 8.14 | 8/0.5 | same |
+| XMA | A1's input | gm/ID 24 at A1's current, L 1: weak inversion, V(D) as low as M2 allows | 1.83 | 2/1 | same |
+| XS1, XS1D | gate switch and dummy | 1 um at the kit's minimum L; the dummy half of it | - | 1/0.13, 0.5/0.13 | same |
+| XSINN/P, XSOUTN/P | transmission gates | 2 um NMOS, the PMOS twice as wide, minimum L | - | 2/0.13, 4/0.13 | same |
+| XMMT, XMMC | A2's enable and m's clamp | 1 um and 0.5 um at minimum L | - | 1/0.13, 0.5/0.13 | same |
+| XMM1, XMML | A2 | XMM1 a quarter of M1; XMML at gm/ID = 10 / 4 (a gain near 4), L 2 | 1.0, 0.492 | 1/1, 0.5/2 | same |
+| XCM | Miller capacitance | a tenth of C_H's area | - | 8 x 8 | same |
+| XCH | hold capacitance | the smallest square (whole um) at which droop and kT/C noise are met at all nine points | - | **24 x 24** | 26 x 26 |
+
+Every size but C_H is the hand design's. C_H is set by the kT/C noise of the stretch noise row at fast,
+-40 C, J + R: gm sqrt(kT / C_G) = 19.13 nA against 19.5 nA with 24 x 24 um (C_G = 1005 fF at typ, 27 C by the
+estimate); 23 x 23 um would miss it. Droop alone would allow a smaller C_H (3.7 nA at fast, 85 C with 24 x 24).
+The hand design's 26 x 26 um came from the architecture's probe ("a cap_cmim of about 1 pF"), not from a
+constraint; the tool's design is the one signed off.
+
+### 10.2 The constraints at their worst points
+
+Checked with the tables at typ, slow and fast, -40, 27 and 85 C, and M1 at J - R, J and J + R (printed by the
+command; run at 747397d). A device that must stay saturated may sit up to 10 mV under PSP's V_dsat (the middle
+of a smooth knee); M1 itself may leave saturation, since the regulated cascode holds V(D) (section 1), and its
+gm is then taken where it is.
+
+| constraint | worst at | value | limit |
+|---|---|---|---|
+| headroom M2 (V(X) - V(D) - V_dsat at J - R) | typ, -40 C | -1.6 mV | >= -10 mV |
+| headroom XMAL (A1's load) | slow, -40 C | 245 mV | >= -10 mV |
+| headroom XMA (A1's input) | fast, 85 C | 235 mV | >= -10 mV |
+| headroom XMP1 (J) | slow, -40 C | 85 mV | >= -10 mV |
+| headroom XMP2 (J's cascode) | slow, 85 C | 219 mV | >= -10 mV |
+| headroom XMB1 (mirror) | slow, -40 C | -4.3 mV | >= -10 mV |
+| headroom XMB1C (mirror cascode) | slow, 85 C | 146 mV | >= -10 mV |
+| headroom XMB2 (vbpc leg) | slow, 85 C | 9.0 mV | >= -10 mV |
+| headroom XMPN (vcn leg) | slow, 85 C | 305 mV | >= -10 mV |
+| settling | slow, 85 C | 216.9 ns | <= 400 ns |
+| droop (M1's gate current) | fast, 85 C | 3.7 nA | <= 10 nA |
+| supply current | fast, -40 C | 40.4 uA | <= 60 uA |
+| kT/C noise (stretch row) | fast, -40 C | 19.13 nA | <= 19.5 nA |
+
+The tables are of one 5 um finger. The narrow devices (XMBN 0.5 um, XMMC 0.5 um) are off the tables' width,
+and the rounding of XMBN from 0.405 to 0.5 um lowers vcn: the tables give XMB1 -4 to +35 mV over V_dsat,
+less than the 60 mV designed in; run op of section 9 (the same sizes) gave 35-57 mV.
+
+### 10.3 Estimates against ngspice
+
+docs/si_cell/estimates.md (`make estimates`): gm, C_G, V(G)'s range, settling and supply current are within
+5 % of their ngspice figures; the kT/C noise is 0.46 of ngspice's (a miss, signoff/pending):
+
+- **noise.** A .noise analysis of the sampling cell at typ, 27 C gives 135-145 uV rms on G (1 kHz-100 GHz;
+  132 uV below 100 MHz), 2.1-2.2 times sqrt(kT / C_G) = 64 uV, so 28.2 nA of held current against 13.0 nA.
+  Besides C_G's kT/C the loop samples the channel noise of M1 and the noise of J, whose source XMP1 copies
+  the bias mirror's noise four times (hand reading; the run gives the total only, its split by device was
+  not read). So the held noise is over the stretch row's 19.5 nA. If all of it fell as 1 / C_G, about 2.1
+  times C_G would meet the row; the part from the bias mirror is band-limited at vbp and need not fall so,
+  and no run has tried a larger C_H. The noise row has no bench yet (signoff/pending); C_H's rule uses kT/C,
+  which gives the least C_H that could meet the row, not one that does.
+- **droop.** The estimate counts M1's gate current only. Its worst, -3.7 nA at fast, 85 C, is within 15 % of
+  the row's worst, -3.27 nA at fast, 27 C (sign-off run at 747397d), but point by point the bench's droop
+  follows the estimate only where it is cold. Bench at +10 uA input (M1 at 30 uA, the estimate's case) against
+  the estimate, nA:
+
+  | point | bench, +10 uA | estimate | bench, -10 uA |
+  |---|---|---|---|
+  | typ -40 / 27 / 85 C | -0.89 / -0.74 / +0.52 | -0.65 / -0.77 / -0.98 | +0.47 / +1.38 / +2.49 |
+  | slow -40 / 27 / 85 C | -0.15 / +0.19 / +1.25 | -0.23 / -0.26 / -0.29 | +0.54 / +1.58 / +3.03 |
+  | fast -40 / 27 / 85 C | -2.71 / -3.27 / -2.17 | -1.78 / -2.39 / -3.71 | +0.43 / +1.46 / +2.47 |
+
+  A second, positive droop grows with temperature and is largest at -10 uA, where the held cell holds
+  10 uA and its X is pulled up to the next cell's V(G) at 30 uA: a current into G that the estimate does not
+  hold. Its path was not found by a run; the row keeps 6.7 nA of margin.
+
+### 10.4 What the tool's design changed
+
+Sign-off of the hand-sized cell (C_H 26 x 26) at 0d1fa07 against the tool's (C_H 24 x 24) at 747397d, both
+`signoff run signoff/si_cell.toml` on the extracted netlist, nine points:
+
+| row | hand-sized (0d1fa07) | tool's (747397d) |
+|---|---|---|
+| nonlinearity | 0.182 % | 0.179 % |
+| gain | -0.268 % | -0.273 % |
+| offset | -15.5 nA | -17.9 nA |
+| offset_mc (mean - 3 sigma) | -23.2 nA | -26.7 nA |
+| settling | 235.6 ns | 228.2 ns |
+| droop | +3.18 nA | -3.27 nA |
+| supply | 40.42 uA | 40.42 uA |
+| offset_skew | -22.9 nA | -27.5 nA |
+| supply_step | -3.53 nA | -3.85 nA |
+| area | 1385 um2 | 1283 um2 |
+| fault dummy_open | caught at 1 point, -220.4 nA | caught at 3 points, -251.9 nA |
+| fault m1_short_l | 0.035 % (not caught) | 0.039 % (not caught) |
+| fault a1_to_gate | caught | caught, -102 % at worst |
+
+The smaller C_G (about 12 % less) raises the injection residue and the droop a little and settles sooner,
+as sections 3-5 expect. docs/si_cell/prelayout.md is the schematic run of the tool's design.
