@@ -100,7 +100,7 @@ def run(args: argparse.Namespace, argv_text: str) -> int:
     kit = si_cell.Kit.load(args.gmid, ngspice.kit_dir() / "libs.tech" / "ngspice" / "models")
     design = si_cell.size(target, kit, limits)
     sch = render_schematic(template, design, args.template)
-    spice = netlist_text(sch, design)
+    spice = netlist_text(sch, design, args.template)
     yaml_text = datasheet_yaml(design, args.limits, spice)
     est = estimates_json(design, kit, args)
     files.write_all({
@@ -210,12 +210,12 @@ def netlist_header(design: si_cell.Design, template_name: str) -> str:
     )
 
 
-def netlist_text(sch: str, design: si_cell.Design) -> str:
+def netlist_text(sch: str, design: si_cell.Design, template_name: str) -> str:
     with tempfile.TemporaryDirectory(prefix="hoard-size-") as tmp:
         p = Path(tmp) / f"{CELL}.sch"
         p.write_text(sch)
         body = xschem.netlist(p, CELL)
-    return netlist_header(design, TEMPLATE) + body
+    return netlist_header(design, template_name) + body
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -374,6 +374,11 @@ def print_table(design: si_cell.Design) -> None:
     print("constraint                         worst at          value        limit")
     for n, w, v, lim, u in design.constraints:
         print(f"{n:34s} {w:17s} {si_cell._fmt(v, u):>12s} {('>= ' if n.startswith('headroom') else '<= ') + si_cell._fmt(lim, u):>12s}")
+    key = "M1 (may be linear)"
+    lo = min(design.points, key=lambda p: p.margins[key])
+    hi = max(design.points, key=lambda p: p.margins[key])
+    print(f"M1 at J + R, V(D) - V_dsat (not a constraint: the regulated cascode holds V(D) when M1 is linear): "
+          f"{lo.margins[key] * 1e3:.0f} mV at {lo.where} to {hi.margins[key] * 1e3:.0f} mV at {hi.where}")
     print()
     print("hand estimate   value            where                              predicts")
     for e in design.estimates.values():

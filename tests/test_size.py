@@ -150,8 +150,7 @@ def test_a_template_with_a_name_the_sizing_does_not_make_fails(sized, tmp_path):
     # the template is checked when it is filled in, after sizing: the session's tables serve
     r = run(*COMMAND, "--template", str(tmp_path / "si_cell.sch"), "--out", str(out), "--gmid", str(sized[2]))
     assert r.returncode == 1
-    assert r.stderr.splitlines()[-1] in (
-        "hoard-bias size: template names W_NOSUCH, but the sizing makes no device NOSUCH",)
+    assert r.stderr.splitlines() == ["hoard-bias size: template names W_NOSUCH, but the sizing makes no device NOSUCH"]
     assert {n: (out / n).read_text() for n in OUTPUTS} == before
 
 

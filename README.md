@@ -24,7 +24,8 @@ run that made it.
 
 ## On a fresh machine
 
-Set-up and main job (builds si_cell's netlist and layout and runs its sign-off):
+Set-up and main job (sizes si_cell with `hoard-bias size`, which first makes the gm/ID tables it needs, builds
+its layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
 
