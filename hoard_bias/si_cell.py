@@ -568,8 +568,7 @@ def operating_point(kit: Kit, s: dict, cur: Currents, tim: Timing, target: Targe
             p.vm, p.a2_gain, p.i_a2 = vm, gain, i_a2
         settle.append(settle_time_s(p.c_g_f, c_m, gmi, gain, vm, target, tim))
         noise.append(ktc_noise_a(gmi, p.c_g_f, temp))
-        ig = q_at(kit, n, corner, temp, "ig_per_area", i, s["M1"], p.vd) * s["M1"].area_um2
-        droop.append(droop_a(gmi, ig, p.c_g_f, tim.hold_s))
+        droop.append(droop_a(gmi, gate_leak_a(kit, s, corner, temp, i, vgi, p.vd), p.c_g_f, tim.hold_s))
     p.settle_s = max(settle)
     p.noise_a = max(noise)
     p.droop_a = max(droop, key=abs)
@@ -629,8 +628,24 @@ def settle_time_s(c_g_f: float, c_m_f: float, gm_s: float, a2_gain: float, vm_v:
     return max(t_step, t_kick)
 
 
+def gate_leak_a(kit: Kit, s: dict, corner: str, temp: float, i_m1: float, vg: float, vd: float) -> float:
+    """The net gate current drawn from the held G (design notes, sections 4 and 10.3), from the tables'
+    gate current per gate area: M1 at its current and V(D); A2's input XMM1 with V_GS = V(G) and V_DS = 0
+    (its drain m is clamped to vss in the hold); less what S1's dummy returns, its gate at VDD over a
+    channel at V(G) (V_GS = VDD - V(G), V_DS = 0, V_SB = V(G)). S1 itself, off, is left out (under 1 pA
+    at fast, 85 C by the probe blocks/si_cell/probes/droop_window.sh)."""
+    tn = kit.t(NMOS, corner)
+    ig_m1 = q_at(kit, NMOS, corner, temp, "ig_per_area", i_m1, s["M1"], vd) * s["M1"].area_um2
+
+    def ig_on(mos: Mos, vgs: float, vsb: float) -> float:
+        return tn.value("ig_per_area", temp=temp, l_um=mos.l_um, vsb=_clip(vsb, tn, "vsb_v"),
+                        vds=_clip(0.0, tn, "vds_v"), vgs=_clip(vgs, tn, "vgs_v")) * mos.area_um2
+
+    return ig_m1 + ig_on(s["MM1"], vg, 0.0) - ig_on(s["S1D"], VDD_V - vg, vg)
+
+
 def droop_a(gm_s: float, ig_a: float, c_g_f: float, hold_s: float) -> float:
-    """Design notes, section 4: M1's gate current ig (into the gate) lowers V(G) by ig t / C_G in the hold,
+    """Design notes, section 4: the gate current ig drawn from G lowers V(G) by ig t / C_G in the hold,
     so the held current falls by gm ig t / C_G (negative, in the droop bench's sign)."""
     return -gm_s * ig_a * hold_s / c_g_f
 
@@ -770,7 +785,7 @@ def estimates(s: dict, pts: list[Point], cur: Currents, tim: Timing) -> dict[str
         Estimate("settle", st.settle_s * 1e9, "ns", f"worst of nine, {st.where}", "spec:settling",
                  "settling time: the later of the input step with A2 on and A2's turn-off kick"),
         Estimate("droop", dr.droop_a * 1e9, "nA", f"largest of nine, {dr.where}", "spec:droop",
-                 "droop: gm ig t_hold / C_G, M1's gate current"),
+                 "droop: gm ig t_hold / C_G, ig of M1 and XMM1 less S1D's"),
         Estimate("supply", su.supply_a * 1e6, "uA", f"largest of nine, {su.where}", "spec:supply",
                  "supply current: ibias, three bias legs, J, A1, A2 for its share of the period"),
         Estimate("noise", ktc_noise_a(nom.gm[1], nom.c_g_f, nom.temp) * 1e9, "nA rms", "typ, 27 C, i_in = 0",

@@ -306,6 +306,27 @@ def test_droop_sign_and_size_by_hand():
     assert si_cell.droop_a(178e-6, -36.9e-12, 1051e-15, 500e-9) > 0
 
 
+def test_gate_leak_against_the_probe(sized):
+    """The gate current drawn from G in the hold, from the tables, at fast, 85 C, M1 at 30 uA, against the
+    second simulation blocks/si_cell/probes/droop_window.sh (schematic, 2.90 us, +10 uA input): M1 37.9 pA,
+    XMM1 20.4 pA, S1D -3.6 pA, net 54.7 pA at V(G) = 0.437 V, V(D) = 0.160 V. The tables give 0.84 of it
+    (design notes, section 10.3); a factor of 2 or a part left out is caught. S1's dummy returns current, so
+    the net is less than what M1 and XMM1 draw."""
+    from hoard_bias import ngspice
+    os.environ["PDK"] = "ihp-sg13g2"
+    kit = si_cell.Kit.load(sized[2], ngspice.kit_dir() / "libs.tech" / "ngspice" / "models")
+    s = si_cell.size(si_cell.Target(10e-6, 1e6, 1e-3), kit, si_cell.Limits.read(ROOT / "signoff/si_cell.limits.toml")).sizes
+    net = si_cell.gate_leak_a(kit, s, "fast", 85.0, 30e-6, 0.437, 0.160)
+    assert 0.75 * 54.7e-12 < net < 1.15 * 54.7e-12
+    tn = kit.t(si_cell.NMOS, "fast")
+    m1 = si_cell.q_at(kit, si_cell.NMOS, "fast", 85.0, "ig_per_area", 30e-6, s["M1"], 0.160) * s["M1"].area_um2
+    mm1 = tn.value("ig_per_area", temp=85.0, l_um=1.0, vsb=0.0, vds=0.0, vgs=0.437) * s["MM1"].area_um2
+    assert 15e-12 < mm1 < 25e-12          # XMM1 with its drain clamped to vss, not at VDD
+    assert 0 < m1 + mm1 - net < 10e-12    # S1D's share, returned to G
+    # the hotter, the more: fast, 27 C has about a third of it (probe: 19.1 + 11.6 - 2.9 = 27.9 pA)
+    assert si_cell.gate_leak_a(kit, s, "fast", 27.0, 30e-6, 0.437, 0.160) < 0.7 * net
+
+
 def test_settle_time_by_hand():
     """tau = 1 pF / 100 uS = 10 ns. Step: 1 ns + tau_A2 ln(20 uA / 10 nA), tau_A2 = (1 pF + 2 x 0.1 pF) / 100 uS
     = 12 ns: 92.2 ns. Kick: 100 uS x 0.1 pF x 0.3 V / 1 pF = 3 uA; 160 ns + 10 ns ln(300) = 217.0 ns. The later."""
