@@ -15,10 +15,11 @@ si_cell: build/si_cell.spice build/gds/si_cell.gds
 # estimates, from the template schematic and the gm/ID tables (the command runs `hoard-bias gmid` first when the
 # full tables at -40, 27 and 85 C are missing). xschem netlists the sized schematic as design review DR7 says
 # (top cell as .subckt, private HOME, clean log, no sch_path line: hoard_bias/xschem.py), so the same bytes
-# come from any folder and from an empty HOME. The command writes all four files or none.
+# come from any folder and from an empty HOME. The command writes all four files or none. The four are made
+# again when the tables change (build/gmid/*.csv, once they exist).
 SIZE_SI_CELL := python3 -m hoard_bias size si-cell --range 10u --clock 1M --settle 0.1%
 SIZE_OUT := build/si_cell.sch build/si_cell.spice build/si_cell.yaml build/si_cell.estimates.json
-$(SIZE_OUT) &: blocks/si_cell/template/si_cell.sch signoff/si_cell.limits.toml $(wildcard hoard_bias/*.py)
+$(SIZE_OUT) &: blocks/si_cell/template/si_cell.sch signoff/si_cell.limits.toml $(wildcard hoard_bias/*.py) $(wildcard build/gmid/*.csv)
 	$(SIZE_SI_CELL) --out build
 # The committed schematic and netlist are what the tool makes: `make netlist` renews them; signoff's [[rebuilt]]
 # holds them equal to build/si_cell.sch and build/si_cell.spice, which every CI run rebuilds. No file rule

@@ -34,8 +34,8 @@ ngspice figure it predicts ("hoard-bias: architecture", section 3):
   no bench yet).
 
 Every miss is a row \`estimate:si_cell:NAME\` in signoff/pending, with its figures. The droop estimate counts
-M1's gate current only; its pair is held at the row's worst, and design notes section 10 sets the bench's
-droop beside the estimate point by point, where they part when hot.
+the gate currents on G in the hold (M1's and XMM1's, less what S1's dummy returns); its pair is held at the
+row's worst, and design notes section 10.3 sets the bench's droop beside the estimate point by point.
 
 $out
 TXT

@@ -6,7 +6,7 @@ in the documents it points to, each naming its own run.
 
 | ID | finding | covered by | status |
 |---|---|---|---|
-| DR1 | gate leakage breaks the droop row | a cap_cmim hold capacitance on G (XCH, 24 x 24 um, about 0.9 pF, as `hoard-bias size` makes it; 26 x 26 um in the hand-sized cell) and a memory of small gate area (4/1 um); the droop bench (blocks/si_cell/benches/droop.sp) at -10, 0 and +10 uA at all nine points: on the schematic (`make prelayout`, docs/si_cell/prelayout.md) and on the extracted netlist (`signoff run signoff/si_cell.toml`, docs/si_cell/datasheet.md); the hand calculation in docs/si_cell/design-notes.md. Tables part: the gate current per gate area is a column of every gm/ID table (ig_per_area, `hoard-bias gmid`, README); from `make gmid` at b0d9a84, sg13_lv_nmos at fast, 85 C, L = 1 um, VGS = 0.45 V, VDS 0.2-0.5 V: 8.0-9.4 pA/um2, which over M1's 4 um2 is 32-38 pA, beside the 41 pA that the design notes (section 4) read from M1 in the held cell (W = 2 um, m = 2, so more gate edge per area); at VGS = 0.8 V, VDS = 0.3 V it is 130 pA/um2 (fast, 85 C) and 23 pA/um2 (typ, 27 C); sizing part: `hoard-bias size si-cell` holds droop from M1's gate current (gm ig t_hold / C_G, ig from the tables) as a constraint at every point and prints it as an estimate (hoard_bias/si_cell.py, design notes section 10; tests/test_size.py holds the equation against the design notes' hand figure, 3.1 nA) | covered for the cell, the tables and the sizing; the droop estimate is within 15 % of the row's worst figure (docs/si_cell/estimates.md) but follows the bench point by point only when cold: a second, positive droop grows hot (design notes, section 10.3) |
+| DR1 | gate leakage breaks the droop row | a cap_cmim hold capacitance on G (XCH, 24 x 24 um, about 0.9 pF, as `hoard-bias size` makes it; 26 x 26 um in the hand-sized cell) and a memory of small gate area (4/1 um); the droop bench (blocks/si_cell/benches/droop.sp) at -10, 0 and +10 uA at all nine points: on the schematic (`make prelayout`, docs/si_cell/prelayout.md) and on the extracted netlist (`signoff run signoff/si_cell.toml`, docs/si_cell/datasheet.md); the hand calculation in docs/si_cell/design-notes.md. Tables part: the gate current per gate area is a column of every gm/ID table (ig_per_area, `hoard-bias gmid`, README); from `make gmid` at b0d9a84, sg13_lv_nmos at fast, 85 C, L = 1 um, VGS = 0.45 V, VDS 0.2-0.5 V: 8.0-9.4 pA/um2, which over M1's 4 um2 is 32-38 pA, beside the 41 pA that the design notes (section 4) read from M1 in the held cell (W = 2 um, m = 2, so more gate edge per area); at VGS = 0.8 V, VDS = 0.3 V it is 130 pA/um2 (fast, 85 C) and 23 pA/um2 (typ, 27 C); sizing part: `hoard-bias size si-cell` holds droop from the gate currents on the held G (M1's and XMM1's, less what S1's dummy returns; gm ig t_hold / C_G, ig from the tables) as a constraint at every point and prints it as an estimate (hoard_bias/si_cell.py, design notes section 10; tests/test_size.py holds the equation against the design notes' hand figure, 3.1 nA, and the gate current against the probe blocks/si_cell/probes/droop_window.sh, 54.7 pA at fast, 85 C); the droop bench reads from 2.80 us since b31b9a1, after the load cell has settled (design notes, section 10.3) | covered for the cell, the tables and the sizing; the droop estimate is 0.99 of the row's worst figure (docs/si_cell/estimates.md), 0.7-0.9 of the bench at the other points, and of the wrong sign at 10 uA on fast, where it is under 0.3 nA (design notes, section 10.3) |
 | DR2 | the Miller amplifier must not switch while G floats | A2 is enabled by its own phase phimb (active low), low 10-160 ns into each sampling phase, and its output m is clamped to vss while off (to vdd before the review of the five cases below), so it switches only while S1 drives G (blocks/si_cell/benches/common.inc, the schematic, docs/si_cell/design-notes.md section 6); its current is inside the supply row (supply bench). The settle bench (blocks/si_cell/benches/settle.sp) times the memory current from the start of phi1 to its last exit from the 10 nA band, both steps, over the whole 480 ns phase, so the turn-off kick at 160 ns is inside the figure: the settling row on the extracted netlist and on the schematic (docs/si_cell/datasheet.md, docs/si_cell/prelayout.md) | covered |
 | DR3 | faults aimed at rows the design protects | every layout fault simulated on the schematic at the nine points before it was planted (docs/si_cell/prelayout.md: nodummy, m1_short_l, a1_to_gate), then planted in the layout as a [[fault]] of signoff/si_cell.toml: dummy_open (fails spec:offset; at the present layout caught at one point, -220 nA at fast, -40 C, 20 nA past the limit) and a1_to_gate (fails spec:gain) are caught; m1_short_l, the largest legal fault (M1 at 0.13 um), leaves nonlinearity met on the schematic and on the extracted netlist, and stands in signoff/pending (`si_cell:faults:m1_short_l`) with its margin; no design weakened, no limit invented | covered; m1_short_l uncaught, listed with its margin |
 | DR4 | a dead cell passes the nonlinearity row; a void is no catch | every bench presets its figure to a failing value before its measure, and keeps it when the run stopped short of the read (a window past the end would read 0): tests/test_bench_presets.py runs every bench with its reads finding nothing and puts each printed figure through its rows' limits (supply.sp's old preset, -1e6 uA, met the lone max and is mended; transfer.sp's presets alternate +-1 A, so a run whose reads all fail is no flat line); the post script (hoard_bias/measure.py) prints failing figures for a missing or garbled log and the whole 480 ns window for a settle step that does not happen or never settles (tests/test_measure.py); the gain row gates the slope: a flat transfer reads -100 % (test), and the dead-cell fault a1_to_gate is caught by the gain row at all nine points of the extracted netlist, where the nonlinearity row alone would catch it at only 4 of the 9 schematic points | covered |

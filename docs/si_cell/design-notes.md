@@ -271,6 +271,12 @@ The monograph's condition (eq. 4.37) in numbers: C_G / G_in = C_G x V(G) / I_lea
 37 pA = 13 ms >> T_S = 1 us; the droop row is the sharper test, since 500 ns of leakage already moves
 V(G) by 18 uV.
 
+Correction (section 10.3): the run op above held XMM1's drain at vdd, where it returns a little current.
+In the hold its drain m is clamped to vss (XMMC on, XMMT off), so XMM1 sits at V_DS = 0 with its whole
+channel under V(G) and draws from G: 20.4 pA at fast, 85 C, +10 uA, beside M1's 37.9 pA and S1D's -3.6 pA
+(transient, schematic, blocks/si_cell/probes/droop_window.sh at b31b9a1). The net is then about 55 pA, not
+37 pA, and the droop is 5.1 nA there, not 3.1 nA.
+
 ## 5. Charge injection, with and without the dummy
 
 When S1 (NMOS 1/0.13) opens, G receives half its channel charge and, through the overlap on its G
@@ -525,10 +531,10 @@ above XMB0's, about +5 %), and the static supply 38.9-39.4 uA (A2 off; the vcn l
 
 The bench **supply_step** (blocks/si_cell/benches/supply_step.sp) steps the cell's supply by +10 mV at
 2.75 us, in the middle of the hold of 2.50-2.98 us, and prints the change of the held output over that
-hold (the same reads as the droop bench, 2.60 and 2.97 us, unscaled, so 370 ns of droop is in it), at
--10, 0 and +10 uA. Its row in signoff/si_cell.toml takes the droop row's +-10 nA at the nine points.
-Extracted netlist (sign-off run at f606ca6): **-3.53 to -0.49 nA**; the 27 figures lie within 3.6 nA of
-zero. The droop row on the same run: -2.68 to +3.18 nA (was -3.0 to +3.0 nA at 7d2d3af).
+hold (read at 2.74 and 2.97 us, unscaled, so 230 ns of droop is in it; until b31b9a1 it read at 2.60 us,
+inside the load cell's settling, section 10.3), at -10, 0 and +10 uA. Its row in signoff/si_cell.toml takes the droop row's +-10 nA at the nine points.
+Extracted netlist (sign-off run at f606ca6, the reads at 2.60 and 2.97 us): **-3.53 to -0.49 nA**; the 27
+figures lie within 3.6 nA of zero. The droop row on the same run: -2.68 to +3.18 nA (was -3.0 to +3.0 nA at 7d2d3af).
 
 ### 9.3 The wiring's coupling to G
 
@@ -656,14 +662,14 @@ sizes are the same with this section's later edits of hoard_bias/).
 
 Every size but C_H is the hand design's. C_H is set by the kT/C noise of the stretch noise row at fast,
 -40 C, J + R: gm sqrt(kT / C_G) = 19.13 nA against 19.5 nA with 24 x 24 um (C_G = 1005 fF at typ, 27 C by the
-estimate); 23 x 23 um would miss it. Droop alone would allow a smaller C_H (3.7 nA at fast, 85 C with 24 x 24).
+estimate); 23 x 23 um would miss it. Droop alone would allow a smaller C_H (4.86 nA at fast, 85 C with 24 x 24).
 The hand design's 26 x 26 um came from the architecture's probe ("a cap_cmim of about 1 pF"), not from a
 constraint; the tool's design is the one signed off.
 
 ### 10.2 The constraints at their worst points
 
 Checked with the tables at typ, slow and fast, -40, 27 and 85 C, and M1 at J - R, J and J + R (printed by the
-command; run at 747397d). A device that must stay saturated may sit up to 10 mV under PSP's V_dsat (the middle
+command; run at b31b9a1, the droop row's figure new since 747397d). A device that must stay saturated may sit up to 10 mV under PSP's V_dsat (the middle
 of a smooth knee); M1 itself may leave saturation, since the regulated cascode holds V(D) (section 1), and its
 gm is then taken where it is.
 
@@ -679,7 +685,7 @@ gm is then taken where it is.
 | headroom XMB2 (vbpc leg) | slow, 85 C | 9.0 mV | >= -10 mV |
 | headroom XMPN (vcn leg) | slow, 85 C | 305 mV | >= -10 mV |
 | settling | slow, 85 C | 216.9 ns | <= 400 ns |
-| droop (M1's gate current) | fast, 85 C | 3.7 nA | <= 10 nA |
+| droop (gate current of M1 and XMM1, less S1D's) | fast, 85 C | 4.86 nA | <= 10 nA |
 | supply current | fast, -40 C | 40.4 uA | <= 60 uA |
 | kT/C noise (stretch row) | fast, -40 C | 19.13 nA | <= 19.5 nA |
 
@@ -700,25 +706,54 @@ docs/si_cell/estimates.md (`make estimates`): gm, C_G, V(G)'s range, settling an
   times C_G would meet the row; the part from the bias mirror is band-limited at vbp and need not fall so,
   and no run has tried a larger C_H. The noise row has no bench yet (signoff/pending); C_H's rule uses kT/C,
   which gives the least C_H that could meet the row, not one that does.
-- **droop.** The estimate counts M1's gate current only. Its worst, -3.7 nA at fast, 85 C, is within 15 % of
-  the row's worst, -3.27 nA at fast, 27 C (sign-off run at 747397d), but point by point the bench's droop
-  follows the estimate only where it is cold. Bench at +10 uA input (M1 at 30 uA, the estimate's case) against
-  the estimate, nA:
+- **droop.** The estimate counts the gate currents on the held G: M1's, XMM1's (A2's input, its drain m
+  clamped to vss in the hold, so V_DS = 0 under V(G)), less what S1's dummy returns (its gate high over a
+  channel at V(G)); S1 itself, off, passes under 1 pA. Its worst, -4.86 nA at fast, 85 C, +10 uA, is
+  0.99 of the row's worst, -4.91 nA at the same point (sign-off run at b31b9a1). Until b31b9a1 the estimate
+  counted M1 alone (-3.7 nA) and the bench read from 2.60 us; both were wrong, and the two errors hid each
+  other at the worst point:
+  - The bench's first read at 2.60 us fell inside the load cell's settling: its Miller amplifier turns
+    off at 2.66 us, and until about 2.78 us the load's input moves, and with it xdut's output through its
+    output conductance. The probe blocks/si_cell/probes/droop_window.sh (schematic, at b31b9a1) reads the
+    same output from 2.60, 2.74 and 2.80 us, each scaled to 500 ns: at slow, 85 C, -10 uA +4.31, -0.07 and
+    -0.07 nA; at fast, 85 C, +10 uA -2.02, -5.37 and -5.07 nA. From 2.78 us on the output falls at a
+    constant rate, and that rate is M1's current following V(G) (over 2.80-2.97 us M1's current moves
+    -5.09 nA, V(G) -30 uV per 500 ns at fast, 85 C). The "second, positive droop that grows hot", which the
+    notes at ad11588 put down to a current into G, was this settling tail; it is gone at every point.
+    The bench now reads at 2.80 and 2.97 us and scales by 500/170; supply_step reads at 2.74 us, before its
+    step at 2.75 us, where the tail is at most 0.14 nA at the probed points.
+  - The gate currents at 2.90 us (same probe, PSP's igs + igd): M1 37.9 pA, XMM1 20.4 pA, S1D -3.6 pA at
+    fast, 85 C, +10 uA; 11.7, 7.0 and -1.8 pA at fast, -40 C. The tables give 0.84 of the net at fast,
+    85 C at the run's bias (M1 and XMM1 0.89 each, S1D 1.7: the table's short device has more edge per
+    area). The estimate takes its own bias, V(G) = 0.446 V where the run has 0.437 V, and there the tables
+    give 58.9 pA; its gm is 151 uS against the run's 172 uS. The two differences cancel at this point.
 
-  | point | bench, +10 uA | estimate | bench, -10 uA |
-  |---|---|---|---|
-  | typ -40 / 27 / 85 C | -0.89 / -0.74 / +0.52 | -0.65 / -0.77 / -0.98 | +0.47 / +1.38 / +2.49 |
-  | slow -40 / 27 / 85 C | -0.15 / +0.19 / +1.25 | -0.23 / -0.26 / -0.29 | +0.54 / +1.58 / +3.03 |
-  | fast -40 / 27 / 85 C | -2.71 / -3.27 / -2.17 | -1.78 / -2.39 / -3.71 | +0.43 / +1.46 / +2.47 |
+  Point by point (nA; bench: sign-off run at b31b9a1, extracted netlist, inputs -10 / 0 / +10 uA, M1 at
+  10 / 20 / 30 uA; estimate: hoard_bias/si_cell.py at the same points and currents):
 
-  A second, positive droop grows with temperature and is largest at -10 uA, where the held cell holds
-  10 uA and its X is pulled up to the next cell's V(G) at 30 uA: a current into G that the estimate does not
-  hold. Its path was not found by a run; the row keeps 6.7 nA of margin.
+  | point | bench -10 / 0 / +10 uA | estimate 10 / 20 / 30 uA |
+  |---|---|---|
+  | typ -40 C | -0.16 / -0.57 / -1.10 | -0.09 / -0.42 / -0.87 |
+  | typ 27 C | -0.15 / -0.64 / -1.33 | -0.06 / -0.47 / -1.07 |
+  | typ 85 C | -0.14 / -0.71 / -1.56 | -0.04 / -0.55 / -1.37 |
+  | slow -40 C | -0.07 / -0.22 / -0.40 | -0.05 / -0.17 / -0.33 |
+  | slow 27 C | -0.07 / -0.23 / -0.46 | -0.05 / -0.18 / -0.38 |
+  | slow 85 C | -0.07 / -0.25 / -0.52 | -0.04 / -0.20 / -0.44 |
+  | fast -40 C | -0.26 / -1.34 / -2.83 | +0.11 / -0.77 / -2.06 |
+  | fast 27 C | -0.21 / -1.61 / -3.69 | +0.29 / -0.96 / -2.91 |
+  | fast 85 C | -0.15 / -2.00 / -4.91 | +0.30 / -1.64 / -4.86 |
+
+  Away from the worst point the estimate is 0.7-0.9 of the bench, and at 10 uA on fast it has the wrong
+  sign (S1D's share, over-read by the table, is then larger than M1's). The constraint and the pair use the
+  worst, where it holds; the row keeps 5.1 nA of margin. A third of the worst droop is XMM1's gate, a
+  share that a smaller XMM1 or an A2 that does not clamp m to vss would remove; neither was tried.
 
 ### 10.4 What the tool's design changed
 
-Sign-off of the hand-sized cell (C_H 26 x 26) at 0d1fa07 against the tool's (C_H 24 x 24) at 747397d, both
-`signoff run signoff/si_cell.toml` on the extracted netlist, nine points:
+Sign-off of the hand-sized cell (C_H 26 x 26) at 0d1fa07 against the tool's (C_H 24 x 24) at 747397d and
+b31b9a1, all `signoff run signoff/si_cell.toml` on the extracted netlist, nine points. The droop and
+supply_step benches changed their first read at b31b9a1 (section 10.3), so those two rows are set beside
+each other only at 0d1fa07 and 747397d; every other figure of the two tool's runs is equal.
 
 | row | hand-sized (0d1fa07) | tool's (747397d) |
 |---|---|---|
@@ -727,12 +762,12 @@ Sign-off of the hand-sized cell (C_H 26 x 26) at 0d1fa07 against the tool's (C_H
 | offset | -15.5 nA | -17.9 nA |
 | offset_mc (mean - 3 sigma) | -23.2 nA | -26.7 nA |
 | settling | 235.6 ns | 228.2 ns |
-| droop | +3.18 nA | -3.27 nA |
+| droop | +3.18 nA | -3.27 nA; -4.91 nA at b31b9a1, read from 2.80 us |
 | supply | 40.42 uA | 40.42 uA |
 | offset_skew | -22.9 nA | -27.5 nA |
-| supply_step | -3.53 nA | -3.85 nA |
+| supply_step | -3.53 nA | -3.85 nA; -3.32 nA at b31b9a1, read from 2.74 us |
 | area | 1385 um2 | 1283 um2 |
-| fault dummy_open | caught at 1 point, -220.4 nA | caught at 3 points, -251.9 nA |
+| fault dummy_open | caught at 1 point, -220.4 nA | caught at 3 points, -251.9 nA (and at b31b9a1) |
 | fault m1_short_l | 0.035 % (not caught) | 0.039 % (not caught) |
 | fault a1_to_gate | caught | caught, -102 % at worst |
 
