@@ -29,9 +29,9 @@ its layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
 
-The sign-off takes about 44 minutes on two cores and about 14 on eight (spec check 544 s and faults
-263 s in the run at f606ca6). Its spec check, the first long step, prints nothing for about 34 minutes
-on two cores (2020 s in the CI run at ca6d582): it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
+The sign-off takes about 48 minutes on two cores (spec check 2247 s and faults 632 s in the CI run at
+47fb9cc) and about 14 on eight (spec check 544 s and faults 263 s in the run at f606ca6). Its spec check,
+the first long step, prints nothing for about 37 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
 signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on `SIGNOFF FAIL` and 2
 on a configuration it can't read, and make then exits 2), so only the last line tells PASS from OPEN.
 That line is signoff's last line on stdout, such as
@@ -53,14 +53,15 @@ Set-up and tests:
 does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
 views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 44 min 40 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit ca6d582, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN, 238 pytest cases passed in 40 s; of the
-si_cell sign-off, the spec check took 2020 s and the faults check 601 s; peak memory 0.4 GB). The
-machine's other six cores were not idle: `make mc` (2,700 extracted offset runs, pinned to them with
-taskset) ran through the whole of it; a run with those cores idle was not made. The sign-off grew with
-the benches offset_skew (six offset runs at each point) and supply_step (three runs), and with the
-settle bench's longer run and second cell: the run at 7b36dca took 28 min 11 s (spec 20 min 40 s,
-faults 6 min 49 s). `make gmid-ci` took 6.1 s when timed alone on two cores (b0d9a84).
+CI time on two cores: 50 min 41 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit 47fb9cc, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN; 301 pytest cases passed and 1 listed miss
+in 115 s; the gm/ID tables at -40, 27 and 85 C, six ngspice runs of 3.4-4.8 s, two at a time; of the si_cell sign-off, the spec check took
+2247 s and the faults check 632 s; peak memory 0.6 GB). The machine's other six cores were not idle: a
+sign-off run, `make prelayout`, `make mc` and the droop probe ran on them, pinned with taskset, through the
+whole of it; a run with those cores idle was not made. The run before, at ca6d582 (hand-sized cell, `make
+mc` on the other cores), took 44 min 40 s (spec 2020 s, faults 601 s); the run at 7b36dca, before the
+benches offset_skew and supply_step and the settle bench's second cell, 28 min 11 s. `make gmid-ci` took
+6.1 s when timed alone on two cores (b0d9a84).
 The limit is 60 minutes on a 2-core machine.
 
 ## si_cell
