@@ -212,7 +212,7 @@ W from the table's current density at typ and 27 C, rounded to the drawn widths 
 12, 16, 24 and 32 um; the switches and the Miller amplifier by fixed rules; the hold capacitance as the
 smallest square that meets droop and kT/C noise at every point), checks the constraints with the tables at
 the three corners, -40, 27 and 85 C and the memory currents J - R, J, J + R (headroom of each device that must
-stay saturated, A1 included; settling; droop from gate current; supply current; noise), and writes, all or
+stay saturated, A1 included; settling; droop from the gate currents on the held G; supply current; noise), and writes, all or
 none: OUT/si_cell.sch (opens in xschem with the kit's xschemrc), OUT/si_cell.spice (netlisted by xschem as
 design review DR7 says), OUT/si_cell.yaml (a CACE 2.x datasheet, format 5.2, every limit read from the limits
 file) and OUT/si_cell.estimates.json. It prints the constraints at their worst points and the hand estimates:
@@ -222,7 +222,8 @@ garbled template or limits file) stops it with one line and exit 1 before anythi
 that no sizing meets is named in that line.
 
 `--compare` holds each estimate within 15 % of the ngspice figure it predicts: the sign-off run's figure
-(report.json) for settling, droop, supply current and noise, and operating points of OUT/si_cell.spice that it
-runs itself for gm, gate capacitance and V(G)'s range. It prints a Markdown table with each ratio, marks each
+(report.json) for settling, droop and supply current, and ngspice runs of OUT/si_cell.spice that it makes
+itself: operating points for gm, gate capacitance and V(G)'s range, and a .noise analysis of the sampling
+cell for the noise of the held current. It prints a Markdown table with each ratio, marks each
 miss (a missing figure is a miss) and exits 1 when any estimate misses; each miss is a row
 `estimate:si_cell:NAME` in signoff/pending. Tests: tests/test_size.py.
