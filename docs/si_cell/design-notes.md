@@ -70,9 +70,11 @@ offsets` now run the cell as it is (section 9).
 - **mc**: `make mc` at commit f4d9232 (the mc report of that commit): the offset bench, extracted netlist,
   300 fixed-seed samples at each of the nine points. sigma was 1.45-3.67 nA and mean +- 3 sigma lay within
   37.6..83.2 nA: the offset is almost all systematic (the layout's coupling to G), as a cell that samples
-  and holds with one transistor leaves little of its own mismatch. *Now* (`make mc` at ca6d582,
-  docs/si_cell/mc.md): sigma 1.02-2.75 nA, mean +- 3 sigma within -22.7..+3.9 nA. hoard_bias/mc.py's sigma agrees with
-  the one signoff prints for the same runs (2.99 and 2.89 nA at fast, 27 and 85 C).
+  and holds with one transistor leaves little of its own mismatch. *Now* (`make mc` at 47fb9cc,
+  the tool's design with C_H 24 x 24 um, docs/si_cell/mc.md): sigma 1.16-3.15 nA, mean +- 3 sigma within
+  -25.9..+4.5 nA; the hand-sized cell (C_H 26 x 26 um, `make mc` at ca6d582) had sigma 1.02-2.75 nA and
+  -22.7..+3.9 nA. In the run at ca6d582 hoard_bias/mc.py's sigma agreed with the one signoff prints for
+  the same runs (2.99 and 2.89 nA at fast, 27 and 85 C).
 
 ## 1. Operating point at 1.2 V (phi1, sampling)
 
