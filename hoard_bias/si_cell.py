@@ -2,7 +2,8 @@
 ("hoard-bias: architecture", section 2.1 and section 3; docs/si_cell/design-notes.md, sections 1-6 and 10,
 whose hand calculation this module repeats with the gm/ID tables in place of the hand's device model).
 
-    kit = Kit.load("build/gmid")                  # the gm/ID tables at typ, slow, fast and -40, 27, 85 C
+    kit = Kit.load("build/gmid", MODELS)          # the gm/ID tables at typ, slow, fast and -40, 27, 85 C,
+                                                  # and the cmim model of the kit's models folder MODELS
     design = size(Target(10e-6, 1e6, 1e-3), kit, Limits.read("signoff/si_cell.limits.toml"))
     design.sizes["M1"]                            # Mos(w_um=2.0, l_um=1.0, m=2)
     design.estimates                              # the hand estimates, {name: Estimate}
@@ -25,7 +26,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hoard_bias import lookup
+from hoard_bias import corners, lookup
 from hoard_bias.errors import HoardError
 from hoard_bias.report import ReportError, read_limits
 
@@ -261,10 +262,6 @@ def preferred_w(w_um: float, what: str) -> float:
 # ------------------------------------------------------------------------------------------------------
 # The kit: gm/ID tables and the MIM capacitance per corner
 # ------------------------------------------------------------------------------------------------------
-# the specification's corners: the cmim section of each (signoff/si_cell.limits.toml: slow = wcs, fast = bcs)
-CAP_SECTION = {"typ": "cap_typ", "slow": "cap_wcs", "fast": "cap_bcs"}
-
-
 @dataclass
 class Kit:
     tables: dict[tuple[str, str], lookup.Table]
@@ -299,7 +296,8 @@ def read_cmim(models: Path) -> tuple[dict[str, float], float]:
     except OSError as e:
         raise HoardError(f"the kit's capacitor model {e.filename} can't be read ({e.strerror})") from None
     carea = {}
-    for corner, sec in CAP_SECTION.items():
+    for corner in CORNERS:
+        sec = corners.cap_section(corner)
         m = re.search(rf"^\.LIB\s+{sec}\s*$(.*?)^\.ENDL\s+{sec}\s*$", ctext, re.M | re.S | re.I)
         if not m:
             raise HoardError(f"{corner_lib}: no section {sec}")

@@ -457,13 +457,13 @@ def compare_rows(est: dict[str, dict], signoff: dict[str, float],
 OP_TAGS = {"gm_m1_us", "c_g_ff", "vg"}   # each 'pt' line's figures
 
 
-def op_deck(corner: str, cap: str, netlist: Path) -> str:
+def op_deck(corner: str, netlist: Path) -> str:
     """An operating point of the cell sampling (phi1 state, the Miller amplifier off) at -40, 27 and 85 C and
     i_in = -R, 0, +R, and of a holding copy whose G is forced to the sampled V(G) for the gate capacitance:
     the part of docs/si_cell/op/cell_op.inc that the estimates need. At typ it adds a .noise analysis of the
     sampling cell at 27 C, i_in = 0: the rms noise of V(G) from 1 kHz to 100 GHz, which S1 samples when it
     opens, times M1's gm is the noise of the held current that the kT/C estimate predicts."""
-    libs = "\n".join(ngspice_corner_libs(corner, cap))
+    libs = "\n".join(corners.lib_lines(corner) + [f".lib cornerCAP.lib {corners.cap_section(corner)}"])
     noise = ""
     if corner == "typ":
         noise = f"""option temp=27
@@ -514,10 +514,6 @@ end
 """
 
 
-def ngspice_corner_libs(corner: str, cap: str) -> list[str]:
-    return corners.lib_lines(corner) + [f".lib cornerCAP.lib {cap}"]
-
-
 NOISE_TAGS = {"vg_noise_uv", "held_na"}
 
 
@@ -555,19 +551,16 @@ def parse_op(text: str, corner: str) -> tuple[list[tuple[float, float, dict[str,
     return out, noise
 
 
-def op_figures(netlist: Path, work: Path, range_a: float, ibias_a: float, n_jobs: int | None,
-               limits_path: str) -> dict[str, float]:
+def op_figures(netlist: Path, work: Path, range_a: float, ibias_a: float, n_jobs: int | None) -> dict[str, float]:
     """gm and C_G at typ, 27 C, i_in = 0, V(G)'s least and greatest over the nine points and three inputs, and
     the held current's noise from the .noise analysis at typ, 27 C."""
     try:
         text = netlist.read_text()
-        lim = tomllib.loads(Path(limits_path).read_text())
     except OSError as e:
         raise HoardError(f"{e.filename} can't be read ({reason(e)})") from None
-    caps = {c["name"]: f"cap_{c.get('cap', 'typ')}" for c in lim.get("corner", [])}
     jobs = []
     for corner in si_cell.CORNERS:
-        deck = (op_deck(corner, caps.get(corner, "cap_typ"), netlist)
+        deck = (op_deck(corner, netlist)
                 .replace("IBIAS", f"{ibias_a:g}").replace("-RANGE", f"{-range_a:g}")
                 .replace("RANGE", f"{range_a:g}"))
         jobs.append(ngspice.Job(corner, deck.replace(f".include {netlist.name}", ".include si_cell.spice"),
@@ -597,7 +590,7 @@ def compare_main(args: argparse.Namespace) -> int:
     except (KeyError, TypeError, ValueError):
         raise HoardError(f"{est_path}: no target range or ibias") from None
     signoff = signoff_figures(Path(args.report))
-    op = op_figures(out / f"{CELL}.spice", out / "size_compare", range_a, ibias_a, args.j, args.limits)
+    op = op_figures(out / f"{CELL}.spice", out / "size_compare", range_a, ibias_a, args.j)
     rows = compare_rows(est, signoff, op)
     print(f"Estimates of {est_path} ({doc.get('generated_by', '?')}; gm/ID tables {doc.get('gmid_tables', '?')}) "
           f"against ngspice: spec:ROW is the sign-off run's figure ({args.report}, the row's worst of its nine "

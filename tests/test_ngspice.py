@@ -154,7 +154,7 @@ LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "si_cell.limits.to
 
 def test_corners_are_the_specifications():
     """typ, slow and fast load the sections that the locked limits name: process tt/ss/ff as mos_tt,
-    mos_ss, mos_ff; hbt and res wcs/bcs as themselves, and typ where the limits name none."""
+    mos_ss, mos_ff; hbt, res and cap wcs/bcs as themselves, and typ where the limits name none."""
     spec = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
     assert set(spec) == set(corners.CORNERS)
     for name, c in spec.items():
@@ -162,6 +162,7 @@ def test_corners_are_the_specifications():
         assert secs["cornerMOSlv.lib"] == f"mos_{c['process']}"
         assert secs["cornerHBT.lib"] == f"hbt_{c.get('hbt', 'typ')}"
         assert secs["cornerRES.lib"] == f"res_{c.get('res', 'typ')}"
+        assert corners.cap_section(name) == f"cap_{c.get('cap', 'typ')}"
 
 
 def test_corner_lib_lines_by_hand():
@@ -175,6 +176,7 @@ def test_corner_sections_exist_in_the_kit():
         for lib, sec in corners.sections(name).items():
             text = (models / lib).read_text().lower()
             assert f".lib {sec}\n" in text, f"{lib} has no section {sec}"
+        assert f".lib {corners.cap_section(name)}\n" in (models / "cornerCAP.lib").read_text().lower()
 
 
 @pytest.mark.parametrize("name", ["worst", "TYP", "", "nokit"])

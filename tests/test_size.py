@@ -260,8 +260,7 @@ def test_estimates_against_a_second_simulation(sized, tmp_path):
     and in docs/si_cell/estimates.md)."""
     _, out, _ = sized
     est = json.loads((out / "si_cell.estimates.json").read_text())["estimates"]
-    op = size.op_figures(ROOT / "blocks/si_cell/si_cell.spice", tmp_path / "runs", 10e-6, 5e-6, None,
-                         str(ROOT / "signoff/si_cell.limits.toml"))
+    op = size.op_figures(ROOT / "blocks/si_cell/si_cell.spice", tmp_path / "runs", 10e-6, 5e-6, None)
     for name, key in (("gm", "gm_m1_us"), ("c_g", "c_g_ff"), ("vg_min", "vg_min"), ("vg_max", "vg_max")):
         ratio, miss = size.compare_pair(est[name]["value"], op[key])
         assert not miss, f"{name}: estimate {est[name]['value']:.4g} against ngspice {op[key]:.4g} ({ratio:.3f})"
@@ -273,8 +272,7 @@ def test_noise_estimate_against_the_noise_analysis(sized, tmp_path):
     while the estimate leaves out the noise of M1's channel, of J and of the bias mirror."""
     _, out, _ = sized
     est = json.loads((out / "si_cell.estimates.json").read_text())["estimates"]["noise"]
-    op = size.op_figures(ROOT / "blocks/si_cell/si_cell.spice", tmp_path / "runs", 10e-6, 5e-6, None,
-                         str(ROOT / "signoff/si_cell.limits.toml"))
+    op = size.op_figures(ROOT / "blocks/si_cell/si_cell.spice", tmp_path / "runs", 10e-6, 5e-6, None)
     # the second simulation's own hand check: kT/C at about 1 pF is 64 uV; the loop's noise is above it
     assert 64 < op["vg_noise_uv"] < 400
     ratio, miss = size.compare_pair(est["value"], op["noise_held_na"])
