@@ -11,6 +11,7 @@
 # and, at 2.90 us, the gate currents of the devices on G in pA (PSP's igs + igd; positive: out of G):
 #   ig_m1, ig_mm1 (A2's input, its drain m clamped to vss in the hold), ig_s1d (the dummy switch, gate high
 #   in the hold, so it returns current to G: negative)
+# and, at 2.90 us, xdut's V(G) and V(D) (vg_v, vd_v) and M1's gm (gm_us, PSP's gm of XM1)
 # Run from the repository root: sh blocks/si_cell/probes/droop_window.sh (decks and logs in build/probes/droop).
 set -eu
 root=$(pwd)
@@ -35,7 +36,7 @@ for p in mos_ss:cap_wcs:85:-10u mos_ss:cap_wcs:-40:-10u mos_ss:cap_wcs:85:10u mo
 .option reltol=1e-5
 .control
 set num_threads=1
-save i(vmeas) v(xdut.g) @n.xdut.xm1.nsg13_lv_nmos[ids]
+save i(vmeas) v(xdut.g) v(xdut.d) @n.xdut.xm1.nsg13_lv_nmos[ids] @n.xdut.xm1.nsg13_lv_nmos[gm]
 + @n.xdut.xm1.nsg13_lv_nmos[igs] @n.xdut.xm1.nsg13_lv_nmos[igd] @n.xdut.xmm1.nsg13_lv_nmos[igs]
 + @n.xdut.xmm1.nsg13_lv_nmos[igd] @n.xdut.xs1d.nsg13_lv_nmos[igs] @n.xdut.xs1d.nsg13_lv_nmos[igd]
 tran 2n 3u
@@ -53,6 +54,10 @@ meas tran g3 find @n.xdut.xmm1.nsg13_lv_nmos[igs] at=2.9u
 meas tran g4 find @n.xdut.xmm1.nsg13_lv_nmos[igd] at=2.9u
 meas tran g5 find @n.xdut.xs1d.nsg13_lv_nmos[igs] at=2.9u
 meas tran g6 find @n.xdut.xs1d.nsg13_lv_nmos[igd] at=2.9u
+meas tran vg_v find v(xdut.g) at=2.9u
+meas tran vd_v find v(xdut.d) at=2.9u
+meas tran g7 find @n.xdut.xm1.nsg13_lv_nmos[gm] at=2.9u
+let gm_us = g7 * 1e6
 let r60 = -(a97 - a60) * 1e9 * 500 / 370
 let r74 = -(a97 - a74) * 1e9 * 500 / 230
 let r80 = -(a97 - a80) * 1e9 * 500 / 170
@@ -61,7 +66,7 @@ let vg_uv = (e97 - e80) * 1e6 * 500 / 170
 let ig_m1 = (g1 + g2) * 1e12
 let ig_mm1 = (g3 + g4) * 1e12
 let ig_s1d = -(g5 + g6) * 1e12
-echo "$m $c $t C, i_in = $i: r60=\$&r60 r74=\$&r74 r80=\$&r80 m1_na=\$&m1_na vg_uv=\$&vg_uv ig_m1=\$&ig_m1 ig_mm1=\$&ig_mm1 ig_s1d=\$&ig_s1d"
+echo "$m $c $t C, i_in = $i: r60=\$&r60 r74=\$&r74 r80=\$&r80 m1_na=\$&m1_na vg_uv=\$&vg_uv ig_m1=\$&ig_m1 ig_mm1=\$&ig_mm1 ig_s1d=\$&ig_s1d vg_v=\$&vg_v vd_v=\$&vd_v gm_us=\$&gm_us"
 .endc
 .end
 EOT

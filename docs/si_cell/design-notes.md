@@ -724,14 +724,19 @@ docs/si_cell/estimates.md (`make estimates`): gm, C_G, V(G)'s range, settling an
     notes at ad11588 put down to a current into G, was this settling tail; it is gone at every point.
     The bench now reads at 2.80 and 2.97 us and scales by 500/170; supply_step reads at 2.74 us, before its
     step at 2.75 us, where the tail is at most 0.14 nA at the probed points.
-  - The gate currents at 2.90 us (same probe, PSP's igs + igd): M1 37.9 pA, XMM1 20.4 pA, S1D -3.6 pA at
-    fast, 85 C, +10 uA; 11.7, 7.0 and -1.8 pA at fast, -40 C. The tables give 0.84 of the net at fast,
-    85 C at the run's bias (M1 and XMM1 0.89 each, S1D 1.7: the table's short device has more edge per
-    area). The estimate takes its own bias, V(G) = 0.446 V where the run has 0.437 V, and there the tables
-    give 58.9 pA; its gm is 151 uS against the run's 172 uS. The two differences cancel at this point.
+  - The gate currents at 2.90 us (same probe, PSP's igs + igd; V(G), V(D) and gm from its rerun on the same
+    netlist after 2310e2b, which added them and repeated every other figure): M1 37.9 pA, XMM1 20.4 pA, S1D
+    -3.6 pA at fast, 85 C, +10 uA, with V(G) 0.437 V, V(D) 0.160 V and gm 172 uS; 11.7, 7.0 and -1.8 pA at
+    fast, -40 C. The tables (`make gmid` at b31b9a1, read by hoard_bias/si_cell.py's gate_leak_a and q_at at
+    that bias, by hand in Python, not a committed command) give 0.84 of the net at fast, 85 C at the run's
+    bias (M1 and XMM1 0.89 each, S1D 1.7: the table's short device has more edge per area). The estimate takes
+    its own bias, V(G) = 0.446 V where the run has 0.437 V, and there the tables give 58.9 pA; its gm is 151
+    uS against the run's 172 uS. The two differences cancel at this point.
 
   Point by point (nA; bench: sign-off run at b31b9a1, extracted netlist, inputs -10 / 0 / +10 uA, M1 at
-  10 / 20 / 30 uA; estimate: hoard_bias/si_cell.py at the same points and currents):
+  10 / 20 / 30 uA; estimate: hoard_bias/si_cell.py's droop_a and gate_leak_a at b31b9a1 on the tables of
+  `make gmid` at b31b9a1, at the same points and currents, read by hand in Python: the command prints
+  only the worst):
 
   | point | bench -10 / 0 / +10 uA | estimate 10 / 20 / 30 uA |
   |---|---|---|
