@@ -2,6 +2,21 @@
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
+# The virtual environment that `bash .ci/setup` makes: every python3 in a recipe, and in the post scripts that
+# signoff starts from here, is .venv's. Without it, the targets that run the package stop with one line.
+VENV := $(CURDIR)/.venv
+ifneq ($(wildcard $(VENV)/bin/python3),)
+export VIRTUAL_ENV := $(VENV)
+ifeq ($(filter $(VENV)/bin,$(subst :, ,$(PATH))),)
+export PATH := $(VENV)/bin:$(PATH)
+endif
+endif
+.DEFAULT_GOAL := all
+# (the sizing rule's outputs, SIZE_OUT below, are named here as they are not yet defined)
+test signoff-si_cell gmid gmid-ci perf-gmid estimates datasheet mc mc-report: | $(VENV)/bin/python3
+build/si_cell.sch build/si_cell.spice build/si_cell.yaml build/si_cell.estimates.json: | $(VENV)/bin/python3
+$(VENV)/bin/python3:
+	$(error no virtual environment $(VENV): run `bash .ci/setup` first)
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -109,8 +124,10 @@ $(foreach f,$(PRE_FAULTS),$(eval $(call PRE_FAULT,$(f))))
 PRE_CSV := $(foreach v,design $(PRE_FAULTS),$(PRE_BENCHES_$(v):%=$(PRE)/$(v)/%.csv))
 .NOTPARALLEL: $(PRE_CSV)
 prelayout: docs/si_cell/prelayout.md
+comma := ,
+space := $(subst ,, )
 docs/si_cell/prelayout.md: $(PRE_CSV) blocks/si_cell/prelayout_md.sh
-	sh blocks/si_cell/prelayout_md.sh > $@.tmp && mv $@.tmp $@
+	sh blocks/si_cell/prelayout_md.sh $(foreach v,design $(PRE_FAULTS),$(v):$(subst $(space),$(comma),$(strip $(PRE_BENCHES_$(v))))) > $@.tmp && mv $@.tmp $@
 
 # --- mismatch: the offset bench with 300 fixed-seed samples at every point, on the extracted netlist,
 # then docs/si_cell/mc.md (mean, sigma, mean +- 3 sigma). Outside CI: 2,700 runs. `make mc-report

@@ -21,12 +21,10 @@ and its drain current, vth and vdsat are positive where it conducts.
 
 from __future__ import annotations
 
-import datetime
 import hashlib
 import math
 import os
 import shutil
-import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass
@@ -34,7 +32,7 @@ from pathlib import Path
 
 from hoard_bias import __version__
 from hoard_bias import corners as corners_mod
-from hoard_bias import files, ngspice, signals
+from hoard_bias import deckhead, files, ngspice, provenance, signals, units
 from hoard_bias.errors import HoardError, reason
 
 W_UM = 5.0  # width of the tabled transistor, one finger
@@ -116,8 +114,7 @@ def deck(device: str, corner: str, grid: Grid, temps: list[float]) -> tuple[str,
     pol = DEVICES[device]
     vec = " ".join(vectors(device))
     vmax = pol * grid.vmax
-    lines = [f"* hoard-bias gmid: {device} at corner {corner}, grid {grid.name}",
-             *corners_mod.lib_lines(corner),
+    lines = [*deckhead.head(f"hoard-bias gmid: {device} at corner {corner}, grid {grid.name}", corner),
              f".param lx={_num(grid.lengths_um[0])}u",
              "vg g 0 0", "vd d 0 0", "vb b 0 0",
              f"xm d g 0 b {device} w={_num(W_UM)}u l={{lx}} ng={NG}",
@@ -212,23 +209,6 @@ class RunInfo:
 
     def version_text(self) -> str:
         return f"{__version__} at commit {self.commit}"
-
-
-def tool_commit() -> str:
-    here = Path(__file__).resolve().parent
-    try:
-        r = subprocess.run(["git", "-C", str(here), "rev-parse", "--short", "HEAD"],
-                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        if r.returncode != 0:
-            return "not in a git checkout"
-        commit = r.stdout.strip()
-        s = subprocess.run(["git", "-C", str(here), "status", "--porcelain", "--", str(here)],
-                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        if s.stdout.strip():
-            commit += " with uncommitted changes in hoard_bias/"
-        return commit
-    except OSError:
-        return "not in a git checkout (no git)"
 
 
 def kit_text(kit: Path) -> str:
@@ -343,9 +323,9 @@ def figure(device: str, corner: str, grid: Grid, temps: list[float], rows: list[
 def plot(path: Path, device: str, corner: str, grid: Grid, temps: list[float],
          rows: list[tuple[float, ...]], info: RunInfo) -> None:
     """The figure (see `figure`) as a PNG."""
+    fig = figure(device, corner, grid, temps, rows, info)  # one line (HoardError) without matplotlib
     import matplotlib.pyplot as plt
 
-    fig = figure(device, corner, grid, temps, rows, info)
     try:
         fig.savefig(path, format="png", dpi=90)
     finally:
@@ -366,11 +346,8 @@ def parse_list(text: str, what: str) -> list[str]:
 def parse_temps(text: str) -> list[float]:
     temps = []
     for item in parse_list(text, "temps"):
-        try:
-            t = float(item)
-        except ValueError:
-            raise HoardError(f"--temps: can't read '{item}' as a temperature in C") from None
-        if not math.isfinite(t) or not -273.15 < t < 1000:
+        t = units.cli(item, "--temps")
+        if not -273.15 < t < 1000:
             raise HoardError(f"--temps: {item} is not a temperature in C")
         temps.append(t)
     return temps
@@ -440,8 +417,7 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
     replace the old ones all at once (files.write_all) or not at all."""
     kit = ngspice.kit_dir()
     info = RunInfo(command=command or "(called from Python)",
-                   stamp=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-                   commit=tool_commit(), simulator=ngspice.ngspice_version(), kit=kit_text(kit))
+                   stamp=provenance.stamp(), commit=provenance.commit(["hoard_bias"]), simulator=ngspice.ngspice_version(), kit=kit_text(kit))
     out = files.out_folder(str(out))
     runs, runs_new = out / "runs", out / "runs.new"
     targets = [table_path(out, d, c) for d in devices for c in corners]

@@ -15,11 +15,13 @@ failing value and exits 1: a voided measurement is never a pass (DR4).
 
 from __future__ import annotations
 
-import math
 import os
 import re
 import sys
 from dataclasses import dataclass
+
+from hoard_bias import units
+from hoard_bias.errors import HoardError
 
 FULL_SCALE_NA = 10e3       # the specification's full-scale input, 10 uA: 0.5 % of it is 50 nA
 TRANSFER_STEPS = 21        # -10 .. +10 uA in 1 uA steps
@@ -149,10 +151,11 @@ def _lines(path: str) -> list[str]:
 
 
 def _number(text: str, where: str) -> float:
-    v = float(text)
-    if not math.isfinite(v):
-        raise MeasureError(f"{where}: {text} is not finite")
-    return v
+    """A number that the bench printed, read by the project's one reader (hoard_bias/units.py, SPICE grammar)."""
+    try:
+        return units.spice(text, where)
+    except HoardError as e:
+        raise MeasureError(str(e)) from None
 
 
 def _tagged(path: str, tag: str, pattern: re.Pattern[str]) -> list[tuple[str, re.Match[str]]]:

@@ -4,7 +4,9 @@
 spec/table.md for datasheets.  This module turns one or more values.csv files into a Markdown table
 with one line per row of the specification and one column per corner and temperature, the limit
 beside it, and the run that made the figures.  It judges nothing: met or missed is signoff's word,
-kept in its table.md.
+kept in its table.md.  It does refuse figures that are not all there: each row in the files must have a
+figure at every point (corner and temperature) at which the limits say it holds, unless the points are
+narrowed on purpose with --corner and --temp (a run of some points only, such as a probe's).
 
     python3 -m hoard_bias.report --limits signoff/si_cell.limits.toml --run "..." \
         --title "..." VALUES.csv [VALUES.csv ...] > out.md
@@ -14,17 +16,21 @@ from __future__ import annotations
 
 import argparse
 import csv
-import math
+import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from hoard_bias import limits as limits_mod
+from hoard_bias import units
+from hoard_bias.errors import HoardError
+from hoard_bias.limits import Row
 
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
 class ReportError(Exception):
-    """A values or limits file that can't be read; the message is one line."""
+    """A values or limits file that can't be read, or figures that are not all there; one line."""
 
 
 @dataclass(frozen=True)
@@ -34,24 +40,6 @@ class Figure:
     value: float
     unit: str
     netlist: str
-
-
-@dataclass(frozen=True)
-class Limit:
-    row: str
-    lo: float | None
-    hi: float | None
-    unit: str
-    stretch: bool
-
-    def text(self) -> str:
-        if self.lo is not None and self.hi is not None:
-            return f"{_num(self.lo)} .. {_num(self.hi)}"
-        if self.hi is not None:
-            return f"<= {_num(self.hi)}"
-        if self.lo is not None:
-            return f">= {_num(self.lo)}"
-        return "(none)"
 
 
 def read_values(path: str | Path) -> list[Figure]:
@@ -67,11 +55,9 @@ def read_values(path: str | Path) -> list[Figure]:
         figures = []
         for n, rec in enumerate(reader, start=2):
             try:
-                v = float(rec["value"])
-            except (TypeError, ValueError):
-                raise ReportError(f"{p}:{n}: value {rec['value']!r} is not a number") from None
-            if not math.isfinite(v):
-                raise ReportError(f"{p}:{n}: value {rec['value']!r} is not finite")
+                v = units.spice(rec["value"] or "", f"{p}:{n}")
+            except HoardError as e:
+                raise ReportError(f"{e} (the value of row {rec['row']!r})") from None
             if not rec["row"] or not rec["where"]:
                 raise ReportError(f"{p}:{n}: empty row or where")
             figures.append(Figure(rec["row"], rec["where"], v, rec["unit"] or "", rec["netlist"] or ""))
@@ -80,59 +66,60 @@ def read_values(path: str | Path) -> list[Figure]:
     return figures
 
 
-def read_limits(path: str | Path) -> dict[str, Limit]:
-    """The [[spec]] rows of a limits file, by name."""
-    p = Path(path)
-    if not p.is_file():
-        raise ReportError(f"{p}: no such limits file")
-    try:
-        data = tomllib.loads(p.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise ReportError(f"{p}: not TOML: {e}") from None
-    specs = data.get("spec")
-    if not isinstance(specs, list) or not specs:
-        raise ReportError(f"{p}: no [[spec]] rows")
-    out = {}
-    for s in specs:
-        out[s["name"]] = Limit(s["name"], s.get("min"), s.get("max"), s.get("unit", ""), bool(s.get("stretch")))
-    return out
+def point_of(where: str) -> tuple[str, float | None]:
+    """signoff's where, 'typ temp=27.0' or 'typ temp=-40, 3sigma of 40 samples' (more words may follow), as
+    (corner, temperature)."""
+    words = [w for w in re.split(r"[\s,]+", where) if w]
+    if not words or "=" in words[0]:
+        raise ReportError(f"where '{where}' does not start with a corner")
+    temp = None
+    for w in words[1:]:
+        key, _, val = w.partition("=")
+        if key == "temp":
+            try:
+                temp = float(val)
+            except ValueError:
+                raise ReportError(f"where '{where}': temperature '{val}' is not a number") from None
+    return words[0], temp
 
 
-def merge_limits(parts: list[dict[str, Limit]], names: list[str]) -> dict[str, Limit]:
-    """The rows of several limits files together; a row in two of them is an error (none may override another)."""
-    out: dict[str, Limit] = {}
-    for part, name in zip(parts, names):
-        for row, lim in part.items():
-            if row in out:
-                raise ReportError(f"{name}: row {row} is already in another limits file")
-            out[row] = lim
-    return out
+def check_points(figures: list[Figure], lim: limits_mod.Limits, corners: list[str] | None = None,
+                 temps: list[float] | None = None) -> None:
+    """Every row that has figures has one at each point the limits give it (narrowed to `corners` and
+    `temps` when given), and none elsewhere; a row of a layout figure (CELL.area_um2) has no points."""
+    seen: dict[str, set[tuple[str, float | None]]] = {}
+    for f in figures:
+        if f.row not in lim.rows:
+            raise ReportError(f"row {f.row}: not in the limits files")
+        if not lim.rows[f.row].of_layout:
+            seen.setdefault(f.row, set()).add(point_of(f.where))
+    for row, got in seen.items():
+        want = [(c, t) for c, t in lim.points(lim.rows[row])
+                if (corners is None or c in corners) and (temps is None or t is None or t in temps)]
+        missing = [p for p in want if p not in got]
+        extra = sorted(got - set(want), key=str)
+        if missing:
+            raise ReportError(f"row {row}: figures at {len(want) - len(missing)} of {len(want)} points; missing "
+                              + ", ".join(f"{c} {t:g} C" if t is not None else c for c, t in missing))
+        if extra:
+            raise ReportError(f"row {row}: figures at points the limits do not name: "
+                              + ", ".join(f"{c} {t:g} C" if t is not None else c for c, t in extra))
 
 
-def margin(value: float, limit: Limit) -> float:
-    """Distance to the nearer limit, in the row's unit: negative when the value is outside."""
-    m = math.inf
-    if limit.lo is not None:
-        m = min(m, value - limit.lo)
-    if limit.hi is not None:
-        m = min(m, limit.hi - value)
-    return m
-
-
-def worst(figures: list[Figure], limit: Limit) -> Figure:
+def worst(figures: list[Figure], limit: Row) -> Figure:
     """The figure with the least margin to the row's limits (the first of equals)."""
     if not figures:
-        raise ReportError(f"row {limit.row}: no figures")
-    return min(figures, key=lambda f: margin(f.value, limit))
+        raise ReportError(f"row {limit.name}: no figures")
+    return min(figures, key=lambda f: limit.margin(f.value))
 
 
-def table(figures: list[Figure], limits: dict[str, Limit]) -> list[str]:
+def table(figures: list[Figure], rows: dict[str, Row]) -> list[str]:
     """Markdown lines: one line per (row, where), in file order, with every value printed there
     (a bench that prints a figure at several inputs gives several values), and the worst by margin."""
     wheres: dict[str, list[str]] = {}
     cells: dict[tuple[str, str], list[float]] = {}
     for f in figures:
-        if f.row not in limits:
+        if f.row not in rows:
             raise ReportError(f"row {f.row}: not in the limits file")
         wheres.setdefault(f.row, [])
         if f.where not in wheres[f.row]:
@@ -140,7 +127,7 @@ def table(figures: list[Figure], limits: dict[str, Limit]) -> list[str]:
         cells.setdefault((f.row, f.where), []).append(f.value)
     lines = ["| row | limit | unit | where | values | worst of the row |", "|---|---|---|---|---|---|"]
     for row, ws in wheres.items():
-        lim = limits[row]
+        lim = rows[row]
         w = worst([f for f in figures if f.row == row], lim)
         for i, where in enumerate(ws):
             vals = ", ".join(_num(v) for v in cells[(row, where)])
@@ -163,13 +150,17 @@ def main(argv: list[str] | None = None) -> int:
                          "their rows add up and a row named twice is an error")
     ap.add_argument("--run", required=True, help="the command, date and commit that made the figures")
     ap.add_argument("--title", required=True)
+    ap.add_argument("--corner", action="append", help="the run covers only this corner (repeat for more)")
+    ap.add_argument("--temp", action="append", type=float, help="the run covers only this temperature")
     ap.add_argument("values", nargs="+")
     a = ap.parse_args(argv)
     try:
-        limits = merge_limits([read_limits(p) for p in a.limits], a.limits)
+        lim = limits_mod.read_all(a.limits)
         figures = [f for v in a.values for f in read_values(v)]
-        lines = [f"### {a.title}", "", f"Run: {a.run}", ""] + table(figures, limits)
-    except ReportError as e:
+        check_points(figures, lim, a.corner, a.temp)
+        lines = [f"### {a.title}", "", a.run if a.run.startswith("Run:") else f"Run: {a.run}", ""] \
+            + table(figures, lim.rows)
+    except (ReportError, HoardError) as e:
         print(f"report: {e}", file=sys.stderr)
         return 1
     print("\n".join(lines))

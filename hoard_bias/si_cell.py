@@ -2,9 +2,9 @@
 ("hoard-bias: architecture", section 2.1 and section 3; docs/si_cell/design-notes.md, sections 1-6 and 10,
 whose hand calculation this module repeats with the gm/ID tables in place of the hand's device model).
 
-    kit = Kit.load("build/gmid", MODELS)          # the gm/ID tables at typ, slow, fast and -40, 27, 85 C,
-                                                  # and the cmim model of the kit's models folder MODELS
-    design = size(Target(10e-6, 1e6, 1e-3), kit, Limits.read("signoff/si_cell.limits.toml"))
+    kit = load_kit("build/gmid")                  # the gm/ID tables at typ, slow, fast and -40, 27, 85 C,
+                                                  # and the kit's cmim model (hoard_bias/kit.py)
+    design = size(Target(10e-6, 1e6, 1e-3), kit, Budget.of(limits.read("signoff/si_cell.limits.toml")))
     design.sizes["M1"]                            # Mos(w_um=2.0, l_um=1.0, m=2)
     design.estimates                              # the hand estimates, {name: Estimate}
 
@@ -22,20 +22,19 @@ Each function is one step of the hand calculation; none starts a process or writ
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hoard_bias import corners, lookup
+from hoard_bias import limits, lookup, solve
+from hoard_bias.kit import NMOS, PMOS, Kit
+from hoard_bias.kit import models_dir as kit_models_dir
 from hoard_bias.errors import HoardError
-from hoard_bias.report import ReportError, read_limits
 
 VDD_V = 1.2
 CORNERS = ("typ", "slow", "fast")
 TEMPS_C = (-40.0, 27.0, 85.0)
 NOMINAL = ("typ", 27.0)
 K_BOLTZMANN = 1.380649e-23
-NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 L_MIN_UM = 0.13
 # widths a device is drawn with, um (one finger); a computed width goes to the nearest on a log scale
 PREFERRED_W_UM = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0)
@@ -45,6 +44,10 @@ KNEE_V = 0.010
 # the hold capacitance's side is searched in whole um between these (a 60 x 60 um cmim is about 5.4 pF)
 CH_SIDE_MIN_UM, CH_SIDE_MAX_UM = 4, 60
 CAP_BOUND = ("droop", "kT/C noise (stretch)")   # the constraints that set C_H
+# the iterations of the hand calculation: a fixed point to 10 uV in 30 steps, a bisection to 1 nV in 60 halvings
+# (hoard_bias/solve.py stops either, naming it, when it runs out of steps)
+FP_TOL_V, FP_COUNT = 1e-5, 30
+BISECT_TOL_V, BISECT_COUNT = 1e-9, 60
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -128,41 +131,34 @@ def timing(target: Target) -> Timing:
 
 
 @dataclass(frozen=True)
-class Limits:
-    """The specification's limits that the sizing uses, read from the locked limits file, never typed here."""
+class Budget:
+    """The specification's limits that the sizing uses, in SI units, taken from the limits file's rows
+    (hoard_bias/limits.py), never typed here."""
     settle_max_s: float
     droop_max_a: float
     supply_max_a: float
     noise_max_a: float
     path: str
 
-    ROWS = {"settling": "ns", "droop": "nA", "supply": "uA", "noise": "nA rms"}
+    ROWS = {"settling": ("ns", 1e-9), "droop": ("nA", 1e-9), "supply": ("uA", 1e-6), "noise": ("nA rms", 1e-9)}
 
     @staticmethod
-    def read(path: str | Path) -> "Limits":
-        try:
-            rows = read_limits(path)
-        except ReportError as e:
-            raise HoardError(f"limits: {e}") from None
-        except (KeyError, TypeError):
-            raise HoardError(f"limits: {path}: a [[spec]] row has no name") from None
-        scale = {"ns": 1e-9, "nA": 1e-9, "uA": 1e-6, "nA rms": 1e-9}
+    def of(lim: limits.Limits) -> "Budget":
         got = {}
-        for row, unit in Limits.ROWS.items():
-            lim = rows.get(row)
-            if lim is None:
-                raise HoardError(f"limits: {path} has no [[spec]] row '{row}'")
-            if lim.unit != unit:
-                raise HoardError(f"limits: {path}: row '{row}' is in '{lim.unit}', expected '{unit}'")
-            hi = lim.hi
-            if row == "droop":
-                if lim.lo is None or lim.hi is None:
-                    raise HoardError(f"limits: {path}: row 'droop' needs min and max")
-                hi = min(-lim.lo, lim.hi)
-            if not isinstance(hi, (int, float)) or not hi > 0:
-                raise HoardError(f"limits: {path}: row '{row}' has no positive max")
-            got[row] = hi * scale[unit]
-        return Limits(got["settling"], got["droop"], got["supply"], got["noise"], str(path))
+        where = ", ".join(lim.paths)
+        for name, (unit, scale) in Budget.ROWS.items():
+            row = lim.row(name)
+            if row.unit != unit:
+                raise HoardError(f"limits: {where}: row '{name}' is in '{row.unit}', expected '{unit}'")
+            hi = row.hi
+            if name == "droop":
+                if row.lo is None or row.hi is None:
+                    raise HoardError(f"limits: {where}: row 'droop' needs min and max")
+                hi = min(-row.lo, row.hi)
+            if hi is None or not hi > 0:
+                raise HoardError(f"limits: {where}: row '{name}' has no positive max")
+            got[name] = hi * scale
+        return Budget(got["settling"], got["droop"], got["supply"], got["noise"], where)
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -259,69 +255,10 @@ def preferred_w(w_um: float, what: str) -> float:
     return min(PREFERRED_W_UM, key=lambda p: abs(math.log(p / w_um)))
 
 
-# ------------------------------------------------------------------------------------------------------
-# The kit: gm/ID tables and the MIM capacitance per corner
-# ------------------------------------------------------------------------------------------------------
-@dataclass
-class Kit:
-    tables: dict[tuple[str, str], lookup.Table]
-    carea_f_per_um2: dict[str, float]     # cmim area capacitance by corner
-    cjsw_f_per_um: float                  # cmim perimeter capacitance
-
-    @staticmethod
-    def load(gmid_dir: str | Path, models_dir: str | Path) -> "Kit":
-        tables = {(dev, c): lookup.table(gmid_dir, dev, c) for dev in (NMOS, PMOS) for c in CORNERS}
-        for (dev, c), t in tables.items():
-            missing = [x for x in TEMPS_C if not any(abs(x - v) < 1e-9 for v in t.axes["temp_c"])]
-            if missing:
-                raise HoardError(f"{t.path}: no table at {', '.join(f'{x:g}' for x in missing)} C")
-        carea, cjsw = read_cmim(Path(models_dir))
-        return Kit(tables, carea, cjsw)
-
-    def t(self, dev: str, corner: str) -> lookup.Table:
-        return self.tables[(dev, corner)]
-
-    def cmim_f(self, cap: Cap, corner: str) -> float:
-        """C = area x cap_carea + perimeter x CJSW (the kit's cmim_core model)."""
-        return (cap.w_um * cap.l_um * self.carea_f_per_um2[corner]
-                + 2 * (cap.w_um + cap.l_um) * self.cjsw_f_per_um)
-
-
-def read_cmim(models: Path) -> tuple[dict[str, float], float]:
-    """cap_carea of each corner section of cornerCAP.lib (a number or a product of numbers, F/m2 scaled as
-    the kit writes it: 1.5E-15 is F per um2) and CJSW of the cmim_core model (F per um) in capacitors_mod.lib."""
-    corner_lib, mod_lib = models / "cornerCAP.lib", models / "capacitors_mod.lib"
-    try:
-        ctext, mtext = corner_lib.read_text(), mod_lib.read_text()
-    except OSError as e:
-        raise HoardError(f"the kit's capacitor model {e.filename} can't be read ({e.strerror})") from None
-    carea = {}
-    for corner in CORNERS:
-        sec = corners.cap_section(corner)
-        m = re.search(rf"^\.LIB\s+{sec}\s*$(.*?)^\.ENDL\s+{sec}\s*$", ctext, re.M | re.S | re.I)
-        if not m:
-            raise HoardError(f"{corner_lib}: no section {sec}")
-        p = re.search(r"^\.param\s+cap_carea\s*=\s*([0-9.eE+\-*\s]+?)\s*$", m.group(1), re.M | re.I)
-        if not p:
-            raise HoardError(f"{corner_lib}: section {sec} sets no cap_carea")
-        carea[corner] = _product(p.group(1), f"{corner_lib} {sec} cap_carea")
-    m = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", mtext, re.M | re.I)
-    j = re.search(r"\bCJSW\s*=\s*([0-9.eE+\-]+)", m.group(1)) if m else None
-    if not j:
-        raise HoardError(f"{mod_lib}: no CJSW in the cmim_core model")
-    # the subcircuit hands the model its geometry in um (l=l/sf, sf = 1e-6), so CJ (cap_carea) is F per um2
-    # and CJSW F per um: 1.5E-15 and 40E-18 are 1.5 fF/um2 and 0.04 fF/um (design notes, section 2)
-    return carea, float(j.group(1))
-
-
-def _product(text: str, what: str) -> float:
-    try:
-        v = math.prod(float(x) for x in text.replace(" ", "").split("*"))
-    except ValueError:
-        raise HoardError(f"{what}: can't read '{text.strip()}'") from None
-    if not v > 0:
-        raise HoardError(f"{what}: '{text.strip()}' is not positive")
-    return v
+def load_kit(gmid_dir: str | Path) -> Kit:
+    """The tables and the cmim model that the cell's sizing reads: both transistors at the three corners and
+    three temperatures."""
+    return Kit.load(gmid_dir, kit_models_dir(), devices=(NMOS, PMOS), corners=CORNERS, temps=TEMPS_C)
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -358,13 +295,9 @@ def density_a_per_um(kit: Kit, dev: str, gm_id: float, l_um: float, vds: float) 
 
 def diode_vgs(kit: Kit, dev: str, corner: str, temp: float, i_a: float, mos: Mos, vsb: float = 0.0) -> float:
     """V_GS of a diode-connected device (V_DS = V_GS), by fixed-point iteration."""
-    v = 0.6
-    for _ in range(30):
-        nv = vgs_for(kit, dev, corner, temp, i_a, mos, v, vsb)
-        if abs(nv - v) < 1e-5:
-            return nv
-        v = nv
-    return v
+    return solve.fixed_point(lambda v: vgs_for(kit, dev, corner, temp, i_a, mos, v, vsb), 0.6, tol=FP_TOL_V,
+                             count=FP_COUNT, name=f"V_GS of a diode {dev} {mos.w_um:g}/{mos.l_um:g} at {i_a * 1e6:.3g} uA, "
+                                                  f"{corner}, {temp:g} C")
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -521,27 +454,25 @@ def operating_point(kit: Kit, s: dict, cur: Currents, tim: Timing, target: Targe
     p.margins["MA (A1 input)"] = min(ncg) - q_at(kit, n, corner, temp, "vdsat_v", i_a1, s["MA"], min(ncg))
     # J: XMP1 under XMP2, gates vbp and vbpc
     vsg_pc = diode_vgs(kit, pm, corner, temp, cur.ib, s["MPC"])
-    vsd_p1 = 0.2
-    for _ in range(30):
+    def vsd_p1_next(vsd_p1: float) -> float:
         vsg_p2 = vgs_for(kit, pm, corner, temp, cur.j, s["MP2"], max(VDD_V - vsd_p1 - max(p.vg), 0.05),
                          vsb=vsd_p1)
-        new = vsg_pc - vsg_p2
-        if abs(new - vsd_p1) < 1e-5:
-            break
-        vsd_p1 = max(new, 0.0)
+        return max(vsg_pc - vsg_p2, 0.0)
+
+    vsd_p1 = solve.fixed_point(vsd_p1_next, 0.2, tol=FP_TOL_V, count=FP_COUNT,
+                               name=f"V_SD of XMP1 (J) at {p.where}")
     p.margins["MP1 (J)"] = vsd_p1 - q_at(kit, pm, corner, temp, "vdsat_v", cur.j, s["MP1"], max(vsd_p1, 0.05))
     vsd_p2 = VDD_V - vsd_p1 - max(p.vg)
     p.margins["MP2 (J cascode)"] = vsd_p2 - q_at(kit, pm, corner, temp, "vdsat_v", cur.j, s["MP2"], vsd_p2,
                                                  vsb=vsd_p1)
     # the NMOS mirror: XMB1 under its cascode XMB1C (gate vcn), XMB2 into the diode XMPC (vbpc)
     vcn = diode_vgs(kit, n, corner, temp, cur.cn, s["MBN"])
-    vds_b1 = 0.2
-    for _ in range(30):
-        new = vcn - vgs_for(kit, n, corner, temp, cur.ib, s["MB1C"], max(VDD_V - vsg_pb - vds_b1, 0.05),
-                            vsb=vds_b1)
-        if abs(new - vds_b1) < 1e-5:
-            break
-        vds_b1 = max(new, 0.0)
+    def vds_b1_next(vds_b1: float) -> float:
+        return max(vcn - vgs_for(kit, n, corner, temp, cur.ib, s["MB1C"], max(VDD_V - vsg_pb - vds_b1, 0.05),
+                                 vsb=vds_b1), 0.0)
+
+    vds_b1 = solve.fixed_point(vds_b1_next, 0.2, tol=FP_TOL_V, count=FP_COUNT,
+                               name=f"V_DS of XMB1 (mirror) at {p.where}")
     p.margins["MB1 (mirror)"] = vds_b1 - q_at(kit, n, corner, temp, "vdsat_v", cur.ib, s["MB1"], max(vds_b1, 0.05))
     vds_b1c = VDD_V - vsg_pb - vds_b1
     p.margins["MB1C (mirror cascode)"] = vds_b1c - q_at(kit, n, corner, temp, "vdsat_v", cur.ib, s["MB1C"],
@@ -554,7 +485,8 @@ def operating_point(kit: Kit, s: dict, cur: Currents, tim: Timing, target: Targe
     cgg_m1 = q_at(kit, n, corner, temp, "cgg_per_w", cur.j, s["M1"], p.vd) * s["M1"].w_total_um
     i_mm1 = cur.j * s["MM1"].w_total_um / s["M1"].w_total_um
     cgg_mm1 = q_at(kit, n, corner, temp, "cgg_per_w", i_mm1, s["MM1"], 0.2) * s["MM1"].w_total_um
-    c_h, c_m = kit.cmim_f(s["CH"], corner), kit.cmim_f(s["CM"], corner)
+    c_h = kit.cmim_f(s["CH"].w_um, s["CH"].l_um, corner)
+    c_m = kit.cmim_f(s["CM"].w_um, s["CM"].l_um, corner)
     p.c_g_f = c_h + c_m + cgg_m1 + cgg_mm1
     # the Miller amplifier, on: V(m) where XMM1 (gate at V(G)) and its diode load XMML carry the same current
     settle, noise, droop = [], [], []
@@ -569,7 +501,7 @@ def operating_point(kit: Kit, s: dict, cur: Currents, tim: Timing, target: Targe
         droop.append(droop_a(gmi, gate_leak_a(kit, s, corner, temp, i, vgi, p.vd), p.c_g_f, tim.hold_s))
     p.settle_s = max(settle)
     p.noise_a = max(noise)
-    p.droop_a = max(droop, key=abs)
+    p.droop_a = largest_in_size(droop)
     p.supply_a = supply_a(cur, i_a1, max(a2_currents), tim)
     return p
 
@@ -592,13 +524,8 @@ def miller_point(kit: Kit, s: dict, corner: str, temp: float, vg: float) -> tupl
     lo, hi = 0.05, VDD_V - 0.05
     if i_n(lo) - i_p(lo) > 0:
         raise HoardError(f"A2 at {corner}, {temp:g} C: XMM1 pulls m below 0.05 V")
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        if i_n(mid) - i_p(mid) > 0:
-            hi = mid
-        else:
-            lo = mid
-    vm = 0.5 * (lo + hi)
+    vm = solve.bisect(lambda v: i_n(v) - i_p(v), lo, hi, tol=BISECT_TOL_V, count=BISECT_COUNT,
+                      name=f"V(m) of the Miller amplifier A2 at {corner}, {temp:g} C")
     i = i_n(vm)
     vds_n, vsd_p = _clip(vm, tn, "vds_v"), _clip(VDD_V - vm, tp, "vds_v")
     g = {}
@@ -684,7 +611,16 @@ class Design:
     computed_w_um: dict[str, float] = field(default_factory=dict)  # each gm/ID rule's width before rounding
 
 
-def check_constraints(points: list[Point], limits: Limits, tim: Timing) -> list[tuple[str, str, float, float, str]]:
+def largest_in_size(items, key=lambda x: x):
+    """The item whose key is largest in size, either sign, kept as it is (the first of equals): the droop
+    row holds -10 to +10 nA, so -5 nA is worse than +4 nA."""
+    items = list(items)
+    if not items:
+        raise HoardError("no values to pick the largest from")
+    return max(items, key=lambda x: abs(key(x)))
+
+
+def check_constraints(points: list[Point], limits: Budget, tim: Timing) -> list[tuple[str, str, float, float, str]]:
     """Every constraint at its worst point: (name, where, value, limit, unit). A value past its limit
     is a miss: headroom margins below -KNEE_V, settling after the settling row's limit or S1's opening,
     droop, supply and noise past their rows."""
@@ -695,7 +631,7 @@ def check_constraints(points: list[Point], limits: Limits, tim: Timing) -> list[
         out.append((f"headroom {k}", w.where, w.margins[k], -KNEE_V, "V"))
     w = max(points, key=lambda p: p.settle_s)
     out.append(("settling", w.where, w.settle_s, min(limits.settle_max_s, tim.s1_open_s), "s"))
-    w = max(points, key=lambda p: abs(p.droop_a))
+    w = largest_in_size(points, key=lambda p: p.droop_a)
     out.append(("droop", w.where, abs(w.droop_a), limits.droop_max_a, "A"))
     w = max(points, key=lambda p: p.supply_a)
     out.append(("supply current", w.where, w.supply_a, limits.supply_max_a, "A"))
@@ -709,7 +645,7 @@ def missed(c: tuple[str, str, float, float, str]) -> bool:
     return value < limit if name.startswith("headroom") else value > limit
 
 
-def size(target: Target, kit: Kit, limits: Limits, ch: Choices = CHOICES) -> Design:
+def size(target: Target, kit: Kit, limits: Budget, ch: Choices = CHOICES) -> Design:
     """The sizing: every device from its rule; C_H the smallest square (whole um) that meets droop and
     noise at every point; then every constraint at every point. A constraint that no C_H meets is an
     error naming it."""
@@ -768,7 +704,7 @@ def estimates(s: dict, pts: list[Point], cur: Currents, tim: Timing) -> dict[str
     lo = min(vg_all, key=lambda x: x[0])
     hi = max(vg_all, key=lambda x: x[0])
     st = max(pts, key=lambda p: p.settle_s)
-    dr = max(pts, key=lambda p: abs(p.droop_a))
+    dr = largest_in_size(pts, key=lambda p: p.droop_a)
     su = max(pts, key=lambda p: p.supply_a)
     no = max(pts, key=lambda p: p.noise_a)
     e = [

@@ -34,14 +34,14 @@ import math
 import re
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 import yaml
 
-from hoard_bias import __version__, corners, files, gmid, ngspice, si_cell, xschem
+from hoard_bias import __version__, deckhead, files, gmid, limits, ngspice, provenance, si_cell, xschem
+from hoard_bias.kit import Kit
 from hoard_bias.errors import HoardError, reason
-from hoard_bias.units import fraction, si
+from hoard_bias.units import cli, fraction
 
 CELL = "si_cell"
 TEMPLATE = "blocks/si_cell/template/si_cell.sch"
@@ -82,7 +82,7 @@ def run(args: argparse.Namespace, argv_text: str) -> int:
     if missing:
         raise HoardError(f"{', '.join(missing)} {'is' if len(missing) == 1 else 'are'} needed "
                          f"(such as --range 10u --clock 1M --settle 0.1%)")
-    target = si_cell.Target(si(args.range_, "--range"), si(args.clock, "--clock"),
+    target = si_cell.Target(cli(args.range_, "--range"), cli(args.clock, "--clock"),
                             fraction(args.settle, "--settle")).check()
     si_cell.timing(target)
     template_path = Path(args.template)
@@ -91,18 +91,18 @@ def run(args: argparse.Namespace, argv_text: str) -> int:
     except OSError as e:
         raise HoardError(f"template {template_path} can't be read ({reason(e)})") from None
     check_template(template, template_path)
-    limits = si_cell.Limits.read(args.limits)
+    budget = si_cell.Budget.of(limits.read(args.limits))
     out = files.out_folder(args.out)
     names = {k: out / f"{CELL}.{k}" for k in ("sch", "spice", "yaml")}
     names["json"] = out / f"{CELL}.estimates.json"
     files.check_targets(list(names.values()))
     ensure_tables(Path(args.gmid), args.j)
-    kit = si_cell.Kit.load(args.gmid, ngspice.kit_dir() / "libs.tech" / "ngspice" / "models")
-    design = si_cell.size(target, kit, limits)
+    tables = si_cell.load_kit(args.gmid)
+    design = si_cell.size(target, tables, budget)
     sch = render_schematic(template, design, args.template)
     spice = netlist_text(sch, design, args.template)
     yaml_text = datasheet_yaml(design, args.limits, spice)
-    est = estimates_json(design, kit, args)
+    est = estimates_json(design, tables, args)
     files.write_all({
         names["sch"]: lambda p: p.write_text(sch),
         names["spice"]: lambda p: p.write_text(spice),
@@ -247,48 +247,37 @@ PORT_ABOUT = {
 def datasheet_yaml(design: si_cell.Design, limits_path: str, spice: str) -> str:
     """CACE datasheet, format 5.2: one parameter per bench, one spec entry per row of the limits file, each
     limit read from that file. The xschem testbenches it names (cace/BENCH.sch) come with `check`."""
-    try:
-        data = tomllib.loads(Path(limits_path).read_text())
-    except OSError as e:
-        raise HoardError(f"limits: {limits_path} can't be read ({reason(e)})") from None
-    except tomllib.TOMLDecodeError as e:
-        raise HoardError(f"limits: {limits_path} is not TOML ({e})") from None
-    rows = data.get("spec")
-    if not isinstance(rows, list) or not rows:
-        raise HoardError(f"limits: {limits_path} has no [[spec]] rows")
-    corners = [c["name"] for c in data.get("corner", [])]
+    lim = limits.read(limits_path)
+    corners = [c.name for c in lim.corners]
     if not corners:
         raise HoardError(f"limits: {limits_path} has no [[corner]]")
     params: dict = {}
-    for row in rows:
-        try:
-            bench, result = row["figure"].split(".", 1)
-            name = row["name"]
-        except (KeyError, ValueError, AttributeError):
-            raise HoardError(f"limits: {limits_path}: a [[spec]] row without name or BENCH.NAME figure") from None
-        spec: dict = {"display": name, "description": row.get("about", name), "unit": row.get("unit", "")}
-        for key, cace in (("min", "minimum"), ("max", "maximum")):
-            if key in row:
-                spec[cace] = {"value": row[key], "fail": not row.get("stretch", False)}
-        key = f"{result}_{name}" if row.get("statistic") else result
+    for row in lim.rows.values():
+        name, bench, result = row.name, row.bench, row.result
+        spec: dict = {"display": name, "description": row.about or name, "unit": row.unit}
+        for bound, cace in ((row.lo, "minimum"), (row.hi, "maximum")):
+            if bound is not None:
+                spec[cace] = {"value": bound, "fail": not row.stretch}
+        key = f"{result}_{name}" if row.statistic else result
         if bench == CELL:
             p = params.setdefault("area", {"description": "layout area", "tool": {"magic_area": None},
                                            "spec": {}})
             p["spec"]["area"] = spec
             continue
+        temps = [int(t) if float(t).is_integer() else t for t in row.temps] or [27]
         p = params.setdefault(bench, {
             "description": f"bench {bench}: blocks/si_cell/benches/{bench}.sp, as signoff runs it",
             "tool": {"ngspice": {"template": f"{bench}.sch", "format": "ascii", "suffix": ".data",
                                  "variables": []}},
             "conditions": {"corner": {"enumerate": corners},
-                           "temperature": {"enumerate": list(row.get("at", {}).get("temp", [27]))}},
+                           "temperature": {"enumerate": temps}},
             "spec": {},
         })
         if key not in p["tool"]["ngspice"]["variables"]:
             p["tool"]["ngspice"]["variables"].append(key)
-        if row.get("samples"):
-            p.setdefault("conditions", {})["mismatch_samples"] = {"typical": row["samples"]}
-            spec["description"] += f" ({row.get('statistic')} over {row['samples']} mismatch samples)"
+        if row.samples:
+            p.setdefault("conditions", {})["mismatch_samples"] = {"typical": row.samples}
+            spec["description"] += f" ({row.statistic} over {row.samples} mismatch samples)"
         p["spec"][key] = spec
     pins = {}
     for port in _ports(spice):
@@ -325,13 +314,13 @@ def datasheet_yaml(design: si_cell.Design, limits_path: str, spice: str) -> str:
 # ------------------------------------------------------------------------------------------------------
 # Estimates file and table
 # ------------------------------------------------------------------------------------------------------
-def _table_run(kit: si_cell.Kit) -> str:
-    t = kit.t(si_cell.NMOS, "typ")
+def _table_run(tables: Kit) -> str:
+    t = tables.t(si_cell.NMOS, "typ")
     runs = [h for h in t.header if h.startswith("# run: ")]
     return runs[0][len("# run: "):] if runs else "(no run line)"
 
 
-def estimates_json(design: si_cell.Design, kit: si_cell.Kit, args: argparse.Namespace) -> str:
+def estimates_json(design: si_cell.Design, tables: Kit, args: argparse.Namespace) -> str:
     sizes = {}
     for k, d in design.sizes.items():
         if isinstance(d, si_cell.Mos):
@@ -343,8 +332,8 @@ def estimates_json(design: si_cell.Design, kit: si_cell.Kit, args: argparse.Name
             sizes[k]["w_computed_um"] = design.computed_w_um[k]
     doc = {
         "generated_by": design.target.command(),
-        "tool": f"hoard-bias {__version__} at commit {gmid.tool_commit()}",
-        "gmid_tables": f"{args.gmid} ({_table_run(kit)})",
+        "tool": f"hoard-bias {__version__} at commit {provenance.commit(['hoard_bias'])}",
+        "gmid_tables": f"{args.gmid} ({_table_run(tables)})",
         "limits": args.limits,
         "target": {"range_a": design.target.range_a, "clock_hz": design.target.clock_hz,
                    "settle_frac": design.target.settle_frac},
@@ -463,7 +452,6 @@ def op_deck(corner: str, netlist: Path) -> str:
     the part of docs/si_cell/op/cell_op.inc that the estimates need. At typ it adds a .noise analysis of the
     sampling cell at 27 C, i_in = 0: the rms noise of V(G) from 1 kHz to 100 GHz, which S1 samples when it
     opens, times M1's gm is the noise of the held current that the kT/C estimate predicts."""
-    libs = "\n".join(corners.lib_lines(corner) + [f".lib cornerCAP.lib {corners.cap_section(corner)}"])
     noise = ""
     if corner == "typ":
         noise = f"""option temp=27
@@ -476,9 +464,8 @@ let vg_noise_uv = onoise_total * 1e6
 let held_na = onoise_total * $gm_us * 1e9
 echo "nz typ 27 0 vg_noise_uv=$&vg_noise_uv held_na=$&held_na" >> op.txt
 """
-    return f"""* hoard-bias size --compare: si_cell operating points at {corner}
-{libs}
-.include {netlist.name}
+    head = deckhead.text(f"hoard-bias size --compare: si_cell operating points at {corner}", corner)
+    return f"""{head}.include {netlist.name}
 .param iin=0
 vp1 p1 0 1.2
 vp0 p0 0 0

@@ -2,7 +2,9 @@
 long step."""
 
 import os
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -26,12 +28,12 @@ def path_without(tmp_path, tool):
     return str(bindir)
 
 
-def run_script(tmp_path, script, path, cwd=REPO, **env_more):
+def run_script(tmp_path, script, path, cwd=REPO, root=REPO, **env_more):
     """Runs .ci/SCRIPT with an empty HOME and no apt; returns the result and its stderr lines."""
     home = tmp_path / "home"
     home.mkdir()
     env = {"PATH": path, "HOME": str(home), "CI": "true", "HOARD_NO_APT": "1", **env_more}
-    r = subprocess.run(["bash", str(REPO / ".ci" / script)], cwd=cwd, env=env,
+    r = subprocess.run(["bash", str(root / ".ci" / script)], cwd=cwd, env=env,
                        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
     return r, r.stderr.splitlines()
 
@@ -61,3 +63,26 @@ def test_setup_alone_fails_clearly(tmp_path):
     assert r.returncode != 0
     assert len(lines) == 1, r.stderr
     assert "not found" in lines[0] and "xschem" in lines[0].split()
+
+
+NO_VENV_PYTHON = """#!/bin/sh
+# python3 that makes no virtual environment (test only); anything else runs the real one
+if [ "$1" = "-m" ] && [ "$2" = "venv" ]; then echo "Error: stand-in python3 makes no venv" >&2; exit 1; fi
+exec {real} "$@"
+"""
+
+
+def test_setup_stops_when_the_venv_cant_be_made(tmp_path):
+    """.ci/setup (copied alone into an empty tree) with a python3 that fails on `-m venv`: one line,
+    and no half-made .venv left."""
+    root = tmp_path / "repo"
+    (root / ".ci").mkdir(parents=True)
+    shutil.copy(REPO / ".ci" / "setup", root / ".ci" / "setup")
+    bindir = Path(path_without(tmp_path, "python3"))
+    (bindir / "python3").write_text(NO_VENV_PYTHON.format(real=sys.executable))
+    (bindir / "python3").chmod(0o755)
+    r, lines = run_script(tmp_path, "setup", str(bindir), cwd=tmp_path, root=root)
+    assert r.returncode != 0
+    assert len(lines) == 1, r.stderr
+    assert "venv" in lines[0] and "stand-in python3 makes no venv" in lines[0]
+    assert not (root / ".venv").exists()

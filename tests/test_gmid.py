@@ -29,9 +29,9 @@ def run(*args, cwd):
     (["--dev", "nokit_lv_nmos", "--corners", "typ"], "unknown device 'nokit_lv_nmos'"),
     (["--dev", "sg13_lv_nmos,nokit_lv_pmos", "--corners", "typ"], "unknown device 'nokit_lv_pmos'"),
     (["--dev", "sg13_lv_nmos", "--corners", "typ,worst"], "unknown corner 'worst'"),
-    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "27,hot"], "can't read 'hot' as a temperature"),
-    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "27C"], "can't read '27C' as a temperature"),
-    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "nan"], "nan is not a temperature"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "27,hot"], "--temps: can't read 'hot'"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "27C"], "--temps: can't read '27C'"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "nan"], "--temps: can't read 'nan'"),
     (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "-300"], "-300 is not a temperature"),
     (["--dev", "", "--corners", "typ"], "--dev: empty list"),
     (["--dev", "sg13_lv_nmos", "--corners", ""], "--corners: empty list"),
@@ -68,8 +68,10 @@ def test_missing_kit_writes_nothing(tmp_path):
 def test_one_deck_holds_every_length_temperature_and_vsb():
     text, outputs = gmid.deck("sg13_lv_pmos", "fast", SMALL, [-40.0, 85.0])
     lines = text.splitlines()
-    assert [ln for ln in lines if ln.startswith(".lib")] == [
-        ".lib cornerMOSlv.lib mos_ff", ".lib cornerHBT.lib hbt_bcs", ".lib cornerRES.lib res_bcs"]
+    # the deck head at fast, without .temp (the deck loops `option temp`)
+    assert lines[1:7] == [".lib cornerMOSlv.lib mos_ff", ".lib cornerHBT.lib hbt_bcs", ".lib cornerRES.lib res_bcs",
+                          ".lib cornerCAP.lib cap_bcs", ".option reltol=1e-5", ".param vdd=1.2"]
+    assert sum(ln.startswith((".lib", ".option", ".temp")) for ln in lines) == 5
     assert lines.count("reset") == 2
     assert [ln for ln in lines if ln.startswith("alterparam")] == ["alterparam lx=0.5u", "alterparam lx=1u"]
     assert sum(ln.startswith("option temp=") for ln in lines) == 4

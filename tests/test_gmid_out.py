@@ -60,6 +60,18 @@ def test_empty_out_is_one_line_and_writes_nothing(tmp_path, out):
     assert list(tmp_path.iterdir()) == []
 
 
+@needs_ngspice
+def test_missing_matplotlib_is_one_line(tmp_path):
+    """matplotlib hidden (a sitecustomize that blocks its import): one line, exit 1, no table."""
+    hide = tmp_path / "hide"
+    hide.mkdir()
+    (hide / "sitecustomize.py").write_text("import sys\nsys.modules['matplotlib'] = None\n")
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(hide), os.environ.get("PYTHONPATH")])))
+    r = run("--dev", "sg13_lv_nmos", "--corners", "typ", *CI, "--out", "tables", cwd=tmp_path, env=env)
+    assert "the plots need matplotlib, which can't be imported (" in one_line(r)
+    assert not list((tmp_path / "tables").glob("*.csv"))
+
+
 # --- all or none ---------------------------------------------------------------------------------------
 
 def old_set(out: Path, devices, corners):

@@ -4,10 +4,10 @@
 table's id, gm, gds and cgg are held within 1 % of a separate ngspice run of one transistor at the same
 bias, and the table's ft within 1 % of gm / (2 pi cgg) from that run. The second run differs from the
 sweep wherever it can: its source is not at ground (nmos source at 0.3 V; pmos source at 1.2 V, so
-its voltages are the real negative ones), the corner is written out by hand here, the temperature comes
-from .temp, id is the drain source's current at an `op`, and gm, gds and cgg come from two `ac` runs at
-1 MHz (gate driven: gm = Re i(vd), cgg = Im i(vg) / (2 pi f); drain driven: gds = Re i(vd)) instead of
-the model's operating-point values that the sweep stores. The point is the second length, the second
+its voltages are the real negative ones), the temperature comes from the deck head's .temp (the sweep's
+from `option temp`), id is the drain source's current at an `op`, and gm, gds and cgg come from two `ac`
+runs at 1 MHz (gate driven: gm = Re i(vd), cgg = Im i(vg) / (2 pi f); drain driven: gds = Re i(vd))
+instead of the model's operating-point values that the sweep stores. The point is the second length, the second
 temperature and the second vsb of its sweep process, so it also holds alterparam/reset, option temp and
 the bulk's alter to what they claim.
 """
@@ -17,7 +17,7 @@ import shutil
 
 import pytest
 
-from hoard_bias import gmid, lookup, ngspice
+from hoard_bias import deckhead, gmid, lookup, ngspice
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="never skipped in CI: .ci/setup "
                                 "fails when ngspice is missing")
@@ -37,11 +37,7 @@ BIAS = dict(vgs=0.6, vds=0.6, vsb=0.2)
 
 def second_run(tmp_path, device, nodes, l_um):
     vs, vg, vd, vb = nodes
-    deck = f"""* second simulation of one {device} at corner slow, {TEMP:g} C
-.lib cornerMOSlv.lib mos_ss
-.lib cornerHBT.lib hbt_wcs
-.lib cornerRES.lib res_wcs
-.temp {TEMP:g}
+    deck = deckhead.text(f"second simulation of one {device} at corner slow, {TEMP:g} C", "slow", TEMP) + f"""\
 vs s 0 {vs}
 vg g 0 dc {vg} ac 1
 vd d 0 dc {vd} ac 0

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from hoard_bias import corners, ngspice
+from hoard_bias import corners, deckhead, ngspice
 from hoard_bias.errors import HoardError
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
@@ -25,8 +25,7 @@ wrdata out.txt v(a)
 .end
 """
 
-KIT_DECK = """* one kit transistor at typ
-.lib cornerMOSlv.lib mos_tt
+KIT_DECK = deckhead.text("one kit transistor at typ", "typ") + """\
 vg g 0 0.6
 vd d 0 0.6
 xm d g 0 0 sg13_lv_nmos w=1u l=1u ng=1
@@ -159,24 +158,25 @@ def test_corners_are_the_specifications():
     assert set(spec) == set(corners.CORNERS)
     for name, c in spec.items():
         secs = corners.sections(name)
+        assert list(secs) == ["cornerMOSlv.lib", "cornerHBT.lib", "cornerRES.lib", "cornerCAP.lib"]
         assert secs["cornerMOSlv.lib"] == f"mos_{c['process']}"
         assert secs["cornerHBT.lib"] == f"hbt_{c.get('hbt', 'typ')}"
         assert secs["cornerRES.lib"] == f"res_{c.get('res', 'typ')}"
-        assert corners.cap_section(name) == f"cap_{c.get('cap', 'typ')}"
+        assert secs["cornerCAP.lib"] == corners.cap_section(name) == f"cap_{c.get('cap', 'typ')}"
 
 
 def test_corner_lib_lines_by_hand():
     assert corners.lib_lines("slow") == [".lib cornerMOSlv.lib mos_ss", ".lib cornerHBT.lib hbt_wcs",
-                                         ".lib cornerRES.lib res_wcs"]
+                                         ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs"]
 
 
 def test_corner_sections_exist_in_the_kit():
     models = ngspice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     for name in corners.CORNERS:
-        for lib, sec in corners.sections(name).items():
+        assert len(corners.sections(name)) == 4
+        for lib, sec in corners.sections(name).items():     # cornerMOSlv, cornerHBT, cornerRES, cornerCAP
             text = (models / lib).read_text().lower()
             assert f".lib {sec}\n" in text, f"{lib} has no section {sec}"
-        assert f".lib {corners.cap_section(name)}\n" in (models / "cornerCAP.lib").read_text().lower()
 
 
 @pytest.mark.parametrize("name", ["worst", "TYP", "", "nokit"])

@@ -17,7 +17,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from hoard_bias import si_cell, size
+from hoard_bias import kit as kit_mod
+from hoard_bias import limits, si_cell, size
 from hoard_bias.errors import HoardError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -285,11 +286,12 @@ def test_noise_estimate_against_the_noise_analysis(sized, tmp_path):
 # ------------------------------------------------------------------------------------------------------
 def test_cmim_capacitance_against_the_design_notes():
     """Design notes section 2: 26 x 26 um is 676 um2 x 1.5 fF/um2 + 104 um x 0.04 fF/um = 1018.16 fF at typ."""
-    carea, cjsw = si_cell.read_cmim(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models")
-    kit = si_cell.Kit({}, carea, cjsw)
-    assert kit.cmim_f(si_cell.Cap(26, 26), "typ") == pytest.approx(1018.16e-15, rel=1e-6)
-    assert kit.cmim_f(si_cell.Cap(26, 26), "slow") == pytest.approx(676 * 1.65e-15 + 104 * 0.04e-15, rel=1e-6)
-    assert kit.cmim_f(si_cell.Cap(26, 26), "fast") == pytest.approx(676 * 1.35e-15 + 104 * 0.04e-15, rel=1e-6)
+    carea, cjsw = kit_mod.read_cmim(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models",
+                                    ("typ", "slow", "fast"))
+    kit = kit_mod.Kit({}, carea, cjsw)
+    assert kit.cmim_f(26, 26, "typ") == pytest.approx(1018.16e-15, rel=1e-6)
+    assert kit.cmim_f(26, 26, "slow") == pytest.approx(676 * 1.65e-15 + 104 * 0.04e-15, rel=1e-6)
+    assert kit.cmim_f(26, 26, "fast") == pytest.approx(676 * 1.35e-15 + 104 * 0.04e-15, rel=1e-6)
 
 
 def test_ktc_noise_by_hand():
@@ -310,10 +312,10 @@ def test_gate_leak_against_the_probe(sized):
     XMM1 20.4 pA, S1D -3.6 pA, net 54.7 pA at V(G) = 0.437 V, V(D) = 0.160 V. The tables give 0.84 of it
     (design notes, section 10.3); a factor of 2 or a part left out is caught. S1's dummy returns current, so
     the net is less than what M1 and XMM1 draw."""
-    from hoard_bias import ngspice
     os.environ["PDK"] = "ihp-sg13g2"
-    kit = si_cell.Kit.load(sized[2], ngspice.kit_dir() / "libs.tech" / "ngspice" / "models")
-    s = si_cell.size(si_cell.Target(10e-6, 1e6, 1e-3), kit, si_cell.Limits.read(ROOT / "signoff/si_cell.limits.toml")).sizes
+    kit = si_cell.load_kit(sized[2])
+    s = si_cell.size(si_cell.Target(10e-6, 1e6, 1e-3), kit,
+                     si_cell.Budget.of(limits.read(ROOT / "signoff/si_cell.limits.toml"))).sizes
     net = si_cell.gate_leak_a(kit, s, "fast", 85.0, 30e-6, 0.437, 0.160)
     assert 0.75 * 54.7e-12 < net < 1.15 * 54.7e-12
     tn = kit.t(si_cell.NMOS, "fast")
@@ -346,28 +348,14 @@ def test_a_width_outside_the_drawn_series_fails(w):
         si_cell.preferred_w(w, "X")
 
 
-@pytest.mark.parametrize("text, value", [("10u", 10e-6), ("1M", 1e6), ("1meg", 1e6), ("2.5k", 2500.0),
-                                         ("1m", 1e-3), ("3e-6", 3e-6)])
-def test_si_numbers(text, value):
-    from hoard_bias.units import si
-    assert si(text, "--x") == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["10q", "10uA", "", "u", "1..2"])
-def test_unreadable_numbers_fail(text):
-    from hoard_bias.units import si
-    with pytest.raises(HoardError, match="can't read"):
-        si(text, "--x")
-
-
 def test_limits_are_read_not_typed(tmp_path):
-    lim = si_cell.Limits.read(ROOT / "signoff/si_cell.limits.toml")
+    lim = si_cell.Budget.of(limits.read(ROOT / "signoff/si_cell.limits.toml"))
     assert (lim.settle_max_s, lim.droop_max_a, lim.supply_max_a, lim.noise_max_a) == pytest.approx(
         (400e-9, 10e-9, 60e-6, 19.5e-9))
     bad = tmp_path / "l.toml"
     bad.write_text((ROOT / "signoff/si_cell.limits.toml").read_text().replace('name = "droop"', 'name = "dro"'))
     with pytest.raises(HoardError, match="has no \\[\\[spec\\]\\] row 'droop'"):
-        si_cell.Limits.read(bad)
+        si_cell.Budget.of(limits.read(bad))
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -412,22 +400,25 @@ def _point(corner, temp, margin, settle, droop, vg):
     return p
 
 
+@pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("order", [0, 1])
-def test_constraints_and_estimates_take_the_worst_point_in_either_order(order):
-    pts = [_point("typ", 27.0, 0.020, 200e-9, -3e-9, (0.35, 0.41, 0.46)),
-           _point("fast", 85.0, -0.015, 230e-9, 4e-9, (0.29, 0.38, 0.44))]
+def test_constraints_and_estimates_take_the_worst_point_in_either_order(order, sign):
+    # droop: the worst is the larger in size, kept with its sign: +-4 nA against -+3 nA, so that picking the
+    # greatest value (or the least) alone would take the other point for one of the two signs
+    pts = [_point("typ", 27.0, 0.020, 200e-9, -sign * 3e-9, (0.35, 0.41, 0.46)),
+           _point("fast", 85.0, -0.015, 230e-9, sign * 4e-9, (0.29, 0.38, 0.44))]
     if order:
         pts.reverse()
-    lim = si_cell.Limits(400e-9, 10e-9, 60e-6, 19.5e-9, "x")
+    lim = si_cell.Budget(400e-9, 10e-9, 60e-6, 19.5e-9, "x")
     tim = si_cell.Timing(1e-6)
     cons = {c[0]: c for c in si_cell.check_constraints(pts, lim, tim)}
     assert set(cons) == {"headroom M2", "settling", "droop", "supply current", "kT/C noise (stretch)"}
     assert cons["headroom M2"][1:3] == ("fast, 85 C", -0.015) and si_cell.missed(cons["headroom M2"])
     assert cons["settling"][1:3] == ("fast, 85 C", 230e-9) and not si_cell.missed(cons["settling"])
-    assert cons["droop"][1:3] == ("fast, 85 C", 4e-9)
+    assert cons["droop"][1:3] == ("fast, 85 C", 4e-9)     # the constraint holds the size
     est = si_cell.estimates({}, pts, None, tim)
     assert est["vg_min"].value == 0.29 and est["vg_max"].value == 0.46
-    assert est["settle"].value == pytest.approx(230.0) and est["droop"].value == pytest.approx(4.0)
+    assert est["settle"].value == pytest.approx(230.0) and est["droop"].value == pytest.approx(sign * 4.0)
     assert est["gm"].value == pytest.approx(200.0)
 
 
@@ -438,3 +429,11 @@ def test_constraints_and_estimates_take_the_worst_point_in_either_order(order):
 ])
 def test_a_constraint_just_past_its_limit_is_missed(value, limit, kind, missed):
     assert si_cell.missed((kind, "typ, 27 C", value, limit, "x")) is missed
+
+
+@pytest.mark.parametrize("values, want", [((-5, 4), -5), ((4, -5), -5), ((5, -4), 5), ((-4, 5), 5),
+                                          ((-3, -1, 2), -3), ((2, -1, -3), -3)])
+def test_largest_in_size_keeps_the_sign_in_either_order(values, want):
+    # a pick of the greatest value would return 4 or 2 where -5 or -3 is larger in size; of the least, -4
+    assert si_cell.largest_in_size(values) == want
+    assert si_cell.largest_in_size([{"d": v} for v in values], key=lambda x: x["d"]) == {"d": want}

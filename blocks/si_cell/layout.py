@@ -43,6 +43,11 @@ import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
+# the project's own modules, from the repository root (KLayout's Python starts in no particular folder)
+sys.path.insert(0, os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from hoard_bias import units  # noqa: E402
+from hoard_bias.errors import HoardError  # noqa: E402
+
 # ------------------------------------------------------------------------------------------------
 # Files and the names the floorplan is keyed on
 # ------------------------------------------------------------------------------------------------
@@ -137,16 +142,14 @@ def snap(v):
 # ------------------------------------------------------------------------------------------------
 # Sizes from the netlist
 # ------------------------------------------------------------------------------------------------
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def si(text):
-    """SPICE number ('2u', '130n', '2e-6') to a float in SI units."""
-    t = text.strip().strip("'\"{}").lower()
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", t)
-    if not m:
-        fail(f"cannot read the number '{text}' in {NETLIST}")
-    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+    """A SPICE number of the netlist ('2u', '130n', '2e-6') in SI units, read by the project's one number
+    reader (hoard_bias/units.py, its SPICE grammar: 'M' is milli, 'meg' mega); a number it can't read stops the
+    layout."""
+    try:
+        return units.spice(text, f"{NETLIST}: the number")
+    except HoardError as e:
+        fail(str(e))
 
 
 def read_netlist(path, cell):

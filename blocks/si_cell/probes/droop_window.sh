@@ -12,28 +12,25 @@
 #   ig_m1, ig_mm1 (A2's input, its drain m clamped to vss in the hold), ig_s1d (the dummy switch, gate high
 #   in the hold, so it returns current to G: negative)
 # and, at 2.90 us, xdut's V(G) and V(D) (vg_v, vd_v) and M1's gm (gm_us, PSP's gm of XM1)
+# Each deck's head (corner sections, options, temperature, vdd) is the project's deck head,
+# python3 -m hoard_bias.deckhead; a point names its corner (typ, slow or fast) and temperature.
 # Run from the repository root: sh blocks/si_cell/probes/droop_window.sh (decks and logs in build/probes/droop).
 set -eu
 root=$(pwd)
 out=build/probes/droop
 mkdir -p $out
+rm -f $out/droop_*   # decks and logs of an earlier run: the loops below take every droop_*.sp
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $out/
 cp "$root/blocks/si_cell/benches/common.inc" "$root/blocks/si_cell/si_cell.spice" $out/
 export PDK=ihp-sg13g2
-for p in mos_ss:cap_wcs:85:-10u mos_ss:cap_wcs:-40:-10u mos_ss:cap_wcs:85:10u mos_ff:cap_bcs:-40:10u \
-         mos_ff:cap_bcs:27:10u mos_ff:cap_bcs:85:10u; do
-  m=${p%%:*}; r=${p#*:}; c=${r%%:*}; r=${r#*:}; t=${r%%:*}; i=${r#*:}
-  f=$out/droop_${m}_${t}_${i}.sp
-  cat > $f <<EOT
-* droop window probe: $m $c $t C, i_in = $i
-.lib cornerMOSlv.lib $m
-.lib cornerCAP.lib $c
-.param vdd=1.2
-.temp $t
+for p in slow:85:-10u slow:-40:-10u slow:85:10u fast:-40:10u fast:27:10u fast:85:10u; do
+  c=${p%%:*}; r=${p#*:}; t=${r%%:*}; i=${r#*:}
+  f=$out/droop_${c}_${t}_${i}.sp
+  python3 -m hoard_bias.deckhead --corner $c --temp $t --title "droop window probe: $c $t C, i_in = $i" > $f
+  cat >> $f <<EOT
 .include si_cell.spice
 .param iin=$i
 .include common.inc
-.option reltol=1e-5
 .control
 set num_threads=1
 save i(vmeas) v(xdut.g) v(xdut.d) @n.xdut.xm1.nsg13_lv_nmos[ids] @n.xdut.xm1.nsg13_lv_nmos[gm]
@@ -66,7 +63,7 @@ let vg_uv = (e97 - e80) * 1e6 * 500 / 170
 let ig_m1 = (g1 + g2) * 1e12
 let ig_mm1 = (g3 + g4) * 1e12
 let ig_s1d = -(g5 + g6) * 1e12
-echo "$m $c $t C, i_in = $i: r60=\$&r60 r74=\$&r74 r80=\$&r80 m1_na=\$&m1_na vg_uv=\$&vg_uv ig_m1=\$&ig_m1 ig_mm1=\$&ig_mm1 ig_s1d=\$&ig_s1d vg_v=\$&vg_v vd_v=\$&vd_v gm_us=\$&gm_us"
+echo "$c $t C, i_in = $i: r60=\$&r60 r74=\$&r74 r80=\$&r80 m1_na=\$&m1_na vg_uv=\$&vg_uv ig_m1=\$&ig_m1 ig_mm1=\$&ig_mm1 ig_s1d=\$&ig_s1d vg_v=\$&vg_v vd_v=\$&vd_v gm_us=\$&gm_us"
 .endc
 .end
 EOT

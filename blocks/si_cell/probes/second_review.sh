@@ -6,21 +6,23 @@
 #          +10 -> -10 uA step, from the start of the sampling phase to the last time it is 10 nA away
 #          from its value at 472 ns (2 ns before S1 opens on the advanced phase phi1a; 478 ns when S1
 #          opened with phi1, before docs/si_cell/design-notes.md section 9).
-# typ/27 C, slow/-40 C, fast/85 C. Run from the repository root: sh blocks/si_cell/probes/second_review.sh
+# typ/27 C, slow/-40 C, fast/85 C. Each deck's head (corner sections, options, temperature, vdd) is the
+# project's deck head, python3 -m hoard_bias.deckhead, so the decks run at its reltol=1e-5; until then they
+# ran at ngspice's default reltol (1e-3). Run from the repository root: sh blocks/si_cell/probes/second_review.sh
 # Decks and logs go to build/probes/. One ngspice process per deck, one thread each.
 set -eu
 root=$(pwd)
 out=build/probes
 mkdir -p $out
+rm -f $out/gain_* $out/settle_*   # decks and logs of an earlier run: every gain_*.sp and settle_*.sp is run
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $out/
 export PDK=ihp-sg13g2
 inc=$root/blocks/si_cell/benches/common.inc
 sed 's/^xload .*/vsrcload in_load 0 0.5/' "$inc" > $out/common_vload.inc
-corners="mos_tt:cap_typ:27 mos_ss:cap_wcs:-40 mos_ff:cap_bcs:85"
-head_deck() { # title corner
-  m=${2%%:*}; r=${2#*:}; c=${r%%:*}; t=${r#*:}
-  printf '* %s\n.lib cornerMOSlv.lib %s\n.lib cornerCAP.lib %s\n.temp %s\n.param vdd=1.2 iin=0\n.include %s\n' \
-    "$1" "$m" "$c" "$t" "$root/blocks/si_cell/si_cell.spice"
+corners="typ:27 slow:-40 fast:85"
+head_deck() { # title corner:temp
+  python3 -m hoard_bias.deckhead --corner "${2%%:*}" --temp "${2#*:}" --title "$1"
+  printf '.param iin=0\n.include %s\n' "$root/blocks/si_cell/si_cell.spice"
 }
 for cn in $corners; do
   for load in cell vsource; do

@@ -1,8 +1,10 @@
 # si_cell runs behind docs/si_cell/design-notes.md. Targets name artefacts (run folders under build/, not committed):
 #   make -C docs/si_cell/op            -> build/si_cell_op/op_{typ,slow,fast}.log   operating points (cell_op.inc)
 #   make -C docs/si_cell/op offsets    -> build/si_cell_op/offset.txt               offset bench with and without the dummy
-# Each ngspice run is one process with one thread, in a run folder holding its deck, the cell's netlist as it
-# stands and the kit's .spiceinit.
+#   make -C docs/si_cell/op decks      -> the decks of both, written and not run
+# Each deck starts with the project's deck head (python3 -m hoard_bias.deckhead: the corner's sections, options,
+# temperature, vdd). Each ngspice run is one process with one thread, in a run folder holding its deck, the
+# cell's netlist as it stands and the kit's .spiceinit.
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
@@ -11,30 +13,49 @@ RUN := $(ROOT)/build/si_cell_op
 NET := $(ROOT)/blocks/si_cell/si_cell.spice
 SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 CORNERS := typ slow fast
+TEMPS := -40 27 85
+DECKHEAD := PYTHONPATH=$(abspath $(ROOT)) python3 -m hoard_bias.deckhead
+HEAD_SRC := $(ROOT)/hoard_bias/deckhead.py $(ROOT)/hoard_bias/corners.py
+OP_DECKS := $(foreach c,$(CORNERS),$(RUN)/$(c)/op.sp)
+OFF_POINTS := $(foreach v,dummy gatevss,$(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(v)_$(c)_$(t))))
+OFF_DECKS := $(OFF_POINTS:%=$(RUN)/offset/off_%.sp)
 
 all: $(foreach c,$(CORNERS),$(RUN)/op_$(c).log)
 offsets: $(RUN)/offset.txt
+decks: $(OP_DECKS) $(OFF_DECKS)
 
-$(RUN)/op_%.log: op_%.sp cell_op.inc $(NET)
-	@mkdir -p $(RUN)/$*
-	cp $< cell_op.inc $(NET) $(SPICEINIT) $(RUN)/$*/
-	cd $(RUN)/$* && ngspice -b $< > ../op_$*.log 2>&1
+# the deck head at the corner, without .temp (cell_op.inc loops `option temp`), then op_<corner>.sp
+$(RUN)/%/op.sp: op_%.sp $(HEAD_SRC)
+	@mkdir -p $(@D)
+	$(DECKHEAD) --corner $* --title "si_cell operating point, $* corner" > $@.tmp
+	cat $< >> $@.tmp && mv $@.tmp $@
 
-# blocks/si_cell/benches/offset.sp at the nine points (mos and cap corner as in signoff/si_cell.limits.toml),
-# on the netlist as it stands ("dummy") and with the dummy S1d's gate on vss ("gatevss": the fault dummy_open,
-# tests/faults/dummy_open.patch, made on the netlist instead of the layout). Prints "variant mos temp offset_na".
-$(RUN)/offset.txt: $(NET) $(ROOT)/blocks/si_cell/benches/offset.sp $(ROOT)/blocks/si_cell/benches/common.inc
-	@mkdir -p $(RUN)/offset
+$(RUN)/op_%.log: $(RUN)/%/op.sp cell_op.inc $(NET)
+	cp cell_op.inc $(NET) $(SPICEINIT) $(RUN)/$*/
+	cd $(RUN)/$* && ngspice -b op.sp > ../op_$*.log 2>&1
+
+# blocks/si_cell/benches/offset.sp at the nine points (corners as in signoff/si_cell.limits.toml), on the
+# netlist as it stands ("dummy") and with the dummy S1d's gate on vss ("gatevss": the fault dummy_open,
+# tests/faults/dummy_open.patch, made on the netlist instead of the layout). Prints "variant corner temp offset_na".
+# A deck off_<variant>_<corner>_<temp>.sp: the deck head at that corner and temperature, the netlist, the bench.
+off_word = $(word $(1),$(subst _, ,$*))
+$(RUN)/offset/off_%.sp: $(ROOT)/blocks/si_cell/benches/offset.sp $(HEAD_SRC)
+	@mkdir -p $(@D)
+	$(DECKHEAD) --corner $(call off_word,2) --temp $(call off_word,3) \
+	  --title "offset bench, $(call off_word,1), $(call off_word,2) corner, $(call off_word,3) C" > $@.tmp
+	echo ".include si_cell_$(call off_word,1).spice" >> $@.tmp
+	sed -n '/^\.param iin/,$$p' $< >> $@.tmp && mv $@.tmp $@
+
+$(RUN)/offset.txt: $(OFF_DECKS) $(NET) $(ROOT)/blocks/si_cell/benches/common.inc
 	cp $(ROOT)/blocks/si_cell/benches/common.inc $(SPICEINIT) $(RUN)/offset/
 	cp $(NET) $(RUN)/offset/si_cell_dummy.spice
 	sed 's/^XS1D g phi1ab g vss /XS1D g vss g vss /' $(NET) > $(RUN)/offset/si_cell_gatevss.spice
+	grep -q '^XS1D g vss g vss ' $(RUN)/offset/si_cell_gatevss.spice || { echo "offsets: no XS1D line to put on vss" >&2; exit 1; }
 	cd $(RUN)/offset && rm -f ../offset.txt.tmp && \
-	for v in dummy gatevss; do for mc in tt:typ ss:wcs ff:bcs; do m=$${mc%%:*}; k=$${mc#*:}; for t in -40 27 85; do \
-	  { echo "* offset bench, $$v, mos_$$m cap_$$k, $$t C"; echo ".lib cornerMOSlv.lib mos_$$m"; \
-	    echo ".lib cornerCAP.lib cap_$$k"; echo ".include si_cell_$$v.spice"; echo ".param vdd=1.2"; echo ".temp $$t"; \
-	    sed -n '/^\.param iin/,$$p' ../../../blocks/si_cell/benches/offset.sp; } > off_$${v}_$${m}_$$t.sp; \
-	  ngspice -b off_$${v}_$${m}_$$t.sp > off_$${v}_$${m}_$$t.log 2>&1; \
-	  echo "$$v $$m $$t $$(grep '^offset_na' off_$${v}_$${m}_$$t.log)" >> ../offset.txt.tmp; \
-	done; done; done && mv ../offset.txt.tmp ../offset.txt
+	for p in $(OFF_POINTS); do v=$${p%%_*}; r=$${p#*_}; c=$${r%%_*}; t=$${r#*_}; \
+	  ngspice -b off_$$p.sp > off_$$p.log 2>&1; \
+	  o=$$(grep '^offset_na' off_$$p.log) || { echo "offsets: no offset_na in off_$$p.log" >&2; exit 1; }; \
+	  echo "$$v $$c $$t $$o" >> ../offset.txt.tmp; \
+	done && mv ../offset.txt.tmp ../offset.txt
 
-.PHONY: all offsets
+.PHONY: all offsets decks

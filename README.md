@@ -19,8 +19,10 @@ run that made it.
 - `signoff`, the project's sign-off command. Only its last line `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that what is listed in `signoff/pending` is still open. Both exit 0, so the exit
   code does not tell them apart (see "On a fresh machine" for how a script reads the verdict).
-- Python 3.11 or newer and make; the Python packages matplotlib (for the gm/ID plots) and PyYAML (for the
-  CACE datasheet), which the set-up installs with this package
+- Python 3.11 or newer (with its venv module) and make; the Python packages matplotlib (for the gm/ID plots),
+  PyYAML (for the CACE datasheet) and klayout (klayout.db, which the tests read layouts with; the layout scripts
+  themselves run in KLayout's own Python), which the set-up installs with this package into the virtual
+  environment `.venv`
 
 ## On a fresh machine
 
@@ -48,8 +50,13 @@ Set-up and tests:
     bash .ci/run
 
 `.ci/setup` checks the tools above, installs Debian's package for any that is missing (all but
-`signoff`, which has none), checks the kit and installs this package with its test extra
-(`python3 -m pip install -e '.[test]'`); it stops with one line naming anything missing. `.ci/run`
+`signoff`, which has none), checks the kit, makes the virtual environment `.venv` in the repository root
+without the system's site packages (`python3 -m venv .venv`; an existing one is kept when it runs and does
+not see the system's packages) and installs this package there with its test extra
+(`.venv/bin/python3 -m pip install -e '.[test]'`, which declares every package the project imports); it
+stops with one line naming anything missing. The Makefile puts `.venv/bin` first on PATH, so every
+`python3` of a recipe, and of the post scripts that signoff starts from it, is the environment's; without
+`.venv` the targets that run the package stop with one line saying to run `bash .ci/setup` first. `.ci/run`
 does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
 views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
@@ -102,12 +109,16 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
                  from the netlist), benches/ (the sign-off decks), probes/ and the report scripts; ref/
                  and the CACE testbenches (cace/) are not built yet (signoff/pending)
     hoard_bias/  the tool (Python; matplotlib for the plots, PyYAML for the CACE datasheet): one module per
-                 command (gmid.py, size.py with the cell's hand calculation in si_cell.py), xschem as
-                 netlister (xschem.py), numbers with SI suffixes (units.py), the
-                 ngspice runner (ngspice.py), the corners (corners.py), the table lookup (lookup.py),
-                 output files written all or none (files.py), signals (signals.py), the benches' post
-                 scripts (measure.py: best line of the transfer, settling search), reports and the gmid
-                 benchmark (perf_gmid.py)
+                 command (gmid.py, size.py with the cell's hand calculation in si_cell.py), and one place
+                 for each fact they share: the one reader of numbers, with a command-line and a SPICE
+                 grammar (units.py), the one reader of limits files (limits.py), the one deck head
+                 (deckhead.py: corner sections, options, temperature, vdd), the corners (corners.py),
+                 what the sizing knows of the kit (kit.py: gm/ID tables, the MIM model), the loops that
+                 stop when they do not converge (solve.py), the provenance line of every report
+                 (provenance.py); xschem as netlister (xschem.py), the ngspice runner (ngspice.py), the
+                 table lookup (lookup.py), output files written all or none (files.py), signals
+                 (signals.py), the benches' post scripts (measure.py: best line of the transfer, settling
+                 search), reports (report.py, mc.py) and the gmid benchmark (perf_gmid.py)
     signoff/     each block's sign-off file, the locked limits, pending (what is not built or not met)
     tests/       pytest cases; faults/ (deliberate test bugs)
     docs/        datasheets and short reports, each naming the run that made its figures; review.md, the
@@ -138,9 +149,11 @@ ngspice runs going.
                     [--grid ci|full] [-j N] [--out build/gmid]
 
 One ngspice process per device and corner (`-j` of them at once, default the cores this process may use,
-one thread each, each in its own folder under OUT/runs.new with the kit's .spiceinit). It loads the corner's
-cornerMOSlv.lib, cornerHBT.lib and cornerRES.lib sections once (typ = mos_tt, hbt_typ, res_typ; slow =
-mos_ss, hbt_wcs, res_wcs; fast = mos_ff, hbt_bcs, res_bcs, as in the limits) and runs, for every length
+one thread each, each in its own folder under OUT/runs.new with the kit's .spiceinit). Its deck starts with
+the project's one deck head (hoard_bias/deckhead.py): the corner's cornerMOSlv.lib, cornerHBT.lib,
+cornerRES.lib and cornerCAP.lib sections, loaded once (typ = mos_tt, hbt_typ, res_typ, cap_typ; slow =
+mos_ss, hbt_wcs, res_wcs, cap_wcs; fast = mos_ff, hbt_bcs, res_bcs, cap_bcs, as in the limits), and the
+sign-off's accuracy, reltol = 1e-5. It runs, for every length
 (alterparam and reset), temperature and VSB, one nested DC sweep of VGS and VDS from 0 to 1.2 V, saving
 the PSP model's operating-point values at every point. The transistor is one finger, W = 5 um.
 

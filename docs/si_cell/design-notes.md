@@ -45,9 +45,13 @@ differed only in its header comment and gave the same figures). W/L in um; m = m
 ## Runs
 
 The runs below (sections 1-8) are of the earlier cell; `make -C docs/si_cell/op` and `make -C docs/si_cell/op
-offsets` now run the cell as it is (section 9).
+offsets` now run the cell as it is (section 9). Since the one deck head (hoard_bias/deckhead.py) both write each
+deck as that head (the corner's MOS, HBT, RES and CAP sections, reltol = 1e-5, vdd) followed by op_CORNER.sp or
+the offset bench; the runs quoted below were made before, with the MOS and CAP sections only and, for the
+offsets, ngspice's default reltol (1e-3). Run again on the netlist at 9793c18 with the head, the operating
+points moved by at most 0.26 % and the offsets by 0.2 to 3.4 nA (the most at fast, 85 C: -30.2 to -26.8 nA).
 
-- **op**: `make -C docs/si_cell/op` (decks docs/si_cell/op/op_{typ,slow,fast}.sp, body
+- **op**: `make -C docs/si_cell/op` (decks: the deck head, then docs/si_cell/op/op_{typ,slow,fast}.sp; body
   docs/si_cell/op/cell_op.inc; one ngspice-45 process per corner, one thread, run folders
   build/si_cell_op/{typ,slow,fast} with the kit's .spiceinit), 2026-12-22. Corners: typ = mos_tt +
   cap_typ, slow = mos_ss + cap_wcs, fast = mos_ff + cap_bcs; `option temp` = -40, 27, 85 C; i_in =
