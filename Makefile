@@ -145,3 +145,36 @@ mc-report:
 .PHONY: datasheet
 datasheet:
 	RUN_COMMIT=$(RUN_COMMIT) sh blocks/si_cell/datasheet_md.sh > docs/si_cell/datasheet.md.tmp && mv docs/si_cell/datasheet.md.tmp docs/si_cell/datasheet.md
+
+# --- the write-and-read pattern test at all nine points (outside CI; the sign-off holds its three rows at the
+# three corners at 27 C), on the extracted netlist, then docs/si_cell/pattern.md
+.PHONY: pattern
+pattern: build/gds/si_cell.gds | $(VENV)/bin/python3
+	mkdir -p build/pattern
+	signoff sim signoff/si_cell.toml pattern --at temp=-40,27,85 > build/pattern/pattern.out || grep -q '^row .*missed' build/pattern/pattern.out
+	cp build/signoff/si_cell.sim.pattern/spec/values.csv build/pattern/values.csv
+	sh blocks/si_cell/pattern_md.sh > docs/si_cell/pattern.md.tmp && mv docs/si_cell/pattern.md.tmp docs/si_cell/pattern.md
+
+# --- the crossings that the specification's ranges allow ("hoard-bias: architecture", section 2.1), once, outside
+# CI: the offset and settle benches on the extracted netlist at each, then docs/si_cell/crossings.md. The corners are
+# written into a copy of the configuration (build/crossings/si_cell.toml), named crossings; each is
+# CORNER:PROCESS:RES:CAP:HBT:TEMP. No mismatch samples (--samples 0): the offset_mc row stays at its own corners.
+CROSSINGS := ss_capbcs:ss:wcs:bcs:wcs:-40 ff_capwcs:ff:bcs:wcs:bcs:85 sf:sf:typ:typ:typ:-40 sf:sf:typ:typ:typ:85 \
+             fs:fs:typ:typ:typ:-40 fs:fs:typ:typ:typ:85
+CROSS_BENCHES := offset settle
+build/crossings/si_cell.toml: signoff/si_cell.toml Makefile
+	mkdir -p $(@D)
+	sed 's/^include = /name = "crossings"\ninclude = /' $< > $@.tmp
+	set -e; for x in $(CROSSINGS); do set -- $$(echo $$x | tr ':' ' '); \
+	  grep -q "^name = \"$$1\"" $@.tmp && continue; \
+	  printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\n' $$1 $$2 >> $@.tmp; \
+	  [ $$3 = typ ] || printf 'res = "%s"\n' $$3 >> $@.tmp; [ $$4 = typ ] || printf 'cap = "%s"\n' $$4 >> $@.tmp; \
+	  [ $$5 = typ ] || printf 'hbt = "%s"\n' $$5 >> $@.tmp; printf 'vdd = 1.2\ntemp = 27\n' >> $@.tmp; done
+	mv $@.tmp $@
+.PHONY: crossings
+crossings: build/crossings/si_cell.toml build/gds/si_cell.gds | $(VENV)/bin/python3
+	set -e; for x in $(CROSSINGS); do c=$${x%%:*}; t=$${x##*:}; for b in $(CROSS_BENCHES); do \
+	  signoff sim build/crossings/si_cell.toml $$b --corner $$c --at temp=$$t --samples 0 > build/crossings/$${b}_$${c}_$$t.out \
+	    || grep -q '^row .*missed' build/crossings/$${b}_$${c}_$$t.out; \
+	  cp build/signoff/crossings.sim.$$b/spec/values.csv build/crossings/$${b}_$${c}_$$t.csv; done; done
+	sh blocks/si_cell/crossings_md.sh $(CROSSINGS) > docs/si_cell/crossings.md.tmp && mv docs/si_cell/crossings.md.tmp docs/si_cell/crossings.md

@@ -20,8 +20,11 @@ so a change of the simulator's accuracy or solver is made here and in that one l
 until both say the same.
 
 OPTIONS is the accuracy the sign-off runs at: the held current is read to 1 nA of 10-30 uA, and ngspice's
-default reltol (1e-3) moves it by tens of nA (docs/si_cell/accuracy.md; design notes, section 7). A deck may
-ask for the KLU solver (`solver="klu"`), which changes how the matrix is solved, not the accuracy.
+default reltol (1e-3) moves it by tens of nA (docs/si_cell/accuracy.md; design notes, section 7). SOLVER, KLU,
+solves the matrix in place of ngspice's own Sparse 1.3: the same accuracy, about half the time on the extracted
+cells (docs/si_cell/cost.md), and the same gm/ID tables to the sizing (the sized netlist is the same byte for
+byte). A deck that runs a .noise analysis asks for "sparse", since ngspice-45 runs no .noise with KLU ("Noise
+simulation is not (yet) supported with 'option KLU'"); that is where the bench asks, and nowhere else.
 """
 
 from __future__ import annotations
@@ -34,17 +37,23 @@ from hoard_bias.errors import HoardError, one_line
 
 VDD_V = 1.2
 OPTIONS = "reltol=1e-5"
-SOLVERS = ("klu",)
+SOLVER = "klu"
+SOLVERS = ("klu", "sparse")
 
 
-def option_line(solver: str | None = None) -> str:
-    """The .option line: OPTIONS, and the solver when a deck asks for one."""
-    if solver is not None and solver not in SOLVERS:
+def options(solver: str = SOLVER) -> str:
+    """The options' text, as signoff/si_cell.toml's [spice] options holds it for the default solver."""
+    if solver not in SOLVERS:
         raise HoardError(f"unknown solver '{solver}' (known: {', '.join(SOLVERS)})")
-    return f".option {OPTIONS}" + (f" {solver}" if solver else "")
+    return f"{OPTIONS} {solver}"
 
 
-def head(title: str, corner: str, temp: float | None = None, *, solver: str | None = None) -> list[str]:
+def option_line(solver: str = SOLVER) -> str:
+    """The .option line."""
+    return f".option {options(solver)}"
+
+
+def head(title: str, corner: str, temp: float | None = None, *, solver: str = SOLVER) -> list[str]:
     """The head's lines: a title line (a deck's first line is its title), the corner's sections, the options,
     the temperature (none for a deck that sets it itself with `option temp=` in its .control block) and vdd."""
     if "\n" in title:
@@ -56,7 +65,7 @@ def head(title: str, corner: str, temp: float | None = None, *, solver: str | No
     return lines
 
 
-def text(title: str, corner: str, temp: float | None = None, *, solver: str | None = None) -> str:
+def text(title: str, corner: str, temp: float | None = None, *, solver: str = SOLVER) -> str:
     return "\n".join(head(title, corner, temp, solver=solver)) + "\n"
 
 
@@ -65,7 +74,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", required=True, help="typ, slow or fast")
     ap.add_argument("--temp", help="temperature in C (none: the deck sets it itself)")
     ap.add_argument("--title", default="deck", help="the deck's title line")
-    ap.add_argument("--solver", help="klu")
+    ap.add_argument("--solver", default=SOLVER, help=f"{' or '.join(SOLVERS)} (default {SOLVER})")
     a = ap.parse_args(argv)
 
     def body() -> None:

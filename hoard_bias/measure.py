@@ -1,12 +1,14 @@
 """Measurements of the si_cell benches that need more than ngspice's meas: the best straight line of the
-transfer, the settling search and the worst of the skewed offsets. signoff runs them as the `post` script
-of the transfer, settle and offset_skew benches (blocks/si_cell/benches/); each reads what its bench
+transfer, the settling search, the worst of the skewed offsets and the write-and-read pattern's three figures.
+signoff runs them as the `post` script of the transfer, settle, offset_skew and pattern benches
+(blocks/si_cell/benches/); each reads what its bench
 printed into the run's log (and, for settle, the V(G) waveforms the bench wrote) and prints its figures
 as `name = number`.
 
     python3 -m hoard_bias.measure transfer [RUN.log]
     python3 -m hoard_bias.measure settle [RUN.log [settle_vg.txt settle_vg_load.txt]]
     python3 -m hoard_bias.measure offset_skew [RUN.log]
+    python3 -m hoard_bias.measure pattern [RUN.log]
 
 Without file arguments it reads $SIGNOFF_DIR/run.log (and, for settle, $SIGNOFF_DIR/settle_vg.txt and
 $SIGNOFF_DIR/settle_vg_load.txt). A missing file, a garbled line or a missing sample prints the figure's
@@ -32,6 +34,10 @@ FAIL_NONLINEARITY_PCT = 100.0
 FAIL_GAIN_ERR_PCT = -100.0
 FAIL_SETTLE_NS = 1000.0    # a whole clock period: more than any sampling phase
 FAIL_OFFSET_NA = 1e6       # 1 mA: far outside the offset row's +-200 nA
+FAIL_HISTORY_NA = 1e6      # 1 mA: far outside the pattern row's 40 nA
+FAIL_ERROR_NA = 1e6        # 1 mA: far outside the pattern_error row's 1800 nA
+# the pattern bench: 16 writes, each value twice (blocks/si_cell/benches/pattern.sp)
+PATTERN_WRITES = 16
 # the offset_skew bench's cases: each complementary pair's complement delayed by -0.5 and +0.5 ns
 SKEW_PAIRS = ("phi1a", "phi1", "phi2")
 SKEWS = ("-0.5n", "0.5n")
@@ -141,6 +147,7 @@ _SETTLE = re.compile(rf"^settle_step\s+(dut|load)\s+(up|down)((?:\s+{_NUM}){{6}}
 # the held output of the cell under test through two transmission gates; V(G) of each in its own file
 SETTLE_CELLS = {"dut": "settle_vg.txt", "load": "settle_vg_load.txt"}
 _SKEW = re.compile(rf"^offset_skew_case\s+(\S+)\s+(\S+)\s+({_NUM})$")
+_PATTERN = re.compile(rf"^pattern_read\s+(\d+)\s+({_NUM})\s+({_NUM})$")
 
 
 def _lines(path: str) -> list[str]:
@@ -170,18 +177,23 @@ def _tagged(path: str, tag: str, pattern: re.Pattern[str]) -> list[tuple[str, re
     return out
 
 
+def _indexed_pairs(path: str, tag: str, pattern: re.Pattern[str], count: int) -> tuple[list[float], list[float]]:
+    """The lines 'TAG K X Y' of a run log, K = 0..count-1, each once: (x by K, y by K)."""
+    got: dict[int, tuple[float, float]] = {}
+    for where, m in _tagged(path, tag, pattern):
+        k = int(m.group(1))
+        if k in got or k >= count:
+            raise MeasureError(f"{where}: {tag} {k} is repeated or out of range")
+        got[k] = (_number(m.group(2), where), _number(m.group(3), where))
+    missing = [k for k in range(count) if k not in got]
+    if missing:
+        raise MeasureError(f"{path}: {tag} lines missing: {missing}")
+    return [got[k][0] for k in range(count)], [got[k][1] for k in range(count)]
+
+
 def read_transfer(path: str) -> tuple[list[float], list[float]]:
     """(x_na, y_na) from the lines 'transfer_sample J X_NA Y_NA' of a run log: J = 0..20, each once."""
-    got: dict[int, tuple[float, float]] = {}
-    for where, m in _tagged(path, "transfer_sample", _TRANSFER):
-        j = int(m.group(1))
-        if j in got or j >= TRANSFER_STEPS:
-            raise MeasureError(f"{where}: sample {j} is repeated or out of range")
-        got[j] = (_number(m.group(2), where), _number(m.group(3), where))
-    missing = [j for j in range(TRANSFER_STEPS) if j not in got]
-    if missing:
-        raise MeasureError(f"{path}: transfer samples missing: {missing}")
-    return [got[j][0] for j in range(TRANSFER_STEPS)], [got[j][1] for j in range(TRANSFER_STEPS)]
+    return _indexed_pairs(path, "transfer_sample", _TRANSFER, TRANSFER_STEPS)
 
 
 def read_steps(path: str) -> dict[tuple[str, str], Step]:
@@ -251,6 +263,38 @@ def worst_offset(cases: dict[tuple[str, str], float]) -> tuple[tuple[str, str], 
 
 
 # ------------------------------------------------------------------------------------------------
+# pattern: the write-and-read test of a chain of cells
+# ------------------------------------------------------------------------------------------------
+
+def read_pattern(path: str) -> tuple[list[float], list[float]]:
+    """(written_na, read_na) from the lines 'pattern_read K WRITTEN_NA READ_NA' of a run log: K = 0..15, each
+    once; every written value twice."""
+    w, r = _indexed_pairs(path, "pattern_read", _PATTERN, PATTERN_WRITES)
+    for v in set(w):
+        if w.count(v) != 2:
+            raise MeasureError(f"{path}: the value {v:g} nA is written {w.count(v)} times, not twice")
+    return w, r
+
+
+def history_na(written: list[float], read: list[float]) -> tuple[float, tuple[int, int]]:
+    """The largest difference between the two reads of one written value, and the two writes (the first of
+    equals): what the cells' history leaves in the held value."""
+    pairs = [(i, j) for i in range(len(written)) for j in range(i + 1, len(written)) if written[i] == written[j]]
+    if not pairs:
+        raise MeasureError("no value is written twice")
+    i, j = max(pairs, key=lambda p: abs(read[p[0]] - read[p[1]]))
+    return abs(read[i] - read[j]), (i, j)
+
+
+def error_na(written: list[float], read: list[float]) -> tuple[float, int]:
+    """The largest |read - written| and its write (the first of equals)."""
+    if not written or len(written) != len(read):
+        raise MeasureError(f"error needs pairs, got {len(written)} written and {len(read)} read")
+    k = max(range(len(written)), key=lambda i: abs(read[i] - written[i]))
+    return abs(read[k] - written[k]), k
+
+
+# ------------------------------------------------------------------------------------------------
 # command line: signoff's post script
 # ------------------------------------------------------------------------------------------------
 
@@ -313,13 +357,35 @@ def offset_skew_main(args: list[str]) -> int:
     return 0
 
 
-COMMANDS = {"transfer": transfer_main, "settle": settle_main, "offset_skew": offset_skew_main}
+def pattern_main(args: list[str]) -> int:
+    try:
+        w, r = read_pattern(_run_file(args, 0, "run.log"))
+        hist, pair = history_na(w, r)
+        ge, (err, k) = gain_err_pct(w, r), error_na(w, r)
+    except MeasureError as e:
+        print(f"measure pattern: {e}", file=sys.stderr)
+        print(f"history_na = {FAIL_HISTORY_NA}")
+        print(f"gain_err_pct = {FAIL_GAIN_ERR_PCT}")
+        print(f"error_na = {FAIL_ERROR_NA}")
+        return 1
+    for i, (wi, ri) in enumerate(zip(w, r)):
+        print(f"# pattern, write {i}: {wi:.6g} nA written, {ri:.6g} nA read")
+    print(f"# pattern, largest history: the value {w[pair[0]]:.6g} nA, writes {pair[0]} and {pair[1]}")
+    print(f"# pattern, largest error: write {k}")
+    print(f"history_na = {hist:.6g}")
+    print(f"gain_err_pct = {ge:.6g}")
+    print(f"error_na = {err:.6g}")
+    return 0
+
+
+COMMANDS = {"transfer": transfer_main, "settle": settle_main, "offset_skew": offset_skew_main,
+            "pattern": pattern_main}
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in COMMANDS:
-        print("usage: python3 -m hoard_bias.measure transfer|settle|offset_skew [RUN.log [settle_vg.txt ...]]",
+        print("usage: python3 -m hoard_bias.measure transfer|settle|offset_skew|pattern [RUN.log [settle_vg.txt ...]]",
               file=sys.stderr)
         return 2
     return COMMANDS[argv[0]](argv[1:])

@@ -6,7 +6,7 @@ with one line per row of the specification and one column per corner and tempera
 beside it, and the run that made the figures.  It judges nothing: met or missed is signoff's word,
 kept in its table.md.  It does refuse figures that are not all there: each row in the files must have a
 figure at every point (corner and temperature) at which the limits say it holds, unless the points are
-narrowed on purpose with --corner and --temp (a run of some points only, such as a probe's).
+named on purpose with --corner and --temp (a run of some points only, or of more temperatures than a row's).
 
     python3 -m hoard_bias.report --limits signoff/si_cell.limits.toml --run "..." \
         --title "..." VALUES.csv [VALUES.csv ...] > out.md
@@ -85,8 +85,10 @@ def point_of(where: str) -> tuple[str, float | None]:
 
 def check_points(figures: list[Figure], lim: limits_mod.Limits, corners: list[str] | None = None,
                  temps: list[float] | None = None) -> None:
-    """Every row that has figures has one at each point the limits give it (narrowed to `corners` and
-    `temps` when given), and none elsewhere; a row of a layout figure (CELL.area_um2) has no points."""
+    """Every row that has figures has one at each point the limits give it, and none elsewhere: its corners
+    times its temperatures, or the run's own `corners` and `temps` where they are given (a run of some points,
+    or of more temperatures than the row's, such as make pattern's nine); a row of a layout figure
+    (CELL.area_um2) has no points."""
     seen: dict[str, set[tuple[str, float | None]]] = {}
     for f in figures:
         if f.row not in lim.rows:
@@ -94,8 +96,10 @@ def check_points(figures: list[Figure], lim: limits_mod.Limits, corners: list[st
         if not lim.rows[f.row].of_layout:
             seen.setdefault(f.row, set()).add(point_of(f.where))
     for row, got in seen.items():
-        want = [(c, t) for c, t in lim.points(lim.rows[row])
-                if (corners is None or c in corners) and (temps is None or t is None or t in temps)]
+        base = lim.points(lim.rows[row])
+        row_corners = list(dict.fromkeys(c for c, _ in base)) if corners is None else corners
+        row_temps = list(dict.fromkeys(t for _, t in base)) if temps is None else temps
+        want = [(c, t) for c in row_corners for t in row_temps]
         missing = [p for p in want if p not in got]
         extra = sorted(got - set(want), key=str)
         if missing:
@@ -150,8 +154,8 @@ def main(argv: list[str] | None = None) -> int:
                          "their rows add up and a row named twice is an error")
     ap.add_argument("--run", required=True, help="the command, date and commit that made the figures")
     ap.add_argument("--title", required=True)
-    ap.add_argument("--corner", action="append", help="the run covers only this corner (repeat for more)")
-    ap.add_argument("--temp", action="append", type=float, help="the run covers only this temperature")
+    ap.add_argument("--corner", action="append", help="the run's corners, in place of the rows' (repeat for more)")
+    ap.add_argument("--temp", action="append", type=float, help="the run's temperatures, in place of the rows'")
     ap.add_argument("values", nargs="+")
     a = ap.parse_args(argv)
     try:

@@ -464,7 +464,9 @@ let vg_noise_uv = onoise_total * 1e6
 let held_na = onoise_total * $gm_us * 1e9
 echo "nz typ 27 0 vg_noise_uv=$&vg_noise_uv held_na=$&held_na" >> op.txt
 """
-    head = deckhead.text(f"hoard-bias size --compare: si_cell operating points at {corner}", corner)
+    # ngspice runs no .noise with KLU: the deck with the noise analysis asks for Sparse (hoard_bias/deckhead.py)
+    head = deckhead.text(f"hoard-bias size --compare: si_cell operating points at {corner}", corner,
+                         solver="sparse" if corner == "typ" else deckhead.SOLVER)
     return f"""{head}.include {netlist.name}
 .param iin=0
 vp1 p1 0 1.2

@@ -44,3 +44,15 @@ def run_typ_deck(folder: Path, title: str, body: list[str], env: dict[str, str] 
                          env=dict(os.environ, PDK="ihp-sg13g2", **(env or {})))
     (folder / "run.log").write_text(run.stdout + run.stderr)
     return run
+
+
+def copy_includes(deck: Path, folder: Path) -> None:
+    """Copy the files that a bench deck includes, and those that they include, from its folder into folder."""
+    import re
+
+    todo = [deck]
+    while todo:
+        for inc in re.findall(r"^\.include\s+(\S+)", todo.pop().read_text(), flags=re.M):
+            if not (folder / inc).exists():
+                shutil.copy(deck.parent / inc, folder / inc)
+                todo.append(deck.parent / inc)

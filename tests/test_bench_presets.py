@@ -11,14 +11,13 @@ A row whose bench prints nothing fails here too, and so does a bench without a r
 import os
 import re
 import shlex
-import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
-from si_cell_deck import run_typ_deck
+from si_cell_deck import copy_includes, run_typ_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "si_cell.toml"
@@ -60,8 +59,7 @@ def fails(row: dict, value: float) -> bool:
 
 def run_void_bench(bench: dict, tmp_path: Path) -> dict[str, list[float]]:
     deck = ROOT / bench["deck"]
-    for inc in re.findall(r"^\.include\s+(\S+)", deck.read_text(), flags=re.M):
-        shutil.copy(deck.parent / inc, tmp_path / inc)
+    copy_includes(deck, tmp_path)
     body = cut_deck(deck.read_text()).splitlines()[1:]                # the deck without its title
     run = run_typ_deck(tmp_path, f"{bench['name']}, typ 27 C, schematic, transient cut to 10 ns", body)
     got = figures(run.stdout)

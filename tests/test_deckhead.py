@@ -1,5 +1,5 @@
-"""The one deck head (hoard_bias/deckhead.py): its lines at one corner by hand, one line for a corner or solver
-it doesn't know, the sign-off's options equal to its own, and every deck that the project writes starting
+"""The one deck head (hoard_bias/deckhead.py): its lines at one corner by hand, one line for a corner it doesn't
+know, the sign-off's options equal to its own, and every deck that the project writes starting
 with it: one .option line, the head's, and no corner section or reltol written by hand anywhere else."""
 
 import os
@@ -24,20 +24,21 @@ ENV = dict(os.environ, PATH=f"{Path(sys.executable).parent}:{os.environ.get('PAT
 def test_head_at_one_corner_by_hand():
     assert deckhead.head("droop probe", "fast", -40) == [
         "* droop probe", ".lib cornerMOSlv.lib mos_ff", ".lib cornerHBT.lib hbt_bcs", ".lib cornerRES.lib res_bcs",
-        ".lib cornerCAP.lib cap_bcs", ".option reltol=1e-5", ".temp -40", ".param vdd=1.2"]
-    # no temperature: the deck sets it itself; a solver goes on the option line
-    assert deckhead.head("t", "typ", solver="klu")[5:] == [".option reltol=1e-5 klu", ".param vdd=1.2"]
+        ".lib cornerCAP.lib cap_bcs", ".option reltol=1e-5 klu", ".temp -40", ".param vdd=1.2"]
+    # no temperature: the deck sets it itself; a deck that runs .noise asks for Sparse
+    assert deckhead.head("t", "typ")[5:] == [".option reltol=1e-5 klu", ".param vdd=1.2"]
+    assert deckhead.head("t", "typ", solver="sparse")[5] == ".option reltol=1e-5 sparse"
+    with pytest.raises(HoardError, match="unknown solver 'nokit'"):
+        deckhead.head("t", "typ", solver="nokit")
 
 
-@pytest.mark.parametrize("corner, solver, why", [("nokit", None, "unknown corner 'nokit'"),
-                                                  ("typ", "nokit", "unknown solver 'nokit'")])
-def test_unknown_corner_or_solver_is_one_line(corner, solver, why):
-    with pytest.raises(HoardError, match=why) as e:
-        deckhead.head("t", corner, 27, solver=solver)
+def test_unknown_corner_is_one_line():
+    corner = "nokit"
+    with pytest.raises(HoardError, match="unknown corner 'nokit'") as e:
+        deckhead.head("t", corner, 27)
     assert "\n" not in str(e.value)
-    cli = subprocess.run([sys.executable, "-m", "hoard_bias.deckhead", "--corner", corner, "--title", "t",
-                          *(["--solver", solver] if solver else [])], cwd=ROOT, env=ENV, capture_output=True,
-                         text=True, timeout=60)
+    cli = subprocess.run([sys.executable, "-m", "hoard_bias.deckhead", "--corner", corner, "--title", "t"],
+                         cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=60)
     assert cli.returncode == 1 and cli.stdout == ""
     assert cli.stderr.splitlines() == [f"deckhead: {e.value}"]
 
@@ -45,14 +46,16 @@ def test_unknown_corner_or_solver_is_one_line(corner, solver, why):
 def test_signoff_runs_at_the_deck_head_options():
     """The sign-off's benches (headed by signoff) and the project's own decks run at the same accuracy."""
     toml = tomllib.loads((ROOT / "signoff" / "si_cell.toml").read_text())
-    assert toml["spice"]["options"] == deckhead.OPTIONS
+    assert toml["spice"]["options"] == deckhead.options() == "reltol=1e-5 klu"
 
 
 def assert_headed(name, text):
-    """One .option line, the head's, right after the title and one corner's four sections."""
+    """One .option line, the head's, right after the title and one corner's four sections: KLU, or Sparse in a
+    deck that runs a .noise analysis (ngspice runs none with KLU)."""
     lines = text.splitlines()
-    assert [ln for ln in lines if ln.lower().startswith(".option")] == [deckhead.option_line()], name
-    assert any(lines[1:6] == [*corners.lib_lines(c), deckhead.option_line()] for c in corners.CORNERS), name
+    want = deckhead.option_line("sparse" if re.search(r"^\s*noise\s", text, re.M) else deckhead.SOLVER)
+    assert [ln for ln in lines if ln.lower().startswith(".option")] == [want], name
+    assert any(lines[1:6] == [*corners.lib_lines(c), want] for c in corners.CORNERS), name
 
 
 def test_the_tools_decks_carry_the_head():
@@ -63,6 +66,7 @@ def test_the_tools_decks_carry_the_head():
     assert cli.stdout == deckhead.text("cli", "slow", -40)
     for name, text in [("gmid.deck", gmid.deck("sg13_lv_nmos", "slow", grid, [27.0])[0]),
                        ("size.op_deck", size.op_deck("fast", Path("si_cell.spice"))),
+                       ("size.op_deck with .noise", size.op_deck("typ", Path("si_cell.spice"))),
                        ("perf_gmid.point_deck", perf_gmid.point_deck("sg13_lv_pmos", "typ", 1.0, 85.0, 0.2, 0.6, 0.6)),
                        ("deckhead CLI", cli.stdout),
                        ("tests/si_cell_deck.py", "\n".join(typ_head("t")))]:

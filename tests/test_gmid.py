@@ -70,7 +70,7 @@ def test_one_deck_holds_every_length_temperature_and_vsb():
     lines = text.splitlines()
     # the deck head at fast, without .temp (the deck loops `option temp`)
     assert lines[1:7] == [".lib cornerMOSlv.lib mos_ff", ".lib cornerHBT.lib hbt_bcs", ".lib cornerRES.lib res_bcs",
-                          ".lib cornerCAP.lib cap_bcs", ".option reltol=1e-5", ".param vdd=1.2"]
+                          ".lib cornerCAP.lib cap_bcs", ".option reltol=1e-5 klu", ".param vdd=1.2"]
     assert sum(ln.startswith((".lib", ".option", ".temp")) for ln in lines) == 5
     assert lines.count("reset") == 2
     assert [ln for ln in lines if ln.startswith("alterparam")] == ["alterparam lx=0.5u", "alterparam lx=1u"]

@@ -282,3 +282,131 @@ def test_offset_skew_bad_logs_fail(tmp_path, capsys, bad):
 
 def test_offset_skew_failing_value_fails_the_row():
     assert abs(m.FAIL_OFFSET_NA) > 200
+
+
+# --- pattern ----------------------------------------------------------------------------------------------
+
+SEQ_UA = [-10, 3, -5, -2, -8, -5, 0, 3, 6, 0, 10, -10, 10, -8, 6, -2]
+
+
+def pattern_log(tmp_path, reads_na, written_ua=SEQ_UA, extra=(), drop=None):
+    lines = [f"pattern_read {k} {w * 1e3} {r}" for k, (w, r) in enumerate(zip(written_ua, reads_na)) if k != drop]
+    (tmp_path / "run.log").write_text("\n".join([*lines, *extra]) + "\n")
+    return str(tmp_path / "run.log")
+
+
+def pattern_figures(out):
+    return {k.strip(): float(v) for k, v in (ln.split("=") for ln in out.splitlines() if "=" in ln and
+                                             not ln.startswith("#"))}
+
+
+def test_pattern_figures_by_hand(tmp_path, capsys):
+    # reads 1 % high (a chain slope of 1.01) plus 5 nA, and the second read of 6 uA 12 nA higher than the first:
+    # history 12 nA; error at +10 uA: 100 + 5 = 105 nA; gain: the line through the reads is 1.01 x, bent by
+    # one 12 nA point out of 16: 12 nA at 6.75 uA from the writes' mean (-0.75 uA) over their spread (16 writes,
+    # sum of squares about 670 uA2) adds about 0.012 %, so the gain error is 1.01 % within 0.02 %
+    reads = [w * 1e3 * 1.01 + 5 for w in SEQ_UA]
+    reads[14] += 12
+    assert m.main(["pattern", pattern_log(tmp_path, reads)]) == 0
+    f = pattern_figures(capsys.readouterr().out)
+    assert f["history_na"] == pytest.approx(12.0)
+    assert f["error_na"] == pytest.approx(105.0)
+    assert f["gain_err_pct"] == pytest.approx(1.01, abs=0.02)
+
+
+def test_pattern_just_past_each_limit(tmp_path, capsys):
+    # history: 40.1 nA between the two reads of -5 uA (writes 2 and 5); error: 1800.1 nA at both reads of
+    # -10 uA (writes 0 and 11), which leaves that value's history at 0
+    reads = [w * 1e3 for w in SEQ_UA]
+    reads[5] += 40.1
+    reads[0] -= 1800.1
+    reads[11] -= 1800.1
+    assert m.main(["pattern", pattern_log(tmp_path, reads)]) == 0
+    f = pattern_figures(capsys.readouterr().out)
+    assert f["history_na"] == pytest.approx(40.1) and f["error_na"] == pytest.approx(1800.1)
+    # gain: slopes of 1.0821 and 0.9229 are 8.21 % and -7.71 %, just past +8.2 % and -7.7 %
+    for slope, pct in ((1.0821, 8.21), (0.9229, -7.71)):
+        assert m.main(["pattern", pattern_log(tmp_path, [w * 1e3 * slope for w in SEQ_UA])]) == 0
+        assert pattern_figures(capsys.readouterr().out)["gain_err_pct"] == pytest.approx(pct, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pattern_history_takes_the_larger_difference_in_either_order(tmp_path, capsys, order):
+    # 3 uA (writes 1 and 7) read 30 nA apart, 0 (writes 6 and 9) 35 nA apart with the other sign: 35 whichever
+    # pair comes first and whichever read of a pair is the higher
+    reads = [w * 1e3 for w in SEQ_UA]
+    if order == 0:
+        reads[1] += 30
+        reads[9] -= 35
+    else:
+        reads[7] += 30
+        reads[6] -= 35
+    assert m.main(["pattern", pattern_log(tmp_path, reads)]) == 0
+    assert pattern_figures(capsys.readouterr().out)["history_na"] == pytest.approx(35.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pattern_error_takes_the_larger_in_size_in_either_order(tmp_path, capsys, order):
+    reads = [w * 1e3 for w in SEQ_UA]
+    reads[3 if order else 12] -= 300        # -300 nA
+    reads[12 if order else 3] += 250        # +250 nA
+    assert m.main(["pattern", pattern_log(tmp_path, reads)]) == 0
+    assert pattern_figures(capsys.readouterr().out)["error_na"] == pytest.approx(300.0)
+
+
+def test_a_dead_chain_fails_gain_and_error_not_history(tmp_path, capsys):
+    # DR13: a chain that reads a constant passes the history figure; gain and error are what catch it
+    assert m.main(["pattern", pattern_log(tmp_path, [-3.0] * 16)]) == 0
+    f = pattern_figures(capsys.readouterr().out)
+    assert f["history_na"] == 0.0 and f["gain_err_pct"] == pytest.approx(-100.0) and f["error_na"] > 1800
+
+
+@pytest.mark.parametrize("bad", ["missing read", "repeated read", "garbled number", "value once", "no log",
+                                 "out of range"])
+def test_pattern_bad_logs_fail(tmp_path, capsys, bad):
+    reads = [w * 1e3 for w in SEQ_UA]
+    written = list(SEQ_UA)
+    extra = {"repeated read": ["pattern_read 3 -2000 -2000"], "garbled number": ["pattern_read 16x 1 1"],
+             "out of range": ["pattern_read 16 1 1"]}.get(bad, [])
+    if bad == "value once":
+        written[15] = 7
+    if bad == "garbled number":
+        extra = []
+        path = pattern_log(tmp_path, reads, drop=4)
+        with open(path, "a") as f:
+            f.write("pattern_read 4 -8000 -8000.0.1\n")
+    else:
+        path = pattern_log(tmp_path, reads, written, extra, drop=2 if bad == "missing read" else None)
+    if bad == "no log":
+        (tmp_path / "run.log").unlink()
+    assert m.main(["pattern", path]) == 1
+    out = capsys.readouterr().out
+    assert f"history_na = {m.FAIL_HISTORY_NA}" in out and f"error_na = {m.FAIL_ERROR_NA}" in out
+    assert f"gain_err_pct = {m.FAIL_GAIN_ERR_PCT}" in out
+
+
+def test_pattern_failing_values_fail_the_rows():
+    assert m.FAIL_HISTORY_NA > 40 and m.FAIL_ERROR_NA > 1800 and m.FAIL_GAIN_ERR_PCT < -7.7
+
+
+def test_the_pattern_bench_writes_what_it_reads():
+    """blocks/si_cell/benches/pattern.sp: the input's steps and the list the reads name are one sequence of 16,
+    each value twice, the two predecessors of each value at least 10 uA apart (0 before the first write), with
+    the full-scale reversal +10, -10, +10; each step falls at k+0.7 us, 0.3 us before its sampling period."""
+    import re
+    from pathlib import Path
+
+    text = (Path(__file__).resolve().parent.parent / "blocks/si_cell/benches/pattern.sp").read_text()
+    listed = [float(x) for x in re.search(r"^foreach w_ua (.*)$", text, re.M).group(1).split()]
+    pwl = re.search(r"^istep 0 nin pwl\((.*?)\)", text, re.M | re.S).group(1).replace("\n+", " ").split()
+    pts = [(float(t.rstrip("u")) if t != "0" else 0.0, float(v.rstrip("u")) if v != "0" else 0.0)
+           for t, v in zip(pwl[0::2], pwl[1::2])]
+    steps = [v for t, v in pts if abs((t - 0.7) - round(t - 0.7)) < 1e-9]
+    assert steps == listed == SEQ_UA
+    assert [round(t - 0.7) for t, v in pts if abs((t - 0.7) - round(t - 0.7)) < 1e-9] == list(range(16))
+    pred = [0] + SEQ_UA[:-1]
+    for v in set(SEQ_UA):
+        i, j = [k for k, x in enumerate(SEQ_UA) if x == v]
+        assert abs(pred[i] - pred[j]) >= 10, v
+    assert ",10,-10,10," in "," + ",".join(map(str, SEQ_UA)) + ","
+    assert min(SEQ_UA) == -10 and max(SEQ_UA) == 10

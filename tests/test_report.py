@@ -150,3 +150,14 @@ def test_where_of_a_statistic_row():
     # signoff writes a mismatch row's where with the statistic after a comma
     assert report.point_of("typ temp=-40, 3sigma of 40 samples") == ("typ", -40.0)
     assert report.point_of("fast temp=27.0") == ("fast", 27.0)
+
+
+def test_a_run_at_more_temperatures_than_the_row_names():
+    # make pattern runs rows written at 27 C at all nine points: --temp names them
+    lim = limits.read_all([LIMITS, OWN])
+    figs = [Figure("pattern", w, 1.0, "nA", "rc") for w in NINE]
+    with pytest.raises(ReportError, match="do not name"):
+        check_points(figs, lim)
+    check_points(figs, lim, temps=[-40.0, 27.0, 85.0])
+    with pytest.raises(ReportError, match="missing typ -40 C"):
+        check_points(figs[1:], lim, temps=[-40.0, 27.0, 85.0])

@@ -9,11 +9,10 @@ within 5 %: enough to catch a factor of 2 in the band, a swapped step or a wrong
 simulator accuracy of signoff/si_cell.toml's [spice] options (reltol = 1e-5).
 """
 
-import shutil
 from pathlib import Path
 
 import pytest
-from si_cell_deck import run_typ_deck
+from si_cell_deck import copy_includes, run_typ_deck
 
 from hoard_bias import measure as m
 
@@ -26,7 +25,7 @@ READS = {("dut", "up"): (1.472e-6, 3.472e-6), ("dut", "down"): (3.472e-6, 5.472e
 
 
 def test_settle_from_gate_voltage_matches_the_drain_current(tmp_path):
-    shutil.copy(BENCHES / "common.inc", tmp_path / "common.inc")
+    copy_includes(BENCHES / "settle.sp", tmp_path)
     body = (BENCHES / "settle.sp").read_text().splitlines()[1:]        # the deck without its title
     deck = []
     for ln in body:

@@ -1,53 +1,19 @@
 * common to the si_cell benches: supplies, bias, 1 MHz non-overlapping phases, input switch, cell under test and its load.
 * The cell under test samples in phi1 (0-480 ns of each 1 us period) and holds in phi2 (500-980 ns);
 * its output drives a second si_cell (xload) that samples while the first holds, as in a chain of cells.
-* Everything here but the two cells is an ideal bench element.
+* Everything here but the two cells is an ideal bench element. The phases are clocks.inc's and the input
+* switch input.inc's, which the pattern bench's chain of cells shares.
 *
-* Parameters a bench may change (.param before the include, or alterparam):
-*   adv          the advance of each cell's sampling phase: S1 (phi1a) opens adv before the input switch
-*                (phi1) does, so the input switch's charge lands on X while G is already held (5 ns;
-*                docs/si_cell/design-notes.md, section 5, states it from a run)
-*   sk_a sk_1 sk_2
-*                skew of the complement of each pair of the cell under test: phi1ab against phi1a,
-*                phi1b against phi1, phi2b against phi2; a positive skew delays the complement's edges
-*                (0 here; the offset_skew bench sets +-0.5 ns, one pair at a time)
+* Parameters a bench may change (.param before the include, or alterparam): those of clocks.inc, and
 *   vdd_step     a step of the cell under test's supply at t_step (0 here; the supply_step bench sets it)
-.param adv=5n sk_a=0 sk_1=0 sk_2=0 vdd_step=0 t_step=2.75u
+.param vdd_step=0 t_step=2.75u
 vdut vdd_dut 0 pwl(0 {vdd} {t_step} {vdd} {t_step + 1n} {vdd + vdd_step})
 vload vdd_load 0 {vdd}
 * bias currents into the cells' ibias inputs; the cell under test's is drawn from its own supply
 ibdut vdd_dut ibias_dut 5u
 ibload vdd_load ibias_load 5u
-* phases: a = sampling of xdut (phi1 pairs), b = sampling of xload (phi2 pairs); 1 ns edges.
-*   ph1  high 0-479 ns of each period, falls 479-480 ns; ph1b its complement (input switch of xdut)
-*   ph1a high 0-474 ns, falls 474-475 ns (adv = 5 ns before ph1); ph1ab its complement (S1 and S1d of xdut)
-*   ph2  high 501-980 ns; ph2b its complement (output switch of xdut, input switch of xload)
-*   ph2a high 501-975 ns (adv before ph2 falls); ph2ab its complement (S1 and S1d of xload)
-*   pmab, pmbb: the Miller amplifiers' enables, active low: low 10-160 ns into each cell's sampling phase
-* Every ph2 phase also starts in its sampling state for the first 5 ns (an added source, vph2i and its
-* likes, cancels the pulse there): at the operating point both cells sample, so no memory gate floats.
-* With xload's G floating (S1 off) the operating point at reltol = 1e-5 failed in every DC method and fell
-* back to ngspice's transient op, which failed outright in one mismatch sample.
-vph1 ph1 0 pulse({vdd} 0 479n 1n 1n 519n 1u)
-vph1b ph1b 0 pulse(0 {vdd} {479n + sk_1} 1n 1n 519n 1u)
-vph1a ph1a 0 pulse({vdd} 0 {479n - adv} 1n 1n {519n + adv} 1u)
-vph1ab ph1ab 0 pulse(0 {vdd} {479n - adv + sk_a} 1n 1n {519n + adv} 1u)
-vph2 ph2 ph2i pulse(0 {vdd} 500n 1n 1n 479n 1u)
-vph2i ph2i 0 pwl(0 {vdd} 5n {vdd} 6n 0)
-vph2b ph2b ph2bi pulse({vdd} 0 {500n + sk_2} 1n 1n 479n 1u)
-vph2bi ph2bi 0 pwl(0 {-vdd} 5n {-vdd} 6n 0)
-vph2a ph2a ph2ai pulse(0 {vdd} 500n 1n 1n {479n - adv} 1u)
-vph2ai ph2ai 0 pwl(0 {vdd} 5n {vdd} 6n 0)
-vph2ab ph2ab ph2abi pulse({vdd} 0 500n 1n 1n {479n - adv} 1u)
-vph2abi ph2abi 0 pwl(0 {-vdd} 5n {-vdd} 6n 0)
-vpma pmab 0 pulse({vdd} 0 10n 1n 1n 150n 1u)
-vpmb pmbb 0 pulse({vdd} 0 510n 1n 1n 150n 1u)
-* input current iin into xdut's in pin while it samples; between samples it goes to a dump node
-iin 0 nin {iin}
-sin nin in ph1 0 swin
-sdump nin vdump ph1b 0 swin
-vdump vdump 0 0.5
-.model swin sw vt=0.3 vh=0 ron=1 roff=1e12
+.include clocks.inc
+.include input.inc
 xdut in out_dut ph1 ph1b ph2 ibias_dut vdd_dut 0 ph2b pmab ph1a ph1ab si_cell
 * the held output flows through vmeas into the load cell's input; while xdut samples, both switches at
 * that node are open and it floats, as between two cells of a chain

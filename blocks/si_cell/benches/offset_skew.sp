@@ -10,6 +10,8 @@
 * (the held output with the cell's inversion taken out, less the input, in nA; the read is preset to a
 * value that fails, and a run that stopped short of the read keeps it), and signoff's post script (python3 -m hoard_bias.measure offset_skew) prints
 * offset_na, the worst of the six: the one of largest magnitude, with its sign.
+* Each case runs as the offset bench does: one period at a 10 ns maximum step (the skewed edges are breakpoints
+* of ngspice's step control), the held output read in the first hold, 0.80-0.95 us (docs/si_cell/cost.md).
 .param iin=0
 .include common.inc
 .control
@@ -18,11 +20,11 @@ foreach sk -0.5n 0.5n
   alterparam sk_a = $sk
   reset
   save i(vmeas)
-  tran 2n 3u
+  tran 10n 1u
   let iout = -1
   let t_end = time[length(time) - 1]
-  if t_end >= 2.95u
-    meas tran iout avg i(vmeas) from=2.80u to=2.95u
+  if t_end >= 0.95u
+    meas tran iout avg i(vmeas) from=0.80u to=0.95u
   end
   let offset_na = (-iout - 0) * 1e9
   echo "offset_skew_case phi1a $sk $&offset_na"
@@ -33,11 +35,11 @@ foreach sk -0.5n 0.5n
   alterparam sk_1 = $sk
   reset
   save i(vmeas)
-  tran 2n 3u
+  tran 10n 1u
   let iout = -1
   let t_end = time[length(time) - 1]
-  if t_end >= 2.95u
-    meas tran iout avg i(vmeas) from=2.80u to=2.95u
+  if t_end >= 0.95u
+    meas tran iout avg i(vmeas) from=0.80u to=0.95u
   end
   let offset_na = (-iout - 0) * 1e9
   echo "offset_skew_case phi1 $sk $&offset_na"
@@ -48,11 +50,11 @@ foreach sk -0.5n 0.5n
   alterparam sk_2 = $sk
   reset
   save i(vmeas)
-  tran 2n 3u
+  tran 10n 1u
   let iout = -1
   let t_end = time[length(time) - 1]
-  if t_end >= 2.95u
-    meas tran iout avg i(vmeas) from=2.80u to=2.95u
+  if t_end >= 0.95u
+    meas tran iout avg i(vmeas) from=0.80u to=0.95u
   end
   let offset_na = (-iout - 0) * 1e9
   echo "offset_skew_case phi2 $sk $&offset_na"

@@ -11,7 +11,8 @@ foreach iin_a -10u 0 10u
   alterparam iin = $iin_a
   reset
   save i(vdut)
-  tran 2n 3u
+  * 10 ns maximum step: the clock edges are breakpoints of ngspice's step control (docs/si_cell/cost.md)
+  tran 10n 3u
   let idd = -1
   let t_end = time[length(time) - 1]
   if t_end >= 3u

@@ -24,7 +24,9 @@ istep 0 nin pwl(0 -10u 1.699u -10u 1.700u -9u 2.699u -9u 2.700u -8u 3.699u -8u 3
 .control
 set num_threads=1
 save i(vmeas)
-tran 2n 22u
+* 10 ns maximum step: the clock edges are breakpoints of ngspice's step control; with the KLU solver about
+* half the time of 2 ns at the same figures (docs/si_cell/cost.md)
+tran 10n 22u
 * a run that stopped short of the reads keeps the presets (a window past the end would read 0, not fail)
 let t_end = time[length(time) - 1]
 let j = 0

@@ -84,9 +84,14 @@ Ports, in order: `in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab`
 input switch and phi2/phi2b the output switch; S1 and its dummy run on the advanced pair phi1a/phi1ab,
 which falls 5 ns before phi1, so S1 has opened before the input switch does; phimb enables the Miller
 amplifier while low, inside the sampling phase. 5 uA into ibias. The phases come from the bench
-(blocks/si_cell/benches/common.inc). The project assumes 0.5 ns of skew between a clock and its complement
+(blocks/si_cell/benches/clocks.inc). The project assumes 0.5 ns of skew between a clock and its complement
 and 10 mV of movement of the 1.2 V rail; the rows offset_skew and supply_step of signoff/si_cell.toml hold
-the cell to them (design notes, section 9).
+the cell to them (design notes, section 9). As a current memory the cell also passes a write-and-read
+pattern test: a chain of four cells clocked as in a converter, written with 16 currents over +-10 uA (each
+value twice, after predecessors at least 10 uA apart) and read two periods later; the rows pattern (history,
+at most 40 nA), pattern_gain (-7.7 to +8.2 %) and pattern_error (at most 1.8 uA) of signoff/si_cell.toml
+take four cells at the specification's rows, and the fault dead_chain (the third cell's output switch held
+open) is aimed at them.
 
 | make target | what it builds |
 |---|---|
@@ -98,6 +103,8 @@ the cell to them (design notes, section 9).
 | `make prelayout` | the benches on the schematic, for the design and for each layout fault drawn into the schematic: docs/si_cell/prelayout.md |
 | `make mc` | the offset bench with 300 fixed-seed mismatch samples at every point, extracted netlist: docs/si_cell/mc.md (outside CI) |
 | `make datasheet` | docs/si_cell/datasheet.md from the last sign-off run |
+| `make pattern` | the write-and-read pattern test (a chain of four cells, 16 writes) at all nine points, extracted netlist: docs/si_cell/pattern.md (outside CI; the sign-off holds its three rows at the three corners at 27 C) |
+| `make crossings` | the offset and settle benches at the crossings of the corners (mos_ss with cap_bcs cold, mos_ff with cap_wcs hot, mos_sf and mos_fs at -40 and 85 C), extracted netlist: docs/si_cell/crossings.md (outside CI) |
 | `make docs/si_cell/layout.png` | a picture of the layout |
 
 What is not built or not met yet is listed in signoff/pending, which CI prints.
@@ -106,7 +113,7 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
 
     blocks/      one folder per block: si_cell/ holds its template schematic (template/), the sized
                  schematic and netlist that `hoard-bias size` makes, the symbol, layout.py (sizes read
-                 from the netlist), benches/ (the sign-off decks), probes/ and the report scripts; ref/
+                 from the netlist), benches/ (the sign-off decks, with a table of them in its README), probes/ and the report scripts; ref/
                  and the CACE testbenches (cace/) are not built yet (signoff/pending)
     hoard_bias/  the tool (Python; matplotlib for the plots, PyYAML for the CACE datasheet): one module per
                  command (gmid.py, size.py with the cell's hand calculation in si_cell.py), and one place
