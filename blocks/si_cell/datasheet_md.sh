@@ -36,11 +36,17 @@ supply_step and supply print one value for each input, in the order -10, 0, +10 
 come from the transfer bench's 21 held samples (-10..+10 uA) through its post script hoard_bias/measure.py
 (best straight line); settling from the settle bench through the same module: the slowest of the -10 to
 +10 uA and +10 to -10 uA steps of the cell under test and of the load cell it drives, from each cell's V(G)
-and its memory's own gm (docs/si_cell/design-notes.md, section 3). Two rows are the project's own
+and its memory's own gm (docs/si_cell/design-notes.md, section 3). Five rows are the project's own
 (signoff/si_cell.toml), each with the limits of a row of the specification: offset_skew, the offset row's
-+-200 nA with the complement of one clock pair skewed by -0.5 or +0.5 ns (the worst of six cases), and
-supply_step, the droop row's +-10 nA with the cell's supply stepped by 10 mV in the middle of a hold.
-Simulator: reltol = 1e-5 ([spice] options of signoff/si_cell.toml).
++-200 nA with the complement of one clock pair skewed by -0.5 or +0.5 ns (the worst of six cases);
+supply_step, the droop row's +-10 nA with the cell's supply stepped by 10 mV in the middle of a hold; and
+the write-and-read pattern test of a chain of four cells at the three corners at 27 C (16 writes, each
+value twice; the nine points are in docs/si_cell/pattern.md): pattern, the history of a written value
+(four times the settling row's 10 nA band, 40 nA), pattern_gain, the chain's slope less one (the gain
+row's 2 % four times, -7.7 to +8.2 %, rounded inward), and pattern_error, the largest |read - written|
+(four times offset, gain at full scale and nonlinearity, 1800 nA).
+Simulator: reltol = 1e-5 with the KLU solver ([spice] options of signoff/si_cell.toml); each bench's
+transient and step are in blocks/si_cell/benches/README.md, the cut that set them in docs/si_cell/cost.md.
 
 The cell: blocks/si_cell/si_cell.sch (netlist blocks/si_cell/si_cell.spice), as
 \`hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%\` makes them from the template

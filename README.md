@@ -31,9 +31,8 @@ its layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
 
-The sign-off takes about 48 minutes on two cores (spec check 2247 s and faults 632 s in the CI run at
-47fb9cc) and about 14 on eight (spec check 544 s and faults 263 s in the run at f606ca6). Its spec check,
-the first long step, prints nothing for about 37 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
+The sign-off takes about 16 minutes on two cores (spec check 663 s and faults 312 s in the CI run at
+14aa0ef). Its spec check, the first long step, prints nothing for about 11 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
 signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on `SIGNOFF FAIL` and 2
 on a configuration it can't read, and make then exits 2), so only the last line tells PASS from OPEN.
 That line is signoff's last line on stdout, such as
@@ -60,15 +59,19 @@ stops with one line naming anything missing. The Makefile puts `.venv/bin` first
 does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
 views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 50 min 41 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 47fb9cc, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN; 301 pytest cases passed and 1 listed miss
-in 115 s; the gm/ID tables at -40, 27 and 85 C, six ngspice runs of 3.4-4.8 s, two at a time; of the si_cell sign-off, the spec check took
-2247 s and the faults check 632 s; peak memory 0.6 GB). The machine's other six cores were not idle: a
-sign-off run, `make prelayout`, `make mc` and the droop probe ran on them, pinned with taskset, through the
-whole of it; a run with those cores idle was not made. The run before, at ca6d582 (hand-sized cell, `make
-mc` on the other cores), took 44 min 40 s (spec 2020 s, faults 601 s); the run at 7b36dca, before the
-benches offset_skew and supply_step and the settle bench's second cell, 28 min 11 s. `make gmid-ci` took
-6.1 s when timed alone on two cores (b0d9a84).
+CI time on two cores: 19 min 05 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of commit
+14aa0ef, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN; 432 pytest cases passed and 1 listed miss in 114 s;
+of the si_cell sign-off, the spec check took 663 s and the faults check 312 s; peak memory 0.6 GB). The
+benches' CPU minutes in that run, from its run folders (`python3 -m hoard_bias.cost minutes`, all in
+docs/si_cell/cost.md): offset 7.8 (369 runs, 9 nominal and 360 of mismatch), transfer 3.1, pattern 2.2,
+settle 2.1, droop 1.8, supply_step 1.8, supply 1.3, offset_skew 1.0; the faults' re-runs a1_to_gate 5.3,
+m1_short_l 3.4, dead_chain 3.0, dummy_open 0.3; 33.1 CPU minutes in all. The machine's other six cores were
+not idle for the first minutes of it (`make crossings`, `make pattern` and short schematic probes ran on
+them, pinned with taskset); a run with those cores idle was not made. The run before, at ea0a6aa, before the
+benches were cut (KLU, 10 ns steps, a one-period offset bench; docs/si_cell/cost.md) and before the pattern
+bench, took 45 min 45 s (spec 2017 s, faults 538 s; 89.7 CPU minutes of benches) with the other cores busy;
+47fb9cc 50 min 41 s, ca6d582 44 min 40 s, 7b36dca 28 min 11 s. `make gmid-ci` took 6.1 s when timed alone
+on two cores (b0d9a84).
 The limit is 60 minutes on a 2-core machine.
 
 ## si_cell
