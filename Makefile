@@ -92,7 +92,7 @@ perf-gmid:
 # signoff sim exits non-zero when a row is missed; that is a result here (a fault's run is meant to miss),
 # so only a run that printed no verdict line for a missed row fails the target.
 PRE := build/prelayout
-PRE_BENCHES_design := offset offset_skew droop supply supply_step transfer settle
+PRE_BENCHES_design := offset offset_skew droop supply supply_step transfer settle pattern
 PRE_BENCHES_nodummy := offset droop supply
 PRE_BENCHES_m1_short_l := transfer
 PRE_BENCHES_a1_to_gate := offset transfer
