@@ -24,7 +24,9 @@ default reltol (1e-3) moves it by tens of nA (docs/si_cell/accuracy.md; design n
 solves the matrix in place of ngspice's own Sparse 1.3: the same accuracy, about half the time on the extracted
 cells (docs/si_cell/cost.md), and the same gm/ID tables to the sizing (the sized netlist is the same byte for
 byte). A deck that runs a .noise analysis asks for "sparse", since ngspice-45 runs no .noise with KLU ("Noise
-simulation is not (yet) supported with 'option KLU'"); that is where the bench asks, and nowhere else.
+simulation is not (yet) supported with 'option KLU'"), and so does a deck whose operating point KLU does not
+find, saying so in a line "* solver sparse: why" (blocks/si_cell/probes/second_review.sh, the cell loaded by a
+0.5 V source: "Transient op failed, timestep too small" with KLU, found with Sparse). Nowhere else.
 """
 
 from __future__ import annotations

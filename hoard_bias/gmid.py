@@ -417,7 +417,8 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
     replace the old ones all at once (files.write_all) or not at all."""
     kit = ngspice.kit_dir()
     info = RunInfo(command=command or "(called from Python)",
-                   stamp=provenance.stamp(), commit=provenance.commit(["hoard_bias"]), simulator=ngspice.ngspice_version(), kit=kit_text(kit))
+                   stamp=provenance.stamp(), commit=provenance.commit(["hoard_bias"]),
+                   simulator=ngspice.ngspice_version(), kit=kit_text(kit))
     out = files.out_folder(str(out))
     runs, runs_new = out / "runs", out / "runs.new"
     targets = [table_path(out, d, c) for d in devices for c in corners]

@@ -35,6 +35,7 @@ class Corner:
     cap: str
     hbt: str
     vdd: float | None
+    temp: float | None              # the corner's own temperature, where a row names none
 
 
 @dataclass(frozen=True)
@@ -46,7 +47,7 @@ class Row:
     unit: str
     stretch: bool
     about: str
-    temps: tuple[float, ...]        # the row's at.temp; empty: the corners' own temperature
+    temps: tuple[float, ...]        # the row's at.temp; empty: each corner's own temperature
     corners: tuple[str, ...] | None  # the row's corners; None: every corner
     samples: int | None
     statistic: str | None
@@ -105,7 +106,7 @@ class Limits:
 
     def points(self, row: Row) -> list[tuple[str, float | None]]:
         """(corner, temperature) of every point at which the row must hold: its corners (all when it names
-        none) times its temperatures (the corner's own when it names none, given as None)."""
+        none) times its temperatures (each corner's own when it names none; None where the corner has none)."""
         names = [c.name for c in self.corners]
         if not names:
             raise HoardError(f"limits: {', '.join(self.paths)} has no [[corner]]")
@@ -113,8 +114,8 @@ class Limits:
         unknown = [c for c in chosen if c not in names]
         if unknown:
             raise HoardError(f"limits: row '{row.name}' names the corner '{unknown[0]}', which is not a [[corner]]")
-        temps: tuple[float | None, ...] = row.temps or (None,)
-        return [(c, t) for c in chosen for t in temps]
+        own = {c.name: c.temp for c in self.corners}
+        return [(c, t) for c in chosen for t in (row.temps or (own[c],))]
 
 
 def _num(v: float) -> str:
@@ -142,9 +143,10 @@ def _load(path: str | Path) -> dict:
 def _corner(c: object, where: str) -> Corner:
     if not isinstance(c, dict) or not isinstance(c.get("name"), str) or not isinstance(c.get("process"), str):
         raise HoardError(f"{where}: a [[corner]] without name or process")
-    vdd = c.get("vdd")
+    vdd, temp = c.get("vdd"), c.get("temp")
     return Corner(c["name"], c["process"], str(c.get("res", "typ")), str(c.get("cap", "typ")),
-                  str(c.get("hbt", "typ")), None if vdd is None else _number(vdd, f"{where}: corner {c['name']} vdd"))
+                  str(c.get("hbt", "typ")), None if vdd is None else _number(vdd, f"{where}: corner {c['name']} vdd"),
+                  None if temp is None else float(_number(temp, f"{where}: corner {c['name']} temp")))
 
 
 def _row(s: object, where: str) -> Row:

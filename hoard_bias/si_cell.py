@@ -620,7 +620,7 @@ def largest_in_size(items, key=lambda x: x):
     return max(items, key=lambda x: abs(key(x)))
 
 
-def check_constraints(points: list[Point], limits: Budget, tim: Timing) -> list[tuple[str, str, float, float, str]]:
+def check_constraints(points: list[Point], budget: Budget, tim: Timing) -> list[tuple[str, str, float, float, str]]:
     """Every constraint at its worst point: (name, where, value, limit, unit). A value past its limit
     is a miss: headroom margins below -KNEE_V, settling after the settling row's limit or S1's opening,
     droop, supply and noise past their rows."""
@@ -630,13 +630,13 @@ def check_constraints(points: list[Point], limits: Budget, tim: Timing) -> list[
         w = min(points, key=lambda p: p.margins[k])
         out.append((f"headroom {k}", w.where, w.margins[k], -KNEE_V, "V"))
     w = max(points, key=lambda p: p.settle_s)
-    out.append(("settling", w.where, w.settle_s, min(limits.settle_max_s, tim.s1_open_s), "s"))
+    out.append(("settling", w.where, w.settle_s, min(budget.settle_max_s, tim.s1_open_s), "s"))
     w = largest_in_size(points, key=lambda p: p.droop_a)
-    out.append(("droop", w.where, abs(w.droop_a), limits.droop_max_a, "A"))
+    out.append(("droop", w.where, abs(w.droop_a), budget.droop_max_a, "A"))
     w = max(points, key=lambda p: p.supply_a)
-    out.append(("supply current", w.where, w.supply_a, limits.supply_max_a, "A"))
+    out.append(("supply current", w.where, w.supply_a, budget.supply_max_a, "A"))
     w = max(points, key=lambda p: p.noise_a)
-    out.append(("kT/C noise (stretch)", w.where, w.noise_a, limits.noise_max_a, "A"))
+    out.append(("kT/C noise (stretch)", w.where, w.noise_a, budget.noise_max_a, "A"))
     return out
 
 
@@ -645,7 +645,7 @@ def missed(c: tuple[str, str, float, float, str]) -> bool:
     return value < limit if name.startswith("headroom") else value > limit
 
 
-def size(target: Target, kit: Kit, limits: Budget, ch: Choices = CHOICES) -> Design:
+def size(target: Target, kit: Kit, budget: Budget, ch: Choices = CHOICES) -> Design:
     """The sizing: every device from its rule; C_H the smallest square (whole um) that meets droop and
     noise at every point; then every constraint at every point. A constraint that no C_H meets is an
     error naming it."""
@@ -658,7 +658,7 @@ def size(target: Target, kit: Kit, limits: Budget, ch: Choices = CHOICES) -> Des
         if side not in tried:
             sizes = size_devices(kit, cur, side, ch, computed)
             pts = [operating_point(kit, sizes, cur, tim, target, c, t) for c in CORNERS for t in TEMPS_C]
-            cons = check_constraints(pts, limits, tim)
+            cons = check_constraints(pts, budget, tim)
             tried[side] = (sizes, pts, cons)
         return tried[side]
 

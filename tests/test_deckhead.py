@@ -51,9 +51,10 @@ def test_signoff_runs_at_the_deck_head_options():
 
 def assert_headed(name, text):
     """One .option line, the head's, right after the title and one corner's four sections: KLU, or Sparse in a
-    deck that runs a .noise analysis (ngspice runs none with KLU)."""
+    deck that runs a .noise analysis (ngspice runs none with KLU) or says why in a '* solver sparse:' line."""
     lines = text.splitlines()
-    want = deckhead.option_line("sparse" if re.search(r"^\s*noise\s", text, re.M) else deckhead.SOLVER)
+    sparse = re.search(r"^\s*noise\s", text, re.M) or re.search(r"^\* solver sparse: \S", text, re.M)
+    want = deckhead.option_line("sparse" if sparse else deckhead.SOLVER)
     assert [ln for ln in lines if ln.lower().startswith(".option")] == [want], name
     assert any(lines[1:6] == [*corners.lib_lines(c), want] for c in corners.CORNERS), name
 

@@ -28,7 +28,7 @@ def test_locked_rows_are_kept_as_written():
 def test_points_of_a_row():
     lim = limits.read(LIMITS)
     assert lim.points(lim.row("offset_mc")) == [(c, t) for c in ("typ", "slow", "fast") for t in (-40.0, 27.0, 85.0)]
-    assert lim.points(lim.row("area")) == [("typ", None), ("slow", None), ("fast", None)]
+    assert lim.points(lim.row("area")) == [("typ", 27.0), ("slow", 27.0), ("fast", 27.0)]   # the corners' own
 
 
 def test_own_rows_add_up_and_a_row_twice_fails():

@@ -161,3 +161,14 @@ def test_a_run_at_more_temperatures_than_the_row_names():
     check_points(figs, lim, temps=[-40.0, 27.0, 85.0])
     with pytest.raises(ReportError, match="missing typ -40 C"):
         check_points(figs[1:], lim, temps=[-40.0, 27.0, 85.0])
+
+
+def test_a_row_without_temperatures_holds_at_the_corners_own(tmp_path):
+    # a row that names no at.temp is judged at each corner's own temperature (27 C here), as signoff runs it
+    p = tmp_path / "l.toml"
+    p.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 27\n[[corner]]\nname = "fast"\nprocess = "ff"\n'
+                 'temp = 27\n[[spec]]\nname = "x"\nfigure = "b.x"\nmax = 1\n')
+    lim = limits.read(p)
+    check_points([fig(0.5, "typ temp=27.0", "x"), fig(0.5, "fast temp=27.0", "x")], lim)
+    with pytest.raises(ReportError, match="missing fast 27 C"):
+        check_points([fig(0.5, "typ temp=27.0", "x")], lim)

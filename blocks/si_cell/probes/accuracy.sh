@@ -15,7 +15,7 @@ for s in $settings; do
   name=acc_${rt}_$st
   d=$out/$name
   mkdir -p $d
-  cp blocks/si_cell/benches/common.inc $d/
+  cp blocks/si_cell/benches/*.inc $d/   # common.inc and the includes it reads (clocks.inc, input.inc)
   sed "s/^tran [^ ]* 22u/tran $st 22u/" blocks/si_cell/benches/transfer.sp > $d/transfer.sp
   grep -q "^tran $st 22u" $d/transfer.sp || { echo "accuracy: could not set the step in $d/transfer.sp" >&2; exit 1; }
   sed -e "s#blocks/si_cell/benches/transfer.sp#$d/transfer.sp#" \

@@ -21,7 +21,8 @@ out=build/probes/droop
 mkdir -p $out
 rm -f $out/droop_*   # decks and logs of an earlier run: the loops below take every droop_*.sp
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $out/
-cp "$root/blocks/si_cell/benches/common.inc" "$root/blocks/si_cell/si_cell.spice" $out/
+# common.inc and the includes it reads (clocks.inc, input.inc)
+cp "$root"/blocks/si_cell/benches/*.inc "$root/blocks/si_cell/si_cell.spice" $out/
 export PDK=ihp-sg13g2
 for p in slow:85:-10u slow:-40:-10u slow:85:10u fast:-40:10u fast:27:10u fast:85:10u; do
   c=${p%%:*}; r=${p#*:}; t=${r%%:*}; i=${r#*:}

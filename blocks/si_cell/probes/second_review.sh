@@ -19,16 +19,20 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $out/
 export PDK=ihp-sg13g2
 inc=$root/blocks/si_cell/benches/common.inc
 sed 's/^xload .*/vsrcload in_load 0 0.5/' "$inc" > $out/common_vload.inc
+# the includes that common.inc and its changed copies here read
+cp "$root/blocks/si_cell/benches/clocks.inc" "$root/blocks/si_cell/benches/input.inc" $out/
 corners="typ:27 slow:-40 fast:85"
-head_deck() { # title corner:temp
-  python3 -m hoard_bias.deckhead --corner "${2%%:*}" --temp "${2#*:}" --title "$1"
+head_deck() { # title corner:temp [solver]
+  python3 -m hoard_bias.deckhead --corner "${2%%:*}" --temp "${2#*:}" --title "$1" --solver "${3:-klu}"
+  [ "${3:-klu}" = klu ] || echo "* solver sparse: with KLU ngspice finds no operating point of the cell loaded by a 0.5 V source"
   printf '.param iin=0\n.include %s\n' "$root/blocks/si_cell/si_cell.spice"
 }
 for cn in $corners; do
   for load in cell vsource; do
     i=$inc; [ $load = vsource ] && i=$root/$out/common_vload.inc
     f=$out/gain_${load}_${cn%%:*}.sp
-    { head_deck "case 2: gain, load $load" "$cn"; cat <<EOT
+    # both loads' decks on one solver, so that the two gains differ by the load alone
+    { head_deck "case 2: gain, load $load" "$cn" sparse; cat <<EOT
 .include $i
 .control
 set num_threads=1
@@ -47,7 +51,12 @@ EOT
   done
   for dir in up down; do
     if [ $dir = up ]; then a=-10u; b=10u; else a=10u; b=-10u; fi
-    sed "s/^iin 0 nin {iin}/iin 0 nin pwl(0 $a 1.99u $a 1.995u $b)/" "$inc" > $out/step_$dir.inc
+    # the input source is input.inc's: a stepped copy of it, and a copy of common.inc that includes that one
+    sed "s/^iin 0 nin {iin}/iin 0 nin pwl(0 $a 1.99u $a 1.995u $b)/" "$root/blocks/si_cell/benches/input.inc" \
+      > $out/input_step_$dir.inc
+    sed "s/^\.include input\.inc$/.include input_step_$dir.inc/" "$inc" > $out/step_$dir.inc
+    grep -q "^iin 0 nin pwl(0 $a " $out/input_step_$dir.inc && grep -q "^\.include input_step_$dir\.inc$" $out/step_$dir.inc \
+      || { echo "second_review: could not make the stepped input for the $dir step" >&2; exit 1; }
     f=$out/settle_${dir}_${cn%%:*}.sp
     { head_deck "case 4: settling, step $dir" "$cn"; cat <<EOT
 .include $root/$out/step_$dir.inc

@@ -46,8 +46,8 @@ $(RUN)/offset/off_%.sp: $(ROOT)/blocks/si_cell/benches/offset.sp $(HEAD_SRC)
 	echo ".include si_cell_$(call off_word,1).spice" >> $@.tmp
 	sed -n '/^\.param iin/,$$p' $< >> $@.tmp && mv $@.tmp $@
 
-$(RUN)/offset.txt: $(OFF_DECKS) $(NET) $(ROOT)/blocks/si_cell/benches/common.inc
-	cp $(ROOT)/blocks/si_cell/benches/common.inc $(SPICEINIT) $(RUN)/offset/
+$(RUN)/offset.txt: $(OFF_DECKS) $(NET) $(wildcard $(ROOT)/blocks/si_cell/benches/*.inc)
+	cp $(ROOT)/blocks/si_cell/benches/*.inc $(SPICEINIT) $(RUN)/offset/
 	cp $(NET) $(RUN)/offset/si_cell_dummy.spice
 	sed 's/^XS1D g phi1ab g vss /XS1D g vss g vss /' $(NET) > $(RUN)/offset/si_cell_gatevss.spice
 	grep -q '^XS1D g vss g vss ' $(RUN)/offset/si_cell_gatevss.spice || { echo "offsets: no XS1D line to put on vss" >&2; exit 1; }
