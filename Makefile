@@ -111,12 +111,12 @@ $(PRE)/a1_to_gate/si_cell.spice: blocks/si_cell/si_cell.spice
 $(PRE)/%/si_cell.toml: signoff/si_cell.toml
 	mkdir -p $(@D)
 	sed 's#^schematic = .*#schematic = "$(PRE)/$*/{cell}.spice"#' $< > $@.tmp && mv $@.tmp $@
-$(PRE)/design/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc blocks/si_cell/si_cell.spice signoff/si_cell.toml hoard_bias/measure.py
+$(PRE)/design/%.csv: blocks/si_cell/benches/%.sp $(wildcard blocks/si_cell/benches/*.inc) blocks/si_cell/si_cell.spice signoff/si_cell.toml hoard_bias/measure.py
 	mkdir -p $(@D)
 	signoff sim signoff/si_cell.toml $* --schematic > $(@:.csv=.out) || grep -q '^row .*missed' $(@:.csv=.out)
 	cp build/signoff/si_cell.sim.$*/spec/values.csv $@
 define PRE_FAULT
-$(PRE)/$(1)/%.csv: blocks/si_cell/benches/%.sp blocks/si_cell/benches/common.inc $(PRE)/$(1)/si_cell.spice $(PRE)/$(1)/si_cell.toml hoard_bias/measure.py
+$(PRE)/$(1)/%.csv: blocks/si_cell/benches/%.sp $(wildcard blocks/si_cell/benches/*.inc) $(PRE)/$(1)/si_cell.spice $(PRE)/$(1)/si_cell.toml hoard_bias/measure.py
 	signoff sim $(PRE)/$(1)/si_cell.toml $$* --schematic --samples 0 > $$(@:.csv=.out) || grep -q '^row .*missed' $$(@:.csv=.out)
 	cp build/signoff/si_cell.sim.$$*/spec/values.csv $$@
 endef

@@ -1,6 +1,7 @@
 """Measurements of the si_cell benches that need more than ngspice's meas: the best straight line of the
-transfer, the settling search, the worst of the skewed offsets and the write-and-read pattern's three figures.
-signoff runs them as the `post` script of the transfer, settle, offset_skew and pattern benches
+transfer, the settling search, the worst of the skewed offsets, the write-and-read pattern's three figures and
+the worst of the rail steps. signoff runs them as the `post` script of the transfer, settle, offset_skew, pattern
+and supply_step benches
 (blocks/si_cell/benches/); each reads what its bench
 printed into the run's log (and, for settle, the V(G) waveforms the bench wrote) and prints its figures
 as `name = number`.
@@ -9,6 +10,7 @@ as `name = number`.
     python3 -m hoard_bias.measure settle [RUN.log [settle_vg.txt settle_vg_load.txt]]
     python3 -m hoard_bias.measure offset_skew [RUN.log]
     python3 -m hoard_bias.measure pattern [RUN.log]
+    python3 -m hoard_bias.measure supply_step [RUN.log]
 
 Without file arguments it reads $SIGNOFF_DIR/run.log (and, for settle, $SIGNOFF_DIR/settle_vg.txt and
 $SIGNOFF_DIR/settle_vg_load.txt). A missing file, a garbled line or a missing sample prints the figure's
@@ -41,6 +43,15 @@ PATTERN_WRITES = 16
 # the offset_skew bench's cases: each complementary pair's complement delayed by -0.5 and +0.5 ns
 SKEW_PAIRS = ("phi1a", "phi1", "phi2")
 SKEWS = ("-0.5n", "0.5n")
+# the supply_step bench's cases (blocks/si_cell/benches/supply_step.sp): each rail stepped by +10 and -10 mV at
+# each instant, at each input; the rows: supply_step (vdd) and ground_step (vss), +-10 nA (the droop row's)
+STEP_RAILS = ("vdd", "vss")
+STEP_SIGNS = ("+", "-")
+STEP_INSTANTS = ("hold", "s1m40", "s1m10", "edge", "gap")
+STEP_INPUTS = ("-10u", "0", "10u")
+FAIL_STEP_NA = 1e6         # 1 mA: far outside the supply_step and ground_step rows' +-10 nA
+STEP_DRIFT_NA = 1.0        # the most the held output may move between the bench's two periods without a step
+                           # (a tenth of the rows' 10 nA) before its reference is taken as not holding
 
 
 class MeasureError(Exception):
@@ -147,6 +158,8 @@ _SETTLE = re.compile(rf"^settle_step\s+(dut|load)\s+(up|down)((?:\s+{_NUM}){{6}}
 # the held output of the cell under test through two transmission gates; V(G) of each in its own file
 SETTLE_CELLS = {"dut": "settle_vg.txt", "load": "settle_vg_load.txt"}
 _SKEW = re.compile(rf"^offset_skew_case\s+(\S+)\s+(\S+)\s+({_NUM})$")
+_STEP = re.compile(rf"^supply_step_case\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+({_NUM})$")
+_DRIFT = re.compile(rf"^supply_step_drift\s+(\S+)\s+({_NUM})$")
 _PATTERN = re.compile(rf"^pattern_read\s+(\d+)\s+({_NUM})\s+({_NUM})$")
 
 
@@ -295,6 +308,71 @@ def error_na(written: list[float], read: list[float]) -> tuple[float, int]:
 
 
 # ------------------------------------------------------------------------------------------------
+# supply_step: the worst of the rail steps
+# ------------------------------------------------------------------------------------------------
+
+StepCase = tuple[str, str, str, str]     # (rail, sign, instant, input)
+
+
+def read_step_cases(path: str) -> dict[StepCase, float]:
+    """The lines 'supply_step_case RAIL SIGN INSTANT IIN CHANGE_NA' of a run log: every rail, sign, instant and
+    input of STEP_RAILS, STEP_SIGNS, STEP_INSTANTS and STEP_INPUTS exactly once."""
+    got: dict[StepCase, float] = {}
+    for where, m in _tagged(path, "supply_step_case", _STEP):
+        key = (m.group(1), m.group(2), m.group(3), m.group(4))
+        if (key[0] not in STEP_RAILS or key[1] not in STEP_SIGNS or key[2] not in STEP_INSTANTS
+                or key[3] not in STEP_INPUTS):
+            raise MeasureError(f"{where}: unknown case {' '.join(key)}")
+        if key in got:
+            raise MeasureError(f"{where}: the case {' '.join(key)} twice")
+        got[key] = _number(m.group(5), where)
+    missing = [" ".join(k) for k in _step_order() if k not in got]
+    if missing:
+        raise MeasureError(f"{path}: supply_step cases missing: {', '.join(missing[:4])}"
+                           + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return got
+
+
+def read_step_drifts(path: str) -> dict[str, float]:
+    """The lines 'supply_step_drift IIN DRIFT_NA' of a run log, one for each input of STEP_INPUTS: the held output
+    of the last period without a step less that of the reference period."""
+    got: dict[str, float] = {}
+    for where, m in _tagged(path, "supply_step_drift", _DRIFT):
+        x = m.group(1)
+        if x not in STEP_INPUTS or x in got:
+            raise MeasureError(f"{where}: the drift at {x} is unknown or repeated")
+        got[x] = _number(m.group(2), where)
+    missing = [x for x in STEP_INPUTS if x not in got]
+    if missing:
+        raise MeasureError(f"{path}: supply_step drift missing at {', '.join(missing)}")
+    return got
+
+
+def check_steady(drifts: dict[str, float]) -> None:
+    """The reference period holds for every later period only if the cell is in its periodic steady state: a
+    drift beyond STEP_DRIFT_NA leaves the figures undecided, which is a failure."""
+    for x, v in drifts.items():
+        if not abs(v) <= STEP_DRIFT_NA:
+            raise MeasureError(f"the held output drifted by {v:.6g} nA at {x}A in between the two periods without "
+                               f"a step (at most {STEP_DRIFT_NA:g} nA): no steady state, the reference does not hold")
+
+
+def _step_order(rail: str | None = None, instant: str | None = None) -> list[StepCase]:
+    return [(r, s, i, x) for r in STEP_RAILS for s in STEP_SIGNS for i in STEP_INSTANTS for x in STEP_INPUTS
+            if (rail is None or r == rail) and (instant is None or i == instant)]
+
+
+def worst_step(cases: dict[StepCase, float], rail: str, instant: str | None = None) -> tuple[StepCase, float]:
+    """Of one rail's cases (of one instant, if named), the one of largest magnitude with its signed change (the
+    first such case in the bench's order)."""
+    order = [k for k in _step_order(rail, instant) if k in cases]
+    if not order:
+        raise MeasureError(f"no supply_step cases for {rail}" + (f" at {instant}" if instant else ""))
+    key = max(order, key=lambda c: abs(cases[c]))
+    return key, cases[key]
+
+
+# ------------------------------------------------------------------------------------------------
 # command line: signoff's post script
 # ------------------------------------------------------------------------------------------------
 
@@ -378,14 +456,41 @@ def pattern_main(args: list[str]) -> int:
     return 0
 
 
+def supply_step_main(args: list[str]) -> int:
+    try:
+        log = _run_file(args, 0, "run.log")
+        cases = read_step_cases(log)
+        drifts = read_step_drifts(log)
+        check_steady(drifts)
+        per_instant = {(r, i): worst_step(cases, r, i) for r in STEP_RAILS for i in STEP_INSTANTS}
+        worst = {r: worst_step(cases, r) for r in STEP_RAILS}
+    except MeasureError as e:
+        print(f"measure supply_step: {e}", file=sys.stderr)
+        for r in STEP_RAILS:
+            print(f"{r}_na = {FAIL_STEP_NA}")
+        return 1
+    print("# supply_step, drift of the held output between the periods without a step: "
+          + ", ".join(f"{drifts[x]:.3g} nA at {x}A in" for x in STEP_INPUTS))
+    for r in STEP_RAILS:
+        for i in STEP_INSTANTS:
+            (_, sign, _, x), v = per_instant[(r, i)]
+            print(f"# supply_step, {r} at {i}: {v:.6g} nA (the worst of both signs and three inputs: "
+                  f"{sign}10 mV, {x}A in)")
+    for r in STEP_RAILS:
+        (_, sign, i, x), v = worst[r]
+        print(f"# supply_step, {r}'s worst: {sign}10 mV at {i}, {x}A in")
+        print(f"{r}_na = {v:.6g}")
+    return 0
+
+
 COMMANDS = {"transfer": transfer_main, "settle": settle_main, "offset_skew": offset_skew_main,
-            "pattern": pattern_main}
+            "pattern": pattern_main, "supply_step": supply_step_main}
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in COMMANDS:
-        print("usage: python3 -m hoard_bias.measure transfer|settle|offset_skew|pattern [RUN.log [settle_vg.txt ...]]",
+        print("usage: python3 -m hoard_bias.measure transfer|settle|offset_skew|pattern|supply_step [RUN.log [settle_vg.txt ...]]",
               file=sys.stderr)
         return 2
     return COMMANDS[argv[0]](argv[1:])

@@ -410,3 +410,111 @@ def test_the_pattern_bench_writes_what_it_reads():
         assert abs(pred[i] - pred[j]) >= 10, v
     assert ",10,-10,10," in "," + ",".join(map(str, SEQ_UA)) + ","
     assert min(SEQ_UA) == -10 and max(SEQ_UA) == 10
+
+
+# --- supply_step: the worst of the rail steps -------------------------------------------------------------
+
+def step_log(tmp_path, values=None, extra=(), drop=None, drift=None):
+    """A run log with every supply_step case, in the bench's order; values maps a case to its change (nA),
+    every other case reads 0.5 nA."""
+    values, drift = values or {}, drift or {}
+    lines = [f"supply_step_case {' '.join(k)} {values.get(k, 0.5)}" for k in m._step_order() if k != drop]
+    lines += [f"supply_step_drift {x} {drift.get(x, 0.2)}" for x in m.STEP_INPUTS if ("drift", x) != drop]
+    (tmp_path / "run.log").write_text("\n".join([*lines, *extra]) + "\n")
+    return str(tmp_path / "run.log")
+
+
+def step_figures(out):
+    return {k.strip(): float(v) for k, v in (ln.split("=") for ln in out.splitlines()
+                                             if "=" in ln and not ln.startswith("#"))}
+
+
+def test_supply_step_worst_is_the_largest_magnitude_at_two_instants_in_either_order(tmp_path, capsys):
+    # unequal figures of both signs at two instants: -7 nA at s1m10, +6 nA at edge, then the other way round;
+    # the worst is the larger magnitude with its sign, whichever instant holds it
+    a, b = ("vdd", "+", "s1m10", "0"), ("vdd", "-", "edge", "10u")
+    for va, vb, want in ((-7, 6, -7), (6, -7, -7), (7, -6, 7), (-6, 7, 7)):
+        assert m.main(["supply_step", step_log(tmp_path, {a: va, b: vb})]) == 0
+        out = capsys.readouterr().out
+        assert step_figures(out) == {"vdd_na": want, "vss_na": 0.5}
+        assert f"# supply_step, vdd at s1m10: {va} nA" in out and f"# supply_step, vdd at edge: {vb} nA" in out
+
+
+def test_supply_step_rails_are_apart(tmp_path, capsys):
+    # a large vss figure is ground_step's, never supply_step's
+    assert m.main(["supply_step", step_log(tmp_path, {("vss", "-", "gap", "-10u"): -9.5})]) == 0
+    assert step_figures(capsys.readouterr().out) == {"vdd_na": 0.5, "vss_na": -9.5}
+
+
+@pytest.mark.parametrize("rail", m.STEP_RAILS)
+@pytest.mark.parametrize("value, passes", [(10.01, False), (9.99, True), (-10.01, False), (-9.99, True)])
+def test_supply_step_just_past_the_limit(tmp_path, capsys, rail, value, passes):
+    # the rows' limits are -10 and +10 nA (the droop row's): 10.01 nA fails and 9.99 passes, in both signs
+    assert m.main(["supply_step", step_log(tmp_path, {(rail, "+", "hold", "-10u"): value})]) == 0
+    got = step_figures(capsys.readouterr().out)[f"{rail}_na"]
+    assert got == value
+    assert (-10 <= got <= 10) == passes
+
+
+@pytest.mark.parametrize("bad", ["missing instant", "repeated case", "unknown instant", "unknown rail",
+                                 "garbled number", "garbled line", "no log", "missing drift", "garbled drift",
+                                 "repeated drift"])
+def test_supply_step_bad_logs_fail(tmp_path, capsys, bad):
+    extra = {"repeated case": ["supply_step_case vdd + hold 0 1.0"],
+             "garbled drift": ["supply_step_drift 0"],
+             "repeated drift": ["supply_step_drift 10u 0.1"],
+             "unknown instant": ["supply_step_case vdd + s1m20 0 1.0"],
+             "unknown rail": ["supply_step_case vcc + hold 0 1.0"],
+             "garbled number": ["supply_step_case vss - gap 10u one"],
+             "garbled line": ["supply_step_case vss - gap"]}.get(bad, [])
+    drop = {"missing instant": ("vss", "-", "s1m10", "10u"), "missing drift": ("drift", "-10u")}.get(bad)
+    path = step_log(tmp_path, {}, extra, drop)
+    if bad == "no log":
+        (tmp_path / "run.log").unlink()
+    assert m.main(["supply_step", path]) == 1
+    assert step_figures(capsys.readouterr().out) == {"vdd_na": m.FAIL_STEP_NA, "vss_na": m.FAIL_STEP_NA}
+
+
+@pytest.mark.parametrize("drift, ok", [(1.01, False), (-1.01, False), (0.99, True), (-0.99, True)])
+def test_supply_step_a_drift_past_a_tenth_of_the_limit_leaves_the_figures_failing(tmp_path, capsys, drift, ok):
+    # the reference period stands for every later one only in the cell's steady state: a drift of more than
+    # 1 nA between the two periods without a step fails both figures, however small the steps' changes
+    assert m.main(["supply_step", step_log(tmp_path, {}, drift={"0": drift})]) == (0 if ok else 1)
+    want = 0.5 if ok else m.FAIL_STEP_NA
+    assert step_figures(capsys.readouterr().out) == {"vdd_na": want, "vss_na": want}
+
+
+def test_supply_step_failing_value_fails_the_rows():
+    assert abs(m.FAIL_STEP_NA) > 10
+
+
+def test_the_supply_step_bench_steps_each_rail_at_every_instant_from_the_clock():
+    """blocks/si_cell/benches/supply_step.sp: one pulse source for each rail, sign and instant, in the order the
+    reads name them (periods 3 to 22), each instant written from clocks.inc's parameters, never as a time; the
+    reads are the cases that the post script expects."""
+    import re
+    from pathlib import Path
+
+    bench = Path(__file__).resolve().parent.parent / "blocks/si_cell/benches"
+    text = (bench / "supply_step.sp").read_text()
+    src = re.findall(r"^v(vdd|vss)(\d+) \S+ \S+ pulse\(0 \{(-?)dv\} \{(\d+)\*per \+ ti_(\w+) - tedge/2\}", text, re.M)
+    want, p = [], 3
+    for rail in m.STEP_RAILS:
+        for sign in m.STEP_SIGNS:
+            for inst in m.STEP_INSTANTS:
+                want.append((rail, "-" if sign == "-" else "", str(p), inst))
+                p += 1
+    assert [(r, s, per, i) for r, _, s, per, i in src] == want
+    # the instants come from the clock's parameters
+    params = dict(re.findall(r"^\.param (ti_\w+|t_ret) = \{(.*)\}$", text, re.M))
+    assert set(params) == {f"ti_{i}" for i in m.STEP_INSTANTS} | {"t_ret"}
+    for expr in params.values():
+        assert not re.search(r"\d+(\.\d+)?[np]\b", expr.replace("40n", "").replace("10n", "")), expr
+    clocks = (bench / "clocks.inc").read_text()
+    for name in ("per", "tedge", "t1f", "t2r", "t2f", "adv"):
+        assert re.search(rf"^\.param .*\b{name}=", clocks, re.M), name
+    assert re.search(r"^foreach iin_a " + " ".join(m.STEP_INPUTS) + "$", text, re.M)
+    assert re.search(r"^  foreach rail " + " ".join(m.STEP_RAILS) + "$", text, re.M)
+    assert re.search(r"^      foreach inst " + " ".join(m.STEP_INSTANTS) + "$", text, re.M)
+    # period 23, without a step, closes the transient: the drift read
+    assert "  tran 2n 24u" in text and "23 * per + ti_hold" in text

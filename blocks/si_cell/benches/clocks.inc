@@ -10,6 +10,14 @@
 *                phi1b against phi1, phi2b against phi2; a positive skew delays the complement's edges
 *                (0 here; the offset_skew bench sets +-0.5 ns, one pair at a time)
 .param adv=5n sk_a=0 sk_1=0 sk_2=0
+* The period and the edges, from which every source below and every instant of a bench is written (a bench
+* that steps a rail at an instant of the clock takes it from these, never as a written time):
+*   per      the clock period (1 us)
+*   tedge    each edge's rise or fall time (1 ns)
+*   t1f      phi1 starts to fall (479 ns into each period): the input switch of xdut opens
+*   t2r t2f  phi2 starts to rise (500 ns) and to fall (980 ns): xdut's output switch closes and opens
+*   tmil wmil  the Miller amplifier's enable starts tmil (10 ns) into each sampling phase and lasts wmil (150 ns)
+.param per=1u tedge=1n t1f=479n t2r=500n t2f=980n tmil=10n wmil=150n
 * phases: a = sampling of xdut (phi1 pairs), b = sampling of xload (phi2 pairs); 1 ns edges.
 *   ph1  high 0-479 ns of each period, falls 479-480 ns; ph1b its complement (input switch of xdut)
 *   ph1a high 0-474 ns, falls 474-475 ns (adv = 5 ns before ph1); ph1ab its complement (S1 and S1d of xdut)
@@ -20,17 +28,17 @@
 * likes, cancels the pulse there): at the operating point both cells sample, so no memory gate floats.
 * With xload's G floating (S1 off) the operating point at reltol = 1e-5 failed in every DC method and fell
 * back to ngspice's transient op, which failed outright in one mismatch sample.
-vph1 ph1 0 pulse({vdd} 0 479n 1n 1n 519n 1u)
-vph1b ph1b 0 pulse(0 {vdd} {479n + sk_1} 1n 1n 519n 1u)
-vph1a ph1a 0 pulse({vdd} 0 {479n - adv} 1n 1n {519n + adv} 1u)
-vph1ab ph1ab 0 pulse(0 {vdd} {479n - adv + sk_a} 1n 1n {519n + adv} 1u)
-vph2 ph2 ph2i pulse(0 {vdd} 500n 1n 1n 479n 1u)
+vph1 ph1 0 pulse({vdd} 0 {t1f} {tedge} {tedge} {per - t1f - 2*tedge} {per})
+vph1b ph1b 0 pulse(0 {vdd} {t1f + sk_1} {tedge} {tedge} {per - t1f - 2*tedge} {per})
+vph1a ph1a 0 pulse({vdd} 0 {t1f - adv} {tedge} {tedge} {per - t1f - 2*tedge + adv} {per})
+vph1ab ph1ab 0 pulse(0 {vdd} {t1f - adv + sk_a} {tedge} {tedge} {per - t1f - 2*tedge + adv} {per})
+vph2 ph2 ph2i pulse(0 {vdd} {t2r} {tedge} {tedge} {t2f - t2r - tedge} {per})
 vph2i ph2i 0 pwl(0 {vdd} 5n {vdd} 6n 0)
-vph2b ph2b ph2bi pulse({vdd} 0 {500n + sk_2} 1n 1n 479n 1u)
+vph2b ph2b ph2bi pulse({vdd} 0 {t2r + sk_2} {tedge} {tedge} {t2f - t2r - tedge} {per})
 vph2bi ph2bi 0 pwl(0 {-vdd} 5n {-vdd} 6n 0)
-vph2a ph2a ph2ai pulse(0 {vdd} 500n 1n 1n {479n - adv} 1u)
+vph2a ph2a ph2ai pulse(0 {vdd} {t2r} {tedge} {tedge} {t2f - t2r - tedge - adv} {per})
 vph2ai ph2ai 0 pwl(0 {vdd} 5n {vdd} 6n 0)
-vph2ab ph2ab ph2abi pulse({vdd} 0 500n 1n 1n {479n - adv} 1u)
+vph2ab ph2ab ph2abi pulse({vdd} 0 {t2r} {tedge} {tedge} {t2f - t2r - tedge - adv} {per})
 vph2abi ph2abi 0 pwl(0 {-vdd} 5n {-vdd} 6n 0)
-vpma pmab 0 pulse({vdd} 0 10n 1n 1n 150n 1u)
-vpmb pmbb 0 pulse({vdd} 0 510n 1n 1n 150n 1u)
+vpma pmab 0 pulse({vdd} 0 {tmil} {tedge} {tedge} {wmil} {per})
+vpmb pmbb 0 pulse({vdd} 0 {t2r + tmil} {tedge} {tedge} {wmil} {per})

@@ -18,9 +18,15 @@ rm -f $out/gain_* $out/settle_*   # decks and logs of an earlier run: every gain
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $out/
 export PDK=ihp-sg13g2
 inc=$root/blocks/si_cell/benches/common.inc
-sed 's/^xload .*/vsrcload in_load 0 0.5/' "$inc" > $out/common_vload.inc
-# the includes that common.inc and its changed copies here read
-cp "$root/blocks/si_cell/benches/clocks.inc" "$root/blocks/si_cell/benches/input.inc" $out/
+# the includes that common.inc and its changed copies here read (dut.inc, clocks.inc, input.inc)
+cp "$root"/blocks/si_cell/benches/*.inc $out/
+# the load cell is dut.inc's: a copy of dut.inc with a 0.5 V source in its place, and a copy of common.inc that
+# includes that one; each edit is checked, so that a line that moved stops the probe rather than go unchanged
+sed 's/^xload .*/vsrcload in_load 0 0.5/' "$root/blocks/si_cell/benches/dut.inc" > $out/dut_vload.inc
+sed 's/^\.include dut\.inc$/.include dut_vload.inc/' "$inc" > $out/common_vload.inc
+grep -q '^vsrcload in_load 0 0.5$' $out/dut_vload.inc && ! grep -q '^xload ' $out/dut_vload.inc \
+  && grep -q '^\.include dut_vload\.inc$' $out/common_vload.inc \
+  || { echo "second_review: could not put the 0.5 V source in the load cell's place" >&2; exit 1; }
 corners="typ:27 slow:-40 fast:85"
 head_deck() { # title corner:temp [solver]
   python3 -m hoard_bias.deckhead --corner "${2%%:*}" --temp "${2#*:}" --title "$1" --solver "${3:-klu}"
@@ -51,11 +57,15 @@ EOT
   done
   for dir in up down; do
     if [ $dir = up ]; then a=-10u; b=10u; else a=10u; b=-10u; fi
-    # the input source is input.inc's: a stepped copy of it, and a copy of common.inc that includes that one
+    # the input source is input.inc's: a stepped copy of it, a copy of dut.inc that includes that one and a copy
+    # of common.inc that includes the latter
     sed "s/^iin 0 nin {iin}/iin 0 nin pwl(0 $a 1.99u $a 1.995u $b)/" "$root/blocks/si_cell/benches/input.inc" \
       > $out/input_step_$dir.inc
-    sed "s/^\.include input\.inc$/.include input_step_$dir.inc/" "$inc" > $out/step_$dir.inc
-    grep -q "^iin 0 nin pwl(0 $a " $out/input_step_$dir.inc && grep -q "^\.include input_step_$dir\.inc$" $out/step_$dir.inc \
+    sed "s/^\.include input\.inc$/.include input_step_$dir.inc/" "$root/blocks/si_cell/benches/dut.inc" \
+      > $out/dut_step_$dir.inc
+    sed "s/^\.include dut\.inc$/.include dut_step_$dir.inc/" "$inc" > $out/step_$dir.inc
+    grep -q "^iin 0 nin pwl(0 $a " $out/input_step_$dir.inc && grep -q "^\.include input_step_$dir\.inc$" $out/dut_step_$dir.inc \
+      && grep -q "^\.include dut_step_$dir\.inc$" $out/step_$dir.inc \
       || { echo "second_review: could not make the stepped input for the $dir step" >&2; exit 1; }
     f=$out/settle_${dir}_${cn%%:*}.sp
     { head_deck "case 4: settling, step $dir" "$cn"; cat <<EOT

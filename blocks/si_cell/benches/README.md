@@ -4,7 +4,8 @@ The sign-off decks of si_cell (signoff/si_cell.toml names each as a `[[bench]]`)
 `name = number`; signoff supplies the models, the temperature, the seed and the extracted cell, with the
 options of the `[spice]` table (reltol = 1e-5 and the KLU solver, the project's deck head). The cell under test
 drives a second si_cell as its load, as in a chain; phases and the input switch are ideal bench sources
-(clocks.inc, input.inc, common.inc).
+(clocks.inc, input.inc; dut.inc holds the two cells, common.inc ties the cell under test's rails, which
+supply_step.sp steps instead).
 
 | bench | figure | rows it feeds | transient, maximum step | reads |
 |---|---|---|---|---|
@@ -12,10 +13,13 @@ drives a second si_cell as its load, as in a chain; phases and the input switch 
 | offset_skew.sp | offset_na (post: the worst of six skews) | offset_skew | 6 x 1 us, 10 ns | as offset, each pair's complement skewed by -0.5 or +0.5 ns |
 | droop.sp | droop_na at -10, 0, +10 uA | droop | 3 x 3 us, 2 ns | 2.795-2.805 and 2.965-2.975 us, scaled to 500 ns |
 | supply.sp | idd_ua at -10, 0, +10 uA | supply | 3 x 3 us, 10 ns | mean supply current, 2-3 us |
-| supply_step.sp | change_na at -10, 0, +10 uA | supply_step | 3 x 3 us, 2 ns | 2.74 and 2.97 us, supply stepped by 10 mV at 2.75 us |
+| supply_step.sp | vdd_na, vss_na (post: the worst of 30 cases each) | supply_step, ground_step | 3 x 24 us, 2 ns | one rail step a period (vdd, then the cell's own vss; +10 and -10 mV; in the hold, 40 and 10 ns before S1 opens, S1's edge, the gap), each instant from clocks.inc's period and edges; 10 ns means before the step and at the end of the hold |
 | transfer.sp | nonlinearity_pct, gain_err_pct (post: best line) | nonlinearity, gain | 22 us, 10 ns | 21 held samples, -10..+10 uA |
 | settle.sp | settle_ns (post: the slowest of four steps) | settling | 8 us, 1 ns | V(G) of both cells against time |
 | pattern.sp | history_na, gain_err_pct, error_na (post) | pattern, pattern_gain, pattern_error | 18.5 us, 10 ns | 16 reads of a four-cell chain, two periods after each write |
 
 The steps and lengths were cut with the KLU solver from 2 ns (and 3 us for offset and offset_skew); the figures
 before and after at every point, and the minutes of each bench, are in docs/si_cell/cost.md.
+supply_step keeps a 2 ns step in its 24 us: its reads are 10 ns means, and at a 10 ns maximum step ngspice
+found no point inside some of those windows ("out of interval", a probe on the schematic at typ, 27 C, in
+build/probes; such a read keeps its failing preset).
