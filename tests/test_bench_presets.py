@@ -91,3 +91,19 @@ def test_the_check_itself_sees_a_passing_preset():
     assert fails({"max": 60}, 1e6) and not fails({"max": 60}, -1e6)   # supply.sp's old preset: -1e6 uA
     assert fails({"min": -200, "max": 200}, -200.1) and fails({"min": -200, "max": 200}, 200.1)
     assert not fails({"min": -200, "max": 200}, 0.0)
+
+
+@pytest.mark.parametrize("bench", [b["name"] for b in BENCHES])
+def test_every_written_read_ends_before_the_transient_does(bench):
+    """A read that needs the transient's very last point can miss it: ngspice's last time point fell 4e-22 s
+    short of 3 us once the clock's edges were written as sums of parameters, and the supply bench's `if t_end >=
+    3u` then kept its failing preset at every point (the CI run at 974ebe3). Every time that a bench writes as a
+    number in `if t_end >= T` must lie strictly before the end of each of its transients."""
+    from hoard_bias import units
+
+    text = (ROOT / next(b["deck"] for b in BENCHES if b["name"] == bench)).read_text()
+    ends = [units.spice(m, bench) for m in re.findall(r"^\s*tran\s+\S+\s+(\S+)", text, re.M)]
+    needs = [units.spice(m, bench) for m in re.findall(r"^\s*if\s+t_end\s*>=\s*([0-9.]+[a-z]*)\s*$", text, re.M)]
+    assert ends, f"{bench}: no tran line"
+    for t in needs:
+        assert t < min(ends) * (1 - 1e-9), f"{bench}: a read needs t_end >= {t:g} s, the transient ends at {min(ends):g} s"

@@ -12,7 +12,9 @@ foreach iin_a -10u 0 10u
   reset
   save i(vdut)
   * 10 ns maximum step: the clock edges are breakpoints of ngspice's step control (docs/si_cell/cost.md)
-  tran 10n 3u
+  * 3.01 us: 10 ns past the read, so that the last point is not short of 3 us by a rounding of the clock's
+  * written edges (at 3 us flat the last point fell short and the read kept its failing preset, CI at 974ebe3)
+  tran 10n 3.01u
   let idd = -1
   let t_end = time[length(time) - 1]
   if t_end >= 3u

@@ -6,7 +6,7 @@
 # at 1, 2, 5, 10 and 20 ns after the step and at the end of the hold (2.97 us): the held output i(vmeas) in nA
 # (the bench's sign: -i, so that it reads as the bench's figure), and in uV V(G) - V(vss), V(D) - V(vss) and
 # V(vbp) - V(vdd) of the cell under test. It also prints, from the run without the step, at 2.90 us (in the
-# hold), V(X), V(D) and M1's and M2's V_DS, PSP's vdss and gds. Cases (netlist variant as in rail_steps.sh,
+# hold), V(X), V(D) and M1's and M2's V_DS, PSP's vdss and gds, and M1's gm. Cases (netlist variant as in rail_steps.sh,
 # corner, temperature, input, rail, instant):
 #   design typ 27 0 vss hold     the issue's hand calculation: the charge into G through its capacitance to the
 #                                clock lines, over C_G, times M1's gm
@@ -55,7 +55,7 @@ EOD
 .control
 set num_threads=1
 save i(vmeas) v(vdd_dut) v(vss_dut) v(xdut.g) v(xdut.d) v(xdut.x) v(xdut.vbp)
-+ @n.xdut.xm1.nsg13_lv_nmos[vds] @n.xdut.xm1.nsg13_lv_nmos[vdss] @n.xdut.xm1.nsg13_lv_nmos[gds]
++ @n.xdut.xm1.nsg13_lv_nmos[vds] @n.xdut.xm1.nsg13_lv_nmos[vdss] @n.xdut.xm1.nsg13_lv_nmos[gds] @n.xdut.xm1.nsg13_lv_nmos[gm]
 + @n.xdut.xm2.nsg13_lv_nmos[vds] @n.xdut.xm2.nsg13_lv_nmos[vdss] @n.xdut.xm2.nsg13_lv_nmos[gds]
 tran 0.1n 3u 1.9u
 let io = -i(vmeas) * 1e9
@@ -75,7 +75,7 @@ meas tran e2 find gs at=2.97u
 meas tran e3 find ds at=2.97u
 meas tran e4 find bp at=2.97u
 echo "wave end \$&e1 \$&e2 \$&e3 \$&e4"
-foreach q v(xdut.x) v(xdut.d) @n.xdut.xm1.nsg13_lv_nmos[vds] @n.xdut.xm1.nsg13_lv_nmos[vdss] @n.xdut.xm1.nsg13_lv_nmos[gds] @n.xdut.xm2.nsg13_lv_nmos[vds] @n.xdut.xm2.nsg13_lv_nmos[vdss] @n.xdut.xm2.nsg13_lv_nmos[gds]
+foreach q v(xdut.x) v(xdut.d) @n.xdut.xm1.nsg13_lv_nmos[vds] @n.xdut.xm1.nsg13_lv_nmos[vdss] @n.xdut.xm1.nsg13_lv_nmos[gds] @n.xdut.xm1.nsg13_lv_nmos[gm] @n.xdut.xm2.nsg13_lv_nmos[vds] @n.xdut.xm2.nsg13_lv_nmos[vdss] @n.xdut.xm2.nsg13_lv_nmos[gds]
   meas tran h find \$q at=2.9u
   echo "hold \$q \$&h"
 end

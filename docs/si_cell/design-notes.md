@@ -784,3 +784,150 @@ each other only at 0d1fa07 and 747397d; every other figure of the two tool's run
 
 The smaller C_G (about 12 % less) raises the injection residue and the droop a little and settles sooner,
 as sections 3-5 expect. docs/si_cell/prelayout.md is the schematic run of the tool's design.
+
+## 11. Supply and ground steps at the end of sampling (supply_step, ground_step)
+
+'hoard-bias: architecture', section 2.1 (conditions of use) and 'Design review of the plan', DR23: what the
+loop has not corrected when S1 opens is frozen into the held value, so the cell is stepped by 10 mV at the
+instants where it can no longer correct a rail's movement, not only in the hold.
+
+### 11.1 The bench
+
+blocks/si_cell/benches/supply_step.sp runs one transient of 24 periods for each input (-10, 0, +10 uA). From
+period 3 on, each period holds one step of one rail of the cell under test, which comes back between phi2's
+fall and the next sampling phase (990.5 ns into the period), so that the next period samples at the rail's
+own voltage again: periods 3-7 step vdd by +10 mV, 8-12 by -10 mV, 13-17 step the cell's own vss (the ground
+of M1, C_H and both amplifiers) by +10 mV against the ground of the clocks, the sources and the load cell,
+18-22 by -10 mV, each time at the five instants in this order:
+
+| instant | where (1 MHz) | written from clocks.inc as |
+|---|---|---|
+| hold | 740.5 ns, the middle of phi2's high time | (t2r + tedge + t2f) / 2 |
+| s1m40 | 434.5 ns, 40 ns before S1 opens | ti_edge - 40 ns |
+| s1m10 | 464.5 ns, 10 ns before S1 opens | ti_edge - 10 ns |
+| edge | 474.5 ns, the middle of phi1a's fall (S1 opens) | t1f - adv + tedge / 2 |
+| gap | 477 ns, between the end of S1's edge and the start of phi1's (the input switch's) | (t1f - adv + tedge + t1f) / 2 |
+
+clocks.inc now writes every phase from named parameters (per, tedge, t1f, t2r, t2f, tmil, wmil, adv), so the
+bench follows the clock; its figures for the other benches did not move (offset at typ on the schematic:
+-9.4073, -12.069, -12.972 nA at -40, 27, 85 C before and after, `signoff sim ... offset --schematic --corner
+typ` at 600db3d and on the change). Each step has the clock's 1 ns edge, centred on its instant.
+
+The held output is read as the row always read it, 10 ns means: before the step, 5-15 ns before the hold
+instant; after it, 5-15 ns before phi2 falls. A step in sampling lands before the hold begins, so its "before"
+is read in period 2, which has no step (the same input and the same place in its hold): each figure is the
+step's share plus the droop between the two reads (225 ns), as the mid-hold figure always was. That single
+reference holds only while the cell repeats itself from period to period; period 23 has no step either, and
+the post script fails both figures when the two reads differ by more than 1 nA (a tenth of the limit). On the
+extracted netlist they differ by at most 0.38 nA, on the schematic by at most 0.74 nA. The post script
+(python3 -m hoard_bias.measure supply_step) prints each instant's worst and each rail's: vdd_na for the row
+supply_step, vss_na for ground_step, the case of largest magnitude with its sign. It costs 99 s of one core at
+typ, 27 C on the extracted netlist (three transients of 24 us at 2 ns), eight times the bench it replaces; a
+10 ns step left some reads with no point in their window (benches/README.md).
+
+### 11.2 The figures (the design as signed; no mend is in it)
+
+Extracted netlist, `signoff sim signoff/si_cell.toml supply_step` on the bench of 974ebe3 (the same figures
+as the sign-off in the 2-core CI run at 974ebe3); each cell the worst of both signs and three inputs, nA:
+
+| point | vdd: hold | s1m40 | s1m10 | edge | gap | vss: hold | s1m40 | s1m10 | edge | gap |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ -40 | -2.7 | 5.0 | **-39.4** | -0.8 | -2.7 | -5.5 | -5.2 | **-43.1** | -7.7 | -5.5 |
+| typ 27 | -2.6 | -6.8 | **-37.5** | -0.8 | -2.6 | -4.5 | -7.0 | **-41.9** | -7.0 | -4.5 |
+| typ 85 | 2.6 | 8.5 | **-34.1** | -1.5 | -2.8 | -7.0 | **-10.1** | **-41.4** | -9.6 | -7.2 |
+| slow -40 | -3.0 | -5.4 | **-41.1** | -2.4 | -3.0 | -4.8 | -6.0 | **-47.9** | -5.1 | -4.8 |
+| slow 27 | -3.0 | 7.4 | **-39.0** | -1.9 | -3.0 | -3.2 | -7.9 | **-45.1** | -3.7 | -3.2 |
+| slow 85 | 3.4 | -9.9 | **-37.2** | -2.2 | 3.4 | -3.1 | **10.4** | **-44.5** | -3.8 | -3.1 |
+| fast -40 | -2.8 | -4.4 | **-38.2** | -4.9 | -2.7 | -7.4 | -4.6 | **-41.3** | **-14.7** | -7.3 |
+| fast 27 | -3.0 | 6.2 | **-36.2** | -5.6 | -3.0 | -7.4 | -7.1 | **-40.6** | **-14.6** | -7.6 |
+| fast 85 | -3.1 | 7.6 | **-30.9** | -6.7 | -2.8 | **-13.8** | **-14.8** | **-41.6** | **-18.9** | **-13.5** |
+
+Both rows miss at every point (bold: outside +-10 nA); 10 ns before S1 opens binds everywhere, as the issue
+saw (+13 to +43 nA for vdd, -60.5 nA for vss late in sampling). The schematic (the same bench,
+`sh blocks/si_cell/probes/rail_steps.sh design` at 974ebe3) reads vdd -26.8 to -32.4 nA and vss -31.8 to
+-37.8 nA at s1m10: the layout adds about a quarter.
+
+### 11.3 What is frozen 10 ns before S1 opens
+
+`sh blocks/si_cell/probes/rail_step_wave.sh` at 974ebe3 (schematic, typ, 27 C, 0 uA, one +10 mV step, the run
+with the step less the run without it):
+
+| after the step | 1 ns | 2 ns | 5 ns | 10 ns (S1 opens) | end of hold |
+|---|---|---|---|---|---|
+| vss step: V(G) - V(vss), uV | -345 | -322 | -255 | -174 | -176 |
+| vss step: V(vbp) - V(vdd), uV | +178 | +172 | +141 | +97 | +9 |
+| vdd step: V(G) - V(vss), uV | +234 | +230 | +203 | +161 | +161 |
+| vdd step: V(vbp) - V(vdd), uV | -177 | -171 | -140 | -96 | -8 |
+| vss step, bias lines tied ideally (a3): V(G) - V(vss), uV | -245 | -205 | -118 | -46 | -49 |
+
+Two things move G while S1 is still closed:
+1. **The charge of the step on X and G** (S1 on, X and G one node). X hangs on vdd through XMP2 (its gate
+   vbpc follows vdd, its drain junction sits in vdd's n-well) and the PMOS halves of both transmission gates,
+   and on the clock lines through the channels of the switches that are on. The step moves V(G) - V(vss) at
+   once by -245 uV for vss with the bias lines held still (a3; 2.5 % of the step, about 29 fF of the 1155 fF
+   on G). The loop then pulls G back with tau = C_G / gm = 1155 fF / 208 uS = 5.6 ns (section 3's 5.8 ns at
+   20 uA); the probe's a3 column falls from -205 to -46 uV between 2 and 10 ns, tau 5.3-5.4 ns.
+2. **J's own transient.** vbp has capacitance to nodes that are not vdd (XMB1C's drain, the gate-drain
+   capacitance of XMP1 to nj, of XMPN and XMAL to their drains), so it lags a vdd step by 1.8 % and follows a
+   vss step by as much; it comes back with XMPB's diode, about 16 ns (178 to 97 uV in 10 ns). J = XMP1's
+   current moves with it, by about 200 uS (XMP1's gm, section 9.2) times V(vbp) - V(vdd), and the loop tracks
+   J, so G is left where it matches J at S1's opening, and J has come back by the hold.
+
+Hand calculation, vss step 10 ns before S1 opens (typ, 27 C, 0 uA): term 1, -345 uV x exp(-10 / 5.6) =
+-58 uV; term 2, G tracking J's fall of 200 uS x 178 uV (-171 uV of G at M1's 208 uS) through the loop, a first
+order lag tau_L = 5.6 ns behind an exponential of tau_b = 16 ns: -171 uV x tau_b / (tau_b - tau_L) x
+(exp(-10 / 16) - exp(-10 / 5.6)) = -171 x 1.54 x (0.535 - 0.168) = -97 uV. Together -155 uV, against -174 uV
+simulated when S1 opens; times 208 uS, 32 nA against the held output's 32.9 nA.
+
+The issue's hand calculation for one instant: a vss step in the hold (typ, 27 C, 0 uA). G floats; its
+capacitance to nodes that do not move with vss is that of S1 (source side, 0.9 fF) and S1d (1.1 fF) to their
+gates on the clock lines (section 2's table, run op), of C_G = 1155 fF. So V(G) - V(vss) moves by
+-10 mV x 2.0 / 1155 = -17.3 uV (hand) against -15.0 uV simulated (probe, end of hold), and M1's current by
+208 uS x -17.3 uV = -3.6 nA (hand; -3.1 nA from the simulated shift). The row reads only -0.80 nA there
+(the antisymmetric part of the +10 and -10 mV cases, which takes the droop out): the step also moves D by
+-40 uV against vss (A1's finite gain with X held by the load: -0.4 nA more of M1's current) and vbp by +9 uV
+against vdd (J down by about 1.8 nA, which the output sees with the other sign), which together leave
+-3.6 - 0.4 + 1.8 = -2.2 nA by hand against -0.8 simulated: the G term is within 15 % of its simulation, the
+J term, from XMP1's hand gm, is the uncertain one.
+
+### 11.4 The ground step in the hold at fast, 85 C: the output's compliance
+
+At fast, 85 C, +10 uA in, M1 carries 29.7 uA and the load cell's input, which is X in the hold, sits at
+0.2875 V (the load's M1 at 10 uA). M1 stands at V_DS 0.160 V against PSP's vdss 0.261 V (gds 90.6 uS) and
+M2 at 0.127 V against 0.178 V (gds 73.5 uS): both out of saturation (probe, without the step, at 2.90 us).
+The ground step moves X by -10 mV against the cell's vss, A1 lets D follow by -101 uV, and M1's current moves
+by 90.6 uS x -101 uV = -9.2 nA, plus gm x -18 uV = -3.1 nA of G (gm 172 uS, the probe): -12.3 nA, less J's -1.8 nA, -10.5 nA by
+hand against -9.9 nA simulated at the end of the hold. This is the cell's output conductance, about 1 uS
+there, the same that makes the gain row's worst point (fast, 85 C); the hold, the gap and 40 ns before all
+carry it. It is not a coupling to mend: X cannot stand above the next cell's V_GS, and M1 and M2 at 30 uA need
+more than that at fast, 85 C. The ground step measures it because the load cell's ground stays with the
+clocks'; a chain whose cells share their local ground would not see it.
+
+### 11.5 Three attempts, and why none is in the cell
+
+`sh blocks/si_cell/probes/rail_steps.sh` at 974ebe3: the supply_step bench on the schematic at the nine
+points, the netlist edited as the probe's header says (worst over the nine points, nA):
+
+| variant | supply_step | ground_step | what it shows |
+|---|---|---|---|
+| design | -32.4 (slow -40) | -37.8 (slow 85) | |
+| a1: vbp and vbpc tied to vdd by PMOS capacitors of 64 um2 each (about 1 pF) | -21.0 | -29.1 | term 2 shrinks; ~130 um2 more, near the area row's 1500 um2 |
+| a2: a1 with XMP2 at half width, same W/L | -17.0 | -24.9 | term 1 shrinks by XMP2's share |
+| a3: a2 with ideal 10 pF ties (not buildable: some 670 um2 of gate) | +12.5 | -18.2 (fast 85, edge) | term 2 gone; term 1 and section 11.4 remain |
+
+a3's +12.5 nA holds about 7 nA of change within every hold at -10 uA (the ideal ties make slow nodes of vbp and
+vbpc), seen in both signs; its steps' own share at s1m10 is 4-10 nA. The fast, 85 C hold stays at -12.8 to
+-13.0 nA in every variant (section 11.4). Two more probes, on copies in build/probes not kept: a2 with XMA and XMAL four times
+longer at the same W/L (more gain in A1, for section 11.4) rang and lost the cell at typ, 27 C and slow, -40 C
+(errors of 0.5-2.5 uA); ideal 10 pF ties with C_H at 17 x 17 um (half its area) read, at typ, 27 C and 0 uA
+only, -3.9 nA at s1m10 for vdd but -11.1 nA at the edge for vss, and halving C_H doubles the droop (section 4)
+and the kT/C noise.
+
+So neither row can be met by sizes or by capacitors on the bias lines within this template: term 1 is set by
+the coupling of X to vdd and to the clock lines (XMP2 and the transmission gates, which the cell needs) against
+C_G, and by tau = C_G / gm, which the droop, noise and supply rows fix; section 11.4 is the compliance of a
+two-transistor stack at 1.2 V. None of the attempts went into the template, since each still misses both rows
+and would cost area for it: the design is unchanged, and both rows stand in signoff/pending with these
+figures. What could meet them is a change of the template: a cascode for J whose drain does not face X with
+vdd-referred capacitance, switches whose channel charge is referred to the cell's own vss, a faster loop at
+the end of sampling, and an output stage with more compliance; none was tried.

@@ -12,7 +12,7 @@ supply_step.sp steps instead).
 | offset.sp | offset_na | offset, offset_mc (40 mismatch samples) | 1 us, 10 ns | held output, 0.80-0.95 us (first hold) |
 | offset_skew.sp | offset_na (post: the worst of six skews) | offset_skew | 6 x 1 us, 10 ns | as offset, each pair's complement skewed by -0.5 or +0.5 ns |
 | droop.sp | droop_na at -10, 0, +10 uA | droop | 3 x 3 us, 2 ns | 2.795-2.805 and 2.965-2.975 us, scaled to 500 ns |
-| supply.sp | idd_ua at -10, 0, +10 uA | supply | 3 x 3 us, 10 ns | mean supply current, 2-3 us |
+| supply.sp | idd_ua at -10, 0, +10 uA | supply | 3 x 3.01 us, 10 ns | mean supply current, 2-3 us |
 | supply_step.sp | vdd_na, vss_na (post: the worst of 30 cases each) | supply_step, ground_step | 3 x 24 us, 2 ns | one rail step a period (vdd, then the cell's own vss; +10 and -10 mV; in the hold, 40 and 10 ns before S1 opens, S1's edge, the gap), each instant from clocks.inc's period and edges; 10 ns means before the step and at the end of the hold |
 | transfer.sp | nonlinearity_pct, gain_err_pct (post: best line) | nonlinearity, gain | 22 us, 10 ns | 21 held samples, -10..+10 uA |
 | settle.sp | settle_ns (post: the slowest of four steps) | settling | 8 us, 1 ns | V(G) of both cells against time |
