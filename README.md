@@ -31,8 +31,8 @@ its layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
 
-The sign-off takes about 16 minutes on two cores (spec check 663 s and faults 312 s in the CI run at
-14aa0ef). Its spec check, the first long step, prints nothing for about 11 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
+The sign-off takes about 25 minutes on two cores (spec check 1110 s and faults 361 s in the CI run at
+21a7e42). Its spec check, the first long step, prints nothing for about 18 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
 signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on `SIGNOFF FAIL` and 2
 on a configuration it can't read, and make then exits 2), so only the last line tells PASS from OPEN.
 That line is signoff's last line on stdout, such as
@@ -59,19 +59,20 @@ stops with one line naming anything missing. The Makefile puts `.venv/bin` first
 does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
 views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 19 min 05 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-14aa0ef, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN; 432 pytest cases passed and 1 listed miss in 114 s;
-of the si_cell sign-off, the spec check took 663 s and the faults check 312 s; peak memory 0.6 GB). The
-benches' CPU minutes in that run, from its run folders (`python3 -m hoard_bias.cost minutes`, all in
-docs/si_cell/cost.md): offset 7.8 (369 runs, 9 nominal and 360 of mismatch), transfer 3.1, pattern 2.2,
-settle 2.1, droop 1.8, supply_step 1.8, supply 1.3, offset_skew 1.0; the faults' re-runs a1_to_gate 5.3,
-m1_short_l 3.4, dead_chain 3.0, dummy_open 0.3; 33.1 CPU minutes in all. The machine's other six cores were
-not idle for the first minutes of it (`make crossings`, `make pattern` and short schematic probes ran on
-them, pinned with taskset); a run with those cores idle was not made. The run before, at ea0a6aa, before the
-benches were cut (KLU, 10 ns steps, a one-period offset bench; docs/si_cell/cost.md) and before the pattern
-bench, took 45 min 45 s (spec 2017 s, faults 538 s; 89.7 CPU minutes of benches) with the other cores busy;
-47fb9cc 50 min 41 s, ca6d582 44 min 40 s, 7b36dca 28 min 11 s. `make gmid-ci` took 6.1 s when timed alone
-on two cores (b0d9a84).
+CI time on two cores: 27 min 27 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of commit
+21a7e42, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN; 467 pytest cases passed and 1 listed miss in 121 s;
+of the si_cell sign-off, the spec check took 1110 s and the faults check 361 s; peak memory 0.6 GB). The
+benches' CPU minutes in that run, from its run folders (`python3 -m hoard_bias.cost minutes`): supply_step
+14.7 (three 24 us transients at a 2 ns step a point: the rail steps at five instants, section 11 of the design
+notes; 1.8 before), offset 8.4 (369 runs, 9 nominal and 360 of mismatch), transfer 3.3, pattern 2.6, settle
+2.2, droop 1.9, supply 1.5, offset_skew 1.1; the faults' re-runs a1_to_gate 4.8, m1_short_l 3.7, dead_chain
+3.3, dummy_open 0.4; 48.0 CPU minutes in all. The machine's other six cores were not idle for its first six
+minutes (`make prelayout`, pinned to them with taskset); a run with those cores idle was not made. The run
+before it, at 974ebe3 (the same but for the supply bench, whose read then found no last point and failed at
+every point), took 28 min 04 s. Earlier: 14aa0ef 19 min 05 s (docs/si_cell/cost.md), ea0a6aa 45 min 45 s before
+the benches were cut (KLU, 10 ns steps, a one-period offset bench) and before the pattern bench, 47fb9cc
+50 min 41 s, ca6d582 44 min 40 s, 7b36dca 28 min 11 s. `make gmid-ci` took 6.1 s when timed alone on two cores
+(b0d9a84).
 The limit is 60 minutes on a 2-core machine.
 
 ## si_cell
@@ -88,8 +89,10 @@ input switch and phi2/phi2b the output switch; S1 and its dummy run on the advan
 which falls 5 ns before phi1, so S1 has opened before the input switch does; phimb enables the Miller
 amplifier while low, inside the sampling phase. 5 uA into ibias. The phases come from the bench
 (blocks/si_cell/benches/clocks.inc). The project assumes 0.5 ns of skew between a clock and its complement
-and 10 mV of movement of the 1.2 V rail; the rows offset_skew and supply_step of signoff/si_cell.toml hold
-the cell to them (design notes, section 9). As a current memory the cell also passes a write-and-read
+and 10 mV of movement of the 1.2 V rail; the row offset_skew of signoff/si_cell.toml holds the cell to the
+first (design notes, section 9), and the rows supply_step and ground_step step its vdd, and its own vss against
+the clocks' ground, by 10 mV in the hold and at the end of sampling (design notes, section 11): the cell holds
+a step in the hold but not one 10 ns before S1 opens, and both rows stand in signoff/pending. As a current memory the cell also passes a write-and-read
 pattern test: a chain of four cells clocked as in a converter, written with 16 currents over +-10 uA (each
 value twice, after predecessors at least 10 uA apart) and read two periods later; the rows pattern (history,
 at most 40 nA), pattern_gain (-7.7 to +8.2 %) and pattern_error (at most 1.8 uA) of signoff/si_cell.toml

@@ -809,9 +809,15 @@ of M1, C_H and both amplifiers) by +10 mV against the ground of the clocks, the 
 | gap | 477 ns, between the end of S1's edge and the start of phi1's (the input switch's) | (t1f - adv + tedge + t1f) / 2 |
 
 clocks.inc now writes every phase from named parameters (per, tedge, t1f, t2r, t2f, tmil, wmil, adv), so the
-bench follows the clock; its figures for the other benches did not move (offset at typ on the schematic:
--9.4073, -12.069, -12.972 nA at -40, 27, 85 C before and after, `signoff sim ... offset --schematic --corner
-typ` at 600db3d and on the change). Each step has the clock's 1 ns edge, centred on its instant.
+bench follows the clock. The phases are the same (offset at typ on the schematic: -9.4073, -12.069, -12.972 nA
+at -40, 27, 85 C before and after, `signoff sim ... offset --schematic --corner typ` at 600db3d and on the
+change), but their edges are now sums of parameters, which moves ngspice's time points by rounding: the
+extracted figures of the sign-off at 21a7e42 differ from those at 14aa0ef by at most 0.0052 % of full scale
+(nonlinearity), 0.0014 % (gain), 0.22 nA (offset), 0.05 nA (offset_mc), 0.2 ns (settling), 0.03 nA (droop),
+0.02 nA (offset_skew), 0.4 nA (pattern history) and 0.37 nA (pattern error), each within the numerical floor
+of docs/si_cell/cost.md; and the supply bench's last point fell 4e-22 s short of its 3 us end, so its read
+found nothing and failed at every point (the CI run at 974ebe3) until the bench ran to 3.01 us (21a7e42,
+40.42 uA again; tests/test_bench_presets.py now holds every written read before its transient's end). Each step has the clock's 1 ns edge, centred on its instant.
 
 The held output is read as the row always read it, 10 ns means: before the step, 5-15 ns before the hold
 instant; after it, 5-15 ns before phi2 falls. A step in sampling lands before the hold begins, so its "before"
@@ -827,8 +833,8 @@ typ, 27 C on the extracted netlist (three transients of 24 us at 2 ns), eight ti
 
 ### 11.2 The figures (the design as signed; no mend is in it)
 
-Extracted netlist, `signoff sim signoff/si_cell.toml supply_step` on the bench of 974ebe3 (the same figures
-as the sign-off in the 2-core CI run at 974ebe3); each cell the worst of both signs and three inputs, nA:
+Extracted netlist, the sign-off in the 2-core CI run at 21a7e42 (docs/si_cell/datasheet.md; the same figures as
+`signoff sim signoff/si_cell.toml supply_step` on the bench of 974ebe3 and the CI run at 974ebe3); each cell the worst of both signs and three inputs, nA:
 
 | point | vdd: hold | s1m40 | s1m10 | edge | gap | vss: hold | s1m40 | s1m10 | edge | gap |
 |---|---|---|---|---|---|---|---|---|---|---|
