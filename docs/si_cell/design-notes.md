@@ -848,8 +848,8 @@ Extracted netlist, the sign-off in the 2-core CI run at 21a7e42 (docs/si_cell/da
 | fast 27 | -3.0 | 6.2 | **-36.2** | -5.6 | -3.0 | -7.4 | -7.1 | **-40.6** | **-14.6** | -7.6 |
 | fast 85 | -3.1 | 7.6 | **-30.9** | -6.7 | -2.8 | **-13.8** | **-14.8** | **-41.6** | **-18.9** | **-13.5** |
 
-Both rows miss at every point (bold: outside +-10 nA); 10 ns before S1 opens binds everywhere, as the issue
-saw (+13 to +43 nA for vdd, -60.5 nA for vss late in sampling). The schematic (the same bench,
+Both rows miss at every point (bold: outside +-10 nA); 10 ns before S1 opens binds everywhere, as a run of the extracted
+cell at 9793c18 had seen (+13 to +43 nA for vdd steps 5-35 ns before S1 opened, -60.5 nA for vss late in sampling). The schematic (the same bench,
 `sh blocks/si_cell/probes/rail_steps.sh design` at 974ebe3) reads vdd -26.8 to -32.4 nA and vss -31.8 to
 -37.8 nA at s1m10: the layout adds about a quarter.
 
@@ -922,7 +922,7 @@ points, the netlist edited as the probe's header says (worst over the nine point
 | a3: a2 with ideal 10 pF ties (not buildable: some 670 um2 of gate) | +12.5 | -18.2 (fast 85, edge) | term 2 gone; term 1 and section 11.4 remain |
 
 a3's +12.5 nA holds about 7 nA of change within every hold at -10 uA (the ideal ties make slow nodes of vbp and
-vbpc), seen in both signs; its steps' own share at s1m10 is 4-10 nA. The fast, 85 C hold stays at -12.8 to
+vbpc), seen in both signs; its steps' own share at s1m10 (half the difference of the +10 and -10 mV cases) is 3-10 nA. The fast, 85 C hold stays at -12.8 to
 -13.0 nA in every variant (section 11.4). Two more probes, on copies in build/probes not kept: a2 with XMA and XMAL four times
 longer at the same W/L (more gain in A1, for section 11.4) rang and lost the cell at typ, 27 C and slow, -40 C
 (errors of 0.5-2.5 uA); ideal 10 pF ties with C_H at 17 x 17 um (half its area) read, at typ, 27 C and 0 uA
