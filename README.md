@@ -67,7 +67,8 @@ benches' CPU minutes in that run, from its run folders (`python3 -m hoard_bias.c
 notes; 1.8 before), offset 8.4 (369 runs, 9 nominal and 360 of mismatch), transfer 3.3, pattern 2.6, settle
 2.2, droop 1.9, supply 1.5, offset_skew 1.1; the faults' re-runs a1_to_gate 4.8, m1_short_l 3.7, dead_chain
 3.3, dummy_open 0.4; 48.0 CPU minutes in all. The machine's other six cores were not idle for its first six
-minutes (`make prelayout`, pinned to them with taskset); a run with those cores idle was not made. The run
+minutes (`make prelayout`, pinned to them with taskset). The same run at edde5fc (docs changed since 21a7e42),
+with the other cores idle, took 27 min 48 s (spec 1141 s, faults 338 s, 467 passed and 1 listed miss). The run
 before it, at 974ebe3 (the same but for the supply bench, whose read then found no last point and failed at
 every point), took 28 min 04 s. Earlier: 14aa0ef 19 min 05 s (docs/si_cell/cost.md), ea0a6aa 45 min 45 s before
 the benches were cut (KLU, 10 ns steps, a one-period offset bench) and before the pattern bench, 47fb9cc
