@@ -266,13 +266,19 @@ def read_skew_cases(path: str) -> dict[tuple[str, str], float]:
     return got
 
 
+def _largest_magnitude(cases: dict, order: list, what: str) -> tuple:
+    """Of the cases in `order` that `cases` holds, the one of largest magnitude with its signed value (the first
+    such case in `order`); the worst pick of offset_skew and supply_step."""
+    present = [k for k in order if k in cases]
+    if not present:
+        raise MeasureError(f"no {what}")
+    key = max(present, key=lambda c: abs(cases[c]))
+    return key, cases[key]
+
+
 def worst_offset(cases: dict[tuple[str, str], float]) -> tuple[tuple[str, str], float]:
     """The case of largest magnitude, with its signed offset (the first such case in SKEW_PAIRS, SKEWS order)."""
-    if not cases:
-        raise MeasureError("no offset_skew cases")
-    order = [(p, k) for p in SKEW_PAIRS for k in SKEWS if (p, k) in cases]
-    key = max(order, key=lambda c: abs(cases[c]))
-    return key, cases[key]
+    return _largest_magnitude(cases, [(p, k) for p in SKEW_PAIRS for k in SKEWS], "offset_skew cases")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -365,11 +371,8 @@ def _step_order(rail: str | None = None, instant: str | None = None) -> list[Ste
 def worst_step(cases: dict[StepCase, float], rail: str, instant: str | None = None) -> tuple[StepCase, float]:
     """Of one rail's cases (of one instant, if named), the one of largest magnitude with its signed change (the
     first such case in the bench's order)."""
-    order = [k for k in _step_order(rail, instant) if k in cases]
-    if not order:
-        raise MeasureError(f"no supply_step cases for {rail}" + (f" at {instant}" if instant else ""))
-    key = max(order, key=lambda c: abs(cases[c]))
-    return key, cases[key]
+    return _largest_magnitude(cases, _step_order(rail, instant),
+                              f"supply_step cases for {rail}" + (f" at {instant}" if instant else ""))
 
 
 # ------------------------------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # bench's cells and phases (blocks/si_cell/benches/common.inc) on the schematic netlist at the points below and
 # prints, from the held output i(vmeas), each as -(i(2.97u) - i(t0)) scaled to 500 ns:
 #   r60        from t0 = 2.60 us, the droop bench's first read until this probe (scaled 500/370)
-#   r74        from t0 = 2.74 us, the supply_step bench's first read (scaled 500/230)
+#   r74        from t0 = 2.74 us, the supply_step bench's first read until 974ebe3 (scaled 500/230)
 #   r80        from t0 = 2.80 us, the droop bench's first read now (scaled 500/170)
 # and, over 2.80-2.97 us, scaled alike:
 #   m1_na      the change of xdut's memory current (M1's drain current)

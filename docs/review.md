@@ -26,7 +26,7 @@ figures below are from the sign-off run at f606ca6 (extracted netlist, nine poin
 | case | what failed | what holds it now | status |
 |---|---|---|---|
 | 1. S1 and the input switch open on the same edge | phi1b 0.1 / 0.3 / 0.7 ns early: offset 153 / 331 / 674 nA against +-200 nA | S1 and S1d on their own advanced phase pair phi1a/phi1ab, 5 ns ahead of phi1 (the advance from the run in section 9.1: at 1 ns and more a 0.5 ns skew of phi1 moves the offset by under 1 nA); the bench offset_skew (each pair's complement skewed by -0.5 and +0.5 ns) and its row offset_skew in signoff/si_cell.toml, +-200 nA at the nine points: worst -22.9 nA | covered |
-| 2. The Miller plate tied to vdd in hold | +1 mV of supply during hold: 16.9 nA of held output | C_M's plate clamped to vss in hold by the NMOS XMMC, and the bias mirror's vbp leg cascoded (wide-swing, own gate bias), since J itself followed the supply; the bench supply_step (+10 mV mid-hold) and its row supply_step, +-10 nA at the nine points: -3.5 to -0.5 nA. Since 974ebe3 the bench also steps vdd, and the cell's own vss (row ground_step), 40 and 10 ns before S1 opens, at S1's edge and in the gap, with both signs (design review DR23; design notes, section 11): the mid-hold step of vdd still moves the held output by at most 3.4 nA (extracted, nine points), but 10 ns before S1 opens both rows miss at every point (-41.1 and -47.9 nA at worst) | covered in the hold; the late instants missed, in signoff/pending |
+| 2. The Miller plate tied to vdd in hold | +1 mV of supply during hold: 16.9 nA of held output | C_M's plate clamped to vss in hold by the NMOS XMMC, and the bias mirror's vbp leg cascoded (wide-swing, own gate bias), since J itself followed the supply; the bench supply_step (+10 mV mid-hold) and its row supply_step, +-10 nA at the nine points: -3.5 to -0.5 nA. Since 974ebe3 the bench also steps vdd, and the cell's own vss (row ground_step), 40 and 10 ns before S1 opens, at S1's edge and in the gap, with both signs (design review DR23; design notes, section 11): the mid-hold step of vdd still moves the held output by at most 3.4 nA (extracted, nine points, the sign-off in the 2-core CI run at 21a7e42), but 10 ns before S1 opens both rows miss at every point (-41.1 and -47.9 nA at worst) | covered in the hold; the late instants missed, in signoff/pending |
 | 3. G coupled to phi2 and not to phi2b | g-phi2 0.18 fF, g-phi2b 0.003 fF: 40-60 nA of offset | layout: g's devices together, far from the transmission gates, vss shield tracks and plane, a TopMetal2 vss shield over g; extracted g-phi2 and g-phi2b now 0 and 0 fF (section 9.3, before/after table); the offset row on the extracted netlist: -15.5 to +0.2 nA (was 41.4 to 74.5 nA) | covered |
 | 4. The held output remembers the previous sample when its node floats | out parked at 0.45 V in the benches; floating, 21 nA peak to peak through 0.46 fF g-out | the benches leave out floating (blocks/si_cell/benches/common.inc), so every row is measured with it floating; extracted g-out 0.001 fF; the chain itself is for the pattern test (signoff/pending, plan:bench:pattern) | covered for the cell; the chain is open |
 | 5. Settling read on a cell driven by an ideal current step | xload, driven by the held output of xdut through two transmission gates, never measured | the settle bench reads xload's V(G) too and prints the slowest of its four steps (hoard_bias/measure.py; tests/test_measure.py, both orders; tests/test_settle_second_sim.py, both cells against their drain currents); the settling row: 235.6 ns, set by xload's down step | covered |

@@ -535,8 +535,9 @@ present cell; V_DS less PSP's vdss, at i_in = 0): XMB0 28-56 mV, XMB1 35-57 mV, 
 31-266 mV. J = 19.3-19.7 uA at the nine points (was 20.3-21.7 uA: the old XMB1 stood at V_DS = V(vbp),
 above XMB0's, about +5 %), and the static supply 38.9-39.4 uA (A2 off; the vcn leg adds 3.75 uA).
 
-The bench **supply_step** (blocks/si_cell/benches/supply_step.sp) steps the cell's supply by +10 mV at
-2.75 us, in the middle of the hold of 2.50-2.98 us, and prints the change of the held output over that
+The bench **supply_step** (blocks/si_cell/benches/supply_step.sp; since 974ebe3 it steps at five instants and
+both rails, section 11, and what follows is the bench as it was) stepped the cell's supply by +10 mV at
+2.75 us, in the middle of the hold of 2.50-2.98 us, and printed the change of the held output over that
 hold (read at 2.74 and 2.97 us, unscaled, so 230 ns of droop is in it; until b31b9a1 it read at 2.60 us,
 inside the load cell's settling, section 10.3), at -10, 0 and +10 uA. Its row in signoff/si_cell.toml takes the droop row's +-10 nA at the nine points.
 Extracted netlist (sign-off run at f606ca6, the reads at 2.60 and 2.97 us): **-3.53 to -0.49 nA**; the 27
@@ -822,7 +823,10 @@ found nothing and failed at every point (the CI run at 974ebe3) until the bench 
 The held output is read as the row always read it, 10 ns means: before the step, 5-15 ns before the hold
 instant; after it, 5-15 ns before phi2 falls. A step in sampling lands before the hold begins, so its "before"
 is read in period 2, which has no step (the same input and the same place in its hold): each figure is the
-step's share plus the droop between the two reads (225 ns), as the mid-hold figure always was. That single
+step's share plus the droop between the two reads (225 ns), as the mid-hold figure always was. The first read
+now ends 10 ns earlier in the hold than the old bench's (2.7355 against 2.745 us in period 2); the load cell's
+settling left at most 0.14 nA at the old one (section 10.3, blocks/si_cell/probes/droop_window.sh), and that probe
+was not run again at the new window. That single
 reference holds only while the cell repeats itself from period to period; period 23 has no step either, and
 the post script fails both figures when the two reads differ by more than 1 nA (a tenth of the limit). On the
 extracted netlist they differ by at most 0.38 nA, on the schematic by at most 0.74 nA. The post script
@@ -917,7 +921,7 @@ points, the netlist edited as the probe's header says (worst over the nine point
 | variant | supply_step | ground_step | what it shows |
 |---|---|---|---|
 | design | -32.4 (slow -40) | -37.8 (slow 85) | |
-| a1: vbp and vbpc tied to vdd by PMOS capacitors of 64 um2 each (about 1 pF) | -21.0 | -29.1 | term 2 shrinks; ~130 um2 more, near the area row's 1500 um2 |
+| a1: vbp and vbpc tied to vdd by PMOS capacitors of 64 um2 each (about 1 pF) | -21.0 | -29.1 | term 2 shrinks; about 130 um2 more (hand), near the area row's 1500 um2 |
 | a2: a1 with XMP2 at half width, same W/L | -17.0 | -24.9 | term 1 shrinks by XMP2's share |
 | a3: a2 with ideal 10 pF ties (not buildable: some 670 um2 of gate) | +12.5 | -18.2 (fast 85, edge) | term 2 gone; term 1 and section 11.4 remain |
 

@@ -21,5 +21,5 @@ supply_step.sp steps instead).
 The steps and lengths were cut with the KLU solver from 2 ns (and 3 us for offset and offset_skew); the figures
 before and after at every point, and the minutes of each bench, are in docs/si_cell/cost.md.
 supply_step keeps a 2 ns step in its 24 us: its reads are 10 ns means, and at a 10 ns maximum step ngspice
-found no point inside some of those windows ("out of interval", a probe on the schematic at typ, 27 C, in
-build/probes; such a read keeps its failing preset).
+found no point inside some of those windows ("out of interval": the bench with its tran line at 10 ns, on the
+schematic at typ, 27 C, 0 uA, while it was written; that copy was not kept; such a read keeps its failing preset).
