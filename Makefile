@@ -61,6 +61,10 @@ build/gds/si_cell.gds: blocks/si_cell/layout.py blocks/si_cell/si_cell.spice
 docs/si_cell/layout.png: blocks/si_cell/layout_png.py build/gds/si_cell.gds
 	mkdir -p docs/si_cell
 	$(KLAYOUT_RUN) blocks/si_cell/layout_png.py
+# the picture of the committed sized schematic for the README: xschem without a display (private HOME, the
+# kit's xschemrc), light colours, cut to the drawing; a caption names the schematic's git blob and xschem
+docs/si_cell/schematic.svg: blocks/si_cell/schematic_svg.sh blocks/si_cell/si_cell.sch
+	sh blocks/si_cell/schematic_svg.sh blocks/si_cell/si_cell.sch $@
 
 signoff-si_cell: si_cell
 	signoff run signoff/si_cell.toml -v

@@ -84,11 +84,16 @@ COLUMNS = (
     ("temp_c", "C"), ("l_um", "um"), ("vsb_v", "V"), ("vds_v", "V"), ("vgs_v", "V"),
     ("id_per_w", "A/um"), ("gm_id", "1/V"), ("gds_id", "1/V"), ("ft_hz", "Hz"),
     ("cgg_per_w", "F/um"), ("ig_per_area", "A/um2"), ("vth_v", "V"), ("vdsat_v", "V"),
+    ("gamma", "1"), ("fknee_hz", "Hz"),
 )
 # PSP's cgg is the intrinsic gate capacitance; cgsol and cgdol are the gate's overlap and fringe
 # capacitances to source and drain, which the table's cgg includes (the gate's whole capacitance: what
 # an AC run sees at the gate, and what ft needs).
-OPVARS = ("gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss")
+# sid is PSP's white noise density of the drain current (A^2/Hz) and fknee the frequency above which it
+# exceeds the flicker noise: the table keeps gamma = sid / (4 k T gm) and fknee, from which the sizing builds a
+# device's drain current noise, 4 k T gamma gm (1 + fknee / f).
+OPVARS = ("gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss", "sid", "fknee")
+K_BOLTZMANN = 1.380649e-23
 PLOT_FLOOR = 1e-11  # A/um: the plots start here
 
 
@@ -141,7 +146,7 @@ def deck(device: str, corner: str, grid: Grid, temps: list[float]) -> tuple[str,
 
 
 def parse_sweep(path: Path, device: str, grid: Grid) -> list[list[float]]:
-    """Rows of one wrdata file, each [vgs, vds, id, ig, gm, gds, cgg, vth, vdss] (cgg with the overlaps),
+    """Rows of one wrdata file, each [vgs, vds, id, ig, gm, gds, cgg, vth, vdss, sid, fknee] (cgg with the overlaps),
     with the voltages and currents as magnitudes from the source (times the polarity); the file must
     hold the whole sweep in order, every value a finite number."""
     pol = DEVICES[device]
@@ -167,13 +172,13 @@ def parse_sweep(path: Path, device: str, grid: Grid) -> list[list[float]]:
             raise HoardError(f"{path}: row {k + 1}: {e}") from e
         if not all(math.isfinite(v) for v in vals):
             raise HoardError(f"{path}: row {k + 1} holds a value that is not finite")
-        _, v_g, v_d, i_d, i_g, gm, gds, cgg_i, cgsol, cgdol, vth, vdss = vals
+        _, v_g, v_d, i_d, i_g, gm, gds, cgg_i, cgsol, cgdol, vth, vdss, sid, fknee = vals
         eg, ed = vgs[k % len(vgs)], vds[k // len(vgs)]
         if abs(pol * v_g - eg) > 1e-6 or abs(pol * v_d - ed) > 1e-6:
             raise HoardError(f"{path}: row {k + 1} is at vgs {pol * v_g:g}, vds {pol * v_d:g}, "
                              f"expected {eg:g}, {ed:g}")
         # source currents flow into the source's + node: a conducting nmos draws i(vd) < 0
-        rows.append([eg, ed, -pol * i_d, -pol * i_g, gm, gds, cgg_i + cgsol + cgdol, vth, vdss])
+        rows.append([eg, ed, -pol * i_d, -pol * i_g, gm, gds, cgg_i + cgsol + cgdol, vth, vdss, sid, fknee])
     return rows
 
 
@@ -184,8 +189,9 @@ def table_rows(raw: dict[tuple[int, int, int], list[list[float]]], grid: Grid,
     for ti, temp in enumerate(temps):
         for li, length in enumerate(grid.lengths_um):
             for bi, vsb in enumerate(grid.vsb):
-                for vgs, vds, i_d, i_g, gm, gds, cgg, vth, vdss in raw[(ti, li, bi)]:
+                for vgs, vds, i_d, i_g, gm, gds, cgg, vth, vdss, sid, fknee in raw[(ti, li, bi)]:
                     conducts = vds > 0 and i_d > 0
+                    noisy = conducts and gm > 0
                     out.append((
                         temp, length, vsb, vds, vgs,
                         i_d / W_UM,
@@ -195,6 +201,8 @@ def table_rows(raw: dict[tuple[int, int, int], list[list[float]]], grid: Grid,
                         cgg / W_UM,
                         i_g / (W_UM * length),
                         vth, vdss,
+                        sid / (4 * K_BOLTZMANN * (temp + 273.15) * gm) if noisy else math.nan,
+                        fknee if noisy else math.nan,
                     ))
     return out
 
@@ -242,7 +250,9 @@ def header(device: str, corner: str, grid: Grid, temps: list[float], info: RunIn
         "# id_per_w is the drain current; ig_per_area the gate current over W*L, positive into an nmos gate"
         " and out of a pmos gate; gm_id, gds_id and ft_hz are nan where the device draws no drain current"
         " (vds_v = 0); cgg_per_w is the whole gate capacitance, PSP's intrinsic cgg plus the overlaps cgsol"
-        " and cgdol; ft_hz = gm / (2 pi cgg); vth_v and vdsat_v are the PSP model's vth and vdss",
+        " and cgdol; ft_hz = gm / (2 pi cgg); vth_v and vdsat_v are the PSP model's vth and vdss; gamma is the"
+        " PSP model's white drain current noise sid over 4 k T gm and fknee_hz its flicker knee fknee (the drain"
+        " current noise is 4 k T gamma gm (1 + fknee / f)), both nan where gm_id is",
     ]
 
 
@@ -273,63 +283,113 @@ def length_styles(n: int) -> list[tuple[tuple[float, float, float, float], str]]
     return [(cmap(0.85 * k / max(n - 1, 1)), LINE_STYLES[k % len(LINE_STYLES)]) for k in range(n)]
 
 
+def plot_points(grid: Grid, temps: list[float], rows: list[tuple[float, ...]]
+                ) -> tuple[float, float, dict[float, list[tuple[float, float, float]]]]:
+    """What the figure shows: the temperature (see `plot_temp`), the VDS (the grid's nearest 0.6 V) and,
+    for each length, the points (ID/W in uA/um, gm/ID, ft) at that temperature and VDS, VSB = 0, with
+    gm/ID a number and ID/W from PLOT_FLOOR up, in the rows' order."""
+    temp = plot_temp(temps)
+    vds = min(grid.vds(), key=lambda v: abs(v - 0.6))
+    lines: dict[float, list[tuple[float, float, float]]] = {length: [] for length in grid.lengths_um}
+    for r in rows:
+        if r[0] == temp and r[2] == 0.0 and r[3] == vds and r[1] in lines and not math.isnan(r[6]) \
+                and r[5] >= PLOT_FLOOR:
+            lines[r[1]].append((r[5] * 1e6, r[6], r[8]))
+    return temp, vds, lines
+
+
+# The figure's layout, fixed (a layout engine measures every tick label before each save, which cost
+# more than the drawing): the panels' edges as fractions of the figure, the legend to their right, the
+# title above, the run's line along the foot. Set for the figure's size and fonts below; the labels
+# of both panels fit inside it for any table (ID/W 1e-5 to 1e3 uA/um, ft 1e4 to 1e12 Hz) and a run's
+# line of up to three lines (tests/test_gmid.py).
+FIG_SIZE = (12.5, 5.4)  # inches
+FIG_DPI = 90
+FIG_EDGES = dict(left=0.055, right=0.84, bottom=0.19, top=0.855, wspace=0.2)
+
+
+class Plotter:
+    """The figure of a run's tables (all on one grid), made once and drawn again for each table: its
+    panels, labels, legend and a line pair for each length stay; each table sets the lines' points,
+    the free axis of each panel (ID/W, ft), the title and the run's line. A matplotlib Figure on the
+    Agg canvas, outside pyplot (nothing to close). Drawn again, it is the figure a fresh Plotter draws
+    for the same table (tests/test_gmid.py holds the PNG's bytes equal)."""
+
+    def __init__(self, grid: Grid):
+        try:
+            from matplotlib.backends.backend_agg import FigureCanvasAgg
+            from matplotlib.figure import Figure
+        except ImportError as e:
+            raise HoardError(f"the plots need matplotlib, which can't be imported ({e})") from None
+        self.grid = grid
+        fig = self.fig = Figure(figsize=FIG_SIZE, dpi=FIG_DPI)
+        FigureCanvasAgg(fig)
+        fig.subplots_adjust(**FIG_EDGES)
+        ax1, ax2 = self.axes = fig.subplots(1, 2)
+        self.lines = {}
+        for length, (colour, style) in zip(grid.lengths_um, length_styles(len(grid.lengths_um))):
+            kw = dict(color=colour, linestyle=style, linewidth=1.6)
+            self.lines[length] = (ax1.plot([], [], label=f"L = {_num(length)} um", **kw)[0],
+                                  ax2.plot([], [], **kw)[0])
+        ax1.set_xscale("log")
+        ax1.set_xlabel("ID/W [uA/um]")
+        ax1.set_ylabel("gm/ID [1/V]")
+        ax2.set_yscale("log")
+        ax2.set_xlabel("gm/ID [1/V]")
+        ax2.set_ylabel("ft = gm / (2 pi cgg) [Hz]")
+        for ax in (ax1, ax2):
+            ax.grid(True, which="both", alpha=0.3)
+        ax1.set_ylim(0, 40)
+        ax2.set_xlim(0, 40)
+        fig.legend(*ax1.get_legend_handles_labels(), loc="center right", fontsize=9, handlelength=3,
+                   title="length", title_fontsize=9, frameon=False)
+        self.title = fig.suptitle("")
+        self.run_line = fig.text(0.01, 0.015, "", fontsize=8, va="bottom")
+
+    def draw(self, device: str, corner: str, temps: list[float], rows: list[tuple[float, ...]],
+             info: RunInfo):
+        """The figure for one table (see `figure`)."""
+        temp, vds, points = plot_points(self.grid, temps, rows)
+        for length, (left, right) in self.lines.items():
+            pts = points[length]
+            idw = [p[0] for p in pts]  # uA/um
+            gmid = [p[1] for p in pts]
+            ft = [p[2] for p in pts]
+            left.set_data(idw, gmid)
+            right.set_data(gmid, ft)
+        for ax in self.axes:
+            ax.relim()
+            ax.autoscale_view()  # the free axis only: gm/ID's stays at 0 to 40 in both panels
+        self.title.set_text(f"{device}, corner {corner}, {_num(temp)} C, |VDS| = {_num(vds)} V, VSB = 0, "
+                            f"W = {_num(W_UM)} um, ID/W from {PLOT_FLOOR * 1e6:g} uA/um")
+        self.run_line.set_text(textwrap.fill(f"run: {info.command}; hoard-bias {info.version_text()}, "
+                                             f"{info.stamp}", 150))
+        return self.fig
+
+    def save(self, path: Path, device: str, corner: str, temps: list[float], rows: list[tuple[float, ...]],
+             info: RunInfo) -> None:
+        """The figure for one table as a PNG, at FIG_DPI, the whole figure (no bounding box trimmed)."""
+        self.draw(device, corner, temps, rows, info).savefig(path, format="png", dpi=FIG_DPI)
+
+
 def figure(device: str, corner: str, grid: Grid, temps: list[float], rows: list[tuple[float, ...]],
            info: RunInfo):
     """gm/ID against ID/W and ft against gm/ID at vds = 0.6 V, vsb = 0, 27 C (or the temperature
     nearest 27 C), a line for each length, from ID/W = 10 pA/um up: below it the drain current is
     mostly leakage and gm/ID means nothing (the table keeps those points). One legend, to the right of
-    both panels; the run that made the figure along its foot."""
-    try:
-        import matplotlib
-
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError as e:
-        raise HoardError(f"the plots need matplotlib, which can't be imported ({e})") from None
-
-    temp = plot_temp(temps)
-    vds = min(grid.vds(), key=lambda v: abs(v - 0.6))
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(12.5, 5.4))
-    shown = [r for r in rows if r[0] == temp and r[2] == 0.0 and r[3] == vds
-             and not math.isnan(r[6]) and r[5] >= PLOT_FLOOR]
-    for length, (colour, style) in zip(grid.lengths_um, length_styles(len(grid.lengths_um))):
-        pts = [r for r in shown if r[1] == length]
-        idw = [r[5] * 1e6 for r in pts]  # uA/um
-        gmid = [r[6] for r in pts]
-        ft = [r[8] for r in pts]
-        kw = dict(color=colour, linestyle=style, linewidth=1.6)
-        ax1.plot(idw, gmid, label=f"L = {_num(length)} um", **kw)
-        ax2.plot(gmid, ft, **kw)
-    ax1.set_xscale("log")
-    ax1.set_xlabel("ID/W [uA/um]")
-    ax1.set_ylabel("gm/ID [1/V]")
-    ax2.set_yscale("log")
-    ax2.set_xlabel("gm/ID [1/V]")
-    ax2.set_ylabel("ft = gm / (2 pi cgg) [Hz]")
-    for ax in (ax1, ax2):
-        ax.grid(True, which="both", alpha=0.3)
-    ax1.set_ylim(0, 40)
-    ax2.set_xlim(0, 40)
-    fig.legend(*ax1.get_legend_handles_labels(), loc="center right", fontsize=9, handlelength=3,
-               title="length", title_fontsize=9, frameon=False)
-    fig.suptitle(f"{device}, corner {corner}, {_num(temp)} C, |VDS| = {_num(vds)} V, VSB = 0, "
-                 f"W = {_num(W_UM)} um, ID/W from {PLOT_FLOOR * 1e6:g} uA/um")
-    fig.text(0.01, 0.015, textwrap.fill(f"run: {info.command}; hoard-bias {info.version_text()}, "
-                                        f"{info.stamp}", 150), fontsize=8, va="bottom")
-    fig.tight_layout(rect=(0, 0.06, 0.86, 0.95))
-    return fig
+    both panels; the run that made the figure along its foot. A figure of its own (see `Plotter`)."""
+    return Plotter(grid).draw(device, corner, temps, rows, info)
 
 
 def plot(path: Path, device: str, corner: str, grid: Grid, temps: list[float],
-         rows: list[tuple[float, ...]], info: RunInfo) -> None:
-    """The figure (see `figure`) as a PNG."""
-    fig = figure(device, corner, grid, temps, rows, info)  # one line (HoardError) without matplotlib
-    import matplotlib.pyplot as plt
-
-    try:
-        fig.savefig(path, format="png", dpi=90)
-    finally:
-        plt.close(fig)
+         rows: list[tuple[float, ...]], info: RunInfo, plotter: Plotter | None = None) -> None:
+    """The figure (see `figure`) as a PNG, drawn on `plotter` (a run's one figure, on the same grid) or
+    on a figure of its own."""
+    if plotter is None:
+        plotter = Plotter(grid)  # one line (HoardError) without matplotlib
+    elif plotter.grid != grid:
+        raise HoardError(f"plot: the plotter's grid is {plotter.grid.name}, the table's {grid.name}")
+    plotter.save(path, device, corner, temps, rows, info)
 
 
 # --- command line -------------------------------------------------------------------------------------
@@ -457,6 +517,7 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
         folders = ngspice.run_jobs(jobs, runs_new, n_jobs=n, progress=progress)
         # every table is parsed and made before any file is written
         writers = {}
+        plotter = None
         for dev in devices:
             for corner in corners:
                 folder = folders[f"{dev}_{corner}"]
@@ -470,9 +531,11 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
                 csv = table_path(out, dev, corner)
                 writers[csv] = lambda tmp, text=text: tmp.write_text(text)
                 if plots:
+                    if plotter is None:
+                        plotter = Plotter(grid)  # one figure for every plot of the run
                     writers[csv.with_suffix(".png")] = (
                         lambda tmp, dev=dev, corner=corner, rows=rows:
-                        plot(tmp, dev, corner, grid, temps, rows, info))
+                        plot(tmp, dev, corner, grid, temps, rows, info, plotter))
         return files.write_all(writers, folders=[(runs_new, runs)])
     except HoardError as e:
         raise HoardError(f"{e}{where()}") from None

@@ -23,7 +23,7 @@ from hoard_bias.gmid import COLUMNS, table_path
 AXES = ("temp_c", "l_um", "vsb_v", "vds_v", "vgs_v")
 QUANTITIES = tuple(c for c, _ in COLUMNS if c not in AXES)
 # ratios to the drain current, undefined where the device draws none
-MAY_BE_NAN = ("gm_id", "gds_id", "ft_hz")  # nan where the device draws no drain current (vds = 0)
+MAY_BE_NAN = ("gm_id", "gds_id", "ft_hz", "gamma", "fknee_hz")  # nan where the device draws no drain current
 _TITLE = "# hoard-bias gmid table: "
 _EXACT = 1e-9
 

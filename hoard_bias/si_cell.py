@@ -14,7 +14,7 @@ class Choices, then W from the table's current density), the switches and the Mi
 fixed rules, the hold capacitance C_H by the constraints. The constraints are then checked with the tables at
 every corner and temperature (typ, slow, fast; -40, 27, 85 C) and at the three memory currents J - R, J, J + R:
 headroom of every device that must stay saturated (the regulating amplifier A1 included), settling, droop from
-gate current (design review DR1), supply current, and the kT/C noise of the stretch row.
+gate current (design review DR1), supply current, C_H's kT/C rule and the held noise of the stretch noise row.
 
 Each function is one step of the hand calculation; none starts a process or writes a file.
 """
@@ -43,7 +43,14 @@ PREFERRED_W_UM = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0
 KNEE_V = 0.010
 # the hold capacitance's side is searched in whole um between these (a 60 x 60 um cmim is about 5.4 pF)
 CH_SIDE_MIN_UM, CH_SIDE_MAX_UM = 4, 60
-CAP_BOUND = ("droop", "kT/C noise (stretch)")   # the constraints that set C_H
+# C_H's rule: the hold capacitance's own kT/C, gm sqrt(kT / C_G), within the noise row (design notes, section
+# 12: the rest of the held noise, J's and its bias mirror's, is the template's, not C_H's)
+KTC_RULE = "kT/C rule (C_H)"
+NOISE_ROW = "noise (stretch)"
+CAP_BOUND = ("droop", KTC_RULE)   # the constraints that set C_H
+# a refused target: the path from the specification's target to it, in this many steps, on which the
+# constraint that crosses its bound first is the one named as binding
+PATH_STEPS = 8
 # the iterations of the hand calculation: a fixed point to 10 uV in 30 steps, a bisection to 1 nV in 60 halvings
 # (hoard_bias/solve.py stops either, naming it, when it runs out of steps)
 FP_TOL_V, FP_COUNT = 1e-5, 30
@@ -86,6 +93,88 @@ def _eng_arg(v: float) -> str:
         if abs(v) >= f * 0.9995:
             return f"{v / f:.6g}{s}"
     return f"{v:.6g}"
+
+
+# The specification's own target: its rows are written for a 10 uA input range (the settling row's "10 uA full
+# scale"), a 1 MHz clock (the settling row's "1 MHz clock"; the droop row's 500 ns is half its period) and a
+# settling band of 0.1 % (the settling row's "10 nA ... (0.1 % of the 10 uA full scale)").
+SPEC_TARGET = Target(10e-6, 1e6, 1e-3)
+
+# How each row's limit follows the target ("hoard-bias: architecture", section 3, Targets): R by the range
+# over 10 uA, S by the band over 0.1 %, T by 1 MHz over the clock (a time). A row that is not here stops the
+# sizing: a new row must be given its scale first. Area is not in the architecture's table: not scaled.
+ROW_SCALES = {
+    "nonlinearity": "", "gain": "", "pattern_gain": "", "area": "",
+    "offset": "R", "offset_skew": "R", "offset_mc": "R", "supply": "R", "noise": "R", "pattern_error": "R",
+    "droop": "RS", "supply_step": "RS", "ground_step": "RS", "pattern": "RS",
+    "settling": "T",
+}
+SCALE_WORDS = {"R": "R / 10 uA", "S": "s / 0.1 %", "T": "1 MHz / f"}
+# a ratio this close to 1 is 1 (DR22: at the specification's target every limit is the locked one, verbatim)
+EXACT_ONE = 1e-9
+# a scaled limit is rounded inward to this many significant digits (never outward)
+SCALED_DIGITS = 4
+
+
+def scale_ratios(target: Target) -> dict[str, float]:
+    """R, S and T of the target against the specification's; exactly 1.0 where the two agree."""
+    raw = {"R": target.range_a / SPEC_TARGET.range_a, "S": target.settle_frac / SPEC_TARGET.settle_frac,
+           "T": SPEC_TARGET.clock_hz / target.clock_hz}
+    return {k: 1.0 if abs(v - 1.0) <= EXACT_ONE else v for k, v in raw.items()}
+
+
+def is_spec(target: Target) -> bool:
+    """The specification's own target (10u parses as 9.999999999999999e-06: compared by the ratios)."""
+    return all(v == 1.0 for v in scale_ratios(target).values())
+
+
+def round_inward(value: float, side: str) -> float:
+    """A derived limit rounded to SCALED_DIGITS significant digits toward the passing side: a max down, a
+    min up (200 x 0.7 = 140.00000000000003 nA becomes 140)."""
+    if value == 0 or not math.isfinite(value):
+        return value
+    q = 10.0 ** (math.floor(math.log10(abs(value))) - SCALED_DIGITS + 1)
+    n = value / q
+    n = math.floor(n + 1e-9) if side == "max" else math.ceil(n - 1e-9)
+    return float(f"{n * q:.{SCALED_DIGITS + 2}g}")
+
+
+@dataclass(frozen=True)
+class ScaledRow:
+    """One row's limits at the target: the locked ones, the factor and its words, and the scaled ones."""
+    name: str
+    unit: str
+    locked_lo: float | None
+    locked_hi: float | None
+    factor: float
+    scale: str          # "R / 10 uA x s / 0.1 %", or "none"
+    lo: float | None
+    hi: float | None
+    stretch: bool
+
+
+def scaled_rows(lim: limits.Limits, target: Target) -> dict[str, ScaledRow]:
+    """Every row of `lim` at the target: the locked limit times its ratio, rounded inward; at the
+    specification's target the locked value itself."""
+    r = scale_ratios(target)
+    out = {}
+    for row in lim.rows.values():
+        if row.name not in ROW_SCALES:
+            raise HoardError(f"limits: {', '.join(lim.paths)}: row '{row.name}' has no scale for other targets "
+                             f"(hoard_bias/si_cell.py ROW_SCALES)")
+        keys = ROW_SCALES[row.name]
+        factor = 1.0
+        for k in keys:
+            factor *= r[k]
+        words = " x ".join(SCALE_WORDS[k] for k in keys) or "none"
+
+        def scaled(v: float | None, side: str) -> float | None:
+            if v is None or factor == 1.0:
+                return v
+            return round_inward(v * factor, side)
+        out[row.name] = ScaledRow(row.name, row.unit, row.lo, row.hi, factor, words, scaled(row.lo, "min"),
+                                  scaled(row.hi, "max"), bool(row.stretch))
+    return out
 
 
 @dataclass(frozen=True)
@@ -143,11 +232,16 @@ class Budget:
     ROWS = {"settling": ("ns", 1e-9), "droop": ("nA", 1e-9), "supply": ("uA", 1e-6), "noise": ("nA rms", 1e-9)}
 
     @staticmethod
-    def of(lim: limits.Limits) -> "Budget":
+    def of(lim: limits.Limits, target: Target = SPEC_TARGET) -> "Budget":
+        """The rows the sizing holds, at the target (scaled_rows): at the specification's target the locked
+        limits themselves."""
         got = {}
         where = ", ".join(lim.paths)
         for name, (unit, scale) in Budget.ROWS.items():
-            row = lim.row(name)
+            lim.row(name)
+        rows = scaled_rows(lim, target)
+        for name, (unit, scale) in Budget.ROWS.items():
+            row = rows[name]
             if row.unit != unit:
                 raise HoardError(f"limits: {where}: row '{name}' is in '{row.unit}', expected '{unit}'")
             hi = row.hi
@@ -212,7 +306,7 @@ RULES = {
     "S1": "gate switch: 1 um, minimum L", "S1D": "S1's dummy: half of S1", "SINN": "S_in, NMOS: 2 um, minimum L",
     "SINP": "S_in, PMOS: twice the NMOS", "SOUTN": "S_out, NMOS: as S_in", "SOUTP": "S_out, PMOS: as S_in",
     "MMT": "A2's enable: 1 um, minimum L", "MMC": "m's clamp: half of XMMT", "MM1": "A2's input: 1/4 of M1",
-    "MML": "A2's load: gm/ID of M1 / 4, L 2", "CH": "smallest square meeting droop and kT/C noise",
+    "MML": "A2's load: gm/ID of M1 / 4, L 2", "CH": "smallest square meeting droop and the kT/C rule",
     "CM": "a tenth of C_H's area",
 }
 
@@ -242,16 +336,23 @@ class Cap:
     l_um: float
 
 
-def preferred_w(w_um: float, what: str) -> float:
-    """The drawn width nearest to w_um on a log scale among PREFERRED_W_UM."""
+def preferred_w(w_um: float, what: str, clamps: dict[str, tuple[float, float]] | None = None) -> float:
+    """The drawn width nearest to w_um on a log scale among PREFERRED_W_UM. A width more than half a step
+    outside the series is drawn at its end (the narrowest or the widest finger) and, where `clamps` is given,
+    recorded there as {device: (computed, drawn)}: the constraints, checked with the drawn sizes, then say
+    whether the cell still works; without `clamps` it is an error."""
     if not (w_um > 0 and math.isfinite(w_um)):
         raise HoardError(f"{what}: no width for {w_um:g} um")
+    end = None
     if w_um > PREFERRED_W_UM[-1] * 1.5:
-        raise HoardError(f"{what}: width {w_um:.3g} um is above the widest finger drawn "
-                         f"({PREFERRED_W_UM[-1]:g} um); the range is too large for this template")
-    if w_um < PREFERRED_W_UM[0] / 1.5:
-        raise HoardError(f"{what}: width {w_um:.3g} um is below the narrowest drawn ({PREFERRED_W_UM[0]:g} um); "
-                         f"the range is too small for this template")
+        end, words = PREFERRED_W_UM[-1], "above the widest finger drawn"
+    elif w_um < PREFERRED_W_UM[0] / 1.5:
+        end, words = PREFERRED_W_UM[0], "below the narrowest drawn"
+    if end is not None:
+        if clamps is None:
+            raise HoardError(f"{what}: width {w_um:.3g} um is {words} ({end:g} um)")
+        clamps[what[1:] if what.startswith("X") else what] = (w_um, end)
+        return end
     return min(PREFERRED_W_UM, key=lambda p: abs(math.log(p / w_um)))
 
 
@@ -323,15 +424,18 @@ def currents(target: Target, ch: Choices = CHOICES) -> Currents:
 
 
 def size_devices(kit: Kit, cur: Currents, ch_side_um: int, ch: Choices = CHOICES,
-                 computed: dict[str, float] | None = None) -> dict[str, Mos | Cap]:
+                 computed: dict[str, float] | None = None,
+                 clamps: dict[str, tuple[float, float]] | None = None) -> dict[str, Mos | Cap]:
     """Every device of the template, for a hold capacitance of ch_side_um x ch_side_um. `computed` receives
-    the width each gm/ID rule gave before it was rounded to a drawn width (um, per finger)."""
+    the width each gm/ID rule gave before it was rounded to a drawn width (um, per finger), `clamps` each
+    width drawn at an end of the series (preferred_w)."""
     s: dict[str, Mos | Cap] = {}
     rec = computed if computed is not None else {}
+    ends = clamps if clamps is not None else {}
 
     def pw(w: float, what: str) -> float:
         rec[what[1:]] = w
-        return preferred_w(w, what)
+        return preferred_w(w, what, ends)
     # PMOS mirror unit on vbp: one unit per ibias; J is j_share / ibias_share units (4)
     d_p = density_a_per_um(kit, PMOS, ch.gmid_p, ch.l_p_um, vds=0.25)
     w_unit = pw(cur.ib / d_p, "XMPB")
@@ -355,11 +459,11 @@ def size_devices(kit: Kit, cur: Currents, ch_side_um: int, ch: Choices = CHOICES
     c, t = NOMINAL
     vds_b1 = q_at(kit, NMOS, c, t, "vdsat_v", cur.ib, s["MB1"], 0.4) + ch.margin_v
     vcn = vgs_for(kit, NMOS, c, t, cur.ib, s["MB1C"], 0.4, vsb=vds_b1) + vds_b1
-    s["MBN"] = Mos(_w_for_diode(kit, NMOS, cur.cn, ch.l_bn_um, vcn, "XMBN", rec), ch.l_bn_um)
+    s["MBN"] = Mos(_w_for_diode(kit, NMOS, cur.cn, ch.l_bn_um, vcn, "XMBN", rec, ends), ch.l_bn_um)
     # XMPC: vbpc so that XMP1 keeps V_dsat + margin: V_SG(XMPC) = V_SG(XMP2) + V_dsat(XMP1) + margin
     vsd_p1 = q_at(kit, PMOS, c, t, "vdsat_v", cur.j, s["MP1"], 0.25) + ch.margin_v
     vsg_p2 = vgs_for(kit, PMOS, c, t, cur.j, s["MP2"], 0.3, vsb=vsd_p1)
-    s["MPC"] = Mos(_w_for_diode(kit, PMOS, cur.ib, ch.l_pc_um, vsg_p2 + vsd_p1, "XMPC", rec), ch.l_pc_um, 1, PMOS)
+    s["MPC"] = Mos(_w_for_diode(kit, PMOS, cur.ib, ch.l_pc_um, vsg_p2 + vsd_p1, "XMPC", rec, ends), ch.l_pc_um, 1, PMOS)
     # memory M1 (two halves) and its dummy MD, the cascode M2, A1's input XMA
     d_m1 = density_a_per_um(kit, NMOS, ch.gmid_m1, ch.l_m1_um, vds=0.25)
     w_half = pw(cur.j / d_m1 / ch.m1_units, "XM1")
@@ -391,7 +495,7 @@ def size_devices(kit: Kit, cur: Currents, ch_side_um: int, ch: Choices = CHOICES
 
 
 def _w_for_diode(kit: Kit, dev: str, i_a: float, l_um: float, vgs: float, what: str,
-                 rec: dict[str, float]) -> float:
+                 rec: dict[str, float], ends: dict[str, tuple[float, float]]) -> float:
     """The drawn width at which a diode-connected device carries i_a at V_GS = vgs (typ, 27 C)."""
     t = kit.t(dev, NOMINAL[0])
     idw = t.value("id_per_w", temp=NOMINAL[1], l_um=l_um, vsb=0.0, vds=_clip(vgs, t, "vds_v"),
@@ -399,7 +503,7 @@ def _w_for_diode(kit: Kit, dev: str, i_a: float, l_um: float, vgs: float, what: 
     if not idw > 0:
         raise HoardError(f"{what}: no current at V_GS = {vgs:.3f} V")
     rec[what[1:]] = i_a / idw
-    return preferred_w(i_a / idw, what)
+    return preferred_w(i_a / idw, what, ends)
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -421,6 +525,8 @@ class Point:
     vm: float = 0.0
     a2_gain: float = 0.0
     i_a2: float = 0.0
+    ktc_a: float = 0.0                                        # gm sqrt(kT / C_G), the largest of the three
+    noise_parts: dict[str, float] = field(default_factory=dict)   # held noise by source, A rms (i_in = 0)
 
     @property
     def where(self) -> str:
@@ -500,7 +606,13 @@ def operating_point(kit: Kit, s: dict, cur: Currents, tim: Timing, target: Targe
         noise.append(ktc_noise_a(gmi, p.c_g_f, temp))
         droop.append(droop_a(gmi, gate_leak_a(kit, s, corner, temp, i, vgi, p.vd), p.c_g_f, tim.hold_s))
     p.settle_s = max(settle)
-    p.noise_a = max(noise)
+    p.ktc_a = max(noise)
+    # the held noise at i_in = 0 (the point of --compare's .noise analysis), from the channel noise of M1, J
+    # and the bias mirror that J copies (held_noise)
+    vsd_al = VDD_V - max(ncg)
+    p.noise_parts = held_noise(kit, s, cur, corner, temp, p.gm[1], p.c_g_f, p.vd,
+                               {"MP1": vsd_p1, "MPB": vsg_pb, "MB1": vds_b1, "MPN": vsd_pn, "MAL": vsd_al})
+    p.noise_a = math.sqrt(sum(v * v for v in p.noise_parts.values()))
     p.droop_a = largest_in_size(droop)
     p.supply_a = supply_a(cur, i_a1, max(a2_currents), tim)
     return p
@@ -580,6 +692,74 @@ def ktc_noise_a(gm_s: float, c_g_f: float, temp_c: float) -> float:
     return gm_s * math.sqrt(K_BOLTZMANN * (temp_c + 273.15) / c_g_f)
 
 
+# the band of the held noise: that of the .noise analysis `size --compare` holds it against (hoard_bias/size.py)
+NOISE_BAND_HZ = (1e3, 100e9)
+NOISE_STEPS = 800         # log-spaced points of the integral over the band's eight decades (a count)
+
+
+def noise_of(kit: Kit, dev: str, corner: str, temp: float, i_a: float, mos: Mos, vds: float) -> tuple[float, float, float]:
+    """(gm, gamma, fknee) of a device carrying i_a at vds, vsb = 0, from the tables: its drain current noise
+    is 4 k T gamma gm (1 + fknee / f), PSP's white noise sid and its flicker knee."""
+    return (q_at(kit, dev, corner, temp, "gm_id", i_a, mos, vds) * i_a,
+            q_at(kit, dev, corner, temp, "gamma", i_a, mos, vds),
+            q_at(kit, dev, corner, temp, "fknee_hz", i_a, mos, vds))
+
+
+def loop_integral(gm_s: float, c_g_f: float, fknee_hz: float, poles_hz: tuple[float, ...] = ()) -> float:
+    """The integral over NOISE_BAND_HZ of (1 + fknee / f) / |gm + j 2 pi f C_G|^2, times 1 / (1 + (f / p)^2)
+    for each pole p of a bias line the noise passes first (V^2 / (A^2 / Hz)): a current noise of one-sided
+    density S at X, where the sampling loop closes through M1 (G tied to X by S1), puts S times this on G.
+    Without flicker or poles it is 1 / (4 gm C_G) when the band holds the loop's pole."""
+    f1, f2 = NOISE_BAND_HZ
+    a, b = math.log(f1), math.log(f2)
+    total, last = 0.0, None
+    for k in range(NOISE_STEPS + 1):
+        f = math.exp(a + (b - a) * k / NOISE_STEPS)
+        h = (1 + fknee_hz / f) / (gm_s ** 2 + (2 * math.pi * f * c_g_f) ** 2)
+        for pole in poles_hz:
+            h /= 1 + (f / pole) ** 2
+        if last is not None:
+            total += 0.5 * (h + last[1]) * (f - last[0])
+        last = (f, h)
+    return total
+
+
+def held_noise(kit: Kit, s: dict, cur: Currents, corner: str, temp: float, gm1: float, c_g_f: float, vd: float,
+               v: dict[str, float]) -> dict[str, float]:
+    """The rms noise of the held current at i_in = 0, by source (A): gm1 times the rms noise of V(G) that S1
+    samples, each source's drain current noise (noise_of) at X times loop_integral. At X: M1's channel (through
+    its cascode) and J's XMP1. Through the vbp line, copied into J by gm(XMP1) / gm(XMPB) and low-passed by
+    vbp's pole gm(XMPB) / C(vbp): XMPB, XMB1 and XMB0 (XMB0's also by the ibias node's pole gm(XMB0) /
+    C(ibias)). Left out: the cascodes XMP2, M2 and the mirror's, degenerated by the device under each, and A1
+    (design notes, section 13.3: a probe with each bias node tied to AC ground). v holds the voltages the
+    operating point found: V_SD of XMP1, XMPB, XMPN, XMAL and V_DS of XMB1 (XMB0 sits as XMB1 does)."""
+    kt4 = 4 * K_BOLTZMANN * (temp + 273.15)
+    n, pm = NMOS, PMOS
+    g1, gam1, fk1 = noise_of(kit, n, corner, temp, cur.j, s["M1"], vd)
+    gp1, gamp1, fkp1 = noise_of(kit, pm, corner, temp, cur.j, s["MP1"], v["MP1"])
+    gpb, gampb, fkpb = noise_of(kit, pm, corner, temp, cur.ib, s["MPB"], v["MPB"])
+    gb1, gamb1, fkb1 = noise_of(kit, n, corner, temp, cur.ib, s["MB1"], v["MB1"])
+    gb0, gamb0, fkb0 = noise_of(kit, n, corner, temp, cur.ib, s["MB0"], v["MB1"])
+
+    def cgg(dev: str, i_a: float, mos: Mos, vds: float) -> float:
+        return q_at(kit, dev, corner, temp, "cgg_per_w", i_a, mos, vds) * mos.w_total_um
+    i_al = cur.ib * s["MAL"].w_total_um / s["MPB"].w_total_um
+    c_vbp = (cgg(pm, cur.ib, s["MPB"], v["MPB"]) + cgg(pm, cur.j, s["MP1"], v["MP1"])
+             + cgg(pm, cur.cn, s["MPN"], v["MPN"]) + cgg(pm, i_al, s["MAL"], v["MAL"]))
+    c_ib = sum(cgg(n, cur.ib, s[k], v["MB1"]) for k in ("MB0", "MB1", "MB2"))
+    f_vbp = gpb / (2 * math.pi * c_vbp)
+    f_ib = gb0 / (2 * math.pi * c_ib)
+    copy = (gp1 / gpb) ** 2
+    parts = {
+        "M1": kt4 * gam1 * g1 * loop_integral(gm1, c_g_f, fk1),
+        "XMP1": kt4 * gamp1 * gp1 * loop_integral(gm1, c_g_f, fkp1),
+        "XMPB": copy * kt4 * gampb * gpb * loop_integral(gm1, c_g_f, fkpb, (f_vbp,)),
+        "XMB1": copy * kt4 * gamb1 * gb1 * loop_integral(gm1, c_g_f, fkb1, (f_vbp,)),
+        "XMB0": copy * (gb1 / gb0) ** 2 * kt4 * gamb0 * gb0 * loop_integral(gm1, c_g_f, fkb0, (f_vbp, f_ib)),
+    }
+    return {k: gm1 * math.sqrt(x) for k, x in parts.items()}
+
+
 def supply_a(cur: Currents, i_a1: float, i_a2: float, tim: Timing) -> float:
     """Design notes, section 6: ibias (drawn from the cell's supply in the benches), the vbp and vbpc legs
     (ibias each), the cascode gate leg, J, A1, and A2 for its share of the period."""
@@ -607,8 +787,12 @@ class Design:
     currents: Currents
     timing: Timing
     estimates: dict[str, Estimate]
-    constraints: list[tuple[str, str, float, float, str]]   # (name, where, value, limit, unit), all met
+    constraints: list[tuple[str, str, float, float, str]]   # (name, where, value, limit, unit); gating ones met
     computed_w_um: dict[str, float] = field(default_factory=dict)  # each gm/ID rule's width before rounding
+    clamps: dict[str, tuple[float, float]] = field(default_factory=dict)  # widths drawn at an end of the series
+    limits: dict[str, ScaledRow] = field(default_factory=dict)     # every row's limits at the target
+    ch_side_um: int = 0
+    set_by: tuple[str, ...] = ()          # the constraints of CAP_BOUND missed one um below C_H's side
 
 
 def largest_in_size(items, key=lambda x: x):
@@ -623,7 +807,8 @@ def largest_in_size(items, key=lambda x: x):
 def check_constraints(points: list[Point], budget: Budget, tim: Timing) -> list[tuple[str, str, float, float, str]]:
     """Every constraint at its worst point: (name, where, value, limit, unit). A value past its limit
     is a miss: headroom margins below -KNEE_V, settling after the settling row's limit or S1's opening,
-    droop, supply and noise past their rows."""
+    droop, supply and the held noise past their rows, and C_H's kT/C rule past the noise row. The noise
+    row is a stretch row: its miss is printed and gates nothing (gates())."""
     out = []
     names = [k for k in points[0].margins if not k.startswith("M1 ")]
     for k in names:
@@ -635,8 +820,10 @@ def check_constraints(points: list[Point], budget: Budget, tim: Timing) -> list[
     out.append(("droop", w.where, abs(w.droop_a), budget.droop_max_a, "A"))
     w = max(points, key=lambda p: p.supply_a)
     out.append(("supply current", w.where, w.supply_a, budget.supply_max_a, "A"))
+    w = max(points, key=lambda p: p.ktc_a)
+    out.append((KTC_RULE, w.where, w.ktc_a, budget.noise_max_a, "A"))
     w = max(points, key=lambda p: p.noise_a)
-    out.append(("kT/C noise (stretch)", w.where, w.noise_a, budget.noise_max_a, "A"))
+    out.append((NOISE_ROW, w.where, w.noise_a, budget.noise_max_a, "A"))
     return out
 
 
@@ -645,32 +832,81 @@ def missed(c: tuple[str, str, float, float, str]) -> bool:
     return value < limit if name.startswith("headroom") else value > limit
 
 
-def size(target: Target, kit: Kit, budget: Budget, ch: Choices = CHOICES) -> Design:
-    """The sizing: every device from its rule; C_H the smallest square (whole um) that meets droop and
-    noise at every point; then every constraint at every point. A constraint that no C_H meets is an
-    error naming it."""
+def gates(c: tuple[str, str, float, float, str]) -> bool:
+    """A stretch row's miss is printed and gates nothing."""
+    return not c[0].endswith("(stretch)")
+
+
+def excess(c: tuple[str, str, float, float, str]) -> float:
+    """How far past its bound, as a share of the bound (positive when missed)."""
+    name, _, value, limit, _ = c
+    return ((limit - value) if name.startswith("headroom") else (value - limit)) / abs(limit)
+
+
+# each estimate is held within 15 % of the ngspice figure it predicts ("hoard-bias: architecture", section 3)
+ESTIMATE_TOL = 0.15
+# the constraints whose figure is such an estimate (a headroom is a margin, and the kT/C rule a rule)
+ESTIMATED = ("settling", "droop", "supply current", NOISE_ROW)
+
+
+def state(c: tuple[str, str, float, float, str]) -> str:
+    """met; met but so near the bound that the estimate's own tolerance reaches past it (an ngspice figure
+    up to estimate / (1 - 15 %) is within the tolerance: the bench decides); MISSED; or MISSED for a stretch
+    row."""
+    if not missed(c):
+        if c[0] in ESTIMATED and c[2] > c[3] * (1 - ESTIMATE_TOL):
+            return "met, but within the estimate's 15 % of the bound: the bench decides"
+        return "met"
+    return "MISSED" if gates(c) else "MISSED (stretch row: gates nothing)"
+
+
+def between(a: Target, b: Target, x: float) -> Target:
+    """The target a share x of the way from a to b, each quantity on a log scale."""
+    def g(u: float, v: float) -> float:
+        return u * (v / u) ** x
+    return Target(g(a.range_a, b.range_a), g(a.clock_hz, b.clock_hz), g(a.settle_frac, b.settle_frac))
+
+
+@dataclass
+class _Tried:
+    sizes: dict
+    points: list[Point]
+    constraints: list[tuple[str, str, float, float, str]]
+    computed: dict[str, float]
+    clamps: dict[str, tuple[float, float]]
+
+
+def _attempt(target: Target, kit: Kit, lim: limits.Limits, side: int, ch: Choices) -> _Tried:
     tim = timing(target)
     cur = currents(target, ch)
-    tried: dict[int, tuple] = {}
     computed: dict[str, float] = {}
+    clamps: dict[str, tuple[float, float]] = {}
+    sizes = size_devices(kit, cur, side, ch, computed, clamps)
+    pts = [operating_point(kit, sizes, cur, tim, target, c, t) for c in CORNERS for t in TEMPS_C]
+    return _Tried(sizes, pts, check_constraints(pts, Budget.of(lim, target), tim), computed, clamps)
 
-    def attempt(side: int) -> tuple:
+
+def size(target: Target, kit: Kit, lim: limits.Limits, ch: Choices = CHOICES) -> Design:
+    """The sizing at the target, its limits scaled from `lim` (scaled_rows): every device from its rule; C_H
+    the smallest square (whole um) that meets droop and the kT/C rule at every point; then every constraint at
+    every point. A target that misses a constraint that gates is refused with one line (refusal)."""
+    tim = timing(target)
+    cur = currents(target, ch)
+    tried: dict[int, _Tried] = {}
+
+    def attempt(side: int) -> _Tried:
         if side not in tried:
-            sizes = size_devices(kit, cur, side, ch, computed)
-            pts = [operating_point(kit, sizes, cur, tim, target, c, t) for c in CORNERS for t in TEMPS_C]
-            cons = check_constraints(pts, budget, tim)
-            tried[side] = (sizes, pts, cons)
+            tried[side] = _attempt(target, kit, lim, side, ch)
         return tried[side]
 
     def cap_met(side: int) -> bool:
-        return not any(c[0] in CAP_BOUND and missed(c) for c in attempt(side)[2])
+        return not any(c[0] in CAP_BOUND and missed(c) for c in attempt(side).constraints)
 
-    # droop and kT/C noise fall as C_H grows: the smallest side that meets both, by bisection
+    # droop and the kT/C rule fall as C_H grows: the smallest side that meets both, by bisection
     lo, hi = CH_SIDE_MIN_UM, CH_SIDE_MAX_UM
     if not cap_met(hi):
-        name, where, value, limit, unit = [c for c in attempt(hi)[2] if c[0] in CAP_BOUND and missed(c)][0]
-        raise HoardError(f"{name}: no sizing meets it; with C_H up to {hi} x {hi} um it is {_fmt(value, unit)} "
-                         f"at {where} against {_fmt(limit, unit)}")
+        bad = [c for c in attempt(hi).constraints if c[0] in CAP_BOUND and missed(c)]
+        raise HoardError(refusal(target, kit, lim, ch, hi, attempt(hi), bad))
     if not cap_met(lo):
         while hi - lo > 1:
             mid = (lo + hi) // 2
@@ -679,14 +915,60 @@ def size(target: Target, kit: Kit, budget: Budget, ch: Choices = CHOICES) -> Des
             else:
                 lo = mid
         lo = hi
-    sizes, pts, cons = attempt(lo)
-    bad = [c for c in cons if missed(c)]
+    got = attempt(lo)
+    bad = [c for c in got.constraints if missed(c) and gates(c)]
     if bad:
-        name, where, value, limit, unit = bad[0]
-        raise HoardError(f"{name}: no sizing meets it; with C_H = {lo} x {lo} um, the smallest hold "
-                         f"capacitance that meets droop and noise, it is {_fmt(value, unit)} at {where} "
-                         f"against {_fmt(limit, unit)}")
-    return Design(target, sizes, pts, cur, tim, estimates(sizes, pts, cur, tim), cons, dict(computed))
+        raise HoardError(refusal(target, kit, lim, ch, lo, got, bad))
+    below = attempt(lo - 1).constraints if lo > CH_SIDE_MIN_UM else []
+    set_by = tuple(c[0] for c in below if c[0] in CAP_BOUND and missed(c))
+    return Design(target, got.sizes, got.points, cur, tim, estimates(got.sizes, got.points, cur, tim),
+                  got.constraints, dict(got.computed), dict(got.clamps), scaled_rows(lim, target), lo, set_by)
+
+
+def _target_words(t: Target) -> str:
+    return f"{_eng(t.range_a, 'A')}, {_eng(t.clock_hz, 'Hz')}, {t.settle_frac * 100:.4g} %"
+
+
+def _eng(v: float, unit: str) -> str:
+    return f"{_eng_arg(v)} {unit}".replace("u ", " u").replace("k ", " k").replace("M ", " M").replace("n ", " n")
+
+
+def refusal(target: Target, kit: Kit, lim: limits.Limits, ch: Choices, side: int, got: _Tried,
+            bad: list[tuple[str, str, float, float, str]]) -> str:
+    """The one line of a refused target. Of the constraints missed at the target, the binding one is the
+    first to cross its bound on the way from the specification's target to this one (PATH_STEPS steps, each
+    quantity on a log scale, C_H as at the target); of several that cross at one step, the one furthest past
+    its bound at the target. The others missed, and each width drawn at an end of the series, follow."""
+    names = {c[0] for c in bad}
+    first, at = None, target
+    for k in range(1, PATH_STEPS):
+        t_k = between(SPEC_TARGET, target, k / PATH_STEPS)
+        try:
+            cons = _attempt(t_k, kit, lim, side, ch).constraints
+        except HoardError:
+            continue
+        crossed = [c[0] for c in cons if c[0] in names and missed(c)]
+        if crossed:
+            first, at = crossed, t_k
+            break
+    pool = [c for c in bad if first is None or c[0] in first]
+    bind = max(pool, key=excess)
+    name, where, value, limit, unit = bind
+    text = (f"{name}: no sizing meets it: {_fmt(value, unit)} at {where} against "
+            f"{'at least ' if name.startswith('headroom') else ''}{_fmt(limit, unit)}, with C_H = {side} x {side} um")
+    if side == CH_SIDE_MAX_UM and name in CAP_BOUND:
+        text += f" (the largest the sizing draws)"
+    if not is_spec(target):
+        text += (f"; the first to cross its bound on the way from the specification's target "
+                 f"({_target_words(SPEC_TARGET)}) to this one ({_target_words(target)}), at "
+                 f"{_target_words(at)}")
+    others = [c for c in bad if c is not bind]
+    if others:
+        text += "; also missed: " + ", ".join(f"{c[0]} {_fmt(c[2], c[4])} at {c[1]}" for c in others)
+    if got.clamps:
+        text += "; drawn at an end of the width series: " + ", ".join(
+            f"X{d} {drawn:g} um (its rule: {w:.3g} um)" for d, (w, drawn) in got.clamps.items())
+    return text
 
 
 def _fmt(v: float, unit: str) -> str:
@@ -722,9 +1004,9 @@ def estimates(s: dict, pts: list[Point], cur: Currents, tim: Timing) -> dict[str
                  "droop: gm ig t_hold / C_G, ig of M1 and XMM1 less S1D's"),
         Estimate("supply", su.supply_a * 1e6, "uA", f"largest of nine, {su.where}", "spec:supply",
                  "supply current: ibias, three bias legs, J, A1, A2 for its share of the period"),
-        Estimate("noise", ktc_noise_a(nom.gm[1], nom.c_g_f, nom.temp) * 1e9, "nA rms", "typ, 27 C, i_in = 0",
-                 "op:noise_held_na",
-                 "kT/C noise as a held current: gm sqrt(kT / C_G); the sizing holds it at every point "
-                 f"(largest {no.noise_a * 1e9:.3g} nA at {no.where})"),
+        Estimate("noise", no.noise_a * 1e9, "nA rms", f"worst of nine, i_in = 0, {no.where}", "op:noise_held_na",
+                 "held noise: the channel noise of M1 and of J's XMP1 at X, and of J's bias mirror (XMPB, XMB1, "
+                 "XMB0) copied into J through vbp's pole, through the sampling loop, 1 kHz-100 GHz; by source: "
+                 + ", ".join(f"{k} {v * 1e9:.3g}" for k, v in no.noise_parts.items()) + " nA"),
     ]
     return {x.name: x for x in e}

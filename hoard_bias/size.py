@@ -46,8 +46,10 @@ from hoard_bias.units import cli, fraction
 CELL = "si_cell"
 TEMPLATE = "blocks/si_cell/template/si_cell.sch"
 LIMITS = "signoff/si_cell.limits.toml"
+CONFIG = "signoff/si_cell.toml"
+BENCHES = "blocks/si_cell/benches"
 REPORT = "build/signoff/si_cell/report.json"
-TOLERANCE = 0.15          # each estimate within 15 % of the figure it predicts (architecture, section 3)
+TOLERANCE = si_cell.ESTIMATE_TOL   # each estimate within 15 % of the figure it predicts (architecture, section 3)
 _TOKEN = re.compile(r"\b([WLM])_([A-Z][A-Z0-9]*)\b")
 _TEMPLATE_NOTE = re.compile(r"^T \{template: [^}]*\}(.*)$", re.M)
 
@@ -61,6 +63,8 @@ def add_arguments(p: argparse.ArgumentParser) -> None:
     p.add_argument("--gmid", default="build/gmid", help="folder of the gm/ID tables (default build/gmid)")
     p.add_argument("--template", default=TEMPLATE, help=f"template schematic (default {TEMPLATE})")
     p.add_argument("--limits", default=LIMITS, help=f"the specification's limits (default {LIMITS})")
+    p.add_argument("--config", default=CONFIG,
+                   help=f"the block's sign-off file, for its own rows (default {CONFIG})")
     p.add_argument("--compare", action="store_true",
                    help="hold the estimates of OUT/si_cell.estimates.json against their ngspice figures")
     p.add_argument("--report", default=REPORT, help=f"the sign-off run's report.json (default {REPORT})")
@@ -91,17 +95,20 @@ def run(args: argparse.Namespace, argv_text: str) -> int:
     except OSError as e:
         raise HoardError(f"template {template_path} can't be read ({reason(e)})") from None
     check_template(template, template_path)
-    budget = si_cell.Budget.of(limits.read(args.limits))
+    lim = limits.read_all([args.limits, args.config])
+    si_cell.Budget.of(lim, target)        # a row the sizing needs, missing or garbled, stops it here
     out = files.out_folder(args.out)
     names = {k: out / f"{CELL}.{k}" for k in ("sch", "spice", "yaml")}
     names["json"] = out / f"{CELL}.estimates.json"
     files.check_targets(list(names.values()))
     ensure_tables(Path(args.gmid), args.j)
     tables = si_cell.load_kit(args.gmid)
-    design = si_cell.size(target, tables, budget)
+    design = si_cell.size(target, tables, lim)
+    # the cell at the specification's own target, to say which sizes this target moved
+    base = design if si_cell.is_spec(target) else si_cell.size(si_cell.SPEC_TARGET, tables, lim)
     sch = render_schematic(template, design, args.template)
     spice = netlist_text(sch, design, args.template)
-    yaml_text = datasheet_yaml(design, args.limits, spice)
+    yaml_text = datasheet_yaml(design, lim, spice)
     est = estimates_json(design, tables, args)
     files.write_all({
         names["sch"]: lambda p: p.write_text(sch),
@@ -109,7 +116,7 @@ def run(args: argparse.Namespace, argv_text: str) -> int:
         names["yaml"]: lambda p: p.write_text(yaml_text),
         names["json"]: lambda p: p.write_text(est),
     })
-    print_table(design)
+    print_table(design, base)
     for p in names.values():
         print(f"wrote {p}")
     return 0
@@ -125,11 +132,17 @@ def tables_ok(folder: Path) -> str | None:
             p = gmid.table_path(folder, dev, corner)
             try:
                 with p.open() as f:
-                    head = [next(f) for _ in range(8)]
+                    head = []
+                    for ln in f:
+                        head.append(ln)
+                        if not ln.startswith("#") or len(head) > 40:
+                            break
             except OSError:
                 return f"no table {p}"
-            except StopIteration:
+            if not head or head[-1].startswith("#"):
                 return f"{p} is cut short"
+            if head[-1].strip() != ",".join(c for c, _ in gmid.COLUMNS):
+                return f"{p} has not the columns of this version ({', '.join(c for c, _ in gmid.COLUMNS)})"
             grid = [h for h in head if h.startswith("# grid ")]
             if not grid or not grid[0].startswith("# grid full:"):
                 return f"{p} is not on the full grid"
@@ -244,20 +257,32 @@ PORT_ABOUT = {
 }
 
 
-def datasheet_yaml(design: si_cell.Design, limits_path: str, spice: str) -> str:
-    """CACE datasheet, format 5.2: one parameter per bench, one spec entry per row of the limits file, each
-    limit read from that file. The xschem testbenches it names (cace/BENCH.sch) come with `check`."""
-    lim = limits.read(limits_path)
+def bench_deck(bench: str) -> Path:
+    return Path(BENCHES) / f"{bench}.sp"
+
+
+def datasheet_yaml(design: si_cell.Design, lim: limits.Limits, spice: str) -> str:
+    """CACE datasheet, format 5.2: one parameter per bench, one spec entry per row that signoff judges (the
+    specification's rows and the block's own), each limit the row's at the design's target (design.limits: at
+    the specification's target the locked value itself). A parameter names the sign-off deck of its bench,
+    blocks/si_cell/benches/BENCH.sp; a bench that is not built is named by no file and marked `status: skip`,
+    CACE's mark for a parameter that was not evaluated. CACE's own xschem testbenches come with `check`."""
     corners = [c.name for c in lim.corners]
     if not corners:
-        raise HoardError(f"limits: {limits_path} has no [[corner]]")
+        raise HoardError(f"limits: {', '.join(lim.paths)} has no [[corner]]")
     params: dict = {}
     for row in lim.rows.values():
         name, bench, result = row.name, row.bench, row.result
-        spec: dict = {"display": name, "description": row.about or name, "unit": row.unit}
-        for bound, cace in ((row.lo, "minimum"), (row.hi, "maximum")):
+        here = design.limits.get(name)
+        if here is None:
+            raise HoardError(f"the sizing has no limits for the row '{name}'")
+        spec: dict = {"display": name, "description": row.about or name, "unit": row.unit,
+                      "source": row.source}
+        for bound, cace in ((here.lo, "minimum"), (here.hi, "maximum")):
             if bound is not None:
                 spec[cace] = {"value": bound, "fail": not row.stretch}
+        if here.factor != 1.0:
+            spec["scaled"] = (f"the locked {row.text()} times {here.scale} = {here.factor:.6g}, rounded inward")
         key = f"{result}_{name}" if row.statistic else result
         if bench == CELL:
             p = params.setdefault("area", {"description": "layout area", "tool": {"magic_area": None},
@@ -265,18 +290,23 @@ def datasheet_yaml(design: si_cell.Design, limits_path: str, spice: str) -> str:
             p["spec"]["area"] = spec
             continue
         temps = [int(t) if float(t).is_integer() else t for t in row.temps] or [27]
-        p = params.setdefault(bench, {
-            "description": f"bench {bench}: blocks/si_cell/benches/{bench}.sp, as signoff runs it",
-            "tool": {"ngspice": {"template": f"{bench}.sch", "format": "ascii", "suffix": ".data",
-                                 "variables": []}},
-            "conditions": {"corner": {"enumerate": corners},
-                           "temperature": {"enumerate": temps}},
-            "spec": {},
-        })
-        if key not in p["tool"]["ngspice"]["variables"]:
+        deck = bench_deck(bench)
+        if deck.is_file():
+            entry = {"description": f"bench {bench}: {deck}, as signoff runs it",
+                     "tool": {"ngspice": {"template": str(deck), "format": "ascii", "suffix": ".data",
+                                          "variables": []}}}
+        else:
+            entry = {"description": f"bench {bench}: not built ({deck} does not exist; signoff/pending)",
+                     "status": "skip"}
+        p = params.setdefault(bench, {**entry,
+                                      "conditions": {"corner": {"enumerate": row.corners and list(row.corners)
+                                                                or corners},
+                                                     "temperature": {"enumerate": temps}},
+                                      "spec": {}})
+        if "tool" in p and key not in p["tool"]["ngspice"]["variables"]:
             p["tool"]["ngspice"]["variables"].append(key)
         if row.samples:
-            p.setdefault("conditions", {})["mismatch_samples"] = {"typical": row.samples}
+            p["conditions"]["mismatch_samples"] = {"typical": row.samples}
             spec["description"] += f" ({row.statistic} over {row.samples} mismatch samples)"
         p["spec"][key] = spec
     pins = {}
@@ -299,15 +329,24 @@ def datasheet_yaml(design: si_cell.Design, limits_path: str, spice: str) -> str:
             "ibias": {"description": "bias current into ibias", "unit": "uA",
                       "typical": round(design.currents.ib * 1e6, 6)},
             "clock": {"description": "clock", "unit": "MHz", "typical": round(design.target.clock_hz / 1e6, 6)},
+            "range": {"description": "input range R (the input is within +-R)", "unit": "uA",
+                      "typical": round(design.target.range_a * 1e6, 6)},
+            "settle": {"description": "settling band as a share of R", "unit": "%",
+                       "typical": round(design.target.settle_frac * 100, 6)},
             "corner": {"description": "process corner", "enumerate": corners},
             "temperature": {"description": "temperature", "unit": "C", "typical": 27},
         },
         "parameters": params,
     }
-    head = (f"# GENERATED by {design.target.command()}: do not edit.\n"
-            f"# Every limit is read from {limits_path} (the specification's locked rows); a stretch row has "
-            f"fail: false.\n"
-            "# The xschem testbenches it names (blocks/si_cell/cace/BENCH.sch) come with `hoard-bias check`.\n")
+    scaled = not si_cell.is_spec(design.target)
+    head = (f"# GENERATED by {design.target.command()} (hoard_bias/size.py): do not edit.\n"
+            f"# One spec entry for every row that signoff judges, read from {' and '.join(lim.paths)} (each entry's "
+            f"source); a stretch row has fail: false.\n"
+            + ("# This target is not the specification's (10 uA, 1 MHz, 0.1 %): each limit is the locked one "
+               "scaled as its entry's 'scaled' says (hoard-bias: architecture, section 3, Targets).\n" if scaled
+               else "# At the specification's own target every limit is the locked one, copied.\n")
+            + "# A parameter names the sign-off deck of its bench; one whose bench is not built has status: skip.\n"
+            "# CACE's own xschem testbenches (blocks/si_cell/cace/) come with `hoard-bias check` (signoff/pending).\n")
     return head + yaml.safe_dump(sheet, sort_keys=False, default_flow_style=False)
 
 
@@ -339,35 +378,105 @@ def estimates_json(design: si_cell.Design, tables: Kit, args: argparse.Namespace
                    "settle_frac": design.target.settle_frac},
         "currents_a": {"j": design.currents.j, "ibias": design.currents.ib, "cascode_gate_leg": design.currents.cn},
         "sizes": sizes,
-        "constraints": [{"name": n, "where": w, "value": v, "limit": lim, "unit": u,
-                         "kind": "at least" if n.startswith("headroom") else "at most"}
-                        for n, w, v, lim, u in design.constraints],
+        "constraints": [{"name": c[0], "where": c[1], "value": c[2], "limit": c[3], "unit": c[4],
+                         "kind": "at least" if c[0].startswith("headroom") else "at most",
+                         "state": si_cell.state(c)}
+                        for c in design.constraints],
+        "ch_side_um": design.ch_side_um, "ch_set_by": list(design.set_by),
+        "drawn_at_series_end": {k: {"computed_um": w, "drawn_um": d} for k, (w, d) in design.clamps.items()},
+        "limits_at_target": {k: {"unit": r.unit, "locked_min": r.locked_lo, "locked_max": r.locked_hi,
+                                 "scaled_by": r.scale, "factor": r.factor, "min": r.lo, "max": r.hi,
+                                 "stretch": r.stretch} for k, r in design.limits.items()},
         "estimates": {e.name: {"value": e.value, "unit": e.unit, "where": e.where, "predicts": e.predicts,
                                "about": e.about} for e in design.estimates.values()},
     }
     return json.dumps(doc, indent=1) + "\n"
 
 
-def print_table(design: si_cell.Design) -> None:
+def _size_text(d) -> str:
+    return f"{d.w_um:g}/{d.l_um:g} (m={d.m})" if isinstance(d, si_cell.Mos) else f"{d.w_um:g} x {d.l_um:g} um"
+
+
+def target_lines(design: si_cell.Design, base: si_cell.Design) -> list[str]:
+    """What each quantity of the target did: the currents and widths (range), the phases and the limits in time
+    (clock), the band (settle); the scale of the limits; what set C_H; the devices that differ from the cell at
+    the specification's target."""
+    t, tim, cur, lim = design.target, design.timing, design.currents, design.limits
+    r = si_cell.scale_ratios(t)
+    cons = {c[0]: c for c in design.constraints}
+    st, dr = cons["settling"], cons["droop"]
+    own = si_cell.is_spec(t)
+    out = [f"target: range {si_cell._eng(t.range_a, 'A')}, clock {si_cell._eng(t.clock_hz, 'Hz')}, settle "
+           f"{t.settle_frac * 100:g} % "
+           + ("(the specification's own target: every limit is its locked value)" if own else
+              "(the specification's rows are written for 10 uA, 1 MHz and 0.1 %: each limit below is scaled to "
+              "this target)"),
+           f"  range:  J = {cur.j * 1e6:g} uA (2 R) and ibias = {cur.ib * 1e6:g} uA (R / 2) set every gm/ID width; "
+           f"limits in current x R / 10 uA = {r['R']:g}",
+           f"  clock:  S1 opens {tim.s1_open_s * 1e9:.4g} ns into the {tim.period_s * 1e9:.4g} ns period, A2 is on "
+           f"{tim.a2_on_s * 1e9:.3g}-{tim.a2_off_s * 1e9:.4g} ns, the hold is {tim.hold_s * 1e9:.4g} ns: settling "
+           f"{si_cell._fmt(st[2], 's')} against {si_cell._fmt(st[3], 's')} (the settling row x 1 MHz / f = "
+           f"{r['T']:g}, at most S1's opening), droop over the hold {si_cell._fmt(dr[2], 'A')} against "
+           f"{si_cell._fmt(dr[3], 'A')}, A2's share of the supply current",
+           f"  settle: a band of {si_cell._fmt(t.band_a, 'A')} for the settling estimate; droop, step and pattern "
+           f"limits x s / 0.1 % = {r['S']:g}"]
+    side = design.ch_side_um
+    rule = cons[si_cell.KTC_RULE]
+    set_by = ", ".join(design.set_by) if design.set_by else f"the smallest side drawn, {si_cell.CH_SIDE_MIN_UM} um"
+    out.append(f"C_H = {side} x {side} um: the smallest square that meets droop ({si_cell._fmt(dr[2], 'A')} against "
+               f"{si_cell._fmt(dr[3], 'A')}) and the kT/C rule ({si_cell._fmt(rule[2], 'A')} against "
+               f"{si_cell._fmt(rule[3], 'A')}); set by {set_by}")
+    if design.clamps:
+        out.append("drawn at an end of the width series (the constraints are checked with these): " + ", ".join(
+            f"X{d} {drawn:g} um where its rule gives {w:.3g} um" for d, (w, drawn) in design.clamps.items()))
+    if not own:
+        moved = [f"X{k} {_size_text(base.sizes[k])} -> {_size_text(v)}" for k, v in design.sizes.items()
+                 if base.sizes.get(k) != v]
+        if moved:
+            out.append("against the cell at the specification's target (10 uA, 1 MHz, 0.1 %), this target moved: "
+                       + ", ".join(moved))
+        else:
+            out.append("against the cell at the specification's target (10 uA, 1 MHz, 0.1 %): the same devices; "
+                       "this target moves no constraint that sets a size past its bound (the estimates and limits "
+                       "above are this target's)")
+    return out
+
+
+def print_table(design: si_cell.Design, base: si_cell.Design) -> None:
     print(f"si_cell sized for {design.target.command()}")
+    for ln in target_lines(design, base):
+        print(ln)
     print(f"J = {design.currents.j * 1e6:g} uA, ibias = {design.currents.ib * 1e6:g} uA, "
           f"C_H = {design.sizes['CH'].w_um:g} x {design.sizes['CH'].l_um:g} um")
     print()
     print("device  rule                                           computed W   drawn W/L (m)")
     for k, d in design.sizes.items():
         c = design.computed_w_um.get(k)
-        drawn = (f"{d.w_um:g}/{d.l_um:g} (m={d.m})" if isinstance(d, si_cell.Mos)
-                 else f"{d.w_um:g} x {d.l_um:g} um")
-        print(f"X{k:6s} {si_cell.RULES.get(k, ''):46s} {'' if c is None else f'{c:.3g} um':>10s}   {drawn}")
+        print(f"X{k:6s} {si_cell.RULES.get(k, ''):46s} {'' if c is None else f'{c:.3g} um':>10s}   {_size_text(d)}")
     print()
-    print("constraint                         worst at          value        limit")
-    for n, w, v, lim, u in design.constraints:
-        print(f"{n:34s} {w:17s} {si_cell._fmt(v, u):>12s} {('>= ' if n.startswith('headroom') else '<= ') + si_cell._fmt(lim, u):>12s}")
+    print("constraint                         worst at          value        bound         state")
+    for c in design.constraints:
+        n, w, v, lim, u = c
+        bound = ('>= ' if n.startswith('headroom') else '<= ') + si_cell._fmt(lim, u)
+        st = si_cell.state(c)
+        if n == si_cell.KTC_RULE:
+            st = "met (a rule of C_H, not the noise row)" if st == "met" else st
+        print(f"{n:34s} {w:17s} {si_cell._fmt(v, u):>12s} {bound:>12s}   {st}")
     key = "M1 (may be linear)"
     lo = min(design.points, key=lambda p: p.margins[key])
     hi = max(design.points, key=lambda p: p.margins[key])
     print(f"M1 at J + R, V(D) - V_dsat (not a constraint: the regulated cascode holds V(D) when M1 is linear): "
           f"{lo.margins[key] * 1e3:.0f} mV at {lo.where} to {hi.margins[key] * 1e3:.0f} mV at {hi.where}")
+    print()
+    print("limits at this target (row: locked, scaled by, here)")
+    for name, r in design.limits.items():
+        def txt(lo_, hi_):
+            if lo_ is not None and hi_ is not None:
+                return f"{lo_:g} .. {hi_:g}"
+            return f"<= {hi_:g}" if hi_ is not None else f">= {lo_:g}"
+        how = "not scaled" if r.scale == "none" else f"x {r.scale} = {r.factor:.4g}"
+        print(f"  {name:14s} {txt(r.locked_lo, r.locked_hi):>14s} {r.unit:16s} {how:34s} {txt(r.lo, r.hi)}"
+              f"{'  (stretch)' if r.stretch else ''}")
     print()
     print("hand estimate   value            where                              predicts")
     for e in design.estimates.values():
@@ -449,24 +558,22 @@ OP_TAGS = {"gm_m1_us", "c_g_ff", "vg"}   # each 'pt' line's figures
 def op_deck(corner: str, netlist: Path) -> str:
     """An operating point of the cell sampling (phi1 state, the Miller amplifier off) at -40, 27 and 85 C and
     i_in = -R, 0, +R, and of a holding copy whose G is forced to the sampled V(G) for the gate capacitance:
-    the part of docs/si_cell/op/cell_op.inc that the estimates need. At typ it adds a .noise analysis of the
-    sampling cell at 27 C, i_in = 0: the rms noise of V(G) from 1 kHz to 100 GHz, which S1 samples when it
-    opens, times M1's gm is the noise of the held current that the kT/C estimate predicts."""
-    noise = ""
-    if corner == "typ":
-        noise = f"""option temp=27
-alter iin dc = 0
-op
-set gm_us = $&@n.xa.xm1.nsg13_lv_nmos[gm]
-noise v(xa.g) iin dec 20 1k 100G
+    the part of docs/si_cell/op/cell_op.inc that the estimates need. At each temperature it adds a .noise
+    analysis of the sampling cell at i_in = 0: the rms noise of V(G) from 1 kHz to 100 GHz (the band of
+    hoard_bias/si_cell.py NOISE_BAND_HZ), which S1 samples when it opens, times M1's gm is the noise of the held
+    current that the noise estimate predicts."""
+    noise = """  alter iin dc = 0
+  op
+  set gm_now = $&@n.xa.xm1.nsg13_lv_nmos[gm]
+  noise v(xa.g) iin dec 20 1k 100G
 * the current plot is now the integrated noise (its number follows the op plots: not noise2)
-let vg_noise_uv = onoise_total * 1e6
-let held_na = onoise_total * $gm_us * 1e9
-echo "nz typ 27 0 vg_noise_uv=$&vg_noise_uv held_na=$&held_na" >> op.txt
-"""
-    # ngspice runs no .noise with KLU: the deck with the noise analysis asks for Sparse (hoard_bias/deckhead.py)
+  let vg_noise_uv = onoise_total * 1e6
+  let held_na = onoise_total * $gm_now * 1e9
+  echo "nz CORNER $t 0 vg_noise_uv=$&vg_noise_uv held_na=$&held_na" >> op.txt
+""".replace("CORNER", corner)
+    # ngspice runs no .noise with KLU: the decks ask for Sparse (hoard_bias/deckhead.py)
     head = deckhead.text(f"hoard-bias size --compare: si_cell operating points at {corner}", corner,
-                         solver="sparse" if corner == "typ" else deckhead.SOLVER)
+                         solver="sparse")
     return f"""{head}.include {netlist.name}
 .param iin=0
 vp1 p1 0 1.2
@@ -496,9 +603,11 @@ foreach t -40 27 85
     let cgm = @n.xh.xmm1.nsg13_lv_nmos[cgg] + @n.xh.xmm1.nsg13_lv_nmos[cgsol] + @n.xh.xmm1.nsg13_lv_nmos[cgdol]
     let c_g_ff = (c_h + c_m + cg1 + cgm) * 1e15
     echo "pt {corner} $t $i gm_m1_us=$&gm_m1_us c_g_ff=$&c_g_ff vg=$&vg" >> op.txt
+    destroy all
   end
+{noise}  destroy all
 end
-{noise}.endc
+.endc
 .end
 """
 
@@ -506,22 +615,29 @@ end
 NOISE_TAGS = {"vg_noise_uv", "held_na"}
 
 
-def parse_op(text: str, corner: str) -> tuple[list[tuple[float, float, dict[str, float]]], dict[str, float] | None]:
-    """Lines 'pt CORNER TEMP IIN name=value ...' -> [(temp, iin, {name: value})], and the one 'nz typ 27 0 ...'
-    line of the noise analysis (typ only); a garbled, missing or extra line is an error."""
+def parse_op(text: str, corner: str) -> tuple[list[tuple[float, float, dict[str, float]]], dict[float, dict[str, float]]]:
+    """Lines 'pt CORNER TEMP IIN name=value ...' -> [(temp, iin, {name: value})], nine of them, and the lines
+    'nz CORNER TEMP 0 vg_noise_uv=... held_na=...' of the noise analyses -> {temp: {name: value}}, one at each
+    of -40, 27 and 85 C; a garbled, missing or extra line is an error."""
     out = []
-    noise = None
+    noise: dict[float, dict[str, float]] = {}
     for ln in text.splitlines():
         if not ln.strip():
             continue
         f = ln.split()
-        if f[:4] == ["nz", "typ", "27", "0"] and corner == "typ" and noise is None:
+        if f[:1] == ["nz"]:
+            if len(f) < 4 or f[1] != corner or f[3] != "0" or not all("=" in x for x in f[4:]):
+                raise HoardError(f"noise output: line '{ln.strip()}' is not 'nz {corner} T 0 name=value ...'")
             try:
-                noise = {k: float(v) for k, v in (x.split("=", 1) for x in f[4:])}
+                temp = float(f[2])
+                vals = {k: float(v) for k, v in (x.split("=", 1) for x in f[4:])}
             except ValueError:
                 raise HoardError(f"noise output: line '{ln.strip()}' holds a field that is not a number") from None
-            if set(noise) != NOISE_TAGS or not all(math.isfinite(v) and v > 0 for v in noise.values()):
+            if set(vals) != NOISE_TAGS or not all(math.isfinite(v) and v > 0 for v in vals.values()):
                 raise HoardError(f"noise output: line '{ln.strip()}' lacks a figure")
+            if temp in noise:
+                raise HoardError(f"noise output at {corner}: two lines at {temp:g} C")
+            noise[temp] = vals
             continue
         if len(f) < 4 or f[0] != "pt" or f[1] != corner or not all("=" in x for x in f[4:]):
             raise HoardError(f"operating point output: line '{ln.strip()}' is not 'pt {corner} T I name=value ...'")
@@ -535,8 +651,10 @@ def parse_op(text: str, corner: str) -> tuple[list[tuple[float, float, dict[str,
         out.append((temp, iin, vals))
     if len(out) != 9:
         raise HoardError(f"operating point output at {corner}: {len(out)} points, expected 9")
-    if (corner == "typ") != (noise is not None):
-        raise HoardError(f"noise output at {corner}: {'no' if noise is None else 'an unexpected'} noise line")
+    want = set(si_cell.TEMPS_C)
+    if set(noise) != want:
+        raise HoardError(f"noise output at {corner}: lines at {', '.join(f'{t:g}' for t in sorted(noise)) or 'no'} "
+                         f"C, expected one at each of -40, 27 and 85 C")
     return out, noise
 
 
@@ -560,13 +678,16 @@ def op_figures(netlist: Path, work: Path, range_a: float, ibias_a: float, n_jobs
     folders = ngspice.run_jobs(inline, work, n_jobs=n_jobs)
     parsed = {c: parse_op((folders[c] / "op.txt").read_text(), c) for c in si_cell.CORNERS}
     pts = {c: p[0] for c, p in parsed.items()}
-    noise = parsed["typ"][1]
     nominal = [v for t, i, v in pts["typ"] if t == 27 and i == 0]
     if len(nominal) != 1:
         raise HoardError("operating point output: no typ, 27 C, i_in = 0 point")
     vg = [v["vg"] for c in pts.values() for _, _, v in c]
+    noise = [(v["held_na"], c, t, v["vg_noise_uv"]) for c, p in parsed.items() for t, v in p[1].items()]
+    worst = max(noise)
+    typ27 = parsed["typ"][1][27.0]
     return {"gm_m1_us": nominal[0]["gm_m1_us"], "c_g_ff": nominal[0]["c_g_ff"], "vg_min": min(vg),
-            "vg_max": max(vg), "noise_held_na": noise["held_na"], "vg_noise_uv": noise["vg_noise_uv"]}
+            "vg_max": max(vg), "noise_held_na": worst[0],
+            "noise_held_na_typ27": typ27["held_na"], "vg_noise_uv": typ27["vg_noise_uv"]}
 
 
 def compare_main(args: argparse.Namespace) -> int:

@@ -107,7 +107,7 @@ def sweep_text(device, grid, *, drop_row=False, bad=None, header=None):
         for vg in grid.vgs():
             # i(vd) is -1e-5 * pol: an nmos draws 10 uA out of the drain source
             row = [pol * vg, pol * vg, pol * vd, -pol * 1e-5, -pol * 1e-12, 2e-4, 1e-6, 1e-14, 2e-15, 2e-15,
-                   0.3, 0.1]
+                   0.3, 0.1, 2.5e-24, 1e6]
             out.append(" ".join(f"{v:.10e}" for v in row))
     if drop_row:
         out.pop()
@@ -125,8 +125,8 @@ def test_sweep_file_read_by_hand(tmp_path, device):
     p.write_text(sweep_text(device, TINY))
     rows = gmid.parse_sweep(p, device, TINY)
     assert len(rows) == 9
-    vgs, vds, i_d, i_g, gm, gds, cgg, vth, vdss = rows[4]
-    assert (vgs, vds) == (0.6, 0.6)
+    vgs, vds, i_d, i_g, gm, gds, cgg, vth, vdss, sid, fknee = rows[4]
+    assert (vgs, vds) == (0.6, 0.6) and (sid, fknee) == (2.5e-24, 1e6)
     assert i_d == pytest.approx(1e-5) and i_g == pytest.approx(1e-12)  # magnitudes from the source
     assert cgg == pytest.approx(1e-14 + 2e-15 + 2e-15)  # intrinsic plus both overlaps
 
@@ -167,7 +167,7 @@ def test_table_rows_by_hand():
     gm/ID = 20/V, gds/ID = 0.1/V, ft = 200e-6 / (2 pi 10e-15) = 3.183 GHz, cgg/W = 2 fF/um,
     ig/(W L) = 1 pA / 10 um2."""
     g = gmid.Grid("one", (2.0,), 1.2, 1.2, (0.0,))
-    raw = {(0, 0, 0): [[1.2, 1.2, 10e-6, 1e-12, 200e-6, 1e-6, 10e-15, 0.3, 0.2]] * 4}
+    raw = {(0, 0, 0): [[1.2, 1.2, 10e-6, 1e-12, 200e-6, 1e-6, 10e-15, 0.3, 0.2, 2.5e-24, 1e6]] * 4}
     r = gmid.table_rows(raw, g, [27.0])[0]
     names = [c for c, _ in gmid.COLUMNS]
     got = dict(zip(names, r))
@@ -177,29 +177,34 @@ def test_table_rows_by_hand():
     assert got["ft_hz"] == pytest.approx(3.1831e9, rel=1e-4)
     assert got["cgg_per_w"] == pytest.approx(2e-15, rel=1e-12)
     assert got["ig_per_area"] == pytest.approx(1e-13, rel=1e-12)
+    # gamma = sid / (4 k T gm): 2.5e-24 / (4 x 1.380649e-23 x 300.15 x 200e-6) = 0.7541
+    assert got["gamma"] == pytest.approx(0.75412, rel=1e-4) and got["fknee_hz"] == 1e6
 
 
 def test_no_drain_current_gives_no_ratio():
     g = gmid.Grid("one", (1.0,), 1.2, 1.2, (0.0,))
-    raw = {(0, 0, 0): [[0.0, 0.0, 0.0, 0.0, 1e-9, 1e-9, 1e-15, 0.3, 0.1],
-                       [1.2, 0.0, -1e-13, 1e-12, 1e-9, 1e-3, 1e-14, 0.3, 0.1],
-                       [0.0, 1.2, 1e-12, 0.0, 1e-11, 1e-13, 1e-15, 0.3, 0.1],
-                       [1.2, 1.2, 1e-4, 0.0, 1e-3, 1e-5, 1e-14, 0.3, 0.1]]}
+    raw = {(0, 0, 0): [[0.0, 0.0, 0.0, 0.0, 1e-9, 1e-9, 1e-15, 0.3, 0.1, 2e-24, 1e6],
+                       [1.2, 0.0, -1e-13, 1e-12, 1e-9, 1e-3, 1e-14, 0.3, 0.1, 2e-24, 1e6],
+                       [0.0, 1.2, 1e-12, 0.0, 1e-11, 1e-13, 1e-15, 0.3, 0.1, 2e-24, 1e6],
+                       [1.2, 1.2, 1e-4, 0.0, 1e-3, 1e-5, 1e-14, 0.3, 0.1, 2e-24, 1e6]]}
     rows = gmid.table_rows(raw, g, [27.0])
     assert [math.isnan(r[6]) for r in rows] == [True, True, False, False]
     assert [math.isnan(r[7]) for r in rows] == [True, True, False, False]
     # ft too: at vds = 0 PSP's gm can be of either sign, and gm / (2 pi cgg) means nothing there
     assert [math.isnan(r[8]) for r in rows] == [True, True, False, False]
+    # and the noise columns, which divide by gm too
+    assert [math.isnan(r[13]) for r in rows] == [True, True, False, False]
+    assert [math.isnan(r[14]) for r in rows] == [True, True, False, False]
 
 
 def test_ft_is_nan_where_gm_is_negative_at_vds_zero():
     """The case seen in the CI table: vds = 0 with a drain current of either sign and a negative gm gave a
     negative ft; now nan."""
     g = gmid.Grid("one", (1.0,), 1.2, 1.2, (0.0,))
-    raw = {(0, 0, 0): [[0.0, 0.0, 1e-12, 0.0, -1e-9, 1e-9, 1e-15, 0.3, 0.1],
-                       [1.2, 0.0, 1e-9, 0.0, -2e-6, 1e-3, 1e-14, 0.3, 0.1],
-                       [0.0, 1.2, 1e-12, 0.0, 1e-11, 1e-13, 1e-15, 0.3, 0.1],
-                       [1.2, 1.2, 1e-4, 0.0, 1e-3, 1e-5, 1e-14, 0.3, 0.1]]}
+    raw = {(0, 0, 0): [[0.0, 0.0, 1e-12, 0.0, -1e-9, 1e-9, 1e-15, 0.3, 0.1, 2e-24, 1e6],
+                       [1.2, 0.0, 1e-9, 0.0, -2e-6, 1e-3, 1e-14, 0.3, 0.1, 2e-24, 1e6],
+                       [0.0, 1.2, 1e-12, 0.0, 1e-11, 1e-13, 1e-15, 0.3, 0.1, 2e-24, 1e6],
+                       [1.2, 1.2, 1e-4, 0.0, 1e-3, 1e-5, 1e-14, 0.3, 0.1, 2e-24, 1e6]]}
     ft = [r[8] for r in gmid.table_rows(raw, g, [27.0])]
     assert math.isnan(ft[0]) and math.isnan(ft[1])
     assert ft[3] == pytest.approx(1e-3 / (2 * math.pi * 1e-14), rel=1e-12)
@@ -252,6 +257,116 @@ def test_temperature_nearest_27_is_plotted_either_order():
     assert gmid.plot_temp([-40.0, 85.0]) == 85.0 and gmid.plot_temp([85.0, -40.0]) == 85.0  # 58 K from 27 C, not 67
     assert gmid.plot_temp([85.0, 30.0]) == 30.0 and gmid.plot_temp([30.0, 85.0]) == 30.0
     assert gmid.plot_temp([24.0, 30.0]) == 24.0 and gmid.plot_temp([30.0, 24.0]) == 24.0
+
+
+PLOT_GRID = gmid.Grid("plot", (0.13, 1.0, 10.0), 0.2, 0.2, (0.0, 0.2))  # vds 0 0.2 ... 1.2, nearest 0.6: 0.6
+PLOT_INFO = gmid.RunInfo("hoard-bias gmid --dev sg13_lv_nmos --corners typ (pytest)", "2026-12-23 00:00 UTC",
+                         "abc1234", "ngspice-45", "kit")
+
+
+def plot_rows(grid, temps, scale=1.0):
+    """Rows in the table's order (temp, length, vsb, vds, vgs), every value set from the point so that
+    each row can be told apart: id/W rises with vgs from 1e-13 A/um (below PLOT_FLOOR at vgs = 0),
+    gm/ID is nan at vgs = 1.2 V; the columns the plot does not read are zeros."""
+    rows = []
+    pad = (0.0,) * (len(gmid.COLUMNS) - 9)
+    for ti, temp in enumerate(temps):
+        for li, length in enumerate(grid.lengths_um):
+            for vsb in grid.vsb:
+                for vds in grid.vds():
+                    for vgs in grid.vgs():
+                        idw = scale * 1e-13 * 10.0 ** (10 * vgs) * (1 + vds + vsb + ti) * (1 + li)
+                        gm_id = math.nan if vgs == 1.2 else 30.0 - 20 * vgs - vds - li
+                        ft = scale * 1e9 * (1 + vgs + vsb + ti) / length
+                        rows.append((temp, length, vsb, vds, vgs, idw, gm_id, 0.1, ft, *pad))
+    return rows
+
+
+def test_plotted_points_are_those_at_vds_0_6_vsb_0_and_the_plotted_temperature():
+    temps = [-40.0, 27.0, 85.0]
+    rows = plot_rows(PLOT_GRID, temps)
+    temp, vds, points = gmid.plot_points(PLOT_GRID, temps, rows)
+    assert (temp, vds) == (27.0, 0.6)
+    want = {length: [(r[5] * 1e6, r[6], r[8]) for r in rows
+                     if r[0] == 27.0 and r[1] == length and r[2] == 0.0 and r[3] == 0.6
+                     and r[5] >= gmid.PLOT_FLOOR and not math.isnan(r[6])]
+            for length in PLOT_GRID.lengths_um}
+    assert points == want
+    # by hand: vgs 0 (id/W 1e-13 A/um, under the floor) and 1.2 V (gm/ID nan) are left out, vgs 0.2 to 1 kept
+    for li, pts in enumerate(points.values()):
+        assert len(pts) == 5
+        assert [p[0] for p in pts] == pytest.approx([1e-7 * 10.0 ** (10 * v) * 2.6 * (1 + li)
+                                                     for v in (0.2, 0.4, 0.6, 0.8, 1.0)])
+        assert [p[1] for p in pts] == pytest.approx([30.0 - 20 * v - 0.6 - li for v in (0.2, 0.4, 0.6, 0.8, 1.0)])
+    # the figure's lines hold exactly these points, in this order
+    fig = gmid.figure("sg13_lv_nmos", "typ", PLOT_GRID, temps, rows, PLOT_INFO)
+    ax1, ax2 = fig.axes
+    for k, length in enumerate(PLOT_GRID.lengths_um):
+        pts = points[length]
+        assert list(ax1.lines[k].get_xdata()) == [p[0] for p in pts]
+        assert list(ax1.lines[k].get_ydata()) == [p[1] for p in pts]
+        assert list(ax2.lines[k].get_xdata()) == [p[1] for p in pts]
+        assert list(ax2.lines[k].get_ydata()) == [p[2] for p in pts]
+    assert fig.texts[-1].get_text().startswith("run: hoard-bias gmid --dev sg13_lv_nmos")
+    assert fig.get_suptitle().startswith("sg13_lv_nmos, corner typ, 27 C, |VDS| = 0.6 V, VSB = 0")
+
+
+def png(plotter_or_none, path, device, corner, temps, rows):
+    gmid.plot(path, device, corner, PLOT_GRID, temps, rows, PLOT_INFO, plotter_or_none)
+    return path.read_bytes()
+
+
+def test_one_figure_drawn_again_writes_the_png_a_figure_of_its_own_writes(tmp_path):
+    """A run draws every plot on one figure: after a table with other ranges, the next table's PNG is
+    byte for byte the PNG of a figure made for that table alone."""
+    temps = [27.0]
+    a, b = plot_rows(PLOT_GRID, temps, scale=1e3), plot_rows(PLOT_GRID, temps, scale=1e-2)
+    shared = gmid.Plotter(PLOT_GRID)
+    shared_a = png(shared, tmp_path / "shared_a.png", "sg13_lv_pmos", "slow", temps, a)
+    shared_b = png(shared, tmp_path / "shared_b.png", "sg13_lv_nmos", "fast", temps, b)
+    assert shared_a[:8] == b"\x89PNG\r\n\x1a\n"
+    assert shared_a != shared_b
+    assert png(None, tmp_path / "own_b.png", "sg13_lv_nmos", "fast", temps, b) == shared_b
+    assert png(None, tmp_path / "own_a.png", "sg13_lv_pmos", "slow", temps, a) == shared_a
+
+
+def test_a_plotter_draws_only_its_own_grid(tmp_path):
+    with pytest.raises(HoardError, match="the plotter's grid is plot, the table's test"):
+        gmid.plot(tmp_path / "x.png", "sg13_lv_nmos", "typ", SMALL, [27.0], [], PLOT_INFO,
+                  gmid.Plotter(PLOT_GRID))
+    assert not (tmp_path / "x.png").exists()
+
+
+def test_fixed_layout_holds_the_widest_ranges_and_a_long_run_line():
+    """The layout is fixed (no layout engine): with ID/W from 1e-5 to 1e3 uA/um, ft from 1e4 to 1e12 Hz and a
+    run line of three lines, every panel with its tick and axis labels lies inside the figure, clear of
+    the other panel, the legend, the title and the run line."""
+    g = gmid.GRIDS["full"]
+    rows = []
+    pad = (0.0,) * (len(gmid.COLUMNS) - 9)
+    for k, length in enumerate(g.lengths_um):
+        for i in range(9):
+            rows.append((27.0, length, 0.0, 0.6, 0.1 * i, 1e-11 * 10.0 ** i, 38.0 - 4 * i, 0.1,
+                         10.0 ** (4 + i) * (1 + k / 12), *pad))
+    info = gmid.RunInfo("hoard-bias gmid " + " ".join(["--out build/gmid-with-a-long-folder-name"] * 8),
+                        "2026-12-23 00:00 UTC", "abc1234 with uncommitted changes in hoard_bias", "ngspice-45",
+                        "kit")
+    fig = gmid.figure("sg13_lv_pmos", "slow", g, [-40.0, 27.0, 85.0], rows, info)
+    fig.canvas.draw()
+    r = fig.canvas.get_renderer()
+    ax1, ax2 = fig.axes
+    assert ax1.get_xlim()[0] <= 1e-5 and ax1.get_xlim()[1] >= 1e3
+    assert ax2.get_ylim()[0] <= 1e4 and ax2.get_ylim()[1] >= 1e12
+    run = fig.texts[-1]
+    assert run.get_text().startswith("run: ") and run.get_text().count("\n") == 2
+    others = [fig.legends[0].get_window_extent(r), fig._suptitle.get_window_extent(r), run.get_window_extent(r)]
+    boxes = [ax.get_tightbbox(r) for ax in (ax1, ax2)]
+    for box in boxes + others:
+        assert fig.bbox.x0 <= box.x0 and box.x1 <= fig.bbox.x1 and fig.bbox.y0 <= box.y0 and box.y1 <= fig.bbox.y1
+    assert not boxes[0].overlaps(boxes[1]), "the panels' labels run into each other"
+    for box in boxes:
+        for other in others:
+            assert not box.overlaps(other)
 
 
 # --- a whole run on a small grid ---------------------------------------------------------------------

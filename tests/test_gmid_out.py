@@ -223,3 +223,38 @@ def test_a_signal_ends_every_ngspice_run(tmp_path, signum):
         if proc.poll() is None:
             proc.kill()
             proc.communicate()
+
+
+# --- the plots: one figure for the run, each PNG that of its own table ------------------------------------
+
+@needs_ngspice
+def test_a_run_draws_every_plot_on_one_figure_and_each_png_is_its_tables(tmp_path, monkeypatch):
+    """The command makes one figure and draws each table's plot on it; each PNG it puts in place is byte
+    for byte the PNG a figure of its own draws from the same table's rows."""
+    made, calls = [], []
+    real_plotter, real_plot = gmid.Plotter, gmid.plot
+
+    def plotter(grid):
+        made.append(real_plotter(grid))
+        return made[-1]
+
+    def plot(path, device, corner, grid, temps, rows, info, plotter=None):
+        calls.append((device, corner, grid, temps, rows, info, plotter))
+        return real_plot(path, device, corner, grid, temps, rows, info, plotter)
+
+    monkeypatch.setattr(gmid, "Plotter", plotter)
+    monkeypatch.setattr(gmid, "plot", plot)
+    out = tmp_path / "tables"
+    gmid.build(["sg13_lv_nmos", "sg13_lv_pmos"], ["typ", "fast"], [27.0], SMALL, out, n_jobs=2,
+               command="hoard-bias gmid (pytest)")
+    assert len(made) == 1 and len(calls) == 4
+    assert all(c[6] is made[0] for c in calls)
+    alone = tmp_path / "alone"
+    alone.mkdir()
+    for device, corner, grid, temps, rows, info, _ in calls:
+        real_plot(alone / f"{device}_{corner}.png", device, corner, grid, temps, rows, info)
+        assert (out / f"{device}_{corner}.png").read_bytes() == (alone / f"{device}_{corner}.png").read_bytes()
+        # the plotted rows are the table's (to the table's 7 digits)
+        body = [ln for ln in (out / f"{device}_{corner}.csv").read_text().splitlines() if not ln.startswith("#")]
+        assert len(body) - 1 == len(rows)
+        assert [float(x) for x in body[1].split(",")[:6]] == pytest.approx(list(rows[0][:6]), rel=1e-6)

@@ -111,3 +111,58 @@ def test_hand_check_of_the_nmos_point(tables):
     assert 2 / (0.6 - vth) * 0.7 < t.value("gm_id", **at) < 30
     cgg = t.value("cgg_per_w", **at) * gmid.W_UM
     assert 0.8 * 7.2e-15 * 5 < cgg < 1.5 * 7.2e-15 * 5
+
+
+def noise_run(tmp_path, device, nodes, l_um, f1=1e5, f2=1e7):
+    """The drain current noise of one transistor at the point, from a .noise analysis (not PSP's sid and fknee
+    operating-point values that the sweep stores): the drain held through a noiseless 1 Ohm, so the output
+    noise voltage is the drain current noise times 1 Ohm; read at f1 and f2, the white part and the flicker
+    knee of S(f) = S_w (1 + fknee / f) follow from the two."""
+    vs, vg, vd, vb = nodes
+    deck = deckhead.text(f"noise of one {device} at corner slow, {TEMP:g} C", "slow", TEMP, solver="sparse") + f"""\
+vs s 0 {vs}
+vg g 0 dc {vg} ac 1
+vd dd 0 {vd}
+rd dd d 1 noisy=0
+vb b 0 {vb}
+xm d g s b {device} w={gmid.W_UM:g}u l={l_um:g}u ng=1
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+op
+let gm = abs(@n.xm.n{device}[gm])
+wrdata gm.txt gm
+noise v(d) vg dec 2 {f1:g} {f2:g}
+setplot noise1
+wrdata nz.txt onoise_spectrum
+.endc
+.end
+"""
+    job = ngspice.Job(name=f"noise_{device}", deck=deck, outputs=("gm.txt", "nz.txt"))
+    folder = ngspice.run_jobs([job], tmp_path / "noise")[job.name]
+    gm = float((folder / "gm.txt").read_text().splitlines()[1].split()[-1])
+    rows = [[float(x) for x in ln.split()] for ln in (folder / "nz.txt").read_text().splitlines()[1:] if ln.strip()]
+    spec = {round(f): v * v for f, v in rows}
+    s1, s2 = spec[round(f1)], spec[round(f2)]
+    r = s1 / s2
+    fknee = (1 - r) / (r / f2 - 1 / f1)
+    white = s2 / (1 + fknee / f2)
+    return gm, white, fknee
+
+
+@pytest.mark.parametrize("device", list(POINTS))
+def test_noise_columns_against_a_noise_analysis(tables, tmp_path, device):
+    """The tables' gamma and fknee_hz (PSP's sid / (4 k T gm) and fknee at the sweep's points) against the drain
+    current noise of a .noise analysis of one transistor at the same bias: gamma within 1 % and fknee within 2 % (both agreed
+    within 0.2 % when this was written: nmos 0.807 and 1.74 MHz, pmos 1.43 and 408 kHz). A hand check of the reading: gamma between PSP's
+    weak-inversion 1/2 and twice the long-channel 2/3 (the pmos model's is about 1.45)."""
+    nodes, l_um = POINTS[device]
+    t = lookup.table(tables, device, "slow")
+    at = dict(temp=TEMP, l_um=l_um, **BIAS)
+    gamma_t, fknee_t = t.value("gamma", **at), t.value("fknee_hz", **at)
+    gm, white, fknee = noise_run(tmp_path, device, nodes, l_um)
+    gamma = white / (4 * gmid.K_BOLTZMANN * (TEMP + 273.15) * gm)
+    assert 0.5 < gamma < 2 * 2 / 3 * 1.2
+    assert gamma_t == pytest.approx(gamma, rel=0.01), f"{device} gamma: table {gamma_t:.4g}, noise run {gamma:.4g}"
+    assert fknee_t == pytest.approx(fknee, rel=0.02), f"{device} fknee: table {fknee_t:.4g}, noise run {fknee:.4g}"

@@ -41,7 +41,8 @@ def table_text(device="sg13_lv_nmos", corner="typ", rows=None, columns=None, tit
                             gi = "nan" if vds == 0 else f"{gmid_made(vgs):g}"
                             ft = "nan" if vds == 0 else f"{ft_made(vgs):g}"
                             rows.append(f"{t:g},{l_um:g},{vsb:g},{vds:g},{vgs:g},{idw(t, l_um, vsb, vds, vgs):.12g},"
-                                        f"{gi},0.1,{ft},1e-15,1e-12,0.3,0.1")
+                                        f"{gi},0.1,{ft},1e-15,1e-12,0.3,0.1,{'nan' if vds == 0 else '0.8'},"
+                                        f"{'nan' if vds == 0 else '1e6'}")
     return "\n".join(head + rows) + "\n"
 
 
@@ -167,7 +168,7 @@ def garble(kind):
     ("empty", "not a hoard-bias gmid table"),
     ("title", "not a hoard-bias gmid table"),
     ("columns", "column line is not"),
-    ("short_line", "data line 5 has 12 fields"),
+    ("short_line", "data line 5 has 14 fields"),
     ("text", "not a number"),
     ("nan_where_not_allowed", "vth_v = nan is not a finite number"),
     ("missing_row", "do not fill the grid"),

@@ -392,15 +392,21 @@ def test_pattern_failing_values_fail_the_rows():
 def test_the_pattern_bench_writes_what_it_reads():
     """blocks/si_cell/benches/pattern.sp: the input's steps and the list the reads name are one sequence of 16,
     each value twice, the two predecessors of each value at least 10 uA apart (0 before the first write), with
-    the full-scale reversal +10, -10, +10; each step falls at k+0.7 us, 0.3 us before its sampling period."""
+    the full-scale reversal +10, -10, +10; each step falls at k+0.7 us, 0.3 us before its sampling period (the
+    step's times are written from clocks.inc's per, read here at 1 us)."""
     import re
     from pathlib import Path
 
     text = (Path(__file__).resolve().parent.parent / "blocks/si_cell/benches/pattern.sp").read_text()
     listed = [float(x) for x in re.search(r"^foreach w_ua (.*)$", text, re.M).group(1).split()]
-    pwl = re.search(r"^istep 0 nin pwl\((.*?)\)", text, re.M | re.S).group(1).replace("\n+", " ").split()
-    pts = [(float(t.rstrip("u")) if t != "0" else 0.0, float(v.rstrip("u")) if v != "0" else 0.0)
-           for t, v in zip(pwl[0::2], pwl[1::2])]
+    pwl = re.findall(r"\{[^}]*\}|[^\s{}]+",
+                     re.search(r"^istep 0 nin pwl\((.*?)\)$", text, re.M | re.S).group(1).replace("\n+", " "))
+    clock = {"per": 1.0, "tedge": 1e-3}                                   # in us
+
+    def us(t):
+        return eval(t.strip("{}"), {"__builtins__": {}}, clock) if t.startswith("{") else float(t.rstrip("u"))
+
+    pts = [(us(t), float(v.rstrip("u")) if v != "0" else 0.0) for t, v in zip(pwl[0::2], pwl[1::2])]
     steps = [v for t, v in pts if abs((t - 0.7) - round(t - 0.7)) < 1e-9]
     assert steps == listed == SEQ_UA
     assert [round(t - 0.7) for t, v in pts if abs((t - 0.7) - round(t - 0.7)) < 1e-9] == list(range(16))
@@ -517,4 +523,5 @@ def test_the_supply_step_bench_steps_each_rail_at_every_instant_from_the_clock()
     assert re.search(r"^  foreach rail " + " ".join(m.STEP_RAILS) + "$", text, re.M)
     assert re.search(r"^      foreach inst " + " ".join(m.STEP_INSTANTS) + "$", text, re.M)
     # period 23, without a step, closes the transient: the drift read
-    assert "  tran 2n 24u" in text and "23 * per + ti_hold" in text
+    # (24 periods, 24 us at 1 MHz: its length from clocks.inc's period too)
+    assert "  let t_stop = 24 * per\n  tran 2n $&t_stop" in text and "23 * per + ti_hold" in text

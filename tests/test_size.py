@@ -27,6 +27,10 @@ OUTPUTS = ("si_cell.sch", "si_cell.spice", "si_cell.yaml", "si_cell.estimates.js
 ESTIMATES = ("gm", "c_g", "vg_min", "vg_max", "settle", "droop", "supply", "noise")
 
 
+def LIMITS_ALL():
+    return limits.read_all([ROOT / "signoff/si_cell.limits.toml", ROOT / "signoff/si_cell.toml"])
+
+
 def run(*args, cwd=ROOT):
     env = dict(os.environ, PDK="ihp-sg13g2")
     return subprocess.run([sys.executable, "-m", "hoard_bias", *args], cwd=cwd, env=env, capture_output=True,
@@ -72,24 +76,44 @@ def test_size_prints_every_estimate(sized):
     assert doc["generated_by"] == "hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%"
 
 
-def test_the_datasheet_takes_every_limit_from_the_limits_file(sized):
+def test_the_datasheet_holds_every_judged_row_with_the_locked_limits(sized):
+    """build/si_cell.yaml read back: one spec entry for every row of the limits file and of the block's sign-off
+    file (the rows signoff judges), each limit equal to the file's (at the specification's target they are the
+    locked values, DR22), and every bench it names a file that exists; a row whose bench is not built (noise)
+    is marked status: skip and names no file."""
     _, out, _ = sized
     sheet = yaml.safe_load((out / "si_cell.yaml").read_text())
     assert sheet["cace_format"] == 5.2 and sheet["name"] == "si_cell"
-    limits = tomllib.loads((ROOT / "signoff/si_cell.limits.toml").read_text())
+    rows = []
+    for f in ("signoff/si_cell.limits.toml", "signoff/si_cell.toml"):
+        rows += tomllib.loads((ROOT / f).read_text()).get("spec", [])
+    assert len(rows) == 15
     seen = 0
-    for row in limits["spec"]:
+    for row in rows:
         bench, result = row["figure"].split(".", 1)
         param = "area" if bench == "si_cell" else bench
         key = "area" if bench == "si_cell" else (f"{result}_{row['name']}" if row.get("statistic") else result)
         spec = sheet["parameters"][param]["spec"][key]
+        assert spec["display"] == row["name"]
         if "min" in row:
             assert spec["minimum"]["value"] == row["min"], row["name"]
         if "max" in row:
             assert spec["maximum"]["value"] == row["max"], row["name"]
+        assert "min" in row or "minimum" not in spec
+        assert "max" in row or "maximum" not in spec
         assert spec["maximum" if "max" in row else "minimum"]["fail"] is (not row.get("stretch", False))
+        assert "scaled" not in spec
         seen += 1
-    assert seen == len(limits["spec"])
+    assert seen == len(rows) == sum(len(p["spec"]) for p in sheet["parameters"].values())
+    for name, p in sheet["parameters"].items():
+        if name == "area":
+            continue
+        if "tool" in p:
+            assert (ROOT / p["tool"]["ngspice"]["template"]).is_file(), name
+            assert "status" not in p
+        else:
+            assert p["status"] == "skip" and not (ROOT / f"blocks/si_cell/benches/{name}.sp").exists(), name
+    assert sheet["parameters"]["noise"]["status"] == "skip"
     assert list(sheet["pins"]) == "in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab".split()
 
 
@@ -230,29 +254,31 @@ def test_compare_without_estimates_or_report_fails(tmp_path):
 
 
 GOOD_PT = "".join(f"pt slow {t} {i} gm_m1_us=200 c_g_ff=1000 vg=0.4\n" for t in (-40, 27, 85) for i in (-1, 0, 1))
-NZ = "nz typ 27 0 vg_noise_uv=135 held_na=27\n"
+NZ = "".join(f"nz slow {t} 0 vg_noise_uv=135 held_na={27 + t / 100:g}\n" for t in (-40, 27, 85))
 
 
-@pytest.mark.parametrize("text, corner, why", [
-    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2\n" + NZ, "typ", "lacks a figure"),
-    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2 vg=x\n" + NZ, "typ", "not a number"),
-    ("pt slow 27 0 gm_m1_us=1 c_g_ff=2 vg=0.4\n", "typ", "is not 'pt typ"),
-    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2 vg=0.4\n" + NZ, "typ", "1 points, expected 9"),
-    (GOOD_PT.replace("slow", "typ"), "typ", "no noise line"),
-    (GOOD_PT.replace("slow", "typ") + "nz typ 27 0 vg_noise_uv=135\n", "typ", "lacks a figure"),
-    (GOOD_PT.replace("slow", "typ") + "nz typ 27 0 vg_noise_uv=135 held_na=nan\n", "typ", "lacks a figure"),
-    (GOOD_PT + NZ, "slow", "is not 'pt slow"),
+@pytest.mark.parametrize("text, why", [
+    ("pt slow 27 0 gm_m1_us=1 c_g_ff=2\n" + NZ, "lacks a figure"),
+    ("pt slow 27 0 gm_m1_us=1 c_g_ff=2 vg=x\n" + NZ, "not a number"),
+    ("pt typ 27 0 gm_m1_us=1 c_g_ff=2 vg=0.4\n", "is not 'pt slow"),
+    ("pt slow 27 0 gm_m1_us=1 c_g_ff=2 vg=0.4\n" + NZ, "1 points, expected 9"),
+    (GOOD_PT, "noise output at slow: lines at no C"),
+    (GOOD_PT + NZ.replace("nz slow 85", "nz slow 86"), "expected one at each of -40, 27 and 85 C"),
+    (GOOD_PT + NZ + "nz slow 27 0 vg_noise_uv=1 held_na=1\n", "two lines at 27 C"),
+    (GOOD_PT + NZ.replace("held_na=27.27", ""), "lacks a figure"),
+    (GOOD_PT + NZ.replace("held_na=27.27", "held_na=nan"), "lacks a figure"),
+    (GOOD_PT + NZ.replace("nz slow 27", "nz typ 27"), "is not 'nz slow"),
 ])
-def test_garbled_operating_point_output_fails(text, corner, why):
+def test_garbled_operating_point_output_fails(text, why):
     with pytest.raises(HoardError, match=why):
-        size.parse_op(text, corner)
+        size.parse_op(text, "slow")
 
 
 def test_operating_point_output_read():
-    pts, noise = size.parse_op(GOOD_PT, "slow")
-    assert len(pts) == 9 and noise is None and pts[4] == (27.0, 0.0, {"gm_m1_us": 200.0, "c_g_ff": 1000.0, "vg": 0.4})
-    pts, noise = size.parse_op(GOOD_PT.replace("slow", "typ") + NZ, "typ")
-    assert noise == {"vg_noise_uv": 135.0, "held_na": 27.0}
+    pts, noise = size.parse_op(GOOD_PT + NZ, "slow")
+    assert len(pts) == 9 and pts[4] == (27.0, 0.0, {"gm_m1_us": 200.0, "c_g_ff": 1000.0, "vg": 0.4})
+    assert noise == {-40.0: {"vg_noise_uv": 135.0, "held_na": 26.6}, 27.0: {"vg_noise_uv": 135.0, "held_na": 27.27},
+                     85.0: {"vg_noise_uv": 135.0, "held_na": 27.85}}
 
 
 def test_estimates_against_a_second_simulation(sized, tmp_path):
@@ -268,17 +294,34 @@ def test_estimates_against_a_second_simulation(sized, tmp_path):
 
 
 def test_noise_estimate_against_the_noise_analysis(sized, tmp_path):
-    """A listed miss (signoff/pending estimate:si_cell:noise): the kT/C estimate at typ, 27 C against gm times
-    the rms noise of V(G) from ngspice's .noise of the sampling cell. It stays in, failing being its result
-    while the estimate leaves out the noise of M1's channel, of J and of the bias mirror."""
-    _, out, _ = sized
-    est = json.loads((out / "si_cell.estimates.json").read_text())["estimates"]["noise"]
+    """The held-noise estimate (the worst of the nine points at i_in = 0: the channel noise of M1, J and J's bias
+    mirror through the sampling loop) against the worst of ngspice's .noise analyses of the sampling cell at the
+    same nine points, gm times the rms noise of V(G) from 1 kHz to 100 GHz, within 15 %; and the noise
+    constraint is printed from that same figure, as the miss it is (over the noise row's 19.5 nA)."""
+    r, out, _ = sized
+    doc = json.loads((out / "si_cell.estimates.json").read_text())
+    est = doc["estimates"]["noise"]
     op = size.op_figures(ROOT / "blocks/si_cell/si_cell.spice", tmp_path / "runs", 10e-6, 5e-6, None)
     # the second simulation's own hand check: kT/C at about 1 pF is 64 uV; the loop's noise is above it
     assert 64 < op["vg_noise_uv"] < 400
     ratio, miss = size.compare_pair(est["value"], op["noise_held_na"])
-    if miss:
-        pytest.xfail(f"listed miss: kT/C {est['value']:.3g} nA against {op['noise_held_na']:.3g} nA ({ratio:.2f})")
+    assert not miss, f"noise: estimate {est['value']:.4g} against ngspice {op['noise_held_na']:.4g} ({ratio:.3f})"
+    con = [c for c in doc["constraints"] if c["name"] == "noise (stretch)"]
+    assert len(con) == 1 and con[0]["value"] * 1e9 == pytest.approx(est["value"])
+    assert con[0]["state"] == "MISSED (stretch row: gates nothing)"
+    line = [ln for ln in r.stdout.splitlines() if ln.startswith("noise (stretch)")]
+    assert len(line) == 1 and line[0].endswith("MISSED (stretch row: gates nothing)"), line
+
+
+def test_loop_integral_by_hand():
+    """White noise through the sampling loop alone: the integral of 1 / |gm + j 2 pi f C|^2 over all f is
+    1 / (4 gm C): 1.25e15 at 200 uS and 1 pF (within 0.1 % over the band 1 kHz-100 GHz); a pole of the bias line
+    at the loop's own frequency halves it; flicker noise adds to it."""
+    white = si_cell.loop_integral(200e-6, 1e-12, 0.0)
+    assert white == pytest.approx(1 / (4 * 200e-6 * 1e-12), rel=1e-3)
+    f_loop = 200e-6 / (2 * math.pi * 1e-12)
+    assert si_cell.loop_integral(200e-6, 1e-12, 0.0, (f_loop,)) == pytest.approx(white / 2, rel=2e-3)
+    assert si_cell.loop_integral(200e-6, 1e-12, 1e6) > 1.1 * white
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -314,8 +357,7 @@ def test_gate_leak_against_the_probe(sized):
     the net is less than what M1 and XMM1 draw."""
     os.environ["PDK"] = "ihp-sg13g2"
     kit = si_cell.load_kit(sized[2])
-    s = si_cell.size(si_cell.Target(10e-6, 1e6, 1e-3), kit,
-                     si_cell.Budget.of(limits.read(ROOT / "signoff/si_cell.limits.toml"))).sizes
+    s = si_cell.size(si_cell.Target(10e-6, 1e6, 1e-3), kit, LIMITS_ALL()).sizes
     net = si_cell.gate_leak_a(kit, s, "fast", 85.0, 30e-6, 0.437, 0.160)
     assert 0.75 * 54.7e-12 < net < 1.15 * 54.7e-12
     tn = kit.t(si_cell.NMOS, "fast")
@@ -342,16 +384,25 @@ def test_preferred_width(w, want):
     assert si_cell.preferred_w(w, "X") == want
 
 
-@pytest.mark.parametrize("w", [0.3, 60.0])
-def test_a_width_outside_the_drawn_series_fails(w):
+@pytest.mark.parametrize("w, end", [(0.3, 0.5), (60.0, 32.0)])
+def test_a_width_outside_the_drawn_series_is_drawn_at_its_end_and_recorded(w, end):
     with pytest.raises(HoardError):
-        si_cell.preferred_w(w, "X")
+        si_cell.preferred_w(w, "XM")
+    clamps = {}
+    assert si_cell.preferred_w(w, "XM", clamps) == end
+    assert clamps == {"M": (w, end)}
+    assert si_cell.preferred_w(0.34, "XM", clamps) == 0.5 and len(clamps) == 1   # within half a step: drawn
 
 
 def test_limits_are_read_not_typed(tmp_path):
     lim = si_cell.Budget.of(limits.read(ROOT / "signoff/si_cell.limits.toml"))
     assert (lim.settle_max_s, lim.droop_max_a, lim.supply_max_a, lim.noise_max_a) == pytest.approx(
         (400e-9, 10e-9, 60e-6, 19.5e-9))
+    # the target as the command line gives it: 10u parses as 9.999999999999999e-06
+    from hoard_bias.units import cli, fraction
+    t = si_cell.Target(cli("10u", "--range"), cli("1M", "--clock"), fraction("0.1%", "--settle"))
+    assert si_cell.is_spec(t)
+    assert si_cell.Budget.of(limits.read(ROOT / "signoff/si_cell.limits.toml"), t) == lim
     bad = tmp_path / "l.toml"
     bad.write_text((ROOT / "signoff/si_cell.limits.toml").read_text().replace('name = "droop"', 'name = "dro"'))
     with pytest.raises(HoardError, match="has no \\[\\[spec\\]\\] row 'droop'"):
@@ -395,7 +446,7 @@ def test_layout_reads_its_sizes_from_the_netlist(tmp_path):
 def _point(corner, temp, margin, settle, droop, vg):
     p = si_cell.Point(corner, temp)
     p.margins = {"M1 (may be linear)": -0.2, "M2": margin}
-    p.settle_s, p.droop_a, p.supply_a, p.noise_a = settle, droop, 40e-6, 15e-9
+    p.settle_s, p.droop_a, p.supply_a, p.noise_a, p.ktc_a = settle, droop, 40e-6, 15e-9, 12e-9
     p.vg, p.gm, p.c_g_f = vg, (1e-4, 2e-4, 3e-4), 1e-12
     return p
 
@@ -412,7 +463,7 @@ def test_constraints_and_estimates_take_the_worst_point_in_either_order(order, s
     lim = si_cell.Budget(400e-9, 10e-9, 60e-6, 19.5e-9, "x")
     tim = si_cell.Timing(1e-6)
     cons = {c[0]: c for c in si_cell.check_constraints(pts, lim, tim)}
-    assert set(cons) == {"headroom M2", "settling", "droop", "supply current", "kT/C noise (stretch)"}
+    assert set(cons) == {"headroom M2", "settling", "droop", "supply current", "kT/C rule (C_H)", "noise (stretch)"}
     assert cons["headroom M2"][1:3] == ("fast, 85 C", -0.015) and si_cell.missed(cons["headroom M2"])
     assert cons["settling"][1:3] == ("fast, 85 C", 230e-9) and not si_cell.missed(cons["settling"])
     assert cons["droop"][1:3] == ("fast, 85 C", 4e-9)     # the constraint holds the size
@@ -437,3 +488,138 @@ def test_largest_in_size_keeps_the_sign_in_either_order(values, want):
     # a pick of the greatest value would return 4 or 2 where -5 or -3 is larger in size; of the least, -4
     assert si_cell.largest_in_size(values) == want
     assert si_cell.largest_in_size([{"d": v} for v in values], key=lambda x: x["d"]) == {"d": want}
+
+
+# ------------------------------------------------------------------------------------------------------
+# targets: every quantity sized or refused, limits scaled from the locked rows
+# ------------------------------------------------------------------------------------------------------
+def test_at_the_specification_s_target_every_limit_is_the_locked_one():
+    """DR22: the ratio is exactly 1 at 10 uA, 1 MHz, 0.1 % (as the command line parses them), and each limit is
+    the locked value itself, not a product."""
+    lim = LIMITS_ALL()
+    from hoard_bias.units import cli, fraction
+    t = si_cell.Target(cli("10u", "--range"), cli("1M", "--clock"), fraction("0.1%", "--settle"))
+    rows = si_cell.scaled_rows(lim, t)
+    assert set(rows) == set(lim.rows)
+    for name, r in rows.items():
+        assert r.factor == 1.0 and (r.lo, r.hi) == (lim.rows[name].lo, lim.rows[name].hi), name
+
+
+def test_limits_scale_with_the_target_and_round_inward():
+    lim = LIMITS_ALL()
+    rows = si_cell.scaled_rows(lim, si_cell.Target(7e-6, 2e6, 5e-4))
+    assert (rows["offset"].lo, rows["offset"].hi) == (-140, 140)           # 200 x 0.7, not 140.00000000000003
+    assert rows["settling"].hi == 200                                       # 400 ns x 1 MHz / 2 MHz
+    assert (rows["droop"].lo, rows["droop"].hi) == (-3.5, 3.5)             # 10 x 0.7 x 0.5
+    assert rows["noise"].hi == 13.65 and rows["pattern_error"].hi == 1260
+    assert (rows["gain"].lo, rows["gain"].hi) == (-2, 2) and rows["area"].hi == 1500
+    assert si_cell.round_inward(13.6499, "max") == 13.64 and si_cell.round_inward(13.6499, "min") == 13.65
+    assert si_cell.round_inward(-13.6499, "min") == -13.64 and si_cell.round_inward(-13.6499, "max") == -13.65
+
+
+def test_a_row_without_a_scale_stops_the_sizing(tmp_path):
+    bad = tmp_path / "l.toml"
+    bad.write_text((ROOT / "signoff/si_cell.limits.toml").read_text()
+                   + '\n[[spec]]\nname = "nokit_row"\nfigure = "x.y"\nmax = 1\nunit = "nA"\n')
+    with pytest.raises(HoardError, match="row 'nokit_row' has no scale for other targets"):
+        si_cell.scaled_rows(limits.read(bad), si_cell.SPEC_TARGET)
+
+
+@pytest.mark.parametrize("args, clock_line, settling_limit", [
+    (["--clock", "2M"], "S1 opens 234.5 ns into the 500 ns period", 200),
+    (["--clock", "500k"], "S1 opens 953 ns into the 2000 ns period", 800),
+    (["--clock", "4M"], "S1 opens 114.7 ns into the 250 ns period", 100),
+    (["--settle", "0.05%"], "S1 opens 474 ns into the 1000 ns period", 400),
+])
+def test_another_clock_or_band_is_sized_and_says_what_it_moved(sized, tmp_path, args, clock_line, settling_limit):
+    """No silent target: the clock enters the phases, the settling limit (x 1 MHz / f) and the droop's hold; the
+    band enters the settling estimate and the droop, step and pattern limits (x s / 0.1 %). The run says so, says
+    that no size moved (C_H is set by the kT/C rule at these targets) and writes the scaled limits."""
+    _, _, tables = sized
+    base = {"--range": "10u", "--clock": "1M", "--settle": "0.1%"}
+    base.update(dict(zip(args[::2], args[1::2])))
+    out = tmp_path / "out"
+    r = run("size", "si-cell", *[x for kv in base.items() for x in kv], "--out", str(out), "--gmid", str(tables))
+    assert r.returncode == 0, r.stderr
+    text = r.stdout
+    assert clock_line in text
+    assert "the specification's rows are written for 10 uA, 1 MHz and 0.1 %" in text
+    assert "the same devices; this target moves no constraint that sets a size past its bound" in text
+    settling = [ln for ln in text.splitlines() if ln.startswith("settling ")]
+    assert len(settling) == 1
+    # at 4 MHz the estimate, 97.1 ns, is within 15 % of the 100 ns bound: not printed as plainly met
+    assert settling[0].endswith("the bench decides" if "4M" in args else "   met"), settling
+    sheet = yaml.safe_load((out / "si_cell.yaml").read_text())
+    st = sheet["parameters"]["settle"]["spec"]["settle_ns"]
+    assert st["maximum"]["value"] == settling_limit
+    droop = sheet["parameters"]["droop"]["spec"]["droop_na"]
+    assert droop["maximum"]["value"] == (5 if "--settle" in args else 10)
+    doc = json.loads((out / "si_cell.estimates.json").read_text())
+    assert doc["limits_at_target"]["settling"]["max"] == settling_limit
+    assert f"--clock {base['--clock']}" in (out / "si_cell.spice").read_text()
+
+
+def _binding_by_path(tables, target):
+    """The sizing's own figures, independently of the refusal's text: the constraints that gate and are missed
+    at the target (with C_H as the refusal names it), and the first of them to be missed on the way from the
+    specification's target."""
+    os.environ["PDK"] = "ihp-sg13g2"
+    kit = si_cell.load_kit(tables)
+    lim = LIMITS_ALL()
+    with pytest.raises(HoardError) as e:
+        si_cell.size(target, kit, lim)
+    side = int(str(e.value).split("with C_H = ")[1].split(" x ")[0])
+    at = si_cell._attempt(target, kit, lim, side, si_cell.CHOICES)
+    bad = {c[0]: c for c in at.constraints if si_cell.missed(c) and si_cell.gates(c)}
+    for k in range(1, si_cell.PATH_STEPS):
+        cons = si_cell._attempt(si_cell.between(si_cell.SPEC_TARGET, target, k / si_cell.PATH_STEPS), kit, lim,
+                                side, si_cell.CHOICES).constraints
+        crossed = [c[0] for c in cons if c[0] in bad and si_cell.missed(c)]
+        if crossed:
+            return str(e.value), bad, crossed
+    return str(e.value), bad, list(bad)
+
+
+@pytest.mark.parametrize("rng", ["5u", "7u"])
+def test_a_refused_range_names_the_constraint_that_binds(sized, tmp_path, rng):
+    """--range 5u and 7u are refused in one line, exit 1, nothing written; the constraint named is missed at the
+    target by the sizing's own figures, and it is the first of the missed ones to cross its bound on the way
+    from 10 uA (at 7u: XMB1's headroom crosses near 9.6 uA, M2's only at 7 uA)."""
+    _, _, tables = sized
+    out = tmp_path / "out"
+    before = _planted(out)
+    r = run("size", "si-cell", "--range", rng, "--clock", "1M", "--settle", "0.1%", "--out", str(out),
+            "--gmid", str(tables))
+    assert r.returncode == 1
+    lines = r.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("hoard-bias size: "), lines
+    assert {n: (out / n).read_text() for n in OUTPUTS} == before
+    named = lines[0][len("hoard-bias size: "):].split(": no sizing meets it")[0]
+    from hoard_bias.units import cli
+    text, bad, first = _binding_by_path(tables, si_cell.Target(cli(rng, "--range"), 1e6, 1e-3))
+    assert named in bad and named in first, (named, list(bad), first)
+    assert text == lines[0][len("hoard-bias size: "):]
+    value = bad[named][2]
+    assert f"{si_cell._fmt(value, 'V')} at {bad[named][1]}" in lines[0]
+
+
+def test_the_binding_constraint_is_picked_in_either_order():
+    """Of two constraints missed at one step, the one further past its bound (as a share of it) binds, whichever
+    comes first in the list."""
+    a = ("headroom MB1 (mirror)", "slow, -40 C", -0.019, -0.010, "V")
+    b = ("headroom M2", "slow, -40 C", -0.0135, -0.010, "V")
+    assert max([a, b], key=si_cell.excess) is a and max([b, a], key=si_cell.excess) is a
+    assert si_cell.excess(("settling", "x", 401e-9, 400e-9, "s")) > 0 > si_cell.excess(("settling", "x", 399e-9, 400e-9, "s"))
+
+
+@pytest.mark.parametrize("value, limit, name, want", [
+    (340.1e-9, 400e-9, "settling", "met, but within the estimate's 15 % of the bound: the bench decides"),
+    (339.9e-9, 400e-9, "settling", "met"),
+    (8.51e-9, 10e-9, "droop", "met, but within the estimate's 15 % of the bound: the bench decides"),
+    (8.49e-9, 10e-9, "droop", "met"),
+    (10.01e-9, 10e-9, "droop", "MISSED"),
+    (19.51e-9, 19.5e-9, "noise (stretch)", "MISSED (stretch row: gates nothing)"),
+    (19.4e-9, 19.5e-9, "kT/C rule (C_H)", "met"),          # a rule, not an estimate held against ngspice
+])
+def test_the_state_printed_beside_each_constraint(value, limit, name, want):
+    assert si_cell.state((name, "typ, 27 C", value, limit, "x")) == want

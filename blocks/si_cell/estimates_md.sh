@@ -23,7 +23,7 @@ $compare_line
 
 The estimates are
 those of \`hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%\` (build/si_cell.estimates.json, made by
-$tool; the equations in hoard_bias/si_cell.py, docs/si_cell/design-notes.md section 10). Each is held within 15 % of the
+$tool; the equations in hoard_bias/si_cell.py, docs/si_cell/design-notes.md sections 10 and 13). Each is held within 15 % of the
 ngspice figure it predicts ("hoard-bias: architecture", section 3):
 
 - spec:ROW: the figure of the sign-off run (the extracted netlist, three corners at -40, 27 and 85 C), the worst of the row's figures: the largest for settling,
@@ -32,9 +32,9 @@ ngspice figure it predicts ("hoard-bias: architecture", section 3):
 - op:NAME: ngspice runs of the sized netlist build/si_cell.spice (the schematic, no layout), made by the
   comparison itself (the run line above): operating points for the memory gm and the gate capacitance in hold at typ,
   27 C and i_in = 0, and for V(G)'s least and greatest over the nine points and the inputs -10, 0, +10 uA;
-  a .noise analysis of the sampling cell at typ, 27 C, i_in = 0 for the noise of the held current (M1's gm
-  times the rms noise of V(G) from 1 kHz to 100 GHz, which S1 samples as it opens; the noise row itself has
-  no bench yet).
+  a .noise analysis of the sampling cell at i_in = 0 at each of the nine points for the noise of the held current
+  (M1's gm times the rms noise of V(G) from 1 kHz to 100 GHz, which S1 samples as it opens), the largest of the
+  nine as the estimate is (the noise row itself has no bench yet).
 
 Every miss is a row \`estimate:si_cell:NAME\` in signoff/pending, with its figures. The droop estimate counts
 the gate currents on G in the hold (M1's and XMM1's, less what S1's dummy returns); its pair is held at the

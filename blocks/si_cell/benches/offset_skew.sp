@@ -11,7 +11,8 @@
 * value that fails, and a run that stopped short of the read keeps it), and signoff's post script (python3 -m hoard_bias.measure offset_skew) prints
 * offset_na, the worst of the six: the one of largest magnitude, with its sign.
 * Each case runs as the offset bench does: one period at a 10 ns maximum step (the skewed edges are breakpoints
-* of ngspice's step control), the held output read in the first hold, 0.80-0.95 us (docs/si_cell/cost.md).
+* of ngspice's step control), the held output read in the first hold, 0.80-0.95 us at 1 MHz, the window and the
+* transient written from clocks.inc's parameters as in offset.sp (docs/si_cell/cost.md).
 .param iin=0
 .include common.inc
 .control
@@ -20,11 +21,14 @@ foreach sk -0.5n 0.5n
   alterparam sk_a = $sk
   reset
   save i(vmeas)
-  tran 10n 1u
+  let t_stop = per
+  tran 10n $&t_stop
   let iout = -1
   let t_end = time[length(time) - 1]
-  if t_end >= 0.95u
-    meas tran iout avg i(vmeas) from=0.80u to=0.95u
+  let t_from = t2r + 0.30 * per
+  let t_to = t2f - 0.03 * per
+  if t_end >= t_to
+    meas tran iout avg i(vmeas) from=$&t_from to=$&t_to
   end
   let offset_na = (-iout - 0) * 1e9
   echo "offset_skew_case phi1a $sk $&offset_na"
@@ -35,11 +39,14 @@ foreach sk -0.5n 0.5n
   alterparam sk_1 = $sk
   reset
   save i(vmeas)
-  tran 10n 1u
+  let t_stop = per
+  tran 10n $&t_stop
   let iout = -1
   let t_end = time[length(time) - 1]
-  if t_end >= 0.95u
-    meas tran iout avg i(vmeas) from=0.80u to=0.95u
+  let t_from = t2r + 0.30 * per
+  let t_to = t2f - 0.03 * per
+  if t_end >= t_to
+    meas tran iout avg i(vmeas) from=$&t_from to=$&t_to
   end
   let offset_na = (-iout - 0) * 1e9
   echo "offset_skew_case phi1 $sk $&offset_na"
@@ -50,11 +57,14 @@ foreach sk -0.5n 0.5n
   alterparam sk_2 = $sk
   reset
   save i(vmeas)
-  tran 10n 1u
+  let t_stop = per
+  tran 10n $&t_stop
   let iout = -1
   let t_end = time[length(time) - 1]
-  if t_end >= 0.95u
-    meas tran iout avg i(vmeas) from=0.80u to=0.95u
+  let t_from = t2r + 0.30 * per
+  let t_to = t2f - 0.03 * per
+  if t_end >= t_to
+    meas tran iout avg i(vmeas) from=$&t_from to=$&t_to
   end
   let offset_na = (-iout - 0) * 1e9
   echo "offset_skew_case phi2 $sk $&offset_na"

@@ -13,6 +13,8 @@
 * Write k is sampled by x1 in period k+1 (the input source steps at k+0.7 us, while the input is switched to the
 * dump node) and held by x4 in period k+3, two periods later; it is read as the mean current out of x4's out pin
 * over 0.30-0.45 us of that period, as the offset bench reads its cell's held output, while x5 samples it.
+* (Times at 1 MHz: the bench writes every step, read and its transient's length from clocks.inc's period and
+* edges.)
 * The bench prints, in nA,
 *   pattern_read K WRITTEN_NA READ_NA
 * and signoff's post script (python3 -m hoard_bias.measure pattern) prints history_na (the largest difference
@@ -28,12 +30,19 @@ ib2 vdd_c ibias2 5u
 ib3 vdd_c ibias3 5u
 ib4 vdd_c ibias4 5u
 ib5 vdd_c ibias5 5u
+* the input's steps, from clocks.inc's per: each goes from 0.699 to 0.7 per into its period (k+0.699 to
+* k+0.700 us at 1 MHz), 0.3 per before the next sampling phase, while the input is switched to the dump
+* node; written (k + 0.699)*per, which ngspice evaluates at 1 us to the very k.699u written before (it
+* writes the value back into the line with 16 digits: design notes, section 12)
 * the written sequence, added to input.inc's iin (0 here)
-istep 0 nin pwl(0 0 0.699u 0 0.700u -10u 1.699u -10u 1.700u 3u 2.699u 3u 2.700u -5u
-+ 3.699u -5u 3.700u -2u 4.699u -2u 4.700u -8u 5.699u -8u 5.700u -5u 6.699u -5u 6.700u 0
-+ 7.699u 0 7.700u 3u 8.699u 3u 8.700u 6u 9.699u 6u 9.700u 0 10.699u 0 10.700u 10u
-+ 11.699u 10u 11.700u -10u 12.699u -10u 12.700u 10u 13.699u 10u 13.700u -8u 14.699u -8u 14.700u 6u
-+ 15.699u 6u 15.700u -2u)
+istep 0 nin pwl(0 0 {(0 + 0.699)*per} 0 {(0 + 0.7)*per} -10u {(1 + 0.699)*per} -10u {(1 + 0.7)*per} 3u
++ {(2 + 0.699)*per} 3u {(2 + 0.7)*per} -5u {(3 + 0.699)*per} -5u {(3 + 0.7)*per} -2u
++ {(4 + 0.699)*per} -2u {(4 + 0.7)*per} -8u {(5 + 0.699)*per} -8u {(5 + 0.7)*per} -5u
++ {(6 + 0.699)*per} -5u {(6 + 0.7)*per} 0 {(7 + 0.699)*per} 0 {(7 + 0.7)*per} 3u
++ {(8 + 0.699)*per} 3u {(8 + 0.7)*per} 6u {(9 + 0.699)*per} 6u {(9 + 0.7)*per} 0
++ {(10 + 0.699)*per} 0 {(10 + 0.7)*per} 10u {(11 + 0.699)*per} 10u {(11 + 0.7)*per} -10u
++ {(12 + 0.699)*per} -10u {(12 + 0.7)*per} 10u {(13 + 0.699)*per} 10u {(13 + 0.7)*per} -8u
++ {(14 + 0.699)*per} -8u {(14 + 0.7)*per} 6u {(15 + 0.699)*per} 6u {(15 + 0.7)*per} -2u)
 x1 in out1 ph1 ph1b ph2 ibias1 vdd_c 0 ph2b pmab ph1a ph1ab si_cell
 vm1 out1 in2 0
 x2 in2 out2 ph2 ph2b ph1 ibias2 vdd_c 0 ph1b pmbb ph2a ph2ab si_cell
@@ -50,14 +59,16 @@ set num_threads=1
 save i(vm4)
 * 10 ns maximum step: the clock edges are breakpoints of ngspice's step control; with the KLU solver about 0.4
 * of the time of 2 ns, the figures within 0.3 nA and 0.003 % (docs/si_cell/cost.md)
-tran 10n 18.5u
+* 18.5 periods (18.5 us at 1 MHz); read k is 0.30-0.45 per into period k + 3, all from clocks.inc's parameters
+let t_stop = 18.5 * per
+tran 10n $&t_stop
 * a run that stopped short of the reads keeps the presets (a window past the end would read 0, not fail)
 let t_end = time[length(time) - 1]
 let k = 0
 let preset = 1
 foreach w_ua -10 3 -5 -2 -8 -5 0 3 6 0 10 -10 10 -8 6 -2
-  let t_from = (k + 3 + 0.30) * 1u
-  let t_to = (k + 3 + 0.45) * 1u
+  let t_from = (k + 3) * per + 0.30 * per
+  let t_to = (k + 3) * per + 0.45 * per
   let rd = preset
   let preset = -preset
   if t_end >= t_to

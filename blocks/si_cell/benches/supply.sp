@@ -12,13 +12,17 @@ foreach iin_a -10u 0 10u
   reset
   save i(vdut)
   * 10 ns maximum step: the clock edges are breakpoints of ngspice's step control (docs/si_cell/cost.md)
-  * 3.01 us: 10 ns past the read, so that the last point is not short of 3 us by a rounding of the clock's
-  * written edges (at 3 us flat the last point fell short and the read kept its failing preset, CI at 974ebe3)
-  tran 10n 3.01u
+  * 3.01 periods (3.01 us at 1 MHz): 0.01 per past the read, so that the last point is not short of the read's
+  * end by a rounding of the clock's written edges (at 3 us flat the last point fell short and the read kept its
+  * failing preset, CI at 974ebe3); the read is the third period, 2-3 us at 1 MHz, from clocks.inc's per
+  let t_stop = 3.01 * per
+  tran 10n $&t_stop
   let idd = -1
   let t_end = time[length(time) - 1]
-  if t_end >= 3u
-    meas tran idd avg i(vdut) from=2u to=3u
+  let t_from = 2 * per
+  let t_to = 3 * per
+  if t_end >= t_to
+    meas tran idd avg i(vdut) from=$&t_from to=$&t_to
   end
   let idd_ua = -idd * 1e6
   echo "idd_ua = $&idd_ua"

@@ -22,7 +22,9 @@
 * have no step: 2 is the reference, 23 tells whether the cell stayed in its periodic steady state.
 *
 * The held output is read as 10 ns means, as the row always read it: before the step, 5-15 ns before the
-* hold instant; after it, 5-15 ns before phi2 falls. For the step in the hold both reads are in its own
+* hold instant; after it, 5-15 ns before phi2 falls (at 1 MHz: the reads are written as 0.005-0.015 per before
+* those instants, the transient as 24 periods; the instants s1m40 and s1m10 stay 40 and 10 ns before S1's edge,
+* distances from the edge that the loop's settling sets, design notes section 11.3, not parts of the period). For the step in the hold both reads are in its own
 * period; for a step in sampling, which lands before the hold begins, the read before the step is the
 * reference period's (no step, the same input, the same instant of its hold). So every figure holds the step's
 * share and the droop between the two reads (225 ns), as the row did.
@@ -47,8 +49,7 @@
 .param ti_s1m10 = {ti_edge - 10n}
 .param ti_gap = {(t1f - adv + tedge + t1f)/2}
 .param t_ret = {(t2f + tedge + per)/2}
-.csparam per = {per}
-.csparam t2f = {t2f}
+* per, t2f and the other parameters of the clock reach the control script from clocks.inc (.csparam)
 .csparam ti_hold = {ti_hold}
 * xdut's supply: vdd plus one pulse for each of its events
 vvdd0 vdd_dut vdd_e1 {vdd}
@@ -80,10 +81,11 @@ foreach iin_a -10u 0 10u
   alterparam iin = $iin_a
   reset
   save i(vmeas)
-  tran 2n 24u
+  let t_stop = 24 * per
+  tran 2n $&t_stop
   let t_end = time[length(time) - 1]
-  let ref_from = 2 * per + ti_hold - 15n
-  let ref_to = 2 * per + ti_hold - 5n
+  let ref_from = 2 * per + ti_hold - 0.015 * per
+  let ref_to = 2 * per + ti_hold - 0.005 * per
   let i_ref = 1
   if t_end >= ref_to
     meas tran i_ref avg i(vmeas) from=$&ref_from to=$&ref_to
@@ -95,15 +97,15 @@ foreach iin_a -10u 0 10u
       foreach inst hold s1m40 s1m10 edge gap
         let i_before = i_ref
         if j = 0
-          let b_from = p * per + ti_hold - 15n
-          let b_to = p * per + ti_hold - 5n
+          let b_from = p * per + ti_hold - 0.015 * per
+          let b_to = p * per + ti_hold - 0.005 * per
           let i_before = 1
           if t_end >= b_to
             meas tran i_before avg i(vmeas) from=$&b_from to=$&b_to
           end
         end
-        let a_from = p * per + t2f - 15n
-        let a_to = p * per + t2f - 5n
+        let a_from = p * per + t2f - 0.015 * per
+        let a_to = p * per + t2f - 0.005 * per
         let i_after = -1
         if t_end >= a_to
           meas tran i_after avg i(vmeas) from=$&a_from to=$&a_to
@@ -115,8 +117,8 @@ foreach iin_a -10u 0 10u
       end
     end
   end
-  let ref_from = 23 * per + ti_hold - 15n
-  let ref_to = 23 * per + ti_hold - 5n
+  let ref_from = 23 * per + ti_hold - 0.015 * per
+  let ref_to = 23 * per + ti_hold - 0.005 * per
   let i_end = -1
   if t_end >= ref_to
     meas tran i_end avg i(vmeas) from=$&ref_from to=$&ref_to

@@ -16,8 +16,9 @@ for s in $settings; do
   d=$out/$name
   mkdir -p $d
   cp blocks/si_cell/benches/*.inc $d/   # common.inc and the includes it reads (clocks.inc, input.inc)
-  sed "s/^tran [^ ]* 22u/tran $st 22u/" blocks/si_cell/benches/transfer.sp > $d/transfer.sp
-  grep -q "^tran $st 22u" $d/transfer.sp || { echo "accuracy: could not set the step in $d/transfer.sp" >&2; exit 1; }
+  # the bench's one transient, `tran 10n $&t_stop` (its length written from clocks.inc's period)
+  sed 's/^tran [^ ]* \$&t_stop$/tran '"$st"' $\&t_stop/' blocks/si_cell/benches/transfer.sp > $d/transfer.sp
+  grep -q "^tran $st \$&t_stop\$" $d/transfer.sp || { echo "accuracy: could not set the step in $d/transfer.sp" >&2; exit 1; }
   sed -e "s#blocks/si_cell/benches/transfer.sp#$d/transfer.sp#" \
       -e "s/^options = \"reltol=[^\"]*\"/options = \"reltol=$rt\"/" \
       -e "s/^include = /name = \"$name\"\ninclude = /" signoff/si_cell.toml > $d/si_cell.toml

@@ -1,30 +1,52 @@
 # hoard-bias
 
-hoard-bias carries a current-mode block on IHP SG13G2 at 1.2 V from a target to a sized netlist,
-trim codes and a sign-off run over corners, temperatures and mismatch. It is proved on a
-second-generation switched-current memory cell (`si_cell`), on the trimmed current reference that
-feeds it (`ref`), and on a study of the algorithmic RSD converter stage built from both. It is
-written for designers of current-mode converters, who read SPICE, open xschem and KLayout, and
-trust a figure only when they can rerun the simulation that made it: every figure here names the
-run that made it.
+hoard-bias carries a current-mode block on IHP SG13G2 at 1.2 V from a target to a sized netlist, trim codes and a
+sign-off run over corners, temperatures and mismatch. It is written for designers of current-mode converters, who
+read SPICE, open xschem and KLayout, and trust a figure only when they can rerun the simulation that made it: every
+figure here names the run that made it. Its second block, the trimmed Banba current reference (`ref`) that feeds
+the cell, and the study of an algorithmic RSD converter stage built from both are not built yet (signoff/pending).
 
-## Tools the project needs
+## What it makes: si_cell, a switched-current memory cell
 
-- ngspice (batch simulation)
-- xschem (schematics and netlists)
-- KLayout (layout in klayout.db, DRC)
-- Magic and netgen (extraction and LVS)
-- the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`, so the kit is `/opt/pdk/ihp-sg13g2`),
-  used with `PDK=ihp-sg13g2`
-- `signoff`, the project's sign-off command. Only its last line `SIGNOFF PASS` is signed off;
-  `SIGNOFF OPEN` means that what is listed in `signoff/pending` is still open. Both exit 0, so the exit
-  code does not tell them apart (see "On a fresh machine" for how a script reads the verdict).
-- Python 3.11 or newer (with its venv module) and make; the Python packages matplotlib (for the gm/ID plots),
-  PyYAML (for the CACE datasheet) and klayout (klayout.db, which the tests read layouts with; the layout scripts
-  themselves run in KLayout's own Python), which the set-up installs with this package into the virtual
-  environment `.venv`
+The second-generation switched-current memory cell: a regulated-cascode memory M1 with its hold capacitance on
+the gate G (MIM, 24 x 24 um, about 0.9 pF), S1 with its dummy on an advanced phase, a Miller amplifier that speeds
+the sampling, and a cascoded PMOS source J = 2 R. `hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%`
+sizes every device of the template schematic blocks/si_cell/template/si_cell.sch by gm/ID and writes the sized
+schematic and netlist that are committed (blocks/si_cell/si_cell.sch and .spice; signoff's [[rebuilt]] holds them
+equal to a fresh run); blocks/si_cell/layout.py draws the layout from that netlist with the kit's PCells.
 
-## On a fresh machine
+![si_cell: the sized schematic (make docs/si_cell/schematic.svg)](docs/si_cell/schematic.svg)
+
+![si_cell: the layout, 50.7 x 25.3 um (make docs/si_cell/layout.png)](docs/si_cell/layout.png)
+
+Its datasheet, docs/si_cell/datasheet.md: `signoff run signoff/si_cell.toml` in the 2-core CI run at 21a7e42, on the
+netlist extracted from the layout with R and C, at the three corners (typ, slow, fast) and -40, 27 and 85 C; the
+worst of the nine points of each row (offset_mc: mean +- 3 sigma of 40 mismatch samples at each point; the pattern
+rows at 27 C):
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| nonlinearity | <= 0.5 % of full scale | 0.178 % | fast, 85 C | met |
+| gain | -2 .. 2 % | -0.273 % | fast, 85 C | met |
+| offset | -200 .. 200 nA | -17.5 nA | fast, 27 C | met |
+| offset_mc | -400 .. 400 nA | -26.1 nA | fast, 27 C | met |
+| settling | <= 400 ns | 228.2 ns | slow, 85 C | met |
+| droop | -10 .. 10 nA | -4.93 nA | fast, 85 C | met |
+| supply | <= 60 uA | 40.4 uA | fast, 27 C | met |
+| area (stretch) | <= 1500 um2 | 1283 um2 | layout | met |
+| noise (stretch) | <= 19.5 nA rms | not measured: no noise bench (signoff/pending) | | the tool's estimate, 31.2 nA at fast, -40 C, and ngspice's .noise, 30.3 nA (`hoard-bias size si-cell --compare`), are over it |
+| offset_skew | -200 .. 200 nA | -27.5 nA | fast, -40 C | met |
+| supply_step | -10 .. 10 nA | -41.1 nA | slow, -40 C | missed (signoff/pending) |
+| ground_step | -10 .. 10 nA | -47.9 nA | slow, -40 C | missed (signoff/pending) |
+| pattern | <= 40 nA | 0.69 nA | fast, 27 C | met |
+| pattern_gain | -7.7 .. 8.2 % | -0.50 % | fast, 27 C | met |
+| pattern_error | <= 1800 nA | 58.0 nA | fast, 27 C | met |
+
+The run's verdict is SIGNOFF OPEN: DRC, LVS, extraction, the rebuilt netlist and three of the four faults pass;
+what is not built or not met is listed in signoff/pending, which CI prints. The rows offset_skew through
+pattern_error are the project's own (signoff/si_cell.toml), each with the limits of a row of the specification.
+
+## On a fresh machine: two commands
 
 Set-up and main job (sizes si_cell with `hoard-bias size`, which first makes the gm/ID tables it needs, builds
 its layout and runs its sign-off):
@@ -48,7 +70,7 @@ Set-up and tests:
 
     bash .ci/run
 
-`.ci/setup` checks the tools above, installs Debian's package for any that is missing (all but
+`.ci/setup` checks the tools listed under "Tools the project needs" below, installs Debian's package for any that is missing (all but
 `signoff`, which has none), checks the kit, makes the virtual environment `.venv` in the repository root
 without the system's site packages (`python3 -m venv .venv`; an existing one is kept when it runs and does
 not see the system's packages) and installs this package there with its test extra
@@ -76,7 +98,24 @@ the benches were cut (KLU, 10 ns steps, a one-period offset bench) and before th
 (b0d9a84).
 The limit is 60 minutes on a 2-core machine.
 
-## si_cell
+## Tools the project needs
+
+- ngspice (batch simulation)
+- xschem (schematics and netlists)
+- KLayout (layout in klayout.db, DRC)
+- Magic and netgen (extraction and LVS)
+- the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`, so the kit is `/opt/pdk/ihp-sg13g2`),
+  used with `PDK=ihp-sg13g2`
+- `signoff`, the project's sign-off command. Only its last line `SIGNOFF PASS` is signed off;
+  `SIGNOFF OPEN` means that what is listed in `signoff/pending` is still open. Both exit 0, so the exit
+  code does not tell them apart (see "On a fresh machine" for how a script reads the verdict).
+- Python 3.11 or newer (with its venv module) and make; the Python packages matplotlib (for the gm/ID plots),
+  PyYAML (for the CACE datasheet) and klayout (klayout.db, which the tests read layouts with; the layout scripts
+  themselves run in KLayout's own Python), which the set-up installs with this package into the virtual
+  environment `.venv`
+
+## si_cell in detail
+
 
 The second-generation switched-current memory cell (regulated cascode, dummy switch, Miller amplifier,
 MIM hold capacitance of about 0.9 pF), sized by `hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%`
@@ -113,6 +152,7 @@ open) is aimed at them.
 | `make pattern` | the write-and-read pattern test (a chain of four cells, 16 writes) at all nine points, extracted netlist: docs/si_cell/pattern.md (outside CI; the sign-off holds its three rows at the three corners at 27 C) |
 | `make crossings` | the offset and settle benches at the crossings of the corners (mos_ss with cap_bcs cold, mos_ff with cap_wcs hot, mos_sf and mos_fs at -40 and 85 C), extracted netlist: docs/si_cell/crossings.md (outside CI) |
 | `make docs/si_cell/layout.png` | a picture of the layout |
+| `make docs/si_cell/schematic.svg` | a picture of the sized schematic (blocks/si_cell/si_cell.sch, drawn by xschem; open it full size to read the device sizes) |
 
 What is not built or not met yet is listed in signoff/pending, which CI prints.
 
@@ -136,8 +176,8 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
     signoff/     each block's sign-off file, the locked limits, pending (what is not built or not met)
     tests/       pytest cases; faults/ (deliberate test bugs)
     docs/        datasheets and short reports, each naming the run that made its figures; review.md, the
-                 table of the plan's first design review
-    doc/         design_review.rst, the cases of the plan's second design review and what was done
+                 one review table: the plan's design review (DR1-DR24), its second list of cases (R2-1 to
+                 R2-5) and the circuit review of the cell (C1-C5), each with what holds it and its state
 
 ## Commands
 
@@ -179,14 +219,16 @@ the PSP model's operating-point values at every point. The transistor is one fin
 It writes OUT/DEVICE_CORNER.csv, whose header names the command, the tool's commit, the date, ngspice's
 version and the kit (its folder and a hash of its model files), then one row per point: temp_c, l_um,
 vsb_v, vds_v, vgs_v, id_per_w [A/um], gm_id, gds_id [1/V], ft_hz (gm / (2 pi cgg)), cgg_per_w [F/um, the
-whole gate capacitance, intrinsic plus overlaps], ig_per_area [A/um2, the gate current over W L], vth_v
-and vdsat_v. A pmos is tabled as magnitudes from its source. gm_id, gds_id and ft_hz are `nan` where the
+whole gate capacitance, intrinsic plus overlaps], ig_per_area [A/um2, the gate current over W L], vth_v,
+vdsat_v, gamma (PSP's white drain current noise sid over 4 k T gm) and fknee_hz (PSP's flicker knee: the drain
+current noise is 4 k T gamma gm (1 + fknee / f)). A pmos is tabled as magnitudes from its source. gm_id, gds_id, ft_hz, gamma and fknee_hz are `nan` where the
 device draws no drain current, at VDS = 0 (there PSP's gm is near zero and of either sign, so gm / (2 pi
 cgg) means nothing; before this was said, ft_hz held negative values there). It also writes
 OUT/DEVICE_CORNER.png: gm/ID against ID/W, and ft against gm/ID, at |VDS| = 0.6 V, VSB = 0, the
 temperature nearest 27 C, a line for each length, each length with its own colour (viridis, short L
 dark) and neighbours in different line styles, one legend to the right of both panels, and the run
-that made it along the foot. `hoard_bias/lookup.py` interpolates the tables for `size` (linear in
+that made it along the foot; the run draws every PNG on one figure with a fixed layout (`hoard_bias/gmid.py`,
+`Plotter`), which cut their cost (docs/perf/gmid_png.md). `hoard_bias/lookup.py` interpolates the tables for `size` (linear in
 temperature, VSB, VDS and VGS, in log L between lengths; nothing extrapolated).
 
 Files, failures and signals:
@@ -213,11 +255,15 @@ with a stand-in ngspice on PATH that waits) and tests/test_files.py (every renam
 
 Checked against a second simulation (tests/test_gmid_second_sim.py): at one point per device (slow, 85 C,
 L = 1 um, |VGS| = |VDS| = 0.6 V, VSB = 0.2 V) the table's id, gm, gds and cgg agree within 1 % with an
-`op` and two 1 MHz `ac` runs of one transistor, and its ft with gm / (2 pi cgg) from those runs.
+`op` and two 1 MHz `ac` runs of one transistor, and its ft with gm / (2 pi cgg) from those runs; its gamma and
+fknee_hz agree within 1 and 2 % with a `.noise` analysis of that transistor read at 100 kHz and 10 MHz.
 Benchmark: docs/perf/gmid.md, made by `taskset -c 0,1 make perf-gmid JOBS=2` at b0d9a84 with the machine's
 other six cores idle: on the full grid at nine corner-temperature pairs, 23 us of wall time per stored
 point, 1.6 times fewer seconds per point than one ngspice process per length and temperature and about
 2,000 times fewer than one process per point.
+What the PNGs cost: docs/perf/gmid_png.md, on one core (`taskset -c 3 hoard-bias gmid --dev
+sg13_lv_nmos,sg13_lv_pmos --corners typ,slow,fast --temps -40,27,85 --grid full -j 1`) at a379bca with the
+plotting change uncommitted: 2.0 s of a 32 to 35 s run (6 %); before it, 4.8 to 4.9 s (13 to 14 %).
 
 | make target | what it runs |
 |---|---|
@@ -229,28 +275,58 @@ point, 1.6 times fewer seconds per point than one ngspice process per length and
 
     hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% [--out build] [--gmid build/gmid]
                             [--template blocks/si_cell/template/si_cell.sch] [--limits signoff/si_cell.limits.toml]
+                            [--config signoff/si_cell.toml]
     hoard-bias size si-cell --compare [--out build] [--report build/signoff/si_cell/report.json]
 
 Numbers take the suffixes f p n u m k M meg G (m is milli, M mega); `--settle` a share (0.1% or 0.001). The
-command reads the gm/ID tables of `--gmid`; when they are missing, or not the full grid at -40, 27 and 85 C
-for both devices at typ, slow and fast, it runs `hoard-bias gmid` there first and says so on stderr. It sizes
-every device of the template schematic by gm/ID (hoard_bias/si_cell.py: a gm/ID and a length for each role,
-W from the table's current density at typ and 27 C, rounded to the drawn widths 0.5, 1, 1.5, 2, 3, 4, 6, 8,
-12, 16, 24 and 32 um; the switches and the Miller amplifier by fixed rules; the hold capacitance as the
-smallest square that meets droop and kT/C noise at every point), checks the constraints with the tables at
-the three corners, -40, 27 and 85 C and the memory currents J - R, J, J + R (headroom of each device that must
-stay saturated, A1 included; settling; droop from the gate currents on the held G; supply current; noise), and writes, all or
-none: OUT/si_cell.sch (opens in xschem with the kit's xschemrc), OUT/si_cell.spice (netlisted by xschem as
-design review DR7 says), OUT/si_cell.yaml (a CACE 2.x datasheet, format 5.2, every limit read from the limits
-file) and OUT/si_cell.estimates.json. It prints the constraints at their worst points and the hand estimates:
-memory gm, gate capacitance, V(G) range, settling time, droop, supply current and kT/C noise. Bad input (a
-range of 0 or below, a number it can't read such as `10q`, a clock at which no sizing settles, a missing or
-garbled template or limits file) stops it with one line and exit 1 before anything is written; a constraint
-that no sizing meets is named in that line.
+command reads the gm/ID tables of `--gmid`; when they are missing, not the full grid at -40, 27 and 85 C for both
+devices at typ, slow and fast, or without this version's columns, it runs `hoard-bias gmid` there first and says
+so on stderr. It sizes every device of the template schematic by gm/ID (hoard_bias/si_cell.py: a gm/ID and a
+length for each role, W from the table's current density at typ and 27 C, rounded to the drawn widths 0.5, 1,
+1.5, 2, 3, 4, 6, 8, 12, 16, 24 and 32 um; a width more than half a step outside them is drawn at the end and said;
+the switches and the Miller amplifier by fixed rules; the hold capacitance as the smallest square that meets droop
+and the kT/C rule, gm sqrt(kT / C_G) within the noise row, at every point), checks the constraints with the tables
+at the three corners, -40, 27 and 85 C and the memory currents J - R, J, J + R (headroom of each device that must
+stay saturated, A1 included; settling; droop from the gate currents on the held G; supply current; the held noise),
+and writes, all or none: OUT/si_cell.sch (opens in xschem with the kit's xschemrc), OUT/si_cell.spice (netlisted
+by xschem as design review DR7 says), OUT/si_cell.yaml (a CACE 2.x datasheet, format 5.2) and
+OUT/si_cell.estimates.json.
+
+Every quantity of the target enters the sizing ("hoard-bias: architecture", section 3, Targets). The
+specification's rows are written for 10 uA, 1 MHz and 0.1 %; at another target each row's limit is the locked one
+times R / 10 uA, s / 0.1 % or 1 MHz / f as that section's table says (offset, supply, noise and the pattern error
+by R; droop, the rail steps and the pattern history by R and s; settling, a time, by 1 MHz / f; nonlinearity,
+gain, the chain gain and area not at all), rounded inward to four digits; at the specification's own target every
+ratio is exactly 1 and the limits are the locked values (DR22). The range sets the currents and every width; the
+clock sets the phases (sampling 0.479 T, S1 opening 5 ns before its end, the Miller amplifier 0.01-0.16 T, the hold
+T / 2), the settling limit and the droop's hold; the band sets the settling estimate and the droop, step and
+pattern limits. The run prints one line for each quantity with what it set and the figure it is held to, what
+set C_H, the table of limits at the target, every constraint with its state (met, MISSED, or MISSED for a stretch
+row, which gates nothing), and, for another target, the devices that differ from the cell at the specification's
+target, or that none does (at 2 MHz, 500 kHz, 4 MHz and 0.05 % none does: C_H is set by the kT/C rule, and the
+estimates and limits printed are the target's). The CACE datasheet holds every row that signoff judges (the
+specification's and signoff/si_cell.toml's own), each with its limits at the target, and names each bench's
+sign-off deck; a row whose bench is not built (noise) has `status: skip` and names no file.
+
+A target that a constraint that gates can't meet is refused with one line and exit 1, nothing written: the line
+names the binding constraint with its figure, its point and its bound (of those missed at the target, the first to
+cross its bound on the way from the specification's target, in eight steps on a log scale), then the others
+missed and each width drawn at an end of the series. For example `--range 7u`: XMB1's headroom, -19.0 mV at slow,
+-40 C against -10 mV, crossed near 9.6 uA (M2's headroom misses too, from 7 uA); `--range 5u`: XMB1's headroom,
+-128 mV, with XMBN drawn at 0.5 um where its rule gives 0.2 um. Bad input (a range of 0 or below, a number it can't
+read such as `10q`, a clock at which the phases leave no time to settle, a missing or garbled template or limits
+file) stops it with one line and exit 1 before anything is written.
+
+The held noise is estimated from the channel noise of M1 and J's XMP1 at X and of J's bias mirror (XMPB, XMB1,
+XMB0) copied four times into J through vbp's pole, each 4 k T gamma gm (1 + fknee / f) with gamma and fknee from
+the gm/ID tables (PSP's white noise sid and flicker knee), integrated through the sampling loop from 1 kHz to
+100 GHz (design notes, section 13). At the specification's target it is 31.2 nA rms at fast, -40 C, over the
+noise row's 19.5 nA: printed as a miss of a stretch row. C_H is still set by the kT/C rule (its own kT/C within
+19.5 nA): the rest of the noise is the bias mirror's and J's, which a larger C_H does not remove.
 
 `--compare` holds each estimate within 15 % of the ngspice figure it predicts: the sign-off run's figure
 (report.json) for settling, droop and supply current, and ngspice runs of OUT/si_cell.spice that it makes
-itself: operating points for gm, gate capacitance and V(G)'s range, and a .noise analysis of the sampling
-cell for the noise of the held current. It prints a Markdown table with each ratio, marks each
-miss (a missing figure is a miss) and exits 1 when any estimate misses; each miss is a row
-`estimate:si_cell:NAME` in signoff/pending. Tests: tests/test_size.py.
+itself: operating points for gm, gate capacitance and V(G)'s range, and a .noise analysis of the sampling cell at
+each of the nine points for the held noise (the worst of the nine, as the estimate). It prints a Markdown table
+with each ratio, marks each miss (a missing figure is a miss) and exits 1 when any estimate misses; each miss is a
+row `estimate:si_cell:NAME` in signoff/pending. Tests: tests/test_size.py.

@@ -231,7 +231,7 @@ What sets the settling figure is not the input step but A2's turn-off at 160 ns:
 0.11-0.45 V (run op) to vdd, 0.75-1.09 V, and puts C_M dV_m / C_G = 63-92 mV on G (hand with op values)
 while S1 is still closed, i.e. a current error of order gm dV_G = 7-30 uA that the loop then removes:
 t = 160 ns + tau ln(gm dV_G / 10 nA) = 186-237 ns over the 27 points (hand, small-signal; typ/27 C:
-196-219 ns), which agrees with the schematic probe of 190-220 ns of the second review (case 4). Margin to
+196-219 ns), which agrees with the schematic probe of 190-220 ns of the second review (case 4; R2-4 in docs/review.md). Margin to
 400 ns: about 160 ns; an earlier phim turn-off would gain the same number of ns.
 
 **The settle bench** (blocks/si_cell/benches/settle.sp, post script hoard_bias/measure.py) measures this on
@@ -696,6 +696,9 @@ gm is then taken where it is.
 | supply current | fast, -40 C | 40.4 uA | <= 60 uA |
 | kT/C noise (stretch row) | fast, -40 C | 19.13 nA | <= 19.5 nA |
 
+Since issue 28 the last row prints as "kT/C rule (C_H)", a rule of C_H and not the noise row, and a row
+"noise (stretch)" holds the held noise itself: 31.15 nA at fast, -40 C, missed (section 13.3).
+
 The tables are of one 5 um finger. The narrow devices (XMBN 0.5 um, XMMC 0.5 um) are off the tables' width,
 and the rounding of XMBN from 0.405 to 0.5 um lowers vcn: the tables give XMB1 -4 to +35 mV over V_dsat,
 less than the 60 mV designed in; run op of section 9 (the same sizes) gave 35-57 mV.
@@ -703,7 +706,8 @@ less than the 60 mV designed in; run op of section 9 (the same sizes) gave 35-57
 ### 10.3 Estimates against ngspice
 
 docs/si_cell/estimates.md (`make estimates`): gm, C_G, V(G)'s range, settling and supply current are within
-5 % of their ngspice figures; the kT/C noise is 0.46 of ngspice's (a miss, signoff/pending):
+5 % of their ngspice figures; the kT/C noise was 0.46 of ngspice's (a miss then; since issue 28 the noise
+estimate counts each source's channel noise through the loop and is 1.026 of it, section 13.3):
 
 - **noise.** A .noise analysis of the sampling cell at typ, 27 C gives 135-145 uV rms on G (1 kHz-100 GHz;
   132 uV below 100 MHz), 2.1-2.2 times sqrt(kT / C_G) = 64 uV, so 28.2 nA of held current against 13.0 nA.
@@ -941,3 +945,185 @@ and would cost area for it: the design is unchanged, and both rows stand in sign
 figures. What could meet them is a change of the template: a cascode for J whose drain does not face X with
 vdd-referred capacitance, switches whose channel charge is referred to the cell's own vss, a faster loop at
 the end of sampling, and an output stage with more compliance; none was tried.
+
+## 12. Read windows from the period
+
+Issue 28, item 5: every bench reads its windows from the clock's period and edges. The benches read fixed
+times (1.472u, 0.80u-0.95u, ...), so that a bench run with other edges or at another period read the wrong
+instants; the issue saw settle.sp say "never settles", with 4x slower edges, for a cell that settles.
+
+**The change.** clocks.inc writes the phase plan from the period per and the edge tedge, as the sizing tool's
+class Timing models it (hoard_bias/si_cell.py): t1f = 0.479 per, t2r = per/2, t2f = 0.98 per, tmil = 0.01 per,
+wmil = 0.15 per, with 1 ns edges and the 5 ns advance adv, and passes per, tedge, t1f, t2r, t2f and adv to the
+control scripts (`.csparam`). Every bench (settle, droop, offset, offset_skew, supply, supply_step, transfer,
+pattern) writes each read window, each guard that keeps a failing preset, each input step, settle's printed
+T0 and TEND and each transient's length from them; no bench holds a written time
+(tests/test_bench_presets.py reads them for one, and runs each control script dry in ngspice at 1 MHz, with
+4 ns edges and at 2 MHz: every read strictly before its transient's end). settle's T0 is the start of the
+sampling phase's rise (k per - tedge for the cell under test, k per + t2r for the load cell), TEND the start of
+the advanced phase's fall, S1 opening (k per + t1f - adv, k per + t2f - adv), its V(G) reads 0.002 per before
+S1 opens. What stays absolute: tedge, adv, the skews, the operating-point guard's 5 ns, the maximum steps, and
+supply_step's instants s1m40 and s1m10 (40 and 10 ns before S1's edge: distances against the loop's tau of
+section 11.3, not parts of the period). The droop is scaled to half a period (500 ns at 1 MHz, Timing's hold).
+
+**Rounding.** Written as fractions, per/2 is 1.06e-22 s less than ngspice's 500n; in a first copy of the change
+(t2r = per/2, the input's steps as k per + 0.7 per - tedge) supply_step moved at typ, 27 C from -29.7158 to
+-29.9157 nA (vdd) and from -32.8408 to -33.1134 nA (vss), settle by 0.17 ns and transfer's samples by up to
+0.52 nA, with no instant moved by more than a rounding (at most 2e-21 s as ngspice evaluates them; the same
+runs as below on that copy, not kept). So clocks.inc
+writes each phase as its time at 1 us times per / 1 us (`t2r = 500n*(per/1u)`), exactly the number written
+before at 1 us, and the input's steps as (k + 0.699)*per and (k + 0.7)*per, which ngspice evaluates to the
+very k.699u and k.700u of before (both held bit for bit by tests/test_bench_presets.py). One rounding is left:
+ngspice writes a brace's value back into the netlist line with 16 digits, so the pwl's times reach the source
+as 4.698999999999999e-06 where 4.699u was written, and the transfer and pattern benches, at a 10 ns maximum
+step, take other time points. `sh blocks/si_cell/probes/period_windows.sh a379bca` (schematic, typ, 27 C) runs
+both benches as they were at a379bca (old), the same with only the pwl's times written in braces and the
+length as ngspice prints it (rt), and as they are now (new): old nonlinearity 0.0126958 %, gain -0.0397522 %,
+pattern history 0.61 nA, gain -0.19631 %, error 24.86 nA; rt and new both 0.0124861 %, -0.0403661 %, 0.64 nA,
+-0.196633 %, 24.92 nA, every sample equal; the braces alone (the length as written) give rt's transfer
+figures, the printed length alone old's (two more runs of that probe's decks, not kept). So what moved them is
+the text of the same instants, the benches' own numerical floor at a 10 ns step (docs/si_cell/cost.md: 0.5-0.6
+nA), not a moved read.
+
+**Before and after at 1 MHz**, schematic (`signoff sim signoff/si_cell.toml BENCH --schematic --corner typ --at
+temp=27 -j 3` before, `-j 2` after, settle also `--corner slow --at temp=85 -j 1`; before: a clean export of
+a379bca; after: the same with this section's benches, before their commit):
+
+| bench | figure | before | after |
+|---|---|---|---|
+| offset | offset_na; offset_mc (3 sigma, 40 samples) | -12.0699; -19.7087 nA | -12.0699; -19.7087 nA |
+| offset_skew | offset_na (each of the six cases equal) | -17.2689 nA | -17.2689 nA |
+| droop | droop_na at -10, 0, +10 uA | -0.147059, -0.654794, -1.37059 nA | the same |
+| supply | idd_ua at -10, 0, +10 uA | 39.4741, 39.9057, 40.0967 uA | the same |
+| supply_step | vdd_na, vss_na (all 60 cases and 3 drifts equal) | -29.7158, -32.8408 nA | the same |
+| settle, typ 27 C | settle_ns (T0, TEND and the V(G) reads printed equal) | 216.003 ns | 216.002 ns |
+| settle, slow 85 C | settle_ns | 227.801 ns | 227.800 ns |
+| transfer | nonlinearity_pct, gain_err_pct | 0.0126958, -0.0397522 % | 0.0124861, -0.0403661 % |
+| pattern | history_na, gain_err_pct, error_na | 0.61 nA, -0.19631 %, 24.86 nA | 0.64 nA, -0.196633 %, 24.92 nA |
+
+All but transfer and pattern are equal to the printed digits, settle within 0.013 ns at each of its four steps;
+transfer's samples moved by up to 0.56 nA (sample 14) and pattern's reads by up to 0.21 nA, by the rounding
+above (the probe): 0.021 nA of full scale in nonlinearity, more than the 0.01 nA that the issue takes as the
+floor, and within the 0.5-0.6 nA that cost.md found these benches to move by a change of the time points.
+
+**4x slower edges and 2 MHz**, settle on the schematic at slow, 85 C, where it is slowest (`signoff sim
+signoff/si_cell.toml settle --schematic --corner slow --at temp=85 --at tedge=4n -j 1`, and `--at per=500n`; the
+after-tree above); the post script (`python3 -m hoard_bias.measure settle`) finds every step settled:
+
+| clock | dut up | dut down | load up | load down | settle_ns | tool's estimate |
+|---|---|---|---|---|---|---|
+| 1 MHz, 1 ns edges | 190.429 | 225.648 | 188.712 | 227.800 | **227.8 ns** | 216.9 ns |
+| 1 MHz, 4 ns edges | 198.181 | 233.572 | 193.323 | 232.694 | **233.6 ns** | |
+| 2 MHz, 1 ns edges | 110.026 | 145.302 | 107.604 | 147.332 | **147.3 ns** | 136.9 ns |
+
+(ns from T0; the tool's estimates are those that issue 28 gives, at 1 and 2 MHz; the schematic reads 10.9 and
+10.4 ns above them.) The 4 ns edges add 4.6-4.9 ns for the load cell and 7.8-7.9 ns for the cell under test,
+3 ns of which is its T0, now 3 ns earlier at the start of phi1's slower rise. The old bench, run the same way
+at 4 ns edges (the clean export of a379bca), did not say "never settles" on the schematic: it read 232.573 ns
+(load down), settled, but with T0 left at the written 1.999 us while phi1 began to rise at 1.996 us, so the
+cell under test's steps were 3 ns short (230.572 against 233.572 ns for its down step). Where the issue saw
+"never settles" was not reproduced here (only the schematic was run); the post script has no written window
+(it reads T0 and TEND from the bench), so it was not changed. At 2 MHz the old bench's written reads fall in
+other phases (1.472 us is 472 ns into the third 500 ns period, in phi2's hold).
+
+## 13. The tool's targets and the held noise (`hoard-bias size`, issue 28)
+
+Figures of this section come from the working tree of a379bca with issue 28's change, before its commit, on
+2026-12-23, with the gm/ID tables of that tree (`hoard-bias gmid ... --grid full`, which now tables gamma and
+fknee_hz too); each names its command.
+
+### 13.1 Every quantity of the target enters
+
+The specification's rows are written for 10 uA, 1 MHz and 0.1 %. Before this section `size` took the clock and
+the band into its settling and droop estimates but held them against the 1 MHz limits, and printed nothing of
+what they did: `--clock 2M` wrote the 1 MHz cell with no word. Now ("hoard-bias: architecture", section 3,
+Targets) each row's limit is the locked one times its ratio (R / 10 uA, s / 0.1 %, 1 MHz / f), rounded inward
+to four digits and exactly the locked value at the specification's target (DR22; tests/test_size.py holds both),
+and the run prints one line for each quantity, what set C_H, the table of limits, each constraint's state and
+the devices that differ from the cell at the specification's target. The four targets of the issue
+(`hoard-bias size si-cell --range 10u --clock F --settle S`):
+
+| target | settling: estimate / limit | droop: estimate / limit | C_H set by | devices |
+|---|---|---|---|---|
+| 1 MHz, 0.1 % | 216.9 / 400 ns | 4.857 / 10 nA | kT/C rule | the signed-off cell |
+| 2 MHz, 0.1 % | 136.9 / 200 ns | 2.428 / 10 nA | kT/C rule | the same |
+| 500 kHz, 0.1 % | 376.9 / 800 ns | 9.713 / 10 nA (within 15 %) | droop and kT/C rule | the same |
+| 4 MHz, 0.1 % | 97.13 / 100 ns (within 15 %) | 1.214 / 10 nA | kT/C rule | the same |
+| 1 MHz, 0.05 % | 223.8 / 400 ns | 4.857 / 5 nA (within 15 %) | droop and kT/C rule | the same |
+
+No size moves: C_H is set by the kT/C rule at every one of them, which depends on neither the clock nor the band,
+and the settling and droop they move stay inside their scaled limits by the estimates. Where an estimate sits
+within 15 % of its bound (the tolerance the estimates are held to against ngspice) the run now prints "met, but
+within the estimate's 15 % of the bound: the bench decides" rather than "met". That is not caution for its own
+sake: `sh blocks/si_cell/probes/targets.sh` (schematic, settle at slow, 85 C and droop at fast, 85 C, with
+clocks.inc's period set to each clock; section 12 writes every window from it) reads:
+
+| clock | settle_ns (slow, 85 C) | scaled limit | droop_na at -10 .. +10 uA (fast, 85 C) |
+|---|---|---|---|
+| 1 MHz | 227.8 | 400 | -5.053 .. -0.118 |
+| 2 MHz | 147.3 | 200 | -362.7 .. -301.4: not a droop (below) |
+| 500 kHz | 388.3 | 800 | -10.11 .. -0.294: over 10 nA |
+| 4 MHz | 100.67 | 100: over it | no figure (below) |
+
+So the 4 MHz cell misses its scaled settling limit by 0.7 ns and the 500 kHz cell its droop limit by 0.11 nA on
+the schematic, both where the estimate said "within 15 %" (estimate / bench 0.965 and 0.961). And the droop bench
+does not measure at 2 or 4 MHz: its first read waits for the load cell, whose Miller amplifier turns off at
+0.16 T and which then settles in a time of its own (about 120 ns), not a share of the period; at 0.795 T of a
+500 ns period the load is still moving, and at 250 ns the reads find nothing. A droop at those clocks needs a
+first read placed from the load's settling, or a figure that takes droop and the load's settling together; it is
+listed with the targets in signoff/pending (plan:command:targets). The 0.05 % band is not run: the settle post
+script reads a 10 nA band.
+
+`make targets`, which would size the plan's list (5 and 20 uA at 1 MHz, 10 uA at 2 MHz, 500 kHz and 0.05 %) and
+run each cell's benches at the nine points, is not built, nor is the CI case that sizes 20 uA and runs its
+shortest bench (DR24): the benches take the period as a parameter but not the range (their inputs are +-10 uA
+and ibias 5 uA as written). Both are in signoff/pending.
+
+### 13.2 Refusals name the constraint that binds
+
+A refused target names, of the constraints that gate and are missed at it, the first to cross its bound on the
+way from the specification's target (eight steps, each quantity on a log scale, C_H as at the target), with its
+figure, point and bound, then the others missed and each width drawn at an end of the series. Before, it named
+the first missed in the list's order (`--range 7u`: M2's headroom, -13.5 mV), or stopped at the first width
+outside the drawn series (`--range 5u`: XMBN at 0.203 um) before any constraint was checked. Now a width more
+than half a step outside the series is drawn at its end and said, and the constraints judge the cell so drawn:
+
+- `--range 7u`: headroom MB1 (mirror), -19.01 mV at slow, -40 C against -10 mV, with C_H = 25 x 25 um; crossed
+  at 9.56 uA; also missed: headroom M2, -13.53 mV. XMB1's margin is set by vcn, the diode XMBN's V_GS, and XMBN
+  is rounded to the 0.5 um finger from 0.352 um (at 10 uA from 0.405 um): the rounding lowers vcn and squeezes
+  XMB1 already below 10 uA. M2 follows M1's width, which rounds to 1.5 um per half from 1.328 um.
+- `--range 5u`: headroom MB1 (mirror), -128.1 mV at slow, 85 C, crossed at 9.17 uA, with XMBN drawn at 0.5 um
+  where its rule gives 0.203 um (and XMML at 0.5 um for 0.246 um). The cure is the template's: XMBN at a longer
+  length (it is a bias diode; its width's rounding is what binds), not a size the tool can pick today.
+
+tests/test_size.py recomputes the path from the sizing's own figures and holds the named constraint to be the
+first that crosses, for 5u and 7u, and picks the binding one of two in either order.
+
+### 13.3 The held noise
+
+The noise estimate was gm sqrt(kT / C_G), 13.0 nA at typ, 27 C, 0.46 of ngspice's .noise of the sampling cell
+(28.2 nA): the loop samples the channel noise of every device that feeds X, not a resistor's kT/C. The sizing
+now integrates each source's drain current noise, 4 k T gamma gm (1 + fknee / f), through the sampling loop
+(1 / |gm + j 2 pi f C_G|^2, M1's gm and the gate capacitance, from 1 kHz to 100 GHz as the .noise analysis):
+M1 and J's XMP1 at X, and J's bias mirror (XMPB, XMB1 and XMB0) copied into J by gm(XMP1) / gm(XMPB) = 4 and
+low-passed by vbp's pole gm(XMPB) / C(vbp), about 11 MHz (XMB0 also by the ibias node's pole). gamma and fknee
+are PSP's own (its white noise sid over 4 k T gm, and its flicker knee), now columns of the gm/ID tables;
+tests/test_gmid_second_sim.py holds both within 1 and 2 % of a .noise analysis of one transistor (they agreed
+within 0.2 %: nmos 0.807 and 1.74 MHz, pmos 1.43 and 408 kHz at slow, 85 C). The kit's pmos has gamma near 1.45,
+twice the long-channel 2/3, which is why J's XMP1 is the largest single source.
+
+`sh blocks/si_cell/probes/noise_split.sh` (schematic, typ) runs the same .noise with bias nodes tied to AC ground
+by ideal 1 uF capacitors: 28.20 nA at 27 C as the cell is, 20.99 nA with vbp tied (the mirror's part gone),
+20.99 nA with the ibias node tied too, 21.32 nA with vbpc, ncg and vcn tied as well (the cascodes and A1 add
+nothing). The estimate at typ, 27 C, by source: M1 12.58, XMP1 15.90, XMPB 16.24, XMB1 9.26, XMB0 8.88 nA;
+together 28.98 nA (1.028 of ngspice), M1 and XMP1 alone 20.28 nA (0.966 of the vbp-tied run). Over the nine
+points the estimate's worst is 31.15 nA at fast, -40 C, ngspice's 30.35 nA (`hoard-bias size si-cell --compare`'s
+.noise at every point): 1.026, inside the 15 %; the pending row estimate:si_cell:noise is closed.
+
+What it means for the noise row (stretch, 19.5 nA; its bench is not built: plan:bench:noise): the cell misses it
+by the estimate and by ngspice, and `size` now prints the row as missed ("MISSED (stretch row: gates nothing)")
+from the same figure that `--compare` holds. C_H is still set by the kT/C rule, gm sqrt(kT / C_G) within 19.5 nA
+(19.13 nA at fast, -40 C): a larger C_H lowers all of the noise only as the square root of C_G while slowing
+settling, and the bias mirror's share grows as the loop's pole falls toward vbp's. The mends are the template's:
+filter vbp (a capacitor to vdd; with vbp tied the noise is 21.0 nA) and lower J's own noise (XMP1 at a lower
+gm/ID, a longer length or a source resistor); neither is in this cell.
