@@ -35,12 +35,14 @@ POINTS = {
 BIAS = dict(vgs=0.6, vds=0.6, vsb=0.2)
 
 
-def second_run(tmp_path, device, nodes, l_um):
-    vs, vg, vd, vb = nodes
-    deck = deckhead.text(f"second simulation of one {device} at corner slow, {TEMP:g} C", "slow", TEMP) + f"""\
+def one_transistor(device, nodes, l_um, drain):
+    """The transistor at the point's node voltages, its drain as `drain` gives it, and the .control lines up to
+    an `op`."""
+    vs, vg, _, vb = nodes
+    return f"""\
 vs s 0 {vs}
 vg g 0 dc {vg} ac 1
-vd d 0 dc {vd} ac 0
+{drain}
 vb b 0 {vb}
 xm d g s b {device} w={gmid.W_UM:g}u l={l_um:g}u ng=1
 .control
@@ -48,6 +50,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 op
+"""
+
+
+def second_run(tmp_path, device, nodes, l_um):
+    vd = nodes[2]
+    deck = deckhead.text(f"second simulation of one {device} at corner slow, {TEMP:g} C", "slow", TEMP) + \
+        one_transistor(device, nodes, l_um, f"vd d 0 dc {vd} ac 0") + f"""\
 wrdata op.txt i(vd)
 ac lin 1 {F_AC:g} {F_AC:g}
 wrdata acg.txt i(vd) i(vg)
@@ -118,19 +127,9 @@ def noise_run(tmp_path, device, nodes, l_um, f1=1e5, f2=1e7):
     operating-point values that the sweep stores): the drain held through a noiseless 1 Ohm, so the output
     noise voltage is the drain current noise times 1 Ohm; read at f1 and f2, the white part and the flicker
     knee of S(f) = S_w (1 + fknee / f) follow from the two."""
-    vs, vg, vd, vb = nodes
-    deck = deckhead.text(f"noise of one {device} at corner slow, {TEMP:g} C", "slow", TEMP, solver="sparse") + f"""\
-vs s 0 {vs}
-vg g 0 dc {vg} ac 1
-vd dd 0 {vd}
-rd dd d 1 noisy=0
-vb b 0 {vb}
-xm d g s b {device} w={gmid.W_UM:g}u l={l_um:g}u ng=1
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-op
+    vd = nodes[2]
+    deck = deckhead.text(f"noise of one {device} at corner slow, {TEMP:g} C", "slow", TEMP, solver="sparse") + \
+        one_transistor(device, nodes, l_um, f"vd dd 0 {vd}\nrd dd d 1 noisy=0") + f"""\
 let gm = abs(@n.xm.n{device}[gm])
 wrdata gm.txt gm
 noise v(d) vg dec 2 {f1:g} {f2:g}

@@ -142,3 +142,11 @@ The PNG is the same plot: before (/tmp/gmidperf-before/sg13_lv_nmos_typ.png) and
 (/tmp/gmidperf-after/sg13_lv_nmos_typ.png), looked at side by side, show the same curves, axes, ticks,
 title, legend and run line; the panels sit a few pixels from where the layout engine put them (the
 left panel about 7 px to the right, both panels' foot about 8 px higher).
+
+## At the commit that holds the change
+
+The change was committed in a804f3a together with two more table columns (gamma and fknee_hz: PSP's sid and
+fknee saved at every sweep point). One driver run there, the same command on core 3
+(`taskset -c 3 python3 png_driver.py gmid ... -j 1 --out /tmp/gmidperf-a804f3a`, 2026-12-23 23:48 UTC, with a
+CI run on cores 0 and 1 and `make prelayout` on cores 4-7 at the same time): whole run 37.67 s wall, 37.67 s
+CPU; PNG 2.03 s wall (6 plots), a share of 0.054.
