@@ -138,6 +138,8 @@ def _planted(out: Path) -> dict[str, str]:
                           "is not longer than the Miller amplifier's window (1.6 ns); no sizing settles"),
     (["--template", "nodir/si_cell.sch"], "hoard-bias size: template nodir/si_cell.sch can't be read "
                                           "(No such file or directory)"),
+    (["--config", "nodir/si_cell.toml"], "hoard-bias size: limits: nodir/si_cell.toml can't be read "
+                                         "(No such file or directory)"),
 ])
 def test_bad_input_is_one_line_and_overwrites_nothing(tmp_path, args, says):
     base = {"--range": "10u", "--clock": "1M", "--settle": "0.1%"}
@@ -623,3 +625,22 @@ def test_the_binding_constraint_is_picked_in_either_order():
 ])
 def test_the_state_printed_beside_each_constraint(value, limit, name, want):
     assert si_cell.state((name, "typ, 27 C", value, limit, "x")) == want
+
+
+def test_a_wider_range_moves_the_sizes_it_asks_for(sized, tmp_path):
+    """--range 20u: the currents double, so every gm/ID width does (M1's halves 2 -> 4 um), C_H stays set by the
+    kT/C rule at 24 x 24 um (noise limit 39 nA, R / 10 uA x 19.5), and the limits in current double (supply
+    120 uA, offset +-400 nA); the run names each device it moved against the specification's cell."""
+    _, _, tables = sized
+    out = tmp_path / "out"
+    r = run("size", "si-cell", "--range", "20u", "--clock", "1M", "--settle", "0.1%", "--out", str(out),
+            "--gmid", str(tables))
+    assert r.returncode == 0, r.stderr
+    moved = [ln for ln in r.stdout.splitlines() if ln.startswith("against the cell at the specification's target")]
+    assert len(moved) == 1 and "this target moved: " in moved[0]
+    assert "XM1 2/1 (m=2) -> 4/1 (m=2)" in moved[0] and "XCH" not in moved[0]
+    assert "XM1 d g vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2" in (out / "si_cell.spice").read_text()
+    sheet = yaml.safe_load((out / "si_cell.yaml").read_text())
+    assert sheet["parameters"]["supply"]["spec"]["idd_ua"]["maximum"]["value"] == 120
+    assert sheet["parameters"]["offset"]["spec"]["offset_na"]["minimum"]["value"] == -400
+    assert "R / 10 uA" in sheet["parameters"]["supply"]["spec"]["idd_ua"]["scaled"]

@@ -19,15 +19,15 @@ equal to a fresh run); blocks/si_cell/layout.py draws the layout from that netli
 
 ![si_cell: the layout, 50.7 x 25.3 um (make docs/si_cell/layout.png)](docs/si_cell/layout.png)
 
-Its datasheet, docs/si_cell/datasheet.md: `signoff run signoff/si_cell.toml` in the 2-core CI run at 21a7e42, on the
+Its datasheet, docs/si_cell/datasheet.md: `signoff run signoff/si_cell.toml` in the 2-core CI run at a804f3a, on the
 netlist extracted from the layout with R and C, at the three corners (typ, slow, fast) and -40, 27 and 85 C; the
 worst of the nine points of each row (offset_mc: mean +- 3 sigma of 40 mismatch samples at each point; the pattern
 rows at 27 C):
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| nonlinearity | <= 0.5 % of full scale | 0.178 % | fast, 85 C | met |
-| gain | -2 .. 2 % | -0.273 % | fast, 85 C | met |
+| nonlinearity | <= 0.5 % of full scale | 0.180 % | fast, 85 C | met |
+| gain | -2 .. 2 % | -0.272 % | fast, 85 C | met |
 | offset | -200 .. 200 nA | -17.5 nA | fast, 27 C | met |
 | offset_mc | -400 .. 400 nA | -26.1 nA | fast, 27 C | met |
 | settling | <= 400 ns | 228.2 ns | slow, 85 C | met |
@@ -38,9 +38,9 @@ rows at 27 C):
 | offset_skew | -200 .. 200 nA | -27.5 nA | fast, -40 C | met |
 | supply_step | -10 .. 10 nA | -41.1 nA | slow, -40 C | missed (signoff/pending) |
 | ground_step | -10 .. 10 nA | -47.9 nA | slow, -40 C | missed (signoff/pending) |
-| pattern | <= 40 nA | 0.69 nA | fast, 27 C | met |
+| pattern | <= 40 nA | 0.58 nA | slow, 27 C | met |
 | pattern_gain | -7.7 .. 8.2 % | -0.50 % | fast, 27 C | met |
-| pattern_error | <= 1800 nA | 58.0 nA | fast, 27 C | met |
+| pattern_error | <= 1800 nA | 58.2 nA | fast, 27 C | met |
 
 The run's verdict is SIGNOFF OPEN: DRC, LVS, extraction, the rebuilt netlist and three of the four faults pass;
 what is not built or not met is listed in signoff/pending, which CI prints. The rows offset_skew through
@@ -53,8 +53,8 @@ its layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
 
-The sign-off takes about 25 minutes on two cores (spec check 1110 s and faults 361 s in the CI run at
-21a7e42). Its spec check, the first long step, prints nothing for about 18 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
+The sign-off takes about 23 minutes on two cores (spec check 1022 s and faults 309 s in the CI run at
+a804f3a). Its spec check, the first long step, prints nothing for about 17 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
 signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on `SIGNOFF FAIL` and 2
 on a configuration it can't read, and make then exits 2), so only the last line tells PASS from OPEN.
 That line is signoff's last line on stdout, such as
@@ -81,15 +81,17 @@ stops with one line naming anything missing. The Makefile puts `.venv/bin` first
 does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
 views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 27 min 27 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-21a7e42, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN; 467 pytest cases passed and 1 listed miss in 121 s;
-of the si_cell sign-off, the spec check took 1110 s and the faults check 361 s; peak memory 0.6 GB). The
-benches' CPU minutes in that run, from its run folders (`python3 -m hoard_bias.cost minutes`): supply_step
-14.7 (three 24 us transients at a 2 ns step a point: the rail steps at five instants, section 11 of the design
-notes; 1.8 before), offset 8.4 (369 runs, 9 nominal and 360 of mismatch), transfer 3.3, pattern 2.6, settle
-2.2, droop 1.9, supply 1.5, offset_skew 1.1; the faults' re-runs a1_to_gate 4.8, m1_short_l 3.7, dead_chain
-3.3, dummy_open 0.4; 48.0 CPU minutes in all. The machine's other six cores were not idle for its first six
-minutes (`make prelayout`, pinned to them with taskset). The same run at edde5fc (docs changed since 21a7e42),
+CI time on two cores: 27 min 13 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of commit
+a804f3a, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN; 539 pytest cases passed in 249 s, among them the sizing of
+six targets besides the specification's; of the si_cell sign-off, the spec check took 1022 s and the faults check
+309 s; peak memory 0.7 GB). The benches' CPU minutes in that run, from its run folders (`python3 -m hoard_bias.cost
+minutes`): supply_step 13.7 (three 24 us transients at a 2 ns step a point: the rail steps at five instants,
+section 11 of the design notes), offset 7.4 (369 runs, 9 nominal and 360 of mismatch), transfer 3.2, pattern 2.2,
+settle 2.2, droop 2.0, supply 1.3, offset_skew 1.0; the faults' re-runs a1_to_gate 5.0, m1_short_l 3.9,
+dead_chain 2.9, dummy_open 0.3; 45.1 CPU minutes in all. The machine's other six cores were not idle (`make
+prelayout` on four of them, pinned with taskset, and a one-core gmid measure on a fifth). The run at 21a7e42, the
+same but for issue 28's change, took 27 min 27 s (spec 1110 s, faults 361 s, 467 passed and 1 listed miss in
+121 s). The same run at edde5fc (docs changed since 21a7e42),
 with the other cores idle, took 27 min 48 s (spec 1141 s, faults 338 s, 467 passed and 1 listed miss). The run
 before it, at 974ebe3 (the same but for the supply bench, whose read then found no last point and failed at
 every point), took 28 min 04 s. Earlier: 14aa0ef 19 min 05 s (docs/si_cell/cost.md), ea0a6aa 45 min 45 s before
@@ -304,7 +306,12 @@ pattern limits. The run prints one line for each quantity with what it set and t
 set C_H, the table of limits at the target, every constraint with its state (met, MISSED, or MISSED for a stretch
 row, which gates nothing), and, for another target, the devices that differ from the cell at the specification's
 target, or that none does (at 2 MHz, 500 kHz, 4 MHz and 0.05 % none does: C_H is set by the kT/C rule, and the
-estimates and limits printed are the target's). The CACE datasheet holds every row that signoff judges (the
+estimates and limits printed are the target's). A constraint whose estimate is met but within 15 % of its bound
+(the tolerance the estimates are held to) prints "met, but within the estimate's 15 % of the bound: the bench
+decides": settling at 4 MHz (97.1 ns against 100 ns), droop at 500 kHz and at 0.05 %. The benches, which take
+clocks.inc's period, bear that out at 4 MHz and 500 kHz: on the schematic the 4 MHz cell settles in 100.7 ns and
+the 500 kHz cell droops 10.1 nA (blocks/si_cell/probes/targets.sh; design notes, section 13.1). `make targets`,
+which would run every bench of each target, is not built (signoff/pending, plan:command:targets). The CACE datasheet holds every row that signoff judges (the
 specification's and signoff/si_cell.toml's own), each with its limits at the target, and names each bench's
 sign-off deck; a row whose bench is not built (noise) has `status: skip` and names no file.
 

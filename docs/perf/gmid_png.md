@@ -1,6 +1,6 @@
 # What the PNGs cost in `hoard-bias gmid` (issue 28, item 6)
 
-Written by hand from the runs below (no generator: the "before" runs need the code before the change).
+Written without a generator, from the runs below (a generator could not rerun the "before" runs, which need the code before the change).
 A measure from two runs each on one machine, not a timed test.
 
 The goal: making the PNGs costs at most a fifth of `hoard-bias gmid`'s time for the CI tables (the

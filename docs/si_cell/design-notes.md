@@ -841,7 +841,9 @@ typ, 27 C on the extracted netlist (three transients of 24 us at 2 ns), eight ti
 
 ### 11.2 The figures (the design as signed; no mend is in it)
 
-Extracted netlist, the sign-off in the 2-core CI run at 21a7e42 (docs/si_cell/datasheet.md; the same figures as
+Extracted netlist, the sign-off in the 2-core CI run at 21a7e42 (docs/si_cell/datasheet.md was made from it; the
+one made from the CI run at a804f3a, with every window written from the period, gives the rows the same worst figures,
+-41.11 and -47.89 nA; the same figures as
 `signoff sim signoff/si_cell.toml supply_step` on the bench of 974ebe3 and the CI run at 974ebe3); each cell the worst of both signs and three inputs, nA:
 
 | point | vdd: hold | s1m40 | s1m10 | edge | gap | vss: hold | s1m40 | s1m10 | edge | gap |
