@@ -10,17 +10,21 @@ schematic blocks/si_cell/template/si_cell.sch (hoard_bias/si_cell.py) and writes
 
     OUT/si_cell.sch             the sized xschem schematic (the template with its size names filled in)
     OUT/si_cell.spice           its netlist, made by xschem as the make rule of design review DR7 made it
-    OUT/si_cell.yaml            a CACE 2.x datasheet (format 5.2) whose limits are the limits file's rows
+    OUT/si_cell.yaml            a CACE 2.x datasheet (format 5.2): every judged row, its limits at the target
     OUT/si_cell.estimates.json  the sizes, the constraints at their worst points and the hand estimates
 
-then prints the table of hand estimates. The schematic and netlist hold no date or path of the run, so a
-rebuild in any folder gives the same bytes (signoff's [[rebuilt]] holds the committed copies equal to them).
+then prints what each quantity of the target set, what set C_H, the limits at the target (the specification's,
+scaled by hoard_bias/si_cell.py scaled_rows; the locked values themselves at 10 uA, 1 MHz, 0.1 %), every
+constraint with its state, the devices that differ from the cell at the specification's target, and the table of
+hand estimates. A target that a gating constraint can't meet is refused with one line naming the binding one
+(hoard_bias/si_cell.py refusal). The schematic and netlist hold no date or path of the run, so a rebuild in any
+folder gives the same bytes (signoff's [[rebuilt]] holds the committed copies equal to them).
 
 `--compare` holds each estimate of OUT/si_cell.estimates.json against the ngspice figure it predicts: the
 sign-off run's figures (report.json's spec.ROW, the row's worst over its points) for settling, droop and supply
 current, and a direct simulation of OUT/si_cell.spice (operating points at the nine points, and a .noise
-analysis at typ, 27 C) for the memory gm, the gate capacitance, the V(G) range and the noise of the held
-current. It prints each pair with its ratio and marks a pair whose ratio is
+analysis at each of the nine points) for the memory gm, the gate capacitance, the V(G) range and the noise of
+the held current (the worst of the nine). It prints each pair with its ratio and marks a pair whose ratio is
 outside 0.85-1.15 as a MISS; a figure that is missing is a MISS too. It exits 1 when any pair misses.
 
 `size ref` is not built yet: it says so and exits 3.
