@@ -26,6 +26,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hoard_bias import limits, lookup, solve
+from hoard_bias.gmid import K_BOLTZMANN
 from hoard_bias.kit import NMOS, PMOS, Kit
 from hoard_bias.kit import models_dir as kit_models_dir
 from hoard_bias.errors import HoardError
@@ -34,7 +35,6 @@ VDD_V = 1.2
 CORNERS = ("typ", "slow", "fast")
 TEMPS_C = (-40.0, 27.0, 85.0)
 NOMINAL = ("typ", 27.0)
-K_BOLTZMANN = 1.380649e-23
 L_MIN_UM = 0.13
 # widths a device is drawn with, um (one finger); a computed width goes to the nearest on a log scale
 PREFERRED_W_UM = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0)
@@ -44,7 +44,7 @@ KNEE_V = 0.010
 # the hold capacitance's side is searched in whole um between these (a 60 x 60 um cmim is about 5.4 pF)
 CH_SIDE_MIN_UM, CH_SIDE_MAX_UM = 4, 60
 # C_H's rule: the hold capacitance's own kT/C, gm sqrt(kT / C_G), within the noise row (design notes, section
-# 12: the rest of the held noise, J's and its bias mirror's, is the template's, not C_H's)
+# 13.3: the rest of the held noise, J's and its bias mirror's, is the template's, not C_H's)
 KTC_RULE = "kT/C rule (C_H)"
 NOISE_ROW = "noise (stretch)"
 CAP_BOUND = ("droop", KTC_RULE)   # the constraints that set C_H
@@ -237,8 +237,8 @@ class Budget:
         limits themselves."""
         got = {}
         where = ", ".join(lim.paths)
-        for name, (unit, scale) in Budget.ROWS.items():
-            lim.row(name)
+        for name in Budget.ROWS:
+            lim.row(name)                       # a row the sizing needs and the file lacks is an error, first
         rows = scaled_rows(lim, target)
         for name, (unit, scale) in Budget.ROWS.items():
             row = rows[name]
@@ -930,7 +930,9 @@ def _target_words(t: Target) -> str:
 
 
 def _eng(v: float, unit: str) -> str:
-    return f"{_eng_arg(v)} {unit}".replace("u ", " u").replace("k ", " k").replace("M ", " M").replace("n ", " n")
+    """10e-6, "A" -> "10 uA" (the command line's number, its suffix before the unit)."""
+    num = _eng_arg(v)
+    return f"{num[:-1]} {num[-1]}{unit}" if num[-1].isalpha() else f"{num} {unit}"
 
 
 def refusal(target: Target, kit: Kit, lim: limits.Limits, ch: Choices, side: int, got: _Tried,

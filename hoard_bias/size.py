@@ -108,8 +108,14 @@ def run(args: argparse.Namespace, argv_text: str) -> int:
     ensure_tables(Path(args.gmid), args.j)
     tables = si_cell.load_kit(args.gmid)
     design = si_cell.size(target, tables, lim)
-    # the cell at the specification's own target, to say which sizes this target moved
-    base = design if si_cell.is_spec(target) else si_cell.size(si_cell.SPEC_TARGET, tables, lim)
+    # the cell at the specification's own target, to say which sizes this target moved (None when these
+    # files refuse it: then the run says so in place of the comparison)
+    base: si_cell.Design | str = design
+    if not si_cell.is_spec(target):
+        try:
+            base = si_cell.size(si_cell.SPEC_TARGET, tables, lim)
+        except HoardError as e:
+            base = str(e)
     sch = render_schematic(template, design, args.template)
     spice = netlist_text(sch, design, args.template)
     yaml_text = datasheet_yaml(design, lim, spice)
@@ -401,11 +407,11 @@ def _size_text(d) -> str:
     return f"{d.w_um:g}/{d.l_um:g} (m={d.m})" if isinstance(d, si_cell.Mos) else f"{d.w_um:g} x {d.l_um:g} um"
 
 
-def target_lines(design: si_cell.Design, base: si_cell.Design) -> list[str]:
+def target_lines(design: si_cell.Design, base: si_cell.Design | str) -> list[str]:
     """What each quantity of the target did: the currents and widths (range), the phases and the limits in time
     (clock), the band (settle); the scale of the limits; what set C_H; the devices that differ from the cell at
     the specification's target."""
-    t, tim, cur, lim = design.target, design.timing, design.currents, design.limits
+    t, tim, cur = design.target, design.timing, design.currents
     r = si_cell.scale_ratios(t)
     cons = {c[0]: c for c in design.constraints}
     st, dr = cons["settling"], cons["droop"]
@@ -433,7 +439,10 @@ def target_lines(design: si_cell.Design, base: si_cell.Design) -> list[str]:
     if design.clamps:
         out.append("drawn at an end of the width series (the constraints are checked with these): " + ", ".join(
             f"X{d} {drawn:g} um where its rule gives {w:.3g} um" for d, (w, drawn) in design.clamps.items()))
-    if not own:
+    if isinstance(base, str):
+        out.append(f"the cell at the specification's target (10 uA, 1 MHz, 0.1 %) is refused with these files, so "
+                   f"nothing is compared with it: {base}")
+    elif not own:
         moved = [f"X{k} {_size_text(base.sizes[k])} -> {_size_text(v)}" for k, v in design.sizes.items()
                  if base.sizes.get(k) != v]
         if moved:
@@ -446,7 +455,7 @@ def target_lines(design: si_cell.Design, base: si_cell.Design) -> list[str]:
     return out
 
 
-def print_table(design: si_cell.Design, base: si_cell.Design) -> None:
+def print_table(design: si_cell.Design, base: si_cell.Design | str) -> None:
     print(f"si_cell sized for {design.target.command()}")
     for ln in target_lines(design, base):
         print(ln)
@@ -566,15 +575,16 @@ def op_deck(corner: str, netlist: Path) -> str:
     analysis of the sampling cell at i_in = 0: the rms noise of V(G) from 1 kHz to 100 GHz (the band of
     hoard_bias/si_cell.py NOISE_BAND_HZ), which S1 samples when it opens, times M1's gm is the noise of the held
     current that the noise estimate predicts."""
-    noise = """  alter iin dc = 0
+    f_lo, f_hi = si_cell.NOISE_BAND_HZ
+    noise = f"""  alter iin dc = 0
   op
   set gm_now = $&@n.xa.xm1.nsg13_lv_nmos[gm]
-  noise v(xa.g) iin dec 20 1k 100G
+  noise v(xa.g) iin dec 20 {f_lo:g} {f_hi:g}
 * the current plot is now the integrated noise (its number follows the op plots: not noise2)
   let vg_noise_uv = onoise_total * 1e6
   let held_na = onoise_total * $gm_now * 1e9
-  echo "nz CORNER $t 0 vg_noise_uv=$&vg_noise_uv held_na=$&held_na" >> op.txt
-""".replace("CORNER", corner)
+  echo "nz {corner} $t 0 vg_noise_uv=$&vg_noise_uv held_na=$&held_na" >> op.txt
+"""
     # ngspice runs no .noise with KLU: the decks ask for Sparse (hoard_bias/deckhead.py)
     head = deckhead.text(f"hoard-bias size --compare: si_cell operating points at {corner}", corner,
                          solver="sparse")

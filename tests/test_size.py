@@ -644,3 +644,17 @@ def test_a_wider_range_moves_the_sizes_it_asks_for(sized, tmp_path):
     assert sheet["parameters"]["supply"]["spec"]["idd_ua"]["maximum"]["value"] == 120
     assert sheet["parameters"]["offset"]["spec"]["offset_na"]["minimum"]["value"] == -400
     assert "R / 10 uA" in sheet["parameters"]["supply"]["spec"]["idd_ua"]["scaled"]
+
+
+def test_a_refused_specification_cell_is_said_not_compared():
+    """When the files given refuse the cell at the specification's own target, the run of another target says so
+    in place of the comparison of sizes (it does not stop on the other target's account)."""
+    d = _fake_design()
+    t = si_cell.Target(20e-6, 1e6, 1e-3)
+    cons = [("settling", "slow, 85 C", 200e-9, 400e-9, "s"), ("droop", "fast, 85 C", 4e-9, 20e-9, "A"),
+            (si_cell.KTC_RULE, "fast, -40 C", 30e-9, 39e-9, "A")]
+    d = si_cell.Design(t, d.sizes, [], si_cell.currents(t), si_cell.Timing(1e-6), {}, cons, ch_side_um=24)
+    lines = size.target_lines(d, "supply current: no sizing meets it: 61 uA")
+    assert lines[-1] == ("the cell at the specification's target (10 uA, 1 MHz, 0.1 %) is refused with these files, "
+                         "so nothing is compared with it: supply current: no sizing meets it: 61 uA")
+    assert lines[0].startswith("target: range 20 uA, clock 1 MHz, settle 0.1 %")

@@ -34,7 +34,7 @@ rows at 27 C):
 | droop | -10 .. 10 nA | -4.93 nA | fast, 85 C | met |
 | supply | <= 60 uA | 40.4 uA | fast, 27 C | met |
 | area (stretch) | <= 1500 um2 | 1283 um2 | layout | met |
-| noise (stretch) | <= 19.5 nA rms | not measured: no noise bench (signoff/pending) | | the tool's estimate, 31.2 nA at fast, -40 C, and ngspice's .noise, 30.3 nA (`hoard-bias size si-cell --compare`), are over it |
+| noise (stretch) | <= 19.5 nA rms | not measured: no noise bench (signoff/pending) | | the tool's estimate, 31.2 nA at fast, -40 C, and ngspice's .noise, 30.3 nA (`hoard-bias size si-cell --compare` after the run above, docs/si_cell/estimates.md), are over it |
 | offset_skew | -200 .. 200 nA | -27.5 nA | fast, -40 C | met |
 | supply_step | -10 .. 10 nA | -41.1 nA | slow, -40 C | missed (signoff/pending) |
 | ground_step | -10 .. 10 nA | -47.9 nA | slow, -40 C | missed (signoff/pending) |
@@ -318,7 +318,7 @@ sign-off deck; a row whose bench is not built (noise) has `status: skip` and nam
 A target that a constraint that gates can't meet is refused with one line and exit 1, nothing written: the line
 names the binding constraint with its figure, its point and its bound (of those missed at the target, the first to
 cross its bound on the way from the specification's target, in eight steps on a log scale), then the others
-missed and each width drawn at an end of the series. For example `--range 7u`: XMB1's headroom, -19.0 mV at slow,
+missed and each width drawn at an end of the series. For example (the tool at a804f3a) `--range 7u`: XMB1's headroom, -19.0 mV at slow,
 -40 C against -10 mV, crossed near 9.6 uA (M2's headroom misses too, from 7 uA); `--range 5u`: XMB1's headroom,
 -128 mV, with XMBN drawn at 0.5 um where its rule gives 0.2 um. Bad input (a range of 0 or below, a number it can't
 read such as `10q`, a clock at which the phases leave no time to settle, a missing or garbled template or limits
@@ -327,7 +327,8 @@ file) stops it with one line and exit 1 before anything is written.
 The held noise is estimated from the channel noise of M1 and J's XMP1 at X and of J's bias mirror (XMPB, XMB1,
 XMB0) copied four times into J through vbp's pole, each 4 k T gamma gm (1 + fknee / f) with gamma and fknee from
 the gm/ID tables (PSP's white noise sid and flicker knee), integrated through the sampling loop from 1 kHz to
-100 GHz (design notes, section 13). At the specification's target it is 31.2 nA rms at fast, -40 C, over the
+100 GHz (design notes, section 13). At the specification's target it is 31.2 nA rms at fast, -40 C (ngspice's
+.noise: 30.3 nA; `make estimates` after the 2-core CI run at a804f3a, docs/si_cell/estimates.md), over the
 noise row's 19.5 nA: printed as a miss of a stretch row. C_H is still set by the kT/C rule (its own kT/C within
 19.5 nA): the rest of the noise is the bias mirror's and J's, which a larger C_H does not remove.
 

@@ -33,7 +33,7 @@ simulation was run for it. Its figures are copied from the documents named besid
 | DR6 | medium | Trim on R1: R1's ends sit at V_BE (0.59-0.76 V), where an NMOS switch 1/0.13 um is 34 MOhm at ss/-40 C and a PMOS one 8.5-31 kOhm against about 0.34 kOhm per 1 % step; series segments give steps of 0.45-2.1 %; a one-term trim tilts the drift by about ±2 % for a 10 % correction (the review's probe) | In the plan: the trim scales the summed current in one common mirror, linear in code (revised by DR10, DR11, R2-3); ref's rules in docs/ref/requirements.md | no test or run holds it (ref not built) | not built (plan:cell:ref) |
 | DR7 | low | `xschem -n` comments out `.subckt` and writes the absolute schematic path, so benches, LVS and `rsd --cell-netlist` can't use it and a committed netlist never equals one built elsewhere | hoard_bias/xschem.py: `xschem -n -s -q -x` with the kit's xschemrc and `set top_is_subckt 1` in a private HOME, the sch_path line dropped, a generated-file header | signoff's [[rebuilt]] (signoff/si_cell.toml) holds blocks/si_cell/si_cell.spice and si_cell.sch equal to build/si_cell.spice and build/si_cell.sch, rebuilt in every CI run from an empty HOME; tests/test_size.py::test_size_writes_the_committed_design | fixed |
 | DR8 | medium | With Iref = 10 uA a 10-bit LSB is 9.8 nA while the cell spans ±10 uA; a cell at its limits carries 10-20 LSB, so "missing codes at 10 bits" alone says nothing of the cell | In the plan: the study also reports the largest bit count with no missing code and the cell errors that 10 bits need | no test or run holds it (`hoard-bias rsd` not built) | not built (plan:study:rsd, plan:command:rsd) |
-| DR9 | low | A noise bench with 150-300 held samples at a ≤ 1 ns step at nine points is 7-22 min on 2 cores and over 1 GB a run; 40 samples leave an 11 % spread, so a right estimate would miss the 15 % rule one time in five | In the plan: the sign-off row takes 40 samples at 2 ns and saves only the output; the 300-sample comparison runs once at typ, 27 C inside `check` | no test or run holds the bench (no noise bench; `check` not built). The noise estimate (channel noise of M1, J and J's bias mirror through the sampling loop, design notes section 13.3) is held within 15 % of a .noise analysis at the nine points by tests/test_size.py::test_noise_estimate_against_the_noise_analysis: 31.2 against 30.3 nA, both over the row's 19.5 nA | not built (plan:bench:noise, plan:command:check) |
+| DR9 | low | A noise bench with 150-300 held samples at a ≤ 1 ns step at nine points is 7-22 min on 2 cores and over 1 GB a run; 40 samples leave an 11 % spread, so a right estimate would miss the 15 % rule one time in five | In the plan: the sign-off row takes 40 samples at 2 ns and saves only the output; the 300-sample comparison runs once at typ, 27 C inside `check` | no test or run holds the bench (no noise bench; `check` not built). The noise estimate (channel noise of M1, J and J's bias mirror through the sampling loop, design notes section 13.3) is held within 15 % of a .noise analysis at the nine points by tests/test_size.py::test_noise_estimate_against_the_noise_analysis: 31.2 against 30.3 nA (docs/si_cell/estimates.md, the 2-core CI run at a804f3a), both over the row's 19.5 nA | not built (plan:bench:noise, plan:command:check) |
 | DR10 | high | A core 15 % low (8.5 uA) needs G = 1.176; a symmetric ±16 % span reaches 1.16 and leaves Iref at 9.86 uA (-1.4 %); post_trim is measured at the corners without mismatch (signoff/ref.limits.toml), so a core brought low by mismatch escapes it | In the plan: G from 1/(1 + s) to 1/(1 − s), 0.870 to 1.176; the step sized at the highest core current (1.14 % of 10 uA at 11.5 uA), which leaves the solver 0.33 %. docs/ref/requirements.md, rule 2, still gives the earlier "span at least ±16 %, step at most 1.05 %" | no test or run holds it (ref not built) | not built (plan:cell:ref, plan:command:trim) |
 | DR11 | medium | Uncascoded mirror legs at V_SD 0.44-0.61 V move about 6 % per volt (1.0-1.1 % over that range, sweep at mos_ss); a trim leg 0.06 V off the core's drain uses the solver's whole 0.33 %; a switch in a leg's source costs 0.19 % per mV on the MSB leg | In the plan: every leg cascoded, trim legs steered to a dump node at the summing node's voltage, no switch in a source; the mid-code ratio measured, only the steps between codes designed | no test or run holds it (ref not built) | not built (plan:cell:ref) |
 | DR12 | high | With the PTAT sign flipped the model sees 0.24-0.30 of the core current and asks for code 31 everywhere; for a core 15 % low the right code is 31 too, so the post-trim figure and a test at the largest untrimmed error both pass with the fault in | In the plan: the solver holds its model against the measured core current and stops past its 0.33 % budget; the own test also runs at typ, 27 C | no test or run holds it (trim not built) | not built (plan:fault:ptat_sign, plan:command:trim) |

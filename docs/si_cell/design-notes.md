@@ -1030,8 +1030,9 @@ other phases (1.472 us is 472 ns into the third 500 ns period, in phi2's hold).
 
 ## 13. The tool's targets and the held noise (`hoard-bias size`, issue 28)
 
-Figures of this section come from the working tree of a379bca with issue 28's change, before its commit, on
-2026-12-23, with the gm/ID tables of that tree (`hoard-bias gmid ... --grid full`, which now tables gamma and
+Figures of this section come from the working tree of a379bca with issue 28's change, before its commit (the
+change was committed as a804f3a; the 2-core CI run at a804f3a printed the same sizing figures and made
+docs/si_cell/estimates.md), on 2026-12-23, with the gm/ID tables of that tree (`hoard-bias gmid ... --grid full`, which now tables gamma and
 fknee_hz too); each names its command.
 
 ### 13.1 Every quantity of the target enters
