@@ -4,7 +4,8 @@
 Built: gmid, size (si-cell; `size ref` says it is not built yet and exits EXIT_NOT_BUILT). Each other command says that it is not built yet in one line on stderr and exits with
 EXIT_NOT_BUILT; --help says which are built. A built command that meets bad input, a missing tool or
 kit, a file it can't write or a failed simulation prints one line, "hoard-bias COMMAND: why", and exits
-1; argparse's usage errors exit 2. SIGTERM or SIGINT stops a command with one line, "hoard-bias COMMAND:
+1; a usage error (an unknown option, a missing argument, a value argparse can't read) prints one line that
+names the option and the command's --help, and exits 2. SIGTERM or SIGINT stops a command with one line, "hoard-bias COMMAND:
 stopped by SIGTERM; ...", after the ngspice runs it started are ended and its half-made files removed,
 and exits 128 plus the signal's number (143, 130), as a shell reports a process ended by it.
 """
@@ -35,11 +36,20 @@ COMMANDS = {
 
 
 NOT_BUILT_NOTE = f"not built yet: it says so and exits {EXIT_NOT_BUILT}"
+EXIT_USAGE = 2
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with a usage error as one line, "hoard-bias size: argument -j: invalid int value: 'two'; see
+    `hoard-bias size --help`", and exit 2 (argparse's own code for it), in place of the whole usage."""
+
+    def error(self, message: str):
+        self.exit(EXIT_USAGE, f"{self.prog}: {message}; see `{self.prog} --help`\n")
 
 
 def build_parser() -> argparse.ArgumentParser:
     not_built = [n for n in COMMANDS if n not in BUILT]
-    parser = argparse.ArgumentParser(
+    parser = Parser(
         prog=PROG,
         description="Sizing tool for current-mode blocks on IHP SG13G2 at 1.2 V.",
         epilog=f"Built: {', '.join(BUILT)}. Not built yet: {', '.join(not_built)} (each says so and exits "
@@ -77,6 +87,14 @@ def join_negative_values(argv: list[str]) -> list[str]:
     return out
 
 
+def subparsers(parser: argparse.ArgumentParser) -> dict[str, argparse.ArgumentParser]:
+    """{command: its parser}, so that an error names the command's own --help."""
+    for a in parser._actions:
+        if isinstance(a, argparse._SubParsersAction):
+            return dict(a.choices)
+    raise AssertionError("the parser has no commands")
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = build_parser()
@@ -91,7 +109,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{PROG} {part}: not built yet", file=sys.stderr)
         return EXIT_NOT_BUILT
     if rest:
-        parser.error(f"unrecognized arguments: {' '.join(rest)}")
+        subparsers(parser)[args.command].error(f"unrecognized arguments: {' '.join(rest)}")
     try:
         with signals.raised():
             return BUILT[args.command].run(args, shlex.join([PROG, *argv]))

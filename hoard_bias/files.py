@@ -42,6 +42,54 @@ def out_folder(text: str, option: str = "--out") -> Path:
     return path
 
 
+class NewFolder:
+    """The output folder of a long run, checked before the run and removed again if the run fails:
+
+        with files.NewFolder(args.out, "--out") as out:   # made now, and a file written into it and removed
+            ...                                           # the long run, then files.write_all into `out`
+
+    An empty name, a path that is a file or lies under one, a folder that can't be made or one that can't be
+    written is one HoardError line naming the option, before anything runs. When the block ends with an
+    exception, every folder that this run made and that is still empty is removed, so a failed run leaves no
+    folder behind; a folder that was there before is kept."""
+
+    def __init__(self, text: str | Path, option: str = "--out"):
+        self.text, self.option = str(text), option
+        self.made: list[Path] = []
+
+    def __enter__(self) -> Path:
+        check_folder_name(self.text, self.option)
+        path = Path(self.text)
+        if path.exists() and not path.is_dir():
+            raise HoardError(f"{self.option} {self.text}: not a folder")
+        missing = [p for p in (path, *path.parents) if not p.exists()]
+        try:
+            for p in reversed(missing):
+                p.mkdir()
+                self.made.append(p)
+            probe = path / f".hoard-bias-write-probe.{os.getpid()}"
+            probe.write_text("")
+            probe.unlink()
+        except OSError as e:
+            what = "can't write in the folder" if path.is_dir() else "can't make the folder"
+            self._remove_made()
+            raise HoardError(f"{self.option} {self.text}: {what} ({reason(e)})") from None
+        return path
+
+    def __exit__(self, kind, value, tb) -> bool:
+        if kind is not None:
+            self._remove_made()
+        return False
+
+    def _remove_made(self) -> None:
+        for p in reversed(self.made):
+            try:
+                p.rmdir()      # only an empty folder: a file that another process put there is kept
+            except OSError:
+                break
+        self.made = []
+
+
 def check_targets(targets: list[Path], folders: tuple[Path, ...] = ()) -> None:
     """Each target that exists must be a file, and each of `folders` that exists a folder."""
     for t in targets:

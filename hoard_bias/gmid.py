@@ -27,12 +27,13 @@ import os
 import shutil
 import sys
 import textwrap
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from hoard_bias import __version__
 from hoard_bias import corners as corners_mod
-from hoard_bias import deckhead, files, ngspice, provenance, signals, units
+from hoard_bias import deckhead, files, ngspice, provenance, repo, signals, units
 from hoard_bias.errors import HoardError, reason
 
 W_UM = 5.0  # width of the tabled transistor, one finger
@@ -403,12 +404,19 @@ def parse_list(text: str, what: str) -> list[str]:
     return items
 
 
+# The temperatures the tables are made at: the span over which the kit's own test benches sweep its MOS models
+# (the kit's xschem test collection, dc_mos_temp and dc_mos_cs_temp: -40 to 125 C); the kit's model cards give
+# no wider one (cornerMOSlv.lib: measured at 27 C).
+TEMP_MIN_C, TEMP_MAX_C = -40.0, 125.0
+
+
 def parse_temps(text: str) -> list[float]:
     temps = []
     for item in parse_list(text, "temps"):
         t = units.cli(item, "--temps")
-        if not -273.15 < t < 1000:
-            raise HoardError(f"--temps: {item} is not a temperature in C")
+        if not TEMP_MIN_C <= t <= TEMP_MAX_C:
+            raise HoardError(f"--temps: {item} C is outside {TEMP_MIN_C:g} to {TEMP_MAX_C:g} C, the temperatures "
+                             f"the kit's MOS models are swept over by the kit's own benches")
         temps.append(t)
     return temps
 
@@ -444,13 +452,22 @@ def parse_jobs(text: str | None) -> int | None:
     return n
 
 
+OUT = "build/gmid"
+
+
 def add_arguments(p) -> None:
-    p.add_argument("--dev", required=True, help="devices, comma-separated (sg13_lv_nmos, sg13_lv_pmos)")
-    p.add_argument("--corners", required=True, help="corners, comma-separated (typ, slow, fast)")
-    p.add_argument("--temps", default="-40,27,85", help="temperatures in C, comma-separated")
-    p.add_argument("--grid", default="full", help="ci (coarse, for CI) or full")
-    p.add_argument("-j", dest="jobs", default=None, help="ngspice processes at once (default: the cores)")
-    p.add_argument("--out", default="build/gmid", help="folder for the tables and plots")
+    p.add_argument("--dev", required=True, metavar="DEVICES",
+                   help=f"devices, comma-separated ({', '.join(DEVICES)})")
+    p.add_argument("--corners", required=True, metavar="CORNERS", help="corners, comma-separated (typ, slow, fast)")
+    p.add_argument("--temps", default="-40,27,85", metavar="TEMPS",
+                   help=f"temperatures in C, comma-separated, each from {TEMP_MIN_C:g} to {TEMP_MAX_C:g} "
+                        f"(default -40,27,85)")
+    p.add_argument("--grid", default="full", metavar="GRID",
+                   help="ci (coarse, for CI) or full (default full; the README gives both grids)")
+    p.add_argument("-j", dest="jobs", default=None, metavar="N",
+                   help="ngspice processes at once, at least 1 (default: the cores this process may use)")
+    p.add_argument("--out", default=None, metavar="FOLDER",
+                   help=f"folder for the tables and plots (default {OUT}, in the repository from any folder)")
 
 
 def table_path(out: str | Path, device: str, corner: str) -> Path:
@@ -463,23 +480,25 @@ def run(args, argv_text: str) -> int:
     temps = parse_temps(args.temps)
     grid = parse_grid(args.grid)
     n_jobs = parse_jobs(args.jobs)
-    files.check_folder_name(args.out)  # before the kit and ngspice are asked, as every other argument
-    written = build(devices, corners, temps, grid, Path(args.out), n_jobs=n_jobs, command=argv_text)
+    out = repo.path(args.out, OUT, "--out")
+    files.check_folder_name(str(out))  # before the kit and ngspice are asked, as every other argument
+    written = build(devices, corners, temps, grid, out, n_jobs=n_jobs, command=argv_text)
     for f in written:
         print(f)
     return 0
 
 
 def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid, out: Path, *,
-          n_jobs: int | None = None, command: str = "", plots: bool = True) -> list[Path]:
+          n_jobs: int | None = None, command: str = "", plots: bool = True, option: str = "--out") -> list[Path]:
     """Run the sweeps and write the tables (and plots); return the files written. Every target is
     checked before the first run; the sweeps run in OUT/runs.new, and the tables, plots and sweeps
-    replace the old ones all at once (files.write_all) or not at all."""
+    replace the old ones all at once (files.write_all) or not at all. Each run, table and plot says on
+    stderr when it is done, with its seconds."""
     kit = ngspice.kit_dir()
     info = RunInfo(command=command or "(called from Python)",
                    stamp=provenance.stamp(), commit=provenance.commit(["hoard_bias"]),
                    simulator=ngspice.ngspice_version(), kit=kit_text(kit))
-    out = files.out_folder(str(out))
+    out = files.out_folder(str(out), option)   # `option`: the option that named the folder, in its messages
     runs, runs_new = out / "runs", out / "runs.new"
     targets = [table_path(out, d, c) for d in devices for c in corners]
     if plots:
@@ -515,11 +534,27 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
 
     try:
         folders = ngspice.run_jobs(jobs, runs_new, n_jobs=n, progress=progress)
+        # the tables and plots take seconds after the last run: one line says what comes, then one line
+        # per table read and one per plot drawn
+        n_files = len(devices) * len(corners)
+        print(f"hoard-bias gmid: reading the sweeps into {n_files} tables"
+              + (f", then drawing {n_files} plots" if plots else ""), file=sys.stderr, flush=True)
+        drawn = []
+
+        def draw(tmp: Path, dev: str, corner: str, rows: list[tuple[float, ...]]) -> None:
+            start = time.monotonic()
+            plot(tmp, dev, corner, grid, temps, rows, info, plotter)
+            drawn.append(tmp)
+            print(f"hoard-bias gmid: plot {len(drawn)}/{n_files}: {dev} {corner} "
+                  f"({time.monotonic() - start:.1f} s)", file=sys.stderr, flush=True)
+
         # every table is parsed and made before any file is written
         writers = {}
         plotter = None
+        read = 0
         for dev in devices:
             for corner in corners:
+                start = time.monotonic()
                 folder = folders[f"{dev}_{corner}"]
                 raw = {}
                 for ti in range(len(temps)):
@@ -530,12 +565,14 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
                 text = csv_text(dev, corner, grid, temps, info, rows)
                 csv = table_path(out, dev, corner)
                 writers[csv] = lambda tmp, text=text: tmp.write_text(text)
+                read += 1
+                print(f"hoard-bias gmid: table {read}/{n_files}: {dev} {corner} "
+                      f"({time.monotonic() - start:.1f} s)", file=sys.stderr, flush=True)
                 if plots:
                     if plotter is None:
                         plotter = Plotter(grid)  # one figure for every plot of the run
                     writers[csv.with_suffix(".png")] = (
-                        lambda tmp, dev=dev, corner=corner, rows=rows:
-                        plot(tmp, dev, corner, grid, temps, rows, info, plotter))
+                        lambda tmp, dev=dev, corner=corner, rows=rows: draw(tmp, dev, corner, rows))
         return files.write_all(writers, folders=[(runs_new, runs)])
     except HoardError as e:
         raise HoardError(f"{e}{where()}") from None

@@ -57,6 +57,13 @@ FP_TOL_V, FP_COUNT = 1e-5, 30
 BISECT_TOL_V, BISECT_COUNT = 1e-9, 60
 
 
+# The input ranges the tool takes: between them every target is sized or refused by a named constraint, while
+# outside them the sizing's currents leave the gm/ID tables (a device's current density is not reached for any
+# V_GS from 0 to 1.2 V). Probed with the tool at 5f254c4 on `make gmid`'s tables: 90 nA to 120 uA each sized or
+# refused by a constraint (the kT/C rule below 180 nA, headroom above 13 uA), 10 nA and 200 uA off the tables.
+RANGE_MIN_A, RANGE_MAX_A = 100e-9, 100e-6
+
+
 # ------------------------------------------------------------------------------------------------------
 # Target, timing, limits
 # ------------------------------------------------------------------------------------------------------
@@ -70,6 +77,10 @@ class Target:
     def check(self) -> "Target":
         if not self.range_a > 0:
             raise HoardError(f"--range: must be above 0, got {self.range_a:g} A")
+        if not RANGE_MIN_A <= self.range_a <= RANGE_MAX_A:
+            raise HoardError(f"--range: {_eng(self.range_a, 'A')} is outside the ranges the tool takes, "
+                             f"{_eng(RANGE_MIN_A, 'A')} to {_eng(RANGE_MAX_A, 'A')}, where the sizing stays on the "
+                             f"gm/ID tables (a range is written with its suffix: 10u is 10 uA)")
         if not self.clock_hz > 0:
             raise HoardError(f"--clock: must be above 0, got {self.clock_hz:g} Hz")
         if not 0 < self.settle_frac < 1:
@@ -80,6 +91,10 @@ class Target:
     def band_a(self) -> float:
         """The settling band, 0.1 % of 10 uA = 10 nA (the settling row's band)."""
         return self.settle_frac * self.range_a
+
+    def folder(self) -> str:
+        """The name of this target's output folder under build/size: si_cell-10u-1M-0.1pct."""
+        return f"si_cell-{_eng_arg(self.range_a)}-{_eng_arg(self.clock_hz)}-{self.settle_frac * 100:g}pct"
 
     def command(self) -> str:
         """The canonical command line, as generated files name it."""
@@ -956,8 +971,11 @@ def refusal(target: Target, kit: Kit, lim: limits.Limits, ch: Choices, side: int
     pool = [c for c in bad if first is None or c[0] in first]
     bind = max(pool, key=excess)
     name, where, value, limit, unit = bind
-    text = (f"{name}: no sizing meets it: {_fmt(value, unit)} at {where} against "
-            f"{'at least ' if name.startswith('headroom') else ''}{_fmt(limit, unit)}, with C_H = {side} x {side} um")
+    # every current of the line in one unit: that of the smallest bound in current among the ones it names
+    ref = min((abs(c[3]) for c in bad if c[4] == "A"), default=None)
+    text = (f"{name}: no sizing meets it: {_fmt(value, unit, ref)} at {where} against "
+            f"{'at least ' if name.startswith('headroom') else ''}{_fmt(limit, unit, ref)}, "
+            f"with C_H = {side} x {side} um")
     if side == CH_SIDE_MAX_UM and name in CAP_BOUND:
         text += f" (the largest the sizing draws)"
     if not is_spec(target):
@@ -966,18 +984,20 @@ def refusal(target: Target, kit: Kit, lim: limits.Limits, ch: Choices, side: int
                  f"{_target_words(at)}")
     others = [c for c in bad if c is not bind]
     if others:
-        text += "; also missed: " + ", ".join(f"{c[0]} {_fmt(c[2], c[4])} at {c[1]}" for c in others)
+        text += "; also missed: " + ", ".join(f"{c[0]} {_fmt(c[2], c[4], ref)} at {c[1]}" for c in others)
     if got.clamps:
         text += "; drawn at an end of the width series: " + ", ".join(
             f"X{d} {drawn:g} um (its rule: {w:.3g} um)" for d, (w, drawn) in got.clamps.items())
     return text
 
 
-def _fmt(v: float, unit: str) -> str:
+def _fmt(v: float, unit: str, ref: float | None = None) -> str:
+    """A figure in ns, mV, or nA or uA; a current in the scale of `ref` when given (the bound it is held to, or
+    the smallest current of its message), so that one message gives its currents in one unit."""
     if unit == "s":
         return f"{v * 1e9:.4g} ns"
     if unit == "A":
-        return f"{v * 1e9:.4g} nA" if abs(v) < 1e-6 else f"{v * 1e6:.4g} uA"
+        return f"{v * 1e9:.4g} nA" if abs(v if ref is None else ref) < 1e-6 else f"{v * 1e6:.4g} uA"
     return f"{v * 1e3:.4g} mV"
 
 

@@ -1,8 +1,14 @@
 """`hoard-bias size`: a block from its target to the sized schematic, netlist, CACE datasheet and hand
 estimates ("hoard-bias: architecture", sections 3 and 5).
 
-    hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% [--out build] [--gmid build/gmid]
-    hoard-bias size si-cell --compare [--out build] [--report build/signoff/si_cell/report.json]
+    hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% [--out FOLDER] [--gmid build/gmid]
+    hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% --compare [--out FOLDER]
+                            [--report build/signoff/si_cell/report.json]
+
+The default paths are the repository's, from any folder (hoard_bias/repo.py); the default output folder names
+the target, build/size/si_cell-10u-1M-0.1pct at the specification's target, so that a sizing of one target never
+replaces another's (the make rule of the committed cell writes that folder). The output folder is made and written
+into before any simulation, and a run that fails removes the folders it made.
 
 The first form reads the gm/ID tables (running `hoard-bias gmid` first, and saying so, when they are missing
 or do not cover typ, slow and fast at -40, 27 and 85 C on the full grid), sizes every device of the template
@@ -20,7 +26,8 @@ hand estimates. A target that a gating constraint can't meet is refused with one
 (hoard_bias/si_cell.py refusal). The schematic and netlist hold no date or path of the run, so a rebuild in any
 folder gives the same bytes (signoff's [[rebuilt]] holds the committed copies equal to them).
 
-`--compare` holds each estimate of OUT/si_cell.estimates.json against the ngspice figure it predicts: the
+`--compare` holds each estimate of OUT/si_cell.estimates.json, which must be of the target given, against the
+ngspice figure it predicts (the sign-off run is of the specification's target, so only that target is compared): the
 sign-off run's figures (report.json's spec.ROW, the row's worst over its points) for settling, droop and supply
 current, and a direct simulation of OUT/si_cell.spice (operating points at the nine points, and a .noise
 analysis at each of the nine points) for the memory gm, the gate capacitance, the V(G) range and the noise of
@@ -42,7 +49,7 @@ from pathlib import Path
 
 import yaml
 
-from hoard_bias import __version__, deckhead, files, gmid, limits, ngspice, provenance, si_cell, xschem
+from hoard_bias import __version__, deckhead, files, gmid, limits, ngspice, provenance, repo, si_cell, xschem
 from hoard_bias.kit import Kit
 from hoard_bias.errors import HoardError, reason
 from hoard_bias.units import cli, fraction
@@ -58,21 +65,40 @@ _TOKEN = re.compile(r"\b([WLM])_([A-Z][A-Z0-9]*)\b")
 _TEMPLATE_NOTE = re.compile(r"^T \{template: [^}]*\}(.*)$", re.M)
 
 
+GMID = "build/gmid"
+OUT_ROOT = "build/size"      # each target's files in a folder of its own, named by the target
+
+
 def add_arguments(p: argparse.ArgumentParser) -> None:
+    p.description = (p.description or "") + (
+        ". Default paths are the repository's (from any folder). The files are written to a folder named by "
+        "the target, build/size/si_cell-RANGE-CLOCK-BANDpct, so that no target replaces another's; the "
+        "committed cell is the specification's target's (make netlist).")
     p.add_argument("block", help="si-cell (ref: not built yet)")
-    p.add_argument("--range", dest="range_", help="input range R, such as 10u (A)")
-    p.add_argument("--clock", help="clock frequency, such as 1M (Hz)")
-    p.add_argument("--settle", help="settling band as a share of the range, such as 0.1%%")
-    p.add_argument("--out", default="build", help="folder of the written files (default build)")
-    p.add_argument("--gmid", default="build/gmid", help="folder of the gm/ID tables (default build/gmid)")
-    p.add_argument("--template", default=TEMPLATE, help=f"template schematic (default {TEMPLATE})")
-    p.add_argument("--limits", default=LIMITS, help=f"the specification's limits (default {LIMITS})")
-    p.add_argument("--config", default=CONFIG,
+    p.add_argument("--range", dest="range_", metavar="RANGE",
+                   help=f"input range R with its suffix, such as 10u (A); the tool takes "
+                        f"{si_cell._eng(si_cell.RANGE_MIN_A, 'A')} to {si_cell._eng(si_cell.RANGE_MAX_A, 'A')}")
+    p.add_argument("--clock", metavar="CLOCK", help="clock frequency with its suffix, such as 1M (Hz)")
+    p.add_argument("--settle", metavar="BAND",
+                   help="settling band as a share of the range, with its %% sign, such as 0.1%%")
+    p.add_argument("--out", metavar="FOLDER",
+                   help=f"folder of the written files (default {OUT_ROOT}/si_cell-RANGE-CLOCK-BANDpct, "
+                        f"such as {OUT_ROOT}/{si_cell.SPEC_TARGET.folder()})")
+    p.add_argument("--gmid", metavar="FOLDER",
+                   help=f"folder of the gm/ID tables (default {GMID}); when the tables are missing, "
+                        f"hoard-bias gmid makes them there first")
+    p.add_argument("--template", metavar="SCH", help=f"template schematic (default {TEMPLATE})")
+    p.add_argument("--limits", metavar="TOML", help=f"the specification's limits (default {LIMITS})")
+    p.add_argument("--config", metavar="TOML",
                    help=f"the block's sign-off file, for its own rows (default {CONFIG})")
     p.add_argument("--compare", action="store_true",
-                   help="hold the estimates of OUT/si_cell.estimates.json against their ngspice figures")
-    p.add_argument("--report", default=REPORT, help=f"the sign-off run's report.json (default {REPORT})")
-    p.add_argument("-j", type=int, default=None, help="ngspice runs at once (default: the cores allowed)")
+                   help="hold this target's estimates (OUT/si_cell.estimates.json, from an earlier run of the same "
+                        "target) against their ngspice figures; it reads --out, --report and -j and ignores "
+                        "--gmid, --template, --limits and --config")
+    p.add_argument("--report", metavar="JSON",
+                   help=f"the sign-off run's report.json, which only --compare reads (default {REPORT})")
+    p.add_argument("-j", metavar="N",
+                   help="ngspice runs at once, at least 1 (default: the cores this process may use)")
 
 
 def not_built_part(args: argparse.Namespace) -> str | None:
@@ -80,11 +106,8 @@ def not_built_part(args: argparse.Namespace) -> str | None:
     return "size ref" if args.block == "ref" else None
 
 
-def run(args: argparse.Namespace, argv_text: str) -> int:
-    if args.block != "si-cell":
-        raise HoardError(f"unknown block '{args.block}' (known: si-cell; ref is not built yet)")
-    if args.compare:
-        return compare_main(args)
+def parse_target(args: argparse.Namespace) -> si_cell.Target:
+    """The target of --range, --clock and --settle, all three needed, each read and checked."""
     missing = [o for o, v in (("--range", args.range_), ("--clock", args.clock), ("--settle", args.settle))
                if v is None]
     if missing:
@@ -93,39 +116,62 @@ def run(args: argparse.Namespace, argv_text: str) -> int:
     target = si_cell.Target(cli(args.range_, "--range"), cli(args.clock, "--clock"),
                             fraction(args.settle, "--settle")).check()
     si_cell.timing(target)
-    template_path = Path(args.template)
+    return target
+
+
+def out_path(args: argparse.Namespace, target: si_cell.Target) -> Path:
+    """--out as typed, else the target's own folder under the repository's build/size."""
+    return repo.path(args.out, f"{OUT_ROOT}/{target.folder()}", "--out")
+
+
+def run(args: argparse.Namespace, argv_text: str) -> int:
+    if args.block != "si-cell":
+        raise HoardError(f"unknown block '{args.block}' (known: si-cell; ref is not built yet)")
+    n_jobs = gmid.parse_jobs(args.j)
+    target = parse_target(args)
+    if args.compare:
+        return compare_main(args, target, n_jobs)
+    template_path = repo.path(args.template, TEMPLATE, "--template", "file")
     try:
         template = template_path.read_text()
     except OSError as e:
         raise HoardError(f"template {template_path} can't be read ({reason(e)})") from None
     check_template(template, template_path)
-    lim = limits.read_all([args.limits, args.config])
+    limits_path = repo.path(args.limits, LIMITS, "--limits", "file")
+    lim = limits.read_all([limits_path, repo.path(args.config, CONFIG, "--config", "file")])
     si_cell.Budget.of(lim, target)        # a row the sizing needs, missing or garbled, stops it here
-    out = files.out_folder(args.out)
-    names = {k: out / f"{CELL}.{k}" for k in ("sch", "spice", "yaml")}
-    names["json"] = out / f"{CELL}.estimates.json"
-    files.check_targets(list(names.values()))
-    ensure_tables(Path(args.gmid), args.j)
-    tables = si_cell.load_kit(args.gmid)
-    design = si_cell.size(target, tables, lim)
-    # the cell at the specification's own target, to say which sizes this target moved (None when these
-    # files refuse it: then the run says so in place of the comparison)
-    base: si_cell.Design | str = design
-    if not si_cell.is_spec(target):
-        try:
-            base = si_cell.size(si_cell.SPEC_TARGET, tables, lim)
-        except HoardError as e:
-            base = str(e)
-    sch = render_schematic(template, design, args.template)
-    spice = netlist_text(sch, design, args.template)
-    yaml_text = datasheet_yaml(design, lim, spice)
-    est = estimates_json(design, tables, args)
-    files.write_all({
-        names["sch"]: lambda p: p.write_text(sch),
-        names["spice"]: lambda p: p.write_text(spice),
-        names["yaml"]: lambda p: p.write_text(yaml_text),
-        names["json"]: lambda p: p.write_text(est),
-    })
+    gmid_dir = repo.path(args.gmid, GMID, "--gmid")
+    files.check_folder_name(str(gmid_dir), "--gmid")
+    if gmid_dir.exists() and not gmid_dir.is_dir():
+        raise HoardError(f"--gmid {gmid_dir}: not a folder")
+    # the output folder is made and written into now, before any simulation, and removed if the run fails
+    with files.NewFolder(out_path(args, target), "--out") as out:
+        names = {k: out / f"{CELL}.{k}" for k in ("sch", "spice", "yaml")}
+        names["json"] = out / f"{CELL}.estimates.json"
+        files.check_targets(list(names.values()))
+        ensure_tables(gmid_dir, n_jobs)
+        tables = si_cell.load_kit(gmid_dir)
+        design = si_cell.size(target, tables, lim)
+        # the cell at the specification's own target, to say which sizes this target moved (None when these
+        # files refuse it: then the run says so in place of the comparison)
+        base: si_cell.Design | str = design
+        if not si_cell.is_spec(target):
+            try:
+                base = si_cell.size(si_cell.SPEC_TARGET, tables, lim)
+            except HoardError as e:
+                base = str(e)
+        # the files name the template as the user typed it, or by its name in the repository
+        template_name = args.template if args.template is not None else TEMPLATE
+        sch = render_schematic(template, design, template_name)
+        spice = netlist_text(sch, design, template_name)
+        yaml_text = datasheet_yaml(design, lim, spice)
+        est = estimates_json(design, tables, str(gmid_dir), args.limits or LIMITS)
+        files.write_all({
+            names["sch"]: lambda p: p.write_text(sch),
+            names["spice"]: lambda p: p.write_text(spice),
+            names["yaml"]: lambda p: p.write_text(yaml_text),
+            names["json"]: lambda p: p.write_text(est),
+        })
     print_table(design, base)
     for p in names.values():
         print(f"wrote {p}")
@@ -170,7 +216,7 @@ def ensure_tables(folder: Path, n_jobs: int | None) -> None:
            f"--grid full --out {folder}")
     print(f"hoard-bias size: {why}; running `{cmd}` first", file=sys.stderr)
     gmid.build([si_cell.NMOS, si_cell.PMOS], list(si_cell.CORNERS), list(si_cell.TEMPS_C), gmid.GRIDS["full"],
-               folder, n_jobs=n_jobs, command=cmd)
+               folder, n_jobs=n_jobs, command=cmd, option="--gmid")
     why = tables_ok(folder)
     if why is not None:
         raise HoardError(f"after running gmid: {why}")
@@ -229,7 +275,7 @@ def netlist_header(design: si_cell.Design, template_name: str) -> str:
         f"* writes (OUT/si_cell.sch, from the template {template_name}), made by\n"
         f"*   {xschem.COMMAND}\n"
         "* with xschem's sch_path comment line dropped (design review DR7). `make netlist` copies the\n"
-        "* schematic and this netlist from build/ to blocks/si_cell/.\n"
+        "* schematic and this netlist of the specification's target from build/size/ to blocks/si_cell/.\n"
     )
 
 
@@ -301,7 +347,7 @@ def datasheet_yaml(design: si_cell.Design, lim: limits.Limits, spice: str) -> st
             continue
         temps = [int(t) if float(t).is_integer() else t for t in row.temps] or [27]
         deck = bench_deck(bench)
-        if deck.is_file():
+        if repo.here(str(deck)).is_file():
             entry = {"description": f"bench {bench}: {deck}, as signoff runs it",
                      "tool": {"ngspice": {"template": str(deck), "format": "ascii", "suffix": ".data",
                                           "variables": []}}}
@@ -369,7 +415,7 @@ def _table_run(tables: Kit) -> str:
     return runs[0][len("# run: "):] if runs else "(no run line)"
 
 
-def estimates_json(design: si_cell.Design, tables: Kit, args: argparse.Namespace) -> str:
+def estimates_json(design: si_cell.Design, tables: Kit, gmid_text: str, limits_text: str) -> str:
     sizes = {}
     for k, d in design.sizes.items():
         if isinstance(d, si_cell.Mos):
@@ -382,8 +428,8 @@ def estimates_json(design: si_cell.Design, tables: Kit, args: argparse.Namespace
     doc = {
         "generated_by": design.target.command(),
         "tool": f"hoard-bias {__version__} at commit {provenance.commit(['hoard_bias'])}",
-        "gmid_tables": f"{args.gmid} ({_table_run(tables)})",
-        "limits": args.limits,
+        "gmid_tables": f"{gmid_text} ({_table_run(tables)})",
+        "limits": limits_text,
         "target": {"range_a": design.target.range_a, "clock_hz": design.target.clock_hz,
                    "settle_frac": design.target.settle_frac},
         "currents_a": {"j": design.currents.j, "ibias": design.currents.ib, "cascode_gate_leg": design.currents.cn},
@@ -426,16 +472,16 @@ def target_lines(design: si_cell.Design, base: si_cell.Design | str) -> list[str
            f"  clock:  S1 opens {tim.s1_open_s * 1e9:.4g} ns into the {tim.period_s * 1e9:.4g} ns period, A2 is on "
            f"{tim.a2_on_s * 1e9:.3g}-{tim.a2_off_s * 1e9:.4g} ns, the hold is {tim.hold_s * 1e9:.4g} ns: settling "
            f"{si_cell._fmt(st[2], 's')} against {si_cell._fmt(st[3], 's')} (the settling row x 1 MHz / f = "
-           f"{r['T']:g}, at most S1's opening), droop over the hold {si_cell._fmt(dr[2], 'A')} against "
+           f"{r['T']:g}, at most S1's opening), droop over the hold {si_cell._fmt(dr[2], 'A', dr[3])} against "
            f"{si_cell._fmt(dr[3], 'A')}, A2's share of the supply current",
            f"  settle: a band of {si_cell._fmt(t.band_a, 'A')} for the settling estimate; droop, step and pattern "
            f"limits x s / 0.1 % = {r['S']:g}"]
     side = design.ch_side_um
     rule = cons[si_cell.KTC_RULE]
     set_by = ", ".join(design.set_by) if design.set_by else f"the smallest side drawn, {si_cell.CH_SIDE_MIN_UM} um"
-    out.append(f"C_H = {side} x {side} um: the smallest square that meets droop ({si_cell._fmt(dr[2], 'A')} against "
-               f"{si_cell._fmt(dr[3], 'A')}) and the kT/C rule ({si_cell._fmt(rule[2], 'A')} against "
-               f"{si_cell._fmt(rule[3], 'A')}); set by {set_by}")
+    out.append(f"C_H = {side} x {side} um: the smallest square that meets droop ({si_cell._fmt(dr[2], 'A', dr[3])} against "
+               f"{si_cell._fmt(dr[3], 'A', dr[3])}) and the kT/C rule ({si_cell._fmt(rule[2], 'A', dr[3])} against "
+               f"{si_cell._fmt(rule[3], 'A', dr[3])}); set by {set_by}")
     if design.clamps:
         out.append("drawn at an end of the width series (the constraints are checked with these): " + ", ".join(
             f"X{d} {drawn:g} um where its rule gives {w:.3g} um" for d, (w, drawn) in design.clamps.items()))
@@ -474,7 +520,7 @@ def print_table(design: si_cell.Design, base: si_cell.Design | str) -> None:
         st = si_cell.state(c)
         if n == si_cell.KTC_RULE:
             st = "met (a rule of C_H, not the noise row)" if st == "met" else st
-        print(f"{n:34s} {w:17s} {si_cell._fmt(v, u):>12s} {bound:>12s}   {st}")
+        print(f"{n:34s} {w:17s} {si_cell._fmt(v, u, lim):>12s} {bound:>12s}   {st}")
     key = "M1 (may be linear)"
     lo = min(design.points, key=lambda p: p.margins[key])
     hi = max(design.points, key=lambda p: p.margins[key])
@@ -704,20 +750,35 @@ def op_figures(netlist: Path, work: Path, range_a: float, ibias_a: float, n_jobs
             "noise_held_na_typ27": typ27["held_na"], "vg_noise_uv": typ27["vg_noise_uv"]}
 
 
-def compare_main(args: argparse.Namespace) -> int:
-    out = Path(args.out)
+def compare_main(args: argparse.Namespace, target: si_cell.Target, n_jobs: int | None) -> int:
+    """--compare at the target of --range, --clock and --settle: its own estimates (OUT/si_cell.estimates.json,
+    OUT the target's folder unless --out names one), which must be of that target, against the sign-off run,
+    which is of the specification's target."""
+    if not si_cell.is_spec(target):
+        raise HoardError(f"--compare: the sign-off run is of the specification's target "
+                         f"({si_cell.SPEC_TARGET.command()}), so the estimates of {target.command()} have no "
+                         f"figures to be held against")
+    out = out_path(args, target)
     est_path = out / f"{CELL}.estimates.json"
+    if not est_path.is_file():
+        raise HoardError(f"--compare: no estimates of {target.command()} in {est_path}: size the target first "
+                         f"(`{target.command()}`), or run `make signoff-si_cell`, which sizes it and signs it off")
     est = read_estimates(est_path)
     try:
         doc = json.loads(est_path.read_text())
         range_a, ibias_a = float(doc["target"]["range_a"]), float(doc["currents_a"]["ibias"])
+        got = si_cell.Target(range_a, float(doc["target"]["clock_hz"]), float(doc["target"]["settle_frac"]))
     except (KeyError, TypeError, ValueError):
-        raise HoardError(f"{est_path}: no target range or ibias") from None
-    signoff = signoff_figures(Path(args.report))
-    op = op_figures(out / f"{CELL}.spice", out / "size_compare", range_a, ibias_a, args.j)
+        raise HoardError(f"{est_path}: no target range, clock, band or ibias") from None
+    if got.command() != target.command():
+        raise HoardError(f"--compare: {est_path} holds the estimates of {got.command()}, not of "
+                         f"{target.command()}: size this target first, or name its folder with --out")
+    report = repo.path(args.report, REPORT, "--report", "file")
+    signoff = signoff_figures(report)
+    op = op_figures(out / f"{CELL}.spice", out / "size_compare", range_a, ibias_a, n_jobs)
     rows = compare_rows(est, signoff, op)
     print(f"Estimates of {est_path} ({doc.get('generated_by', '?')}; gm/ID tables {doc.get('gmid_tables', '?')}) "
-          f"against ngspice: spec:ROW is the sign-off run's figure ({args.report}, the row's worst of its nine "
+          f"against ngspice: spec:ROW is the sign-off run's figure ({report}, the row's worst of its nine "
           f"points as signoff reports it), op:NAME an operating point of {out / (CELL + '.spice')} (run folders {out / 'size_compare'}).")
     print()
     print("| estimate | hand | unit | ngspice | ratio | within 15 % | ngspice figure |")

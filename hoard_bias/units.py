@@ -6,8 +6,8 @@
     spice("10uA")               1e-5     a unit after the scale factor is allowed and ignored
 
 Command line (`cli`): a number and at most one suffix, f p n u m k M G or meg (m is milli, M mega); no unit
-letters after it (`10uA` is refused: the option says its unit). A share (`fraction`) is a number or a
-percentage, `0.1%`.
+letters after it (`10uA` is refused: the option says its unit). A share (`fraction`) is a percentage with its
+sign, `0.1%`; a bare number is refused, as it could be meant either way.
 
 SPICE (`spice`): a number, at most one of SPICE's scale factors, case-insensitive (t g meg k mil m u n p f; m is
 milli, meg mega, as ngspice reads them), then at most one unit name (a v f h s hz ohm w, any case), which is
@@ -67,9 +67,12 @@ def spice(text: str, where: str = "netlist") -> float:
 
 
 def fraction(text: str, option: str) -> float:
-    """A share of the command line: '0.1%' -> 0.001; a plain number is a fraction ('0.001')."""
+    """A share of the command line, written with its % sign: '0.1%' -> 0.001. A bare number is refused: '0.1'
+    could be meant as 0.1 % or as 10 %."""
     t = text.strip()
-    body, scale = (t[:-1], 0.01) if t.endswith("%") else (t, 1.0)
-    if not re.fullmatch(_MANTISSA, body.strip()):
-        raise HoardError(f"{option}: can't read '{text}' (a share such as 0.1% or 0.001)")
-    return _finite(float(body) * scale, text, option)
+    if re.fullmatch(_MANTISSA, t):
+        raise HoardError(f"{option}: '{text}' has no % sign: write the share as a percentage, such as 0.1% "
+                         f"(a bare number could be meant as a percentage or as a fraction)")
+    if not t.endswith("%") or not re.fullmatch(_MANTISSA, t[:-1].strip()):
+        raise HoardError(f"{option}: can't read '{text}' (a share with its % sign, such as 0.1%)")
+    return _finite(float(t[:-1]) * 0.01, text, option)

@@ -1,7 +1,7 @@
 """xschem as the netlister of a schematic (design review DR7): the top cell as a `.subckt` with the
 schematic's port order and the kit's devices with their X prefix.
 
-    text = xschem.netlist(Path("build/si_cell.sch"), "si_cell")
+    text = xschem.netlist(Path("build/size/si_cell-10u-1M-0.1pct/si_cell.sch"), "si_cell")
 
 runs `xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1;
 set undo_type memory'` in a private HOME (one that holds .xschem, so runs side by side do not meet, and an

@@ -1,5 +1,6 @@
 """The command line: every planned command exists; those not built yet say so."""
 
+import os
 import subprocess
 import sys
 
@@ -29,12 +30,54 @@ def test_not_built_yet(cmd):
     assert r.stdout == ""
 
 
-@pytest.mark.parametrize("args", [[], ["nocommand"]])
-def test_no_or_unknown_command_fails(args):
+@pytest.mark.parametrize("args, line", [
+    ([], "hoard-bias: the following arguments are required: command; see `hoard-bias --help`"),
+    (["nocommand"], "hoard-bias: argument command: invalid choice: 'nocommand' (choose from 'gmid', 'size', 'trim', "
+                    "'rsd', 'check'); see `hoard-bias --help`"),
+])
+def test_no_or_unknown_command_fails(args, line):
     r = run(*args)
     assert r.returncode == 2
-    assert "usage: hoard-bias" in r.stderr
-    assert "not built yet" not in r.stderr
+    assert r.stderr.splitlines() == [line]
+
+
+# usage errors: one line that names the option and the command's --help, exit 2 (issue 33, item 4; argparse
+# printed the whole usage before)
+@pytest.mark.parametrize("args, line", [
+    (["size", "si-cell", "--range", "10u", "--nooption", "1"],
+     "hoard-bias size: unrecognized arguments: --nooption 1; see `hoard-bias size --help`"),
+    (["size", "si-cell", "--range"], "hoard-bias size: argument --range: expected one argument; see "
+                                     "`hoard-bias size --help`"),
+    (["size"], "hoard-bias size: the following arguments are required: block; see `hoard-bias size --help`"),
+    (["gmid", "--dev", "sg13_lv_nmos", "--corners"],
+     "hoard-bias gmid: argument --corners: expected one argument; see `hoard-bias gmid --help`"),
+])
+def test_a_usage_error_is_one_line_naming_the_command_s_help(args, line):
+    r = run(*args)
+    assert r.returncode == 2
+    assert r.stdout == ""
+    assert r.stderr.splitlines() == [line]
+
+
+@pytest.mark.parametrize("value, line", [
+    ("two", "hoard-bias size: -j: can't read 'two' as a count"),
+    ("0", "hoard-bias size: -j must be at least 1, got 0"),
+    ("-1", "hoard-bias size: -j must be at least 1, got -1"),
+])
+def test_size_refuses_a_count_of_runs_below_one_before_anything_runs(tmp_path, value, line):
+    """-j 0 was taken by size and started gmid '0 at a time' when the tables were missing; now it is refused
+    before any file or folder is made (issue 33, item 4)."""
+    r = subprocess.run([sys.executable, "-m", "hoard_bias", "size", "si-cell", "--range", "10u", "--clock", "1M",
+                        "--settle", "0.1%", "-j", value, "--gmid", "nogmid", "--out", "out"], cwd=tmp_path,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=60)
+    assert r.returncode == 1
+    assert r.stderr.splitlines() == [line]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_jobs_parse_the_nearest_good_count():
+    from hoard_bias.gmid import parse_jobs
+    assert parse_jobs("1") == 1 and parse_jobs(None) is None
 
 
 def test_version(capsys):
@@ -89,6 +132,27 @@ def test_a_command_not_built_says_so_in_its_help(cmd):
 def test_gmid_help_does_not_say_not_built():
     r = run("gmid", "--help")
     assert r.returncode == 0 and "not built" not in r.stdout.lower()
+
+
+def test_help_shows_the_defaults():
+    """A newcomer reads the defaults in --help (issue 33, item 5): gmid's temperatures, grid and folder; size's
+    output folder, tables, template, limits and report, what --compare ignores, and RANGE as the metavar."""
+    def run(*args):   # a wide terminal: argparse would break a path at its hyphens
+        return subprocess.run([sys.executable, "-m", "hoard_bias", *args], capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=60, env={**os.environ, "COLUMNS": "300"})
+    g = " ".join(run("gmid", "--help").stdout.split())
+    for want in ("(default -40,27,85)", "(default full;", "(default build/gmid,", "at least 1 (default: the cores"):
+        assert want in g, want
+    r = run("size", "--help")
+    assert r.returncode == 0
+    text = " ".join(r.stdout.split())
+    for want in ("--range RANGE", "(default build/size/si_cell-RANGE-CLOCK-BANDpct, such as "
+                 "build/size/si_cell-10u-1M-0.1pct)", "(default build/gmid)",
+                 "(default blocks/si_cell/template/si_cell.sch)", "(default signoff/si_cell.limits.toml)",
+                 "(default signoff/si_cell.toml)", "(default build/signoff/si_cell/report.json)",
+                 "ignores --gmid, --template, --limits and --config", "with its %% sign".replace("%%", "%")):
+        assert want in text, want
+    assert "RANGE_" not in text
 
 
 def test_size_ref_is_not_built_yet():

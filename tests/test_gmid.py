@@ -32,7 +32,13 @@ def run(*args, cwd):
     (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "27,hot"], "--temps: can't read 'hot'"),
     (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "27C"], "--temps: can't read '27C'"),
     (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "nan"], "--temps: can't read 'nan'"),
-    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "-300"], "-300 is not a temperature"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "-300"], "-300 C is outside -40 to 125 C"),
+    # outside the temperatures the kit's models are swept over (issue 33, item 4: 500 wrote tables)
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "500"], "--temps: 500 C is outside -40 to 125 C, the "
+                                                                      "temperatures the kit's MOS models are swept "
+                                                                      "over by the kit's own benches"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "27,125.01"], "125.01 C is outside -40 to 125 C"),
+    (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", "-40.01"], "-40.01 C is outside -40 to 125 C"),
     (["--dev", "", "--corners", "typ"], "--dev: empty list"),
     (["--dev", "sg13_lv_nmos", "--corners", ""], "--corners: empty list"),
     (["--dev", "sg13_lv_nmos", "--corners", "typ", "--temps", ""], "--temps: empty list"),
@@ -49,6 +55,10 @@ def test_bad_input_is_one_line_and_writes_nothing(tmp_path, args, line):
     assert len(r.stderr.splitlines()) == 1
     assert r.stderr.startswith("hoard-bias gmid: ") and line in r.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+def test_the_temperatures_at_the_ends_are_taken():
+    assert gmid.parse_temps("-40,27,125") == [-40.0, 27.0, 125.0]
 
 
 def test_missing_kit_writes_nothing(tmp_path):

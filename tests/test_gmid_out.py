@@ -258,3 +258,17 @@ def test_a_run_draws_every_plot_on_one_figure_and_each_png_is_its_tables(tmp_pat
         body = [ln for ln in (out / f"{device}_{corner}.csv").read_text().splitlines() if not ln.startswith("#")]
         assert len(body) - 1 == len(rows)
         assert [float(x) for x in body[1].split(",")[:6]] == pytest.approx(list(rows[0][:6]), rel=1e-6)
+
+
+@needs_ngspice
+def test_the_tables_and_plots_after_the_runs_say_their_progress(tmp_path, capsys):
+    """After the last run, one line says what comes, then each table read and each plot drawn says so
+    with its seconds (the seconds after the runs were silent before)."""
+    gmid.build(["sg13_lv_nmos"], ["typ", "fast"], [27.0], SMALL, tmp_path / "tables", n_jobs=2)
+    err = capsys.readouterr().err.splitlines()
+    assert err[2].startswith("hoard-bias gmid: 2/2 runs done: ")
+    assert err[3] == "hoard-bias gmid: reading the sweeps into 2 tables, then drawing 2 plots"
+    assert [ln.rsplit(" (", 1)[0] for ln in err[4:]] == [
+        "hoard-bias gmid: table 1/2: sg13_lv_nmos typ", "hoard-bias gmid: table 2/2: sg13_lv_nmos fast",
+        "hoard-bias gmid: plot 1/2: sg13_lv_nmos typ", "hoard-bias gmid: plot 2/2: sg13_lv_nmos fast"]
+    assert all(ln.endswith(" s)") for ln in err[4:])

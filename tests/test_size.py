@@ -11,6 +11,7 @@ import math
 import os
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -77,7 +78,7 @@ def test_size_prints_every_estimate(sized):
 
 
 def test_the_datasheet_holds_every_judged_row_with_the_locked_limits(sized):
-    """build/si_cell.yaml read back: one spec entry for every row of the limits file and of the block's sign-off
+    """The datasheet si_cell.yaml read back: one spec entry for every row of the limits file and of the block's sign-off
     file (the rows signoff judges), each limit equal to the file's (at the specification's target they are the
     locked values, DR22), and every bench it names a file that exists; a row whose bench is not built (noise)
     is marked status: skip and names no file."""
@@ -140,15 +141,40 @@ def _planted(out: Path) -> dict[str, str]:
                                           "(No such file or directory)"),
     (["--config", "nodir/si_cell.toml"], "hoard-bias size: limits: nodir/si_cell.toml can't be read "
                                          "(No such file or directory)"),
+    # issue 33, item 4: a range without its suffix (read as 10 A, it failed on a table lookup), a band without its
+    # % sign (read as 10 %), the option's own name in the message
+    (["--range", "10"], "hoard-bias size: --range: 10 A is outside the ranges the tool takes, 100 nA to 100 uA, "
+                        "where the sizing stays on the gm/ID tables (a range is written with its suffix: 10u is "
+                        "10 uA)"),
+    (["--range", "100.1u"], "hoard-bias size: --range: 100.1 uA is outside the ranges the tool takes, 100 nA to "
+                            "100 uA, where the sizing stays on the gm/ID tables (a range is written with its suffix: "
+                            "10u is 10 uA)"),
+    (["--range", "99.9n"], "hoard-bias size: --range: 99.9 nA is outside the ranges the tool takes, 100 nA to "
+                           "100 uA, where the sizing stays on the gm/ID tables (a range is written with its suffix: "
+                           "10u is 10 uA)"),
+    (["--settle", "0.1"], "hoard-bias size: --settle: '0.1' has no % sign: write the share as a percentage, such as "
+                          "0.1% (a bare number could be meant as a percentage or as a fraction)"),
+    (["--gmid", "README.md"], "hoard-bias size: --gmid README.md: not a folder"),
+    (["--out", "/proc/hoard-bias-out"], "hoard-bias size: --out /proc/hoard-bias-out: can't make the folder "
+                                        "(No such file or directory)"),
+    # a folder that is there but takes no file, even for root: found before the sizing, not after it
+    (["--out", "/proc"], "hoard-bias size: --out /proc: can't write in the folder (No such file or directory)"),
 ])
 def test_bad_input_is_one_line_and_overwrites_nothing(tmp_path, args, says):
     base = {"--range": "10u", "--clock": "1M", "--settle": "0.1%"}
     for k, v in zip(args[::2], args[1::2]):
         base[k] = v
+    extra = {k: base.pop(k) for k in ("--gmid", "--out") if k in base}
     argv = ["size", "si-cell"] + [x for kv in base.items() for x in kv]
     out = tmp_path / "out"
     before = _planted(out)
-    r = run(*argv, "--out", str(out), "--gmid", str(tmp_path / "nogmid"))
+    if "--gmid" in extra:      # a file of the repository given as the tables' folder
+        argv += ["--gmid", str(ROOT / extra["--gmid"])]
+        says = says.replace("--gmid README.md", f"--gmid {ROOT / 'README.md'}")
+    else:
+        argv += ["--gmid", str(tmp_path / "nogmid")]
+    argv += ["--out", extra.get("--out", str(out))]
+    r = run(*argv)
     assert r.returncode == 1
     assert r.stderr.splitlines() == [says]
     assert {n: (out / n).read_text() for n in OUTPUTS} == before
@@ -159,14 +185,13 @@ def test_a_clock_no_sizing_settles_at_names_the_constraint(sized, tmp_path):
     """10 MHz passes the phase plan's own check (S1 opens at 42.9 ns, A2 is off at 16 ns), but A2's turn-off
     kick is not removed before S1 opens: the sizing says that settling failed."""
     _, _, tables = sized
-    out = tmp_path / "out"
-    before = _planted(out)
+    out = tmp_path / "new" / "out"    # made before the sizing (to find an unwritable one early): removed again
     r = run("size", "si-cell", "--range", "10u", "--clock", "10M", "--settle", "0.1%", "--out", str(out),
             "--gmid", str(tables))
     assert r.returncode == 1
     lines = r.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith("hoard-bias size: settling: no sizing meets it"), lines
-    assert {n: (out / n).read_text() for n in OUTPUTS} == before
+    assert list(tmp_path.iterdir()) == [], "a failed run left the folder it made"
 
 
 def test_a_template_with_a_name_the_sizing_does_not_make_fails(sized, tmp_path):
@@ -232,10 +257,12 @@ def test_compare_marks_a_missing_figure_as_a_miss():
 
 
 def test_compare_without_estimates_or_report_fails(tmp_path):
-    r = run("size", "si-cell", "--compare", "--out", str(tmp_path))
+    r = run("size", "si-cell", *COMMAND[2:], "--compare", "--out", str(tmp_path))
     assert r.returncode == 1
-    assert r.stderr.splitlines() == [f"hoard-bias size: {tmp_path}/si_cell.estimates.json can't be read "
-                                     f"(No such file or directory): run hoard-bias size si-cell first"]
+    assert r.stderr.splitlines() == [
+        f"hoard-bias size: --compare: no estimates of hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% in "
+        f"{tmp_path}/si_cell.estimates.json: size the target first (`hoard-bias size si-cell --range 10u --clock 1M "
+        f"--settle 0.1%`), or run `make signoff-si_cell`, which sizes it and signs it off"]
     (tmp_path / "si_cell.estimates.json").write_text("{not json")
     with pytest.raises(HoardError, match="is not JSON"):
         size.read_estimates(tmp_path / "si_cell.estimates.json")
@@ -253,6 +280,45 @@ def test_compare_without_estimates_or_report_fails(tmp_path):
         size.signoff_figures(rep)
     rep.write_text(json.dumps({"figures": {"spec.settling": 235.56, "spec.droop": 3.177}}))
     assert size.signoff_figures(rep) == {"settling": 235.56, "droop": 3.177}
+
+
+def _estimates_doc(range_a=10e-6, clock_hz=1e6, settle_frac=1e-3):
+    return json.dumps({"target": {"range_a": range_a, "clock_hz": clock_hz, "settle_frac": settle_frac},
+                       "currents_a": {"ibias": range_a / 2},
+                       "estimates": {"gm": {"value": 200.0, "predicts": "op:gm_m1_us"}}})
+
+
+@pytest.mark.parametrize("args, estimates, says", [
+    # a target that does not parse: refused before any file is read (it compared the last run's estimates)
+    (["--range", "99q", "--clock", "1M", "--settle", "0.1%"], None,
+     "--range: can't read '99q' (a number with one of the suffixes f p n u m k M meg G, such as 10u or 1M)"),
+    (["--clock", "1M", "--settle", "0.1%"], None, "--range is needed (such as --range 10u --clock 1M --settle 0.1%)"),
+    # the estimates of another target in the folder named
+    (COMMAND[2:], (20e-6, 1e6, 1e-3),
+     "--compare: OUT/si_cell.estimates.json holds the estimates of hoard-bias size si-cell --range 20u --clock 1M "
+     "--settle 0.1%, not of hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%: size this target first, "
+     "or name its folder with --out"),
+    (COMMAND[2:], (10e-6, 1e6, 5e-4), "holds the estimates of hoard-bias size si-cell --range 10u --clock 1M "
+                                      "--settle 0.05%, not of"),
+    # another target: the sign-off run is of the specification's cell
+    (["--range", "20u", "--clock", "1M", "--settle", "0.1%"], (20e-6, 1e6, 1e-3),
+     "--compare: the sign-off run is of the specification's target (hoard-bias size si-cell --range 10u --clock 1M "
+     "--settle 0.1%), so the estimates of hoard-bias size si-cell --range 20u --clock 1M --settle 0.1% have no "
+     "figures to be held against"),
+    # the nearest good input: this target's own estimates are read, and the comparison goes on to the report
+    (COMMAND[2:], (10e-6, 1e6, 1e-3), "no sign-off report OUT/report.json (No such file or directory): run signoff "
+                                      "run signoff/si_cell.toml first"),
+])
+def test_compare_holds_the_target_it_is_given(tmp_path, args, estimates, says):
+    """Issue 33, item 3: --compare read whatever estimates the folder held, of any target, and took a target that
+    does not parse."""
+    if estimates is not None:
+        (tmp_path / "si_cell.estimates.json").write_text(_estimates_doc(*estimates))
+    r = run("size", "si-cell", *args, "--compare", "--out", str(tmp_path), "--report", str(tmp_path / "report.json"))
+    assert r.returncode == 1
+    lines = r.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("hoard-bias size: "), lines
+    assert says.replace("OUT/", f"{tmp_path}/") in lines[0]
 
 
 GOOD_PT = "".join(f"pt slow {t} {i} gm_m1_us=200 c_g_ff=1000 vg=0.4\n" for t in (-40, 27, 85) for i in (-1, 0, 1))
@@ -590,11 +656,14 @@ def test_a_refused_range_names_the_constraint_that_binds(sized, tmp_path, rng):
     _, _, tables = sized
     out = tmp_path / "out"
     before = _planted(out)
+    # run from a folder outside the repository: the template, limits and sign-off file are its defaults, read
+    # from the repository (issue 33, item 4: they were read relative to the current folder and not found)
     r = run("size", "si-cell", "--range", rng, "--clock", "1M", "--settle", "0.1%", "--out", str(out),
-            "--gmid", str(tables))
+            "--gmid", str(tables), cwd=tmp_path)
     assert r.returncode == 1
     lines = r.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith("hoard-bias size: "), lines
+    assert "can't be read" not in lines[0]
     assert {n: (out / n).read_text() for n in OUTPUTS} == before
     named = lines[0][len("hoard-bias size: "):].split(": no sizing meets it")[0]
     from hoard_bias.units import cli
@@ -627,14 +696,12 @@ def test_the_state_printed_beside_each_constraint(value, limit, name, want):
     assert si_cell.state((name, "typ, 27 C", value, limit, "x")) == want
 
 
-def test_a_wider_range_moves_the_sizes_it_asks_for(sized, tmp_path):
+def test_a_wider_range_moves_the_sizes_it_asks_for(sized_20u):
     """--range 20u: the currents double, so every gm/ID width does (M1's halves 2 -> 4 um), C_H stays set by the
     kT/C rule at 24 x 24 um (noise limit 39 nA, R / 10 uA x 19.5), and the limits in current double (supply
     120 uA, offset +-400 nA); the run names each device it moved against the specification's cell."""
-    _, _, tables = sized
-    out = tmp_path / "out"
-    r = run("size", "si-cell", "--range", "20u", "--clock", "1M", "--settle", "0.1%", "--out", str(out),
-            "--gmid", str(tables))
+    r, copy = sized_20u
+    out = copy / "build/size/si_cell-20u-1M-0.1pct"
     assert r.returncode == 0, r.stderr
     moved = [ln for ln in r.stdout.splitlines() if ln.startswith("against the cell at the specification's target")]
     assert len(moved) == 1 and "this target moved: " in moved[0]
@@ -658,3 +725,162 @@ def test_a_refused_specification_cell_is_said_not_compared():
     assert lines[-1] == ("the cell at the specification's target (10 uA, 1 MHz, 0.1 %) is refused with these files, "
                          "so nothing is compared with it: supply current: no sizing meets it: 61 uA")
     assert lines[0].startswith("target: range 20 uA, clock 1 MHz, settle 0.1 %")
+
+
+# ------------------------------------------------------------------------------------------------------
+# issue 33: a sizing by hand can't replace the committed cell; bad input found early; defaults from anywhere
+# ------------------------------------------------------------------------------------------------------
+def test_each_target_has_its_own_folder_and_the_make_rule_uses_the_specification_s():
+    """The default output folder names the target; the make rule of the committed cell and signoff's [[rebuilt]]
+    use the specification's target's folder."""
+    from hoard_bias.units import cli, fraction
+    t20 = si_cell.Target(cli("20u", "--range"), cli("1M", "--clock"), fraction("0.1%", "--settle"))
+    assert t20.folder() == "si_cell-20u-1M-0.1pct"
+    assert si_cell.Target(10e-6, 5e5, 5e-4).folder() == "si_cell-10u-500k-0.05pct"
+    spec = si_cell.Target(cli("10u", "--range"), cli("1M", "--clock"), fraction("0.1%", "--settle"))
+    assert spec.folder() == si_cell.SPEC_TARGET.folder() == "si_cell-10u-1M-0.1pct"
+    make = (ROOT / "Makefile").read_text()
+    assert f"SIZE_DIR := {size.OUT_ROOT}/{spec.folder()}\n" in make
+    assert "SPEC_ARGS := si-cell --range 10u --clock 1M --settle 0.1%\n" in make
+    rebuilt = tomllib.loads((ROOT / "signoff/si_cell.toml").read_text())["rebuilt"]
+    assert {r["built"] for r in rebuilt} == {f"{size.OUT_ROOT}/{spec.folder()}/si_cell.spice",
+                                             f"{size.OUT_ROOT}/{spec.folder()}/si_cell.sch"}
+
+
+def _copy_repo(dest: Path, tables: Path) -> Path:
+    """The repository's files (tracked and new, as in the working tree) in `dest`, with its .venv and the session's
+    gm/ID tables linked in, for running make without touching the repository."""
+    names = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.split("\0")
+    past = time.time() - 3600      # older than anything made in the copy later, for make
+    for n in names:
+        src = ROOT / n
+        if n and src.is_file():
+            (dest / n).parent.mkdir(parents=True, exist_ok=True)
+            (dest / n).write_bytes(src.read_bytes())
+            os.utime(dest / n, (past, past))
+    (dest / ".venv").symlink_to(ROOT / ".venv")
+    (dest / "build").mkdir()
+    (dest / "build/gmid").symlink_to(tables)
+    return dest
+
+
+@pytest.fixture(scope="session")
+def sized_20u(sized, tmp_path_factory):
+    """`hoard-bias size si-cell --range 20u --clock 1M --settle 0.1%` with no --out, as a user runs it, in a copy
+    of the repository (its own root, so the default folders are the copy's)."""
+    _, _, tables = sized
+    copy = _copy_repo(tmp_path_factory.mktemp("repo"), tables)
+    r = run("size", "si-cell", "--range", "20u", "--clock", "1M", "--settle", "0.1%", cwd=copy)
+    return r, copy
+
+
+def _make(copy: Path, *args: str) -> subprocess.CompletedProcess:
+    env = {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
+    return subprocess.run(["make", "--no-print-directory", *args], cwd=copy, env=env, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, timeout=600)
+
+
+def test_a_sizing_by_hand_does_not_replace_the_committed_cell(sized, sized_20u):
+    """Issue 33, item 2: `size --range 20u` wrote build/si_cell.spice, after which `make -q build/si_cell.spice` was
+    0 and `make netlist` would have committed the 20 uA cell. Now the 20 uA files go to their own folder; the make
+    rule of the committed cell still has its own to build; `make netlist` refuses files whose headers name another
+    target (as a hand run with --out into that folder would leave them) in one line and copies nothing; and with
+    the specification's files in place it copies the committed cell unchanged."""
+    r, copy = sized_20u
+    assert r.returncode == 0, r.stderr
+    own = copy / "build/size/si_cell-20u-1M-0.1pct"
+    assert sorted(p.name for p in own.iterdir()) == sorted(OUTPUTS)
+    assert f"wrote build/size/si_cell-20u-1M-0.1pct/si_cell.spice" in r.stdout.splitlines()
+    spec_dir = "build/size/si_cell-10u-1M-0.1pct"
+    assert _make(copy, "-q", f"{spec_dir}/si_cell.spice").returncode != 0
+    committed = {n: (copy / "blocks/si_cell" / n).read_bytes() for n in ("si_cell.sch", "si_cell.spice")}
+    assert committed == {n: (ROOT / "blocks/si_cell" / n).read_bytes() for n in committed}
+
+    def plant(src: Path) -> None:
+        (copy / spec_dir).mkdir(parents=True, exist_ok=True)
+        for n in OUTPUTS:     # newer than the copy's sources, so make takes them as built
+            (copy / spec_dir / n).write_bytes((src / n).read_bytes())
+
+    plant(own)                       # the 20 uA cell where the specification's belongs
+    m = _make(copy, "netlist")
+    assert m.returncode != 0
+    assert [ln for ln in m.stderr.splitlines() if not ln.startswith("make: ***")] == [
+        f"make netlist: {spec_dir}/si_cell.spice and si_cell.sch do not name the specification's target (hoard-bias "
+        f"size si-cell --range 10u --clock 1M --settle 0.1%) in their headers: nothing copied"]
+    assert {n: (copy / "blocks/si_cell" / n).read_bytes() for n in committed} == committed
+    plant(sized[1])                  # the specification's cell: copied, and equal to the committed one
+    m = _make(copy, "netlist")
+    assert m.returncode == 0, m.stderr
+    assert {n: (copy / "blocks/si_cell" / n).read_bytes() for n in committed} == committed
+
+
+def test_the_output_folder_is_checked_before_the_run_and_a_failed_run_leaves_none(tmp_path):
+    """files.NewFolder: the folder and its missing parents are made and written into first; when the run fails,
+    each folder it made goes again, a folder that was there stays; a folder that can't be made is one line."""
+    from hoard_bias import files
+    with pytest.raises(RuntimeError):
+        with files.NewFolder(tmp_path / "a" / "b", "--out") as out:
+            assert out.is_dir() and list(out.iterdir()) == []
+            raise RuntimeError("the sizing failed")
+    assert list(tmp_path.iterdir()) == []
+    (tmp_path / "kept").mkdir()
+    with pytest.raises(HoardError):
+        with files.NewFolder(tmp_path / "kept" / "new", "--out"):
+            raise HoardError("refused")
+    assert list(tmp_path.iterdir()) == [tmp_path / "kept"] and list((tmp_path / "kept").iterdir()) == []
+    with files.NewFolder(tmp_path / "kept" / "new", "--out") as out:     # the nearest good run keeps it
+        (out / "f").write_text("x")
+    assert (tmp_path / "kept/new/f").read_text() == "x"
+    (tmp_path / "file").write_text("")
+    for bad, says in ((tmp_path / "file", "not a folder"), (tmp_path / "file" / "x", "can't make the folder"),
+                      (Path("/proc/hoard-bias-out"), "can't make the folder"),
+                      (Path("/proc"), "can't write in the folder")):
+        with pytest.raises(HoardError, match=f"^--out {bad}: {says}"):
+            with files.NewFolder(bad, "--out"):
+                pass
+
+
+def test_a_refusal_gives_every_current_in_one_unit(monkeypatch):
+    """Issue 33, item 4: at --clock 1m the droop read '8.235e+05 uA ... against 10 nA'. Every current of the line
+    is now in the unit of its smallest bound in current, here nA; the other units are the constraint's own."""
+    monkeypatch.setattr(si_cell, "_attempt", lambda *a: (_ for _ in ()).throw(HoardError("off the tables")))
+    t = si_cell.Target(10e-6, 1e-3, 1e-3)
+    bad = [("droop", "fast, 85 C", 0.8235, 10e-9, "A"), ("supply", "fast, 27 C", 61e-6, 60e-6, "A"),
+           ("settling", "slow, 85 C", 401e-9, 400e-9, "s")]
+    got = si_cell._Tried({}, [], bad, {}, {})
+    text = si_cell.refusal(t, None, LIMITS_ALL(), si_cell.CHOICES, 60, got, bad)
+    assert text.startswith("droop: no sizing meets it: 8.235e+08 nA at fast, 85 C against 10 nA, with C_H = 60 x 60 "
+                           "um (the largest the sizing draws)"), text
+    assert "also missed: supply 6.1e+04 nA at fast, 27 C, settling 401 ns at slow, 85 C" in text
+    assert " uA" not in text.split("; the first")[0].split("; also")[0] and "uA at" not in text
+    # one figure and its bound: the bound's unit
+    assert si_cell._fmt(0.8235, "A", 10e-9) == "8.235e+08 nA" and si_cell._fmt(61e-6, "A", 60e-6) == "61 uA"
+    assert si_cell._fmt(999e-9, "A") == "999 nA" and si_cell._fmt(1e-6, "A") == "1 uA"
+
+
+def test_the_range_bounds_are_taken_and_just_past_them_refused():
+    for ok in (si_cell.RANGE_MIN_A, si_cell.RANGE_MAX_A, 20e-6):
+        assert si_cell.Target(ok, 1e6, 1e-3).check().range_a == ok
+    for bad in (si_cell.RANGE_MIN_A * 0.999, si_cell.RANGE_MAX_A * 1.001, 10.0):
+        with pytest.raises(HoardError, match="is outside the ranges the tool takes, 100 nA to 100 uA"):
+            si_cell.Target(bad, 1e6, 1e-3).check()
+
+
+def test_defaults_come_from_the_repository_from_any_folder(tmp_path, monkeypatch):
+    """Issue 33, item 4: run outside the repository's root, the commands failed on relative default paths."""
+    from hoard_bias import repo
+    monkeypatch.chdir(ROOT)
+    assert repo.path(None, size.TEMPLATE, "--template", "file") == Path(size.TEMPLATE)
+    monkeypatch.chdir(tmp_path)
+    p = repo.path(None, size.TEMPLATE, "--template", "file")
+    assert p.is_absolute() and p == ROOT / size.TEMPLATE and p.is_file()
+    assert repo.path("mine.sch", size.TEMPLATE, "--template", "file") == Path("mine.sch")   # typed: as typed
+    with pytest.raises(HoardError, match=r"^--out: empty path \(name a folder\)$"):
+        repo.path("", "build/gmid", "--out")
+    monkeypatch.setattr(repo, "MARK", "nokit/no-such-file.toml")      # an installation outside any repository
+    with pytest.raises(HoardError) as e:
+        repo.path(None, size.TEMPLATE, "--template", "file")
+    assert str(e.value) == ("--template: its default blocks/si_cell/template/si_cell.sch is a path of the hoard-bias "
+                            "repository, and neither the current folder nor this installation is in one: run from the "
+                            "repository's root (the folder that holds nokit/no-such-file.toml), or name --template")

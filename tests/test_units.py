@@ -49,15 +49,24 @@ def test_command_line_is_case_sensitive():
         units.cli("1g", "--x")
 
 
-@pytest.mark.parametrize("text, value", [("0.1%", 1e-3), ("0.001", 1e-3), ("5%", 0.05)])
+@pytest.mark.parametrize("text, value", [("0.1%", 1e-3), ("0.05%", 5e-4), ("5%", 0.05), (" 0.1% ", 1e-3)])
 def test_fraction(text, value):
     assert units.fraction(text, "--settle") == pytest.approx(value)
 
 
-@pytest.mark.parametrize("text", ["", "%", "x%", "0.1%%", "nan", "1e999"])
+@pytest.mark.parametrize("text", ["", "%", "x%", "0.1%%", "nan", "1e999", "0.1u%", "%0.1"])
 def test_garbled_fraction_fails(text):
     with pytest.raises(HoardError, match="--settle"):
         units.fraction(text, "--settle")
+
+
+@pytest.mark.parametrize("text", ["0.1", "0.001", "1", "5e-4"])
+def test_a_share_without_its_percent_sign_is_refused(text):
+    """A bare number is ambiguous for a share: 0.1 was read as 10 % where 0.1 % was meant (issue 33, item 4)."""
+    with pytest.raises(HoardError) as e:
+        units.fraction(text, "--settle")
+    assert str(e.value) == (f"--settle: '{text}' has no % sign: write the share as a percentage, such as 0.1% "
+                            f"(a bare number could be meant as a percentage or as a fraction)")
 
 
 def test_an_overflow_is_not_finite():

@@ -3,7 +3,7 @@
 * writes (OUT/si_cell.sch, from the template blocks/si_cell/template/si_cell.sch), made by
 *   xschem -n -s -q -x --rcfile $PDK_ROOT/$PDK/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 * with xschem's sch_path comment line dropped (design review DR7). `make netlist` copies the
-* schematic and this netlist from build/ to blocks/si_cell/.
+* schematic and this netlist of the specification's target from build/size/ to blocks/si_cell/.
 .subckt si_cell in out phi1 phi1b phi2 ibias vdd vss phi2b phimb phi1a phi1ab
 *.PININFO in:I out:O phi1:I phi1b:I phi2:I ibias:I vdd:B vss:B phi2b:I phimb:I phi1a:I phi1ab:I
 XMB0 n0 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1

@@ -75,7 +75,10 @@ Set-up and tests:
 without the system's site packages (`python3 -m venv .venv`; an existing one is kept when it runs and does
 not see the system's packages) and installs this package there with its test extra
 (`.venv/bin/python3 -m pip install -e '.[test]'`, which declares every package the project imports); it
-stops with one line naming anything missing. The Makefile puts `.venv/bin` first on PATH, so every
+stops with one line naming anything missing. On success its last line, on stderr, says what `.venv` holds and
+how to use it, such as `.ci/setup: ready: REPO/.venv holds hoard-bias 0.1.0 and its test extra (pytest 9.2.0);
+run `. REPO/.venv/bin/activate` to use it in this shell, or the make targets, which use .venv by themselves`
+(sourced, as `.ci/run` does, it says that the shell now uses it). The Makefile puts `.venv/bin` first on PATH, so every
 `python3` of a recipe, and of the post scripts that signoff starts from it, is the environment's; without
 `.venv` the targets that run the package stop with one line saying to run `bash .ci/setup` first. `.ci/run`
 does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
@@ -143,8 +146,8 @@ open) is aimed at them.
 
 | make target | what it builds |
 |---|---|
-| `make build/si_cell.spice` | `hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%`: build/si_cell.sch (sized schematic), build/si_cell.spice (its xschem netlist), build/si_cell.yaml (CACE datasheet), build/si_cell.estimates.json |
-| `make netlist` | copies the sized schematic and netlist to blocks/si_cell/ (committed; signoff's [[rebuilt]] holds both equal to fresh ones) |
+| `make build/size/si_cell-10u-1M-0.1pct/si_cell.spice` | `hoard-bias size si-cell --range 10u --clock 1M --settle 0.1%` into the specification's target's own folder, build/size/si_cell-10u-1M-0.1pct/: si_cell.sch (sized schematic), si_cell.spice (its xschem netlist), si_cell.yaml (CACE datasheet), si_cell.estimates.json |
+| `make netlist` | copies that folder's sized schematic and netlist to blocks/si_cell/ (committed; signoff's [[rebuilt]] holds both equal to fresh ones); it refuses, in one line, files whose headers name another target |
 | `make estimates` | docs/si_cell/estimates.md: each hand estimate against its ngspice figure (`hoard-bias size si-cell --compare`), after a sign-off run |
 | `make build/gds/si_cell.gds` | the layout, from blocks/si_cell/layout.py (klayout.db, the kit's PCells) |
 | `make signoff-si_cell` | the sizing and the layout, then `signoff run signoff/si_cell.toml` |
@@ -177,19 +180,29 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
                  search), reports (report.py, mc.py) and the gmid benchmark (perf_gmid.py)
     signoff/     each block's sign-off file, the locked limits, pending (what is not built or not met)
     tests/       pytest cases; faults/ (deliberate test bugs)
-    docs/        datasheets and short reports, each naming the run that made its figures; review.md, the
-                 one review table: the plan's design review (DR1-DR24), its second list of cases (R2-1 to
-                 R2-5) and the circuit review of the cell (C1-C5), each with what holds it and its state
+    docs/        datasheets and short reports, each naming the run that made its figures
+    doc/         design_review.rst, the one review table: the plan's design review (DR1-DR28), its second
+                 list of cases (R2-1 to R2-5) and the circuit review of the cell (C1-C5), each with what
+                 covers it and its state
 
 ## Commands
 
 `hoard-bias --version` prints the version; `hoard-bias --help` lists the commands and says which are
-built. Bad input, a missing tool or kit, a file or folder that can't be written, or a failed simulation
-stops a command with one line, `hoard-bias COMMAND: why`, and exit 1; nothing half-written replaces a
-file. SIGTERM or SIGINT (Ctrl-C) stops it with one line, `hoard-bias COMMAND: stopped by SIGTERM; ...`,
-after every ngspice run it started has been ended and its temporary files removed, and exit 128 plus
-the signal's number (143, 130), as a shell reports it. Only SIGKILL, which no program can catch, leaves
-ngspice runs going.
+built, and `hoard-bias COMMAND --help` gives each option with its default. Default paths (the template, the
+limits, the tables, the output folders under build/) are the repository's, from any folder; a path you type is
+taken from the current folder. Bad input, a missing tool or kit, a file or folder that can't be written, or a
+failed simulation stops a command with one line, `hoard-bias COMMAND: why`, naming the option as typed; nothing
+half-written replaces a file. SIGTERM or SIGINT (Ctrl-C) stops it with one line, `hoard-bias COMMAND: stopped
+by SIGTERM; ...`, after every ngspice run it started has been ended and its temporary files removed. Only
+SIGKILL, which no program can catch, leaves ngspice runs going.
+
+| exit | means |
+|---|---|
+| 0 | done |
+| 1 | bad input (a value that can't be read or is out of range, `-j` below 1 included), a missing tool, kit or file, a file or folder that can't be written, a failed simulation, a refused target: one line `hoard-bias COMMAND: why` |
+| 2 | a usage error (an unknown option, a missing argument or command): one line `hoard-bias COMMAND: what; see `hoard-bias COMMAND --help`` |
+| 3 | the command, or the block, is not built yet: one line `hoard-bias COMMAND: not built yet` |
+| 130, 143 | stopped by SIGINT or SIGTERM (128 plus the signal's number, as a shell reports it) |
 
 | command | does | status |
 |---|---|---|
@@ -269,19 +282,25 @@ plotting change uncommitted: 2.0 s of a 32 to 35 s run (6 %); before it, 4.8 to 
 
 | make target | what it runs |
 |---|---|
-| `make gmid` | the full grid, both devices, three corners, -40, 27 and 85 C |
-| `make gmid-ci` | the ci grid at 27 C (6.1 s wall on two cores, `taskset -c 0,1 make gmid-ci` at b0d9a84); not enough for `size`, which needs the full grid at three temperatures. `make test` now runs `make gmid` (the full grid: 18.4 s wall on two cores in the benchmark above), against a budget of 5 minutes |
+| `make gmid` | the full grid, both devices, three corners, -40, 27 and 85 C. The whole command, plots included, took 43.4 and 46.1 s wall (60.4 and 64.8 s of CPU, user + sys) on two cores: its command with `-j 2` under `taskset -c 6,7`, twice, at 5f254c4 with issue 33's progress lines uncommitted, 2026-12-24, AMD EPYC, the other six cores partly busy. Of that, 20 s are the ngspice runs, about 20 s the reading of the sweeps into tables and 3 to 4 s the plots, each step a line on stderr; the benchmark's 18.4 s was the ngspice runs alone |
+| `make gmid-ci` | the ci grid at 27 C (6.1 s wall on two cores, `taskset -c 0,1 make gmid-ci` at b0d9a84); not enough for `size`, which needs the full grid at three temperatures. `make test` now runs `make gmid` (the full grid, timed in the row above), against a budget of 5 minutes |
 | `make perf-gmid` | the benchmark, docs/perf/gmid.md (`JOBS=2` sets -j; pin cores with taskset) |
 
 ### hoard-bias size
 
-    hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% [--out build] [--gmid build/gmid]
+    hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% [--out FOLDER] [--gmid build/gmid]
                             [--template blocks/si_cell/template/si_cell.sch] [--limits signoff/si_cell.limits.toml]
-                            [--config signoff/si_cell.toml]
-    hoard-bias size si-cell --compare [--out build] [--report build/signoff/si_cell/report.json]
+                            [--config signoff/si_cell.toml] [-j N]
+    hoard-bias size si-cell --range 10u --clock 1M --settle 0.1% --compare [--out FOLDER]
+                            [--report build/signoff/si_cell/report.json] [-j N]
 
-Numbers take the suffixes f p n u m k M meg G (m is milli, M mega); `--settle` a share (0.1% or 0.001). The
-command reads the gm/ID tables of `--gmid`; when they are missing, not the full grid at -40, 27 and 85 C for both
+Numbers take the suffixes f p n u m k M meg G (m is milli, M mega), and `--range` takes 100 nA to 100 uA, where
+the sizing stays on the gm/ID tables (`--range 10`, 10 A, is refused); `--settle` is a share with its % sign
+(0.1%; a bare 0.1 is refused, as it could mean 0.1 % or 10 %). The default output folder names the target,
+build/size/si_cell-RANGE-CLOCK-BANDpct (build/size/si_cell-10u-1M-0.1pct at the specification's target, the folder
+that the make rule of the committed cell writes), so a sizing of another target never replaces the specification's
+cell. The output folder is made, and a file written into it, before any simulation; a run that fails removes the
+folders it made. The command reads the gm/ID tables of `--gmid`; when they are missing, not the full grid at -40, 27 and 85 C for both
 devices at typ, slow and fast, or without this version's columns, it runs `hoard-bias gmid` there first and says
 so on stderr. It sizes every device of the template schematic by gm/ID (hoard_bias/si_cell.py: a gm/ID and a
 length for each role, W from the table's current density at typ and 27 C, rounded to the drawn widths 0.5, 1,
@@ -320,9 +339,11 @@ names the binding constraint with its figure, its point and its bound (of those 
 cross its bound on the way from the specification's target, in eight steps on a log scale), then the others
 missed and each width drawn at an end of the series. For example (the tool at a804f3a) `--range 7u`: XMB1's headroom, -19.0 mV at slow,
 -40 C against -10 mV, crossed near 9.6 uA (M2's headroom misses too, from 7 uA); `--range 5u`: XMB1's headroom,
--128 mV, with XMBN drawn at 0.5 um where its rule gives 0.2 um. Bad input (a range of 0 or below, a number it can't
-read such as `10q`, a clock at which the phases leave no time to settle, a missing or garbled template or limits
-file) stops it with one line and exit 1 before anything is written.
+-128 mV, with XMBN drawn at 0.5 um where its rule gives 0.2 um. Every current of the line is in one unit, that of
+its smallest bound in current. Bad input (a range of 0 or below or outside 100 nA to 100 uA, a number it can't
+read such as `10q`, a band without its % sign, a clock at which the phases leave no time to settle, `-j` below 1,
+a missing or garbled template or limits file, a `--gmid` or `--out` that is not a folder or can't be written)
+stops it with one line and exit 1 before any simulation and before anything is written.
 
 The held noise is estimated from the channel noise of M1 and J's XMP1 at X and of J's bias mirror (XMPB, XMB1,
 XMB0) copied four times into J through vbp's pole, each 4 k T gamma gm (1 + fknee / f) with gamma and fknee from
@@ -332,7 +353,11 @@ the gm/ID tables (PSP's white noise sid and flicker knee), integrated through th
 noise row's 19.5 nA: printed as a miss of a stretch row. C_H is still set by the kT/C rule (its own kT/C within
 19.5 nA): the rest of the noise is the bias mirror's and J's, which a larger C_H does not remove.
 
-`--compare` holds each estimate within 15 % of the ngspice figure it predicts: the sign-off run's figure
+`--compare` takes the target as sizing does and reads that target's estimates (OUT/si_cell.estimates.json, OUT the
+target's folder unless `--out` names one); estimates of another target, a target that can't be read, or no
+estimates are refused in one line (the line names `make signoff-si_cell`, which sizes the specification's target
+and signs it off), and so is any target but the specification's, as the sign-off run is of that cell. It holds
+each estimate within 15 % of the ngspice figure it predicts: the sign-off run's figure
 (report.json) for settling, droop and supply current, and ngspice runs of OUT/si_cell.spice that it makes
 itself: operating points for gm, gate capacitance and V(G)'s range, and a .noise analysis of the sampling cell at
 each of the nine points for the held noise (the worst of the nine, as the estimate). It prints a Markdown table

@@ -3,9 +3,9 @@
 The reference (the sub-1 V Banba current reference with its 5-bit trim) is not built yet; it stands in
 signoff/pending as `plan:cell:ref`. The plan's description of it is the project architecture, §2.2. The
 second review of the plan added three rules, which its design, benches and solver must follow. They are
-written here because the block is not drawn yet; each has its row in docs/review.md (R2-1, R2-3, R2-5).
+written here because the block is not drawn yet; each has its row in doc/design_review.rst (R2-1, R2-3, R2-5).
 
-1. **Start-up drives until the diodes conduct** (second review, case 1; R2-1 in docs/review.md). A Banba core also rests with its
+1. **Start-up drives until the diodes conduct** (second review, case 1; R2-1 in doc/design_review.rst). A Banba core also rests with its
    diodes off: start-up that only lifts both nodes until current flows can release at about 3.7 uA,
    where the op-amp's own offset decides. The start-up must keep driving until the diode currents
    themselves are established (sense a diode's current, not the branch current). The startup bench runs

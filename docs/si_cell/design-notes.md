@@ -231,7 +231,7 @@ What sets the settling figure is not the input step but A2's turn-off at 160 ns:
 0.11-0.45 V (run op) to vdd, 0.75-1.09 V, and puts C_M dV_m / C_G = 63-92 mV on G (hand with op values)
 while S1 is still closed, i.e. a current error of order gm dV_G = 7-30 uA that the loop then removes:
 t = 160 ns + tau ln(gm dV_G / 10 nA) = 186-237 ns over the 27 points (hand, small-signal; typ/27 C:
-196-219 ns), which agrees with the schematic probe of 190-220 ns of the second review (case 4; R2-4 in docs/review.md). Margin to
+196-219 ns), which agrees with the schematic probe of 190-220 ns of the second review (case 4; R2-4 in doc/design_review.rst). Margin to
 400 ns: about 160 ns; an earlier phim turn-off would gain the same number of ns.
 
 **The settle bench** (blocks/si_cell/benches/settle.sp, post script hoard_bias/measure.py) measures this on
@@ -445,8 +445,8 @@ the gain row is the one DR4 added for this case.
 
 A circuit review of the signed-off cell (runs on the extracted netlist of commit dbe79c2, offset bench,
 fast corner, -40 C; its figures are quoted here, not rerun) found five cases in which a row passed in the
-project's benches while a chip, or the cell in a chain, would fail. Each is mended below; docs/review.md
-names the test or run that now holds each one.
+project's benches while a chip, or the cell in a chain, would fail. Each is mended below; doc/design_review.rst
+names the test or run that now covers each one (C1-C5).
 
 **Assumptions of the project.** The skew between a clock and its complement is taken as 0.5 ns (a real
 driver at every corner, against the 0.16 ns within which the old cell held its offset row). A shared
