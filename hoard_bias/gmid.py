@@ -480,8 +480,7 @@ def run(args, argv_text: str) -> int:
     temps = parse_temps(args.temps)
     grid = parse_grid(args.grid)
     n_jobs = parse_jobs(args.jobs)
-    out = repo.path(args.out, OUT, "--out")
-    files.check_folder_name(str(out))  # before the kit and ngspice are asked, as every other argument
+    out = repo.path(args.out, OUT, "--out")   # an empty name stops here, before the kit and ngspice are asked
     written = build(devices, corners, temps, grid, out, n_jobs=n_jobs, command=argv_text)
     for f in written:
         print(f)

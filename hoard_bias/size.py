@@ -141,7 +141,6 @@ def run(args: argparse.Namespace, argv_text: str) -> int:
     lim = limits.read_all([limits_path, repo.path(args.config, CONFIG, "--config", "file")])
     si_cell.Budget.of(lim, target)        # a row the sizing needs, missing or garbled, stops it here
     gmid_dir = repo.path(args.gmid, GMID, "--gmid")
-    files.check_folder_name(str(gmid_dir), "--gmid")
     if gmid_dir.exists() and not gmid_dir.is_dir():
         raise HoardError(f"--gmid {gmid_dir}: not a folder")
     # the output folder is made and written into now, before any simulation, and removed if the run fails
