@@ -12,10 +12,14 @@ export PATH := $(VENV)/bin:$(PATH)
 endif
 endif
 .DEFAULT_GOAL := all
-# (the sizing rule's outputs, in SIZE_DIR below, are named here as they are not yet defined)
+# The specification's target of si_cell and the folder that `hoard-bias size` writes it to (its default --out,
+# named by the target). Defined before any rule: make expands a rule's prerequisites as it reads the rule.
+SPEC_ARGS := si-cell --range 10u --clock 1M --settle 0.1%
+SPEC_COMMAND := hoard-bias size $(SPEC_ARGS)
+SIZE_DIR := build/size/si_cell-10u-1M-0.1pct
+SIZE_OUT := $(SIZE_DIR)/si_cell.sch $(SIZE_DIR)/si_cell.spice $(SIZE_DIR)/si_cell.yaml $(SIZE_DIR)/si_cell.estimates.json
 test signoff-si_cell gmid gmid-ci perf-gmid estimates datasheet mc mc-report: | $(VENV)/bin/python3
-build/size/si_cell-10u-1M-0.1pct/si_cell.sch build/size/si_cell-10u-1M-0.1pct/si_cell.spice: | $(VENV)/bin/python3
-build/size/si_cell-10u-1M-0.1pct/si_cell.yaml build/size/si_cell-10u-1M-0.1pct/si_cell.estimates.json: | $(VENV)/bin/python3
+$(SIZE_OUT): | $(VENV)/bin/python3
 $(VENV)/bin/python3:
 	$(error no virtual environment $(VENV): run `bash .ci/setup` first)
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
@@ -33,10 +37,6 @@ si_cell: $(SIZE_DIR)/si_cell.spice build/gds/si_cell.gds
 # come from any folder and from an empty HOME. The command writes all four files or none, into a folder named by
 # the target (build/size/si_cell-RANGE-CLOCK-BANDpct), so a sizing of another target never lands where this rule
 # looks. The four are made again when the tables change (build/gmid/*.csv, once they exist).
-SPEC_ARGS := si-cell --range 10u --clock 1M --settle 0.1%
-SPEC_COMMAND := hoard-bias size $(SPEC_ARGS)
-SIZE_DIR := build/size/si_cell-10u-1M-0.1pct
-SIZE_OUT := $(SIZE_DIR)/si_cell.sch $(SIZE_DIR)/si_cell.spice $(SIZE_DIR)/si_cell.yaml $(SIZE_DIR)/si_cell.estimates.json
 $(SIZE_OUT) &: blocks/si_cell/template/si_cell.sch signoff/si_cell.limits.toml $(wildcard hoard_bias/*.py) $(wildcard build/gmid/*.csv)
 	python3 -m hoard_bias size $(SPEC_ARGS) --out $(SIZE_DIR)
 # The committed schematic and netlist are what the tool makes at the specification's target: `make netlist` renews

@@ -815,6 +815,22 @@ def test_a_sizing_by_hand_does_not_replace_the_committed_cell(sized, sized_20u):
     assert {n: (copy / "blocks/si_cell" / n).read_bytes() for n in committed} == committed
 
 
+def test_every_make_target_has_its_rules():
+    """The CI run at 25fdc3e stopped on `make si_cell`: "No rule to make target '/si_cell.spice'", because the rule
+    named $(SIZE_DIR) above the line that defines it (make expands a rule's prerequisites as it reads it). Each
+    phony target is dry-run (`make -n`, which builds nothing) from the repository, and `make si_cell` sizes the
+    specification's target into its own folder."""
+    make = (ROOT / "Makefile").read_text()
+    phony = [t for ln in make.splitlines() if ln.startswith(".PHONY:") for t in ln.split(":", 1)[1].split()]
+    assert {"all", "si_cell", "signoff-si_cell", "test", "netlist", "estimates"} <= set(phony)
+    for t in phony:
+        r = _make(ROOT, "-n", t)
+        assert r.returncode == 0 and "No rule to make target" not in r.stderr, (t, r.stderr)
+    r = _make(ROOT, "-n", "-W", "blocks/si_cell/template/si_cell.sch", "si_cell")     # as if the template changed
+    assert ("python3 -m hoard_bias size si-cell --range 10u --clock 1M --settle 0.1% "
+            "--out build/size/si_cell-10u-1M-0.1pct") in r.stdout.splitlines(), r.stdout
+
+
 def test_the_output_folder_is_checked_before_the_run_and_a_failed_run_leaves_none(tmp_path):
     """files.NewFolder: the folder and its missing parents are made and written into first; when the run fails,
     each folder it made goes again, a folder that was there stays; a folder that can't be made is one line."""
