@@ -40,7 +40,7 @@ EXIT_USAGE = 2
 
 
 class Parser(argparse.ArgumentParser):
-    """argparse with a usage error as one line, "hoard-bias size: argument -j: invalid int value: 'two'; see
+    """argparse with a usage error as one line, "hoard-bias size: argument -j: can't read 'two' as a count; see
     `hoard-bias size --help`", and exit 2 (argparse's own code for it), in place of the whole usage."""
 
     def error(self, message: str):

@@ -21,6 +21,7 @@ and its drain current, vth and vdsat are positive where it conducts.
 
 from __future__ import annotations
 
+import argparse
 import hashlib
 import math
 import os
@@ -439,16 +440,15 @@ def parse_grid(name: str) -> Grid:
     return GRIDS[name]
 
 
-def parse_jobs(text: str | None) -> int | None:
-    """-j as a count of at least 1; None (not given) leaves the runner's default."""
-    if text is None:
-        return None
+def jobs_count(text: str) -> int:
+    """-j as a count of at least 1, the `type` of each command's -j: argparse turns the refusal into a usage
+    error, one line naming -j and the command's --help, exit 2, before anything runs."""
     try:
         n = int(text)
     except ValueError:
-        raise HoardError(f"-j: can't read '{text}' as a count") from None
+        raise argparse.ArgumentTypeError(f"can't read '{text}' as a count") from None
     if n < 1:
-        raise HoardError(f"-j must be at least 1, got {n}")
+        raise argparse.ArgumentTypeError(f"must be at least 1, got {n}")
     return n
 
 
@@ -464,7 +464,7 @@ def add_arguments(p) -> None:
                         f"(default -40,27,85)")
     p.add_argument("--grid", default="full", metavar="GRID",
                    help="ci (coarse, for CI) or full (default full; the README gives both grids)")
-    p.add_argument("-j", dest="jobs", default=None, metavar="N",
+    p.add_argument("-j", dest="jobs", default=None, metavar="N", type=jobs_count,
                    help="ngspice processes at once, at least 1 (default: the cores this process may use)")
     p.add_argument("--out", default=None, metavar="FOLDER",
                    help=f"folder for the tables and plots (default {OUT}, in the repository from any folder)")
@@ -479,7 +479,7 @@ def run(args, argv_text: str) -> int:
     corners = parse_corners(args.corners)
     temps = parse_temps(args.temps)
     grid = parse_grid(args.grid)
-    n_jobs = parse_jobs(args.jobs)
+    n_jobs = args.jobs
     out = repo.path(args.out, OUT, "--out")   # an empty name stops here, before the kit and ngspice are asked
     written = build(devices, corners, temps, grid, out, n_jobs=n_jobs, command=argv_text)
     for f in written:

@@ -185,14 +185,14 @@ def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m hoard_bias.perf_gmid", description=__doc__.split("\n")[0])
     p.add_argument("--grid", default="full")
     p.add_argument("--temps", default="-40,27,85")
-    p.add_argument("-j", dest="jobs", default=None)
+    p.add_argument("-j", dest="jobs", default=None, type=gmid.jobs_count)
     p.add_argument("--sample", type=int, default=200)
     p.add_argument("--work", default=None, help="folder for the runs (default: a temporary one)")
     args = p.parse_args(join_negative_values(argv))
     try:
         grid = gmid.parse_grid(args.grid)
         temps = gmid.parse_temps(args.temps)
-        n_jobs = gmid.parse_jobs(args.jobs) or ngspice.default_jobs()
+        n_jobs = args.jobs or ngspice.default_jobs()
         if args.sample < 2:
             raise HoardError(f"--sample must be at least 2, got {args.sample}")
         with tempfile.TemporaryDirectory(prefix="hoard-perf-") as tmp:

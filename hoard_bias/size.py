@@ -97,7 +97,7 @@ def add_arguments(p: argparse.ArgumentParser) -> None:
                         "--gmid, --template, --limits and --config")
     p.add_argument("--report", metavar="JSON",
                    help=f"the sign-off run's report.json, which only --compare reads (default {REPORT})")
-    p.add_argument("-j", metavar="N",
+    p.add_argument("-j", metavar="N", type=gmid.jobs_count,
                    help="ngspice runs at once, at least 1 (default: the cores this process may use)")
 
 
@@ -127,7 +127,7 @@ def out_path(args: argparse.Namespace, target: si_cell.Target) -> Path:
 def run(args: argparse.Namespace, argv_text: str) -> int:
     if args.block != "si-cell":
         raise HoardError(f"unknown block '{args.block}' (known: si-cell; ref is not built yet)")
-    n_jobs = gmid.parse_jobs(args.j)
+    n_jobs = args.j
     target = parse_target(args)
     if args.compare:
         return compare_main(args, target, n_jobs)

@@ -60,24 +60,25 @@ def test_a_usage_error_is_one_line_naming_the_command_s_help(args, line):
 
 
 @pytest.mark.parametrize("value, line", [
-    ("two", "hoard-bias size: -j: can't read 'two' as a count"),
-    ("0", "hoard-bias size: -j must be at least 1, got 0"),
-    ("-1", "hoard-bias size: -j must be at least 1, got -1"),
+    ("two", "hoard-bias size: argument -j: can't read 'two' as a count; see `hoard-bias size --help`"),
+    ("0", "hoard-bias size: argument -j: must be at least 1, got 0; see `hoard-bias size --help`"),
+    ("-1", "hoard-bias size: argument -j: must be at least 1, got -1; see `hoard-bias size --help`"),
 ])
 def test_size_refuses_a_count_of_runs_below_one_before_anything_runs(tmp_path, value, line):
     """-j 0 was taken by size and started gmid '0 at a time' when the tables were missing; now it is refused
-    before any file or folder is made (issue 33, item 4)."""
+    before any file or folder is made, and `-j two` is a usage error like the others, exit 2 (issue 33, item 4)."""
     r = subprocess.run([sys.executable, "-m", "hoard_bias", "size", "si-cell", "--range", "10u", "--clock", "1M",
                         "--settle", "0.1%", "-j", value, "--gmid", "nogmid", "--out", "out"], cwd=tmp_path,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=60)
-    assert r.returncode == 1
+    assert r.returncode == 2
+    assert r.stdout == ""
     assert r.stderr.splitlines() == [line]
     assert list(tmp_path.iterdir()) == []
 
 
-def test_jobs_parse_the_nearest_good_count():
-    from hoard_bias.gmid import parse_jobs
-    assert parse_jobs("1") == 1 and parse_jobs(None) is None
+def test_jobs_take_the_nearest_good_count():
+    from hoard_bias.gmid import jobs_count
+    assert jobs_count("1") == 1 and jobs_count("16") == 16
 
 
 def test_version(capsys):

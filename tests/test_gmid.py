@@ -45,8 +45,6 @@ def run(*args, cwd):
     (["--dev", "sg13_lv_nmos,", "--corners", "typ"], "--dev: empty list or empty item"),
     (["--dev", "sg13_lv_nmos", "--corners", "typ,typ"], "--corners: an item is listed twice"),
     (["--dev", "sg13_lv_nmos", "--corners", "typ", "--grid", "nogrid"], "unknown grid 'nogrid'"),
-    (["--dev", "sg13_lv_nmos", "--corners", "typ", "-j", "two"], "can't read 'two' as a count"),
-    (["--dev", "sg13_lv_nmos", "--corners", "typ", "-j", "0"], "-j must be at least 1"),
 ])
 def test_bad_input_is_one_line_and_writes_nothing(tmp_path, args, line):
     r = run(*args, "--out", "tables", cwd=tmp_path)
@@ -54,6 +52,17 @@ def test_bad_input_is_one_line_and_writes_nothing(tmp_path, args, line):
     assert r.stdout == ""
     assert len(r.stderr.splitlines()) == 1
     assert r.stderr.startswith("hoard-bias gmid: ") and line in r.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("value, why", [("two", "can't read 'two' as a count"),
+                                        ("0", "must be at least 1, got 0")])
+def test_a_bad_count_of_runs_is_a_usage_error_and_writes_nothing(tmp_path, value, why):
+    """-j is read by argparse: one line naming -j and the command's --help, exit 2 (issue 33, item 4)."""
+    r = run("--dev", "sg13_lv_nmos", "--corners", "typ", "-j", value, "--out", "tables", cwd=tmp_path)
+    assert r.returncode == 2
+    assert r.stdout == ""
+    assert r.stderr.splitlines() == [f"hoard-bias gmid: argument -j: {why}; see `hoard-bias gmid --help`"]
     assert list(tmp_path.iterdir()) == []
 
 

@@ -33,7 +33,14 @@ def test_report_ratios_match_its_table(capsys, tmp_path):
     assert ratio == pytest.approx(b_wall / g_wall, rel=0.15)
 
 
-@pytest.mark.parametrize("args", [["-j", "0"], ["--sample", "1"], ["--grid", "nogrid"], ["--temps", "hot"]])
+@pytest.mark.parametrize("args", [["--sample", "1"], ["--grid", "nogrid"], ["--temps", "hot"]])
 def test_bad_input_fails(capsys, args):
     assert perf_gmid.main(args) == 1
     assert capsys.readouterr().err.startswith("perf_gmid: ")
+
+
+def test_a_count_of_runs_below_one_is_a_usage_error(capsys):
+    with pytest.raises(SystemExit) as exc:
+        perf_gmid.main(["-j", "0"])
+    assert exc.value.code == 2
+    assert "argument -j: must be at least 1, got 0" in capsys.readouterr().err

@@ -199,8 +199,8 @@ SIGKILL, which no program can catch, leaves ngspice runs going.
 | exit | means |
 |---|---|
 | 0 | done |
-| 1 | bad input (a value that can't be read or is out of range, `-j` below 1 included), a missing tool, kit or file, a file or folder that can't be written, a failed simulation, a refused target: one line `hoard-bias COMMAND: why` |
-| 2 | a usage error (an unknown option, a missing argument or command): one line `hoard-bias COMMAND: what; see `hoard-bias COMMAND --help`` |
+| 1 | bad input (a value that can't be read or is out of range), a missing tool, kit or file, a file or folder that can't be written, a failed simulation, a refused target: one line `hoard-bias COMMAND: why` |
+| 2 | a usage error (an unknown option, a missing argument or command, a `-j` that is not a count of at least 1): one line `hoard-bias COMMAND: what; see `hoard-bias COMMAND --help`` |
 | 3 | the command, or the block, is not built yet: one line `hoard-bias COMMAND: not built yet` |
 | 130, 143 | stopped by SIGINT or SIGTERM (128 plus the signal's number, as a shell reports it) |
 
