@@ -53,8 +53,9 @@ its layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
 
-The sign-off takes about 23 minutes on two cores (spec check 1022 s and faults 309 s in the CI run at
-a804f3a). Its spec check, the first long step, prints nothing for about 17 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
+The sign-off takes 23 to 29 minutes on two cores (spec check 1022 s and faults 309 s in the CI run at
+a804f3a, 1298 s and 414 s in the one at b4073be). Its spec check, the first long step, prints nothing for 17 to
+22 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
 signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on `SIGNOFF FAIL` and 2
 on a configuration it can't read, and make then exits 2), so only the last line tells PASS from OPEN.
 That line is signoff's last line on stdout, such as
@@ -84,16 +85,21 @@ run `. REPO/.venv/bin/activate` to use it in this shell, or the make targets, wh
 does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
 views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 27 min 13 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-a804f3a, empty HOME, 2026-12-23 (exit 0, SIGNOFF OPEN; 539 pytest cases passed in 249 s, among them the sizing of
-six targets besides the specification's; of the si_cell sign-off, the spec check took 1022 s and the faults check
-309 s; peak memory 0.7 GB). The benches' CPU minutes in that run, from its run folders (`python3 -m hoard_bias.cost
-minutes`): supply_step 13.7 (three 24 us transients at a 2 ns step a point: the rail steps at five instants,
-section 11 of the design notes), offset 7.4 (369 runs, 9 nominal and 360 of mismatch), transfer 3.2, pattern 2.2,
-settle 2.2, droop 2.0, supply 1.3, offset_skew 1.0; the faults' re-runs a1_to_gate 5.0, m1_short_l 3.9,
-dead_chain 2.9, dummy_open 0.3; 45.1 CPU minutes in all. The machine's other six cores were not idle (`make
-prelayout` on four of them, pinned with taskset, and a one-core gmid measure on a fifth). The run at 21a7e42, the
-same but for issue 28's change, took 27 min 27 s (spec 1110 s, faults 361 s, 467 passed and 1 listed miss in
+CI time on two cores: 35 min 44 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of commit
+b4073be, empty HOME, 2026-12-24 (exit 0, SIGNOFF OPEN; 586 pytest cases passed in 360 s, among them sizings of
+targets besides the specification's, one a 20 uA sizing followed by the make rule of the committed cell; of
+the si_cell sign-off, the spec check took 1298 s and the faults check 414 s; peak memory 0.7 GB). The
+benches' CPU minutes in that run, from its run folders (`python3 -m hoard_bias.cost minutes --run LINE
+build/signoff/si_cell`): supply_step 16.4 (three 24 us transients at a 2 ns step a point: the rail steps at
+five instants, section 11 of the design notes), offset 10.4 (369 runs, 9 nominal and 360 of mismatch),
+transfer 4.5, settle 2.7, pattern 2.6, droop 2.4, supply 1.7, offset_skew 1.3; the faults' re-runs a1_to_gate
+5.7, m1_short_l 5.0, dead_chain 3.7, dummy_open 0.4; 56.9 CPU minutes in all. The benches, their points and
+the signed netlist's devices are those of a804f3a, whose run took 45.1 CPU minutes: each bench took 14 to 41 %
+more CPU time in this run, the cause not found (this session ran nothing on the other six cores during the
+sign-off, and 65 of issue 33's tests twice, 74 s and about 70 s, on them during the pytest step). The run at
+a804f3a, 2026-12-23, took 27 min 13 s (539 passed in 249 s, spec 1022 s, faults 309 s; `make prelayout` on four
+of the other cores, pinned with taskset, and a one-core gmid measure on a fifth). The run at 21a7e42, the same
+but for issue 28's change, took 27 min 27 s (spec 1110 s, faults 361 s, 467 passed and 1 listed miss in
 121 s). The same run at edde5fc (docs changed since 21a7e42),
 with the other cores idle, took 27 min 48 s (spec 1141 s, faults 338 s, 467 passed and 1 listed miss). The run
 before it, at 974ebe3 (the same but for the supply bench, whose read then found no last point and failed at
