@@ -54,7 +54,7 @@ netlist: $(SIZE_DIR)/si_cell.sch $(SIZE_DIR)/si_cell.spice
 # of the sized netlist. `make estimates RUN_COMMIT=abc1234` names the commit of the sign-off run.
 .PHONY: estimates
 estimates: $(SIZE_DIR)/si_cell.estimates.json
-	RUN_COMMIT=$(RUN_COMMIT) sh blocks/si_cell/estimates_md.sh > docs/si_cell/estimates.md.tmp && mv docs/si_cell/estimates.md.tmp docs/si_cell/estimates.md
+	RUN_COMMIT=$(RUN_COMMIT) SPEC_ARGS='$(SPEC_ARGS)' SIZE_DIR=$(SIZE_DIR) sh blocks/si_cell/estimates_md.sh > docs/si_cell/estimates.md.tmp && mv docs/si_cell/estimates.md.tmp docs/si_cell/estimates.md
 
 # --- layout (klayout.db) -- rule owned by the layout work
 # The kit's PCell library writes a preprocessed module under a fixed name in the temporary folder

@@ -41,13 +41,17 @@ EXIT_USAGE = 2
 
 class Parser(argparse.ArgumentParser):
     """argparse with a usage error as one line, "hoard-bias size: argument -j: can't read 'two' as a count; see
-    `hoard-bias size --help`", and exit 2 (argparse's own code for it), in place of the whole usage."""
+    `hoard-bias size --help`", and exit 2 (argparse's own code for it), in place of the whole usage. The top
+    parser's `commands` holds each command's own parser, so that an error found after parsing names that
+    command's --help."""
+
+    commands: dict[str, argparse.ArgumentParser]
 
     def error(self, message: str):
         self.exit(EXIT_USAGE, f"{self.prog}: {message}; see `{self.prog} --help`\n")
 
 
-def build_parser() -> argparse.ArgumentParser:
+def build_parser() -> Parser:
     not_built = [n for n in COMMANDS if n not in BUILT]
     parser = Parser(
         prog=PROG,
@@ -57,13 +61,15 @@ def build_parser() -> argparse.ArgumentParser:
     )
     parser.add_argument("--version", action="version", version=f"{PROG} {__version__}")
     sub = parser.add_subparsers(dest="command", metavar="command", required=True)
+    parser.commands = {}
     for name, help_line in COMMANDS.items():
         if name in BUILT:
             p = sub.add_parser(name, help=help_line, description=help_line)
             BUILT[name].add_arguments(p)
         else:
-            sub.add_parser(name, help=f"{help_line} ({NOT_BUILT_NOTE})",
-                           description=f"{help_line}. {NOT_BUILT_NOTE[0].upper()}{NOT_BUILT_NOTE[1:]}.")
+            p = sub.add_parser(name, help=f"{help_line} ({NOT_BUILT_NOTE})",
+                               description=f"{help_line}. {NOT_BUILT_NOTE[0].upper()}{NOT_BUILT_NOTE[1:]}.")
+        parser.commands[name] = p
     return parser
 
 
@@ -87,14 +93,6 @@ def join_negative_values(argv: list[str]) -> list[str]:
     return out
 
 
-def subparsers(parser: argparse.ArgumentParser) -> dict[str, argparse.ArgumentParser]:
-    """{command: its parser}, so that an error names the command's own --help."""
-    for a in parser._actions:
-        if isinstance(a, argparse._SubParsersAction):
-            return dict(a.choices)
-    raise AssertionError("the parser has no commands")
-
-
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = build_parser()
@@ -109,7 +107,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{PROG} {part}: not built yet", file=sys.stderr)
         return EXIT_NOT_BUILT
     if rest:
-        subparsers(parser)[args.command].error(f"unrecognized arguments: {' '.join(rest)}")
+        parser.commands[args.command].error(f"unrecognized arguments: {' '.join(rest)}")
     try:
         with signals.raised():
             return BUILT[args.command].run(args, shlex.join([PROG, *argv]))

@@ -28,13 +28,20 @@ def check_folder_name(text: str, option: str = "--out") -> None:
         raise HoardError(f"{option}: empty path (name a folder)")
 
 
-def out_folder(text: str, option: str = "--out") -> Path:
-    """The output folder named by an option, made if missing; an empty name, a path that is a file or
-    lies under one, or a folder that can't be made is an error."""
+def folder_path(text: str, option: str = "--out") -> Path:
+    """The folder named by an option, not made: an empty name, or a path that exists and is not a folder, is an
+    error naming the option."""
     check_folder_name(text, option)
     path = Path(text)
     if path.exists() and not path.is_dir():
         raise HoardError(f"{option} {text}: not a folder")
+    return path
+
+
+def out_folder(text: str, option: str = "--out") -> Path:
+    """The output folder named by an option, made if missing; an empty name, a path that is a file or
+    lies under one, or a folder that can't be made is an error."""
+    path = folder_path(text, option)
     try:
         path.mkdir(parents=True, exist_ok=True)
     except OSError as e:
@@ -58,10 +65,7 @@ class NewFolder:
         self.made: list[Path] = []
 
     def __enter__(self) -> Path:
-        check_folder_name(self.text, self.option)
-        path = Path(self.text)
-        if path.exists() and not path.is_dir():
-            raise HoardError(f"{self.option} {self.text}: not a folder")
+        path = folder_path(self.text, self.option)
         missing = [p for p in (path, *path.parents) if not p.exists()]
         try:
             for p in reversed(missing):

@@ -140,9 +140,7 @@ def run(args: argparse.Namespace, argv_text: str) -> int:
     limits_path = repo.path(args.limits, LIMITS, "--limits", "file")
     lim = limits.read_all([limits_path, repo.path(args.config, CONFIG, "--config", "file")])
     si_cell.Budget.of(lim, target)        # a row the sizing needs, missing or garbled, stops it here
-    gmid_dir = repo.path(args.gmid, GMID, "--gmid")
-    if gmid_dir.exists() and not gmid_dir.is_dir():
-        raise HoardError(f"--gmid {gmid_dir}: not a folder")
+    gmid_dir = files.folder_path(str(repo.path(args.gmid, GMID, "--gmid")), "--gmid")
     # the output folder is made and written into now, before any simulation, and removed if the run fails
     with files.NewFolder(out_path(args, target), "--out") as out:
         names = {k: out / f"{CELL}.{k}" for k in ("sch", "spice", "yaml")}

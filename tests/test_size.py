@@ -831,6 +831,26 @@ def test_every_make_target_has_its_rules():
             "--out build/size/si_cell-10u-1M-0.1pct") in r.stdout.splitlines(), r.stdout
 
 
+def test_make_estimates_gives_the_script_the_specification_s_target_and_without_it_the_script_stops(tmp_path):
+    """The target and its folder are written once, in the Makefile, and `make estimates` hands them to
+    blocks/si_cell/estimates_md.sh; the script run without them stops in one line before it reads anything."""
+    r = _make(ROOT, "-n", "estimates", "RUN_COMMIT=abc1234")
+    assert ("RUN_COMMIT=abc1234 SPEC_ARGS='si-cell --range 10u --clock 1M --settle 0.1%' "
+            "SIZE_DIR=build/size/si_cell-10u-1M-0.1pct sh blocks/si_cell/estimates_md.sh") in r.stdout, r.stdout
+    for unset in ("SPEC_ARGS", "SIZE_DIR"):
+        env = {k: v for k, v in os.environ.items() if k not in ("SPEC_ARGS", "SIZE_DIR")}
+        env.update({"SPEC_ARGS": "si-cell --range 10u --clock 1M --settle 0.1%",
+                    "SIZE_DIR": "build/size/si_cell-10u-1M-0.1pct"})
+        del env[unset]
+        r = subprocess.run(["sh", str(ROOT / "blocks/si_cell/estimates_md.sh")], cwd=tmp_path, env=env,
+                           capture_output=True, text=True)
+        assert r.returncode != 0 and r.stdout == ""
+        assert r.stderr.splitlines()[-1].endswith(f"{unset}: estimates: {unset} ("
+                                                  + ("the specification's target" if unset == "SPEC_ARGS" else
+                                                     "the folder of the specification's target")
+                                                  + ") is not set: run make estimates"), r.stderr
+
+
 def test_the_output_folder_is_checked_before_the_run_and_a_failed_run_leaves_none(tmp_path):
     """files.NewFolder: the folder and its missing parents are made and written into first; when the run fails,
     each folder it made goes again, a folder that was there stays; a folder that can't be made is one line."""
