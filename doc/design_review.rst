@@ -28,7 +28,7 @@ row would still catch it; **low**: cost, clarity or process.
 State. **fixed**: the design, a bench or the flow was changed, and what the row names under "covered by"
 checks it; **held**: nothing had to change in the repository, and what the row names checks it; **listed in
 pending**: built and measured, not met, with its key in signoff/pending; **not built**: the block, command,
-bench or run does not exist yet, with its pending key, or "not in pending".
+bench or run does not exist yet, with its pending key.
 
 Runs. "Sign-off at X" is ``signoff run signoff/si_cell.toml`` at commit X (extracted netlist, nine points;
 ``make signoff-si_cell`` runs it). The one at 21a7e42 is the sign-off of the 2-core CI run at that commit;
@@ -40,8 +40,10 @@ them; DR14, DR19 and DR20 also give the CI figures of the README's run at a804f3
 written from 'Design review of the plan', fifth round, and 'hoard-bias: architecture', section 2.1. Each
 path named below was checked to exist in the working tree on 2026-12-24 (at 5f254c4), each make target
 given as built was found in the Makefile (``make check`` and ``make targets`` are the plan's, not built),
-each named test was found by name in its file, and each pending key was found in signoff/pending. No test
-and no simulation was run for this table.
+each named test was found by name in its file, and each pending key was found in signoff/pending. No
+simulation was run for this table. tests/test_review_table.py parses it with docutils and holds its form:
+the IDs in order, each severity and state one of those above, and every pending key that a state names a row
+of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +287,7 @@ and no simulation was run for this table.
        bias line instead; a variant counts by the droop, settle, pattern and rail-step benches at the nine
        points ('hoard-bias: architecture', section 2.1, part 1).
      - the issue "si_cell template v2".
-     - not built (not in pending)
+     - not built (plan:cell:si_cell:template_v2)
    * - DR26
      - high
      - NMOS-only input and output switches: in phi2 the held cell's X sits at 0.45-0.67 V, where a 0.13 um NMOS
@@ -294,7 +296,7 @@ and no simulation was run for this table.
      - The switches stay transmission gates, their PMOS halves made small by size, with the node's range at the
        nine points as the bound ('hoard-bias: architecture', section 2.1, part 2).
      - the issue "si_cell template v2".
-     - not built (not in pending)
+     - not built (plan:cell:si_cell:template_v2)
    * - DR27
      - high
      - The probe's 9.1 nA for the filtered gate was not a reading of the row: supply_step refuses that variant
@@ -305,7 +307,7 @@ and no simulation was run for this table.
        of its time constants first and checks two equal periods, its cost in section 8 ('hoard-bias:
        architecture', section 2.1).
      - the issue "si_cell template v2".
-     - not built (not in pending)
+     - not built (plan:cell:si_cell:template_v2)
    * - DR28
      - medium
      - rhigh is 1360 Ohm/sq at 0.5 um minimum width: 1 MOhm is 735 squares, about 250 um², and two of them with
@@ -314,7 +316,7 @@ and no simulation was run for this table.
      - R, where used, is a long-channel MOS in triode, and the new parts enter the area estimate ('hoard-bias:
        architecture', section 2.1, part 1).
      - the issue "si_cell template v2".
-     - not built (not in pending)
+     - not built (plan:cell:si_cell:template_v2)
    * - R2-1
      - high
      - A start-up that releases once current flows can leave the Banba core near 3.7 uA with the diodes off,
@@ -411,6 +413,6 @@ Not covered by the fifth round: the reviewer reported no fault in parts 3, 4 and
 architecture', section 2.1, and simulated none of them. It noted that part 5's fallback (X held above V(G))
 would have made DR26 worse, which the transmission gates of part 2 now avoid.
 
-Not in signoff/pending, though not built: DR25-DR28, which the issue "si_cell template v2" is to cover. The
-rail-step rows that their mends are for are in it: si_cell:spec:supply_step and si_cell:spec:ground_step
-(DR23, C2).
+DR25-DR28, which the issue "si_cell template v2" is to cover, stand in signoff/pending as
+plan:cell:si_cell:template_v2 (with the step-residue estimate of part 4, plan:estimate:step_residue), beside
+the rail-step rows that their mends are for: si_cell:spec:supply_step and si_cell:spec:ground_step (DR23, C2).

@@ -54,7 +54,8 @@ its layout and runs its sign-off):
     bash .ci/setup && make signoff-si_cell
 
 The sign-off takes 23 to 29 minutes on two cores (spec check 1022 s and faults 309 s in the CI run at
-a804f3a, 1298 s and 414 s in the one at b4073be). Its spec check, the first long step, prints nothing for 17 to
+a804f3a, 1298 s and 414 s in the one at b4073be; the plan's budget for one run is 25 minutes, and the runs
+over it stand in signoff/pending as plan:budget:signoff_si_cell). Its spec check, the first long step, prints nothing for 17 to
 22 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
 signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on `SIGNOFF FAIL` and 2
 on a configuration it can't read, and make then exits 2), so only the last line tells PASS from OPEN.
