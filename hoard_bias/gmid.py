@@ -547,6 +547,8 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
             print(f"hoard-bias gmid: plot {len(drawn)}/{n_files}: {dev} {corner} "
                   f"({time.monotonic() - start:.1f} s)", file=sys.stderr, flush=True)
 
+        from hoard_bias import lookup  # here, not at the top: lookup reads this module's COLUMNS
+
         # every table is parsed and made before any file is written
         writers = {}
         plotter = None
@@ -564,6 +566,9 @@ def build(devices: list[str], corners: list[str], temps: list[float], grid: Grid
                 text = csv_text(dev, corner, grid, temps, info, rows)
                 csv = table_path(out, dev, corner)
                 writers[csv] = lambda tmp, text=text: tmp.write_text(text)
+                # the same table as parsed arrays, which lookup reads in place of the text (lookup.load)
+                writers[lookup.arrays_path(csv)] = (
+                    lambda tmp, csv=csv, text=text: lookup.write_arrays(tmp, csv, text))
                 read += 1
                 print(f"hoard-bias gmid: table {read}/{n_files}: {dev} {corner} "
                       f"({time.monotonic() - start:.1f} s)", file=sys.stderr, flush=True)

@@ -55,7 +55,7 @@ def timed(fn):
 def run_gmid(grid, temps, work: Path, n_jobs: int) -> int:
     files = gmid.build(DEVICES, CORNERS, temps, grid, work / "gmid", n_jobs=n_jobs, plots=False,
                        command="python3 -m hoard_bias.perf_gmid (its gmid part, without plots)")
-    return sum(_data_lines(f) for f in files)
+    return sum(_data_lines(f) for f in files if f.suffix == ".csv")  # not the .npz beside each table
 
 
 def _data_lines(path: Path) -> int:

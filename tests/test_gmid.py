@@ -395,8 +395,8 @@ def test_small_run_writes_tables_and_plots_with_the_run(tmp_path):
     files = gmid.build(["sg13_lv_nmos"], ["typ", "fast"], [27.0], SMALL, tmp_path, n_jobs=2,
                        command="hoard-bias gmid (pytest)")
     names = sorted(f.name for f in files)
-    assert names == ["sg13_lv_nmos_fast.csv", "sg13_lv_nmos_fast.png", "sg13_lv_nmos_typ.csv",
-                     "sg13_lv_nmos_typ.png"]
+    assert names == ["sg13_lv_nmos_fast.csv", "sg13_lv_nmos_fast.npz", "sg13_lv_nmos_fast.png",
+                     "sg13_lv_nmos_typ.csv", "sg13_lv_nmos_typ.npz", "sg13_lv_nmos_typ.png"]
     assert not list(tmp_path.glob(".*tmp"))
     text = (tmp_path / "sg13_lv_nmos_typ.csv").read_text().splitlines()
     head = [ln for ln in text if ln.startswith("#")]

@@ -3,6 +3,7 @@ nothing extrapolated, and a missing or garbled table fails to load."""
 
 import math
 
+import numpy as np
 import pytest
 
 from hoard_bias import gmid, lookup
@@ -180,3 +181,94 @@ def test_garbled_table_fails_to_load(tmp_path, kind, why):
     p.write_text(garble(kind))
     with pytest.raises(HoardError, match=why):
         lookup.load(p)
+
+
+# --- one lookup between grid points, by hand from its neighbours ---------------------------------
+
+def test_one_lookup_between_grid_points_against_its_neighbours_by_hand(tmp_path):
+    """A table of values with no pattern (fixed seed), and a point between grid points on all five axes: the
+    lookup is the sum of its 32 neighbours' values, read from the table's text, each weighted by the product
+    of its axes' fractions (the length's in log(L)), worked out here without the module."""
+    import random
+    rnd = random.Random(36)
+    vals = {}
+    rows = []
+    for t in TEMPS:
+        for l_um in LS:
+            for vsb in VSBS:
+                for vds in VDSS:
+                    for vgs in VGSS:
+                        v = rnd.uniform(1e-7, 1e-5)
+                        vals[(t, l_um, vsb, vds, vgs)] = float(f"{v:.12g}")
+                        rows.append(f"{t:g},{l_um:g},{vsb:g},{vds:g},{vgs:g},{v:.12g},10,0.1,1e9,1e-15,1e-12,"
+                                    f"0.3,0.1,0.8,1e6")
+    p = tmp_path / "t.csv"
+    p.write_text(table_text(rows=rows))
+    at = dict(temp=40.0, l_um=1.7, vsb=0.05, vds=0.2, vgs=0.75)
+    # fractions along each axis: (40-27)/(85-27); log(1.7/1)/log(4/1); 0.05/0.2; 0.2/0.6; (0.75-0.6)/0.3
+    frac = [13 / 58, math.log(1.7) / math.log(4), 0.25, 1 / 3, 0.5]
+    lo_hi = [TEMPS, LS, VSBS, VDSS, (0.6, 0.9)]
+    want = 0.0
+    for bits in range(32):
+        w, key = 1.0, []
+        for k in range(5):
+            hi = (bits >> (4 - k)) & 1
+            w *= frac[k] if hi else 1 - frac[k]
+            key.append(lo_hi[k][hi])
+        want += w * vals[tuple(key)]
+    got = lookup.load(p).value("id_per_w", **at)
+    assert got == pytest.approx(want, rel=1e-12)
+
+
+# --- the arrays that gmid keeps beside each table ------------------------------------------------
+
+def _with_arrays(tmp_path, text):
+    p = tmp_path / "sg13_lv_nmos_typ.csv"
+    p.write_text(text)
+    lookup.write_arrays(lookup.arrays_path(p), p, text)
+    return p
+
+
+def _same(a, b):
+    assert a.axes == b.axes and a.header == b.header and (a.device, a.corner) == (b.device, b.corner)
+    for q in lookup.QUANTITIES:
+        assert np.array_equal(a.data[q], b.data[q], equal_nan=True), q
+
+
+def test_the_arrays_beside_a_table_are_read_in_place_of_its_text(tmp_path, monkeypatch):
+    p = _with_arrays(tmp_path, table_text())
+    from_text = lookup.load(p)
+    monkeypatch.setattr(lookup, "_parse", lambda *a: pytest.fail("the text was parsed, not the arrays read"))
+    _same(lookup.load(p), from_text)
+    monkeypatch.undo()
+    lookup.arrays_path(p).unlink()
+    _same(lookup.load(p), from_text)
+
+
+@pytest.mark.parametrize("kind, why", [
+    ("short_line", "data line 5 has 14 fields"),
+    ("nan_where_not_allowed", "vth_v = nan is not a finite number"),
+    ("order", "out of the grid's order"),
+    ("missing_row", "do not fill the grid"),
+])
+def test_a_table_changed_after_its_arrays_is_read_from_its_text_and_fails(tmp_path, kind, why):
+    """Arrays made from the good text stay beside a table garbled later: they are not used for it."""
+    p = _with_arrays(tmp_path, table_text())
+    p.write_text(garble(kind))
+    with pytest.raises(HoardError, match=why):
+        lookup.load(p)
+
+
+@pytest.mark.parametrize("garbled", [b"", b"PK\x03\x04 not a zip", b"\x93NUMPY"])
+def test_garbled_arrays_beside_a_good_table_leave_the_text_to_be_read(tmp_path, garbled):
+    p = _with_arrays(tmp_path, table_text())
+    from_arrays = lookup.load(p)
+    lookup.arrays_path(p).write_bytes(garbled)
+    _same(lookup.load(p), from_arrays)
+
+
+def test_arrays_are_not_written_for_a_garbled_table(tmp_path):
+    p = tmp_path / "t.csv"
+    with pytest.raises(HoardError, match="out of the grid's order"):
+        lookup.write_arrays(tmp_path / "t.npz", p, garble("order"))
+    assert not (tmp_path / "t.npz").exists()

@@ -46,6 +46,20 @@ def sized(tmp_path_factory):
     return r, out, tables
 
 
+@pytest.fixture(scope="session")
+def kit(sized):
+    """The tables that `sized` made, loaded once for the tests that size in their own process."""
+    os.environ["PDK"] = "ihp-sg13g2"
+    return si_cell.load_kit(sized[2])
+
+
+@pytest.fixture(scope="session")
+def spec_sizing(kit):
+    """The specification's target sized once in the tests' own process, for every test that needs its sizes
+    (`sized` is the same target through the command)."""
+    return si_cell.size(si_cell.SPEC_TARGET, kit, LIMITS_ALL())
+
+
 def test_size_runs_gmid_first_and_says_so(sized):
     r, out, tables = sized
     assert r.returncode == 0, r.stderr
@@ -417,15 +431,14 @@ def test_droop_sign_and_size_by_hand():
     assert si_cell.droop_a(178e-6, -36.9e-12, 1051e-15, 500e-9) > 0
 
 
-def test_gate_leak_against_the_probe(sized):
+def test_gate_leak_against_the_probe(kit, spec_sizing):
     """The gate current drawn from G in the hold, from the tables, at fast, 85 C, M1 at 30 uA, against the
     second simulation blocks/si_cell/probes/droop_window.sh (schematic, 2.90 us, +10 uA input): M1 37.9 pA,
     XMM1 20.4 pA, S1D -3.6 pA, net 54.7 pA at V(G) = 0.437 V, V(D) = 0.160 V. The tables give 0.84 of it
     (design notes, section 10.3); a factor of 2 or a part left out is caught. S1's dummy returns current, so
     the net is less than what M1 and XMM1 draw."""
-    os.environ["PDK"] = "ihp-sg13g2"
-    kit = si_cell.load_kit(sized[2])
-    s = si_cell.size(si_cell.Target(10e-6, 1e6, 1e-3), kit, LIMITS_ALL()).sizes
+    assert si_cell.SPEC_TARGET == si_cell.Target(10e-6, 1e6, 1e-3)
+    s = spec_sizing.sizes
     net = si_cell.gate_leak_a(kit, s, "fast", 85.0, 30e-6, 0.437, 0.160)
     assert 0.75 * 54.7e-12 < net < 1.15 * 54.7e-12
     tn = kit.t(si_cell.NMOS, "fast")
@@ -627,12 +640,10 @@ def test_another_clock_or_band_is_sized_and_says_what_it_moved(sized, tmp_path, 
     assert f"--clock {base['--clock']}" in (out / "si_cell.spice").read_text()
 
 
-def _binding_by_path(tables, target):
+def _binding_by_path(kit, target):
     """The sizing's own figures, independently of the refusal's text: the constraints that gate and are missed
     at the target (with C_H as the refusal names it), and the first of them to be missed on the way from the
     specification's target."""
-    os.environ["PDK"] = "ihp-sg13g2"
-    kit = si_cell.load_kit(tables)
     lim = LIMITS_ALL()
     with pytest.raises(HoardError) as e:
         si_cell.size(target, kit, lim)
@@ -649,7 +660,7 @@ def _binding_by_path(tables, target):
 
 
 @pytest.mark.parametrize("rng", ["5u", "7u"])
-def test_a_refused_range_names_the_constraint_that_binds(sized, tmp_path, rng):
+def test_a_refused_range_names_the_constraint_that_binds(sized, kit, tmp_path, rng):
     """--range 5u and 7u are refused in one line, exit 1, nothing written; the constraint named is missed at the
     target by the sizing's own figures, and it is the first of the missed ones to cross its bound on the way
     from 10 uA (at 7u: XMB1's headroom crosses near 9.6 uA, M2's only at 7 uA)."""
@@ -667,7 +678,7 @@ def test_a_refused_range_names_the_constraint_that_binds(sized, tmp_path, rng):
     assert {n: (out / n).read_text() for n in OUTPUTS} == before
     named = lines[0][len("hoard-bias size: "):].split(": no sizing meets it")[0]
     from hoard_bias.units import cli
-    text, bad, first = _binding_by_path(tables, si_cell.Target(cli(rng, "--range"), 1e6, 1e-3))
+    text, bad, first = _binding_by_path(kit, si_cell.Target(cli(rng, "--range"), 1e6, 1e-3))
     assert named in bad and named in first, (named, list(bad), first)
     assert text == lines[0][len("hoard-bias size: "):]
     value = bad[named][2]

@@ -122,7 +122,7 @@ The limit is 60 minutes on a 2-core machine.
   `SIGNOFF OPEN` means that what is listed in `signoff/pending` is still open. Both exit 0, so the exit
   code does not tell them apart (see "On a fresh machine" for how a script reads the verdict).
 - Python 3.11 or newer (with its venv module) and make; the Python packages matplotlib (for the gm/ID plots),
-  PyYAML (for the CACE datasheet) and klayout (klayout.db, which the tests read layouts with; the layout scripts
+  NumPy (the gm/ID tables as arrays), PyYAML (for the CACE datasheet) and klayout (klayout.db, which the tests read layouts with; the layout scripts
   themselves run in KLayout's own Python), which the set-up installs with this package into the virtual
   environment `.venv`
 
@@ -174,7 +174,7 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
                  schematic and netlist that `hoard-bias size` makes, the symbol, layout.py (sizes read
                  from the netlist), benches/ (the sign-off decks, with a table of them in its README), probes/ and the report scripts; ref/
                  and the CACE testbenches (cace/) are not built yet (signoff/pending)
-    hoard_bias/  the tool (Python; matplotlib for the plots, PyYAML for the CACE datasheet): one module per
+    hoard_bias/  the tool (Python; matplotlib for the plots, NumPy for the tables, PyYAML for the CACE datasheet): one module per
                  command (gmid.py, size.py with the cell's hand calculation in si_cell.py), and one place
                  for each fact they share: the one reader of numbers, with a command-line and a SPICE
                  grammar (units.py), the one reader of limits files (limits.py), the one deck head
@@ -250,8 +250,13 @@ OUT/DEVICE_CORNER.png: gm/ID against ID/W, and ft against gm/ID, at |VDS| = 0.6 
 temperature nearest 27 C, a line for each length, each length with its own colour (viridis, short L
 dark) and neighbours in different line styles, one legend to the right of both panels, and the run
 that made it along the foot; the run draws every PNG on one figure with a fixed layout (`hoard_bias/gmid.py`,
-`Plotter`), which cut their cost (docs/perf/gmid_png.md). `hoard_bias/lookup.py` interpolates the tables for `size` (linear in
-temperature, VSB, VDS and VGS, in log L between lengths; nothing extrapolated).
+`Plotter`), which cut their cost (docs/perf/gmid_png.md). Beside each table it writes OUT/DEVICE_CORNER.npz: the
+table's lines as parsed and checked by `hoard_bias/lookup.py`, keyed by the SHA-256 of the table's text. lookup
+holds each quantity as a NumPy array on the table's grid and interpolates the tables for `size` (linear in
+temperature, VSB, VDS and VGS, in log L between lengths; nothing extrapolated). It reads the .npz in place of the
+text only when the key matches the text it has just read; a table without one, or changed since, is parsed from
+its text, and either way is checked the same (tests/test_lookup.py). With the arrays a sizing takes about 1.7 s on
+one core, against 12.5 s before (docs/perf/size.md).
 
 Files, failures and signals:
 - `--out` is checked before the kit is asked and before any run: an empty name, a path that is a file or
