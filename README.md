@@ -54,7 +54,7 @@ its layout and runs its sign-off):
     bash .ci/setup && make signoff-si_cell
 
 The sign-off takes 23 to 29 minutes on two cores (spec check 1022 s and faults 309 s in the CI run at
-a804f3a, 1298 s and 414 s in the one at b4073be; the plan's budget for one run is 25 minutes, and the runs
+a804f3a, 1298 s and 414 s in the one at b4073be, 1211 s and 392 s at 0dc1474; the plan's budget for one run is 25 minutes, and the runs
 over it stand in signoff/pending as plan:budget:signoff_si_cell). Its spec check, the first long step, prints nothing for 17 to
 22 minutes on two cores: it is running, not stuck; build/signoff/si_cell/spec fills with its runs meanwhile. `make
 signoff-si_cell` exits 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS` (signoff exits 1 on `SIGNOFF FAIL` and 2
@@ -86,28 +86,28 @@ run `. REPO/.venv/bin/activate` to use it in this shell, or the make targets, wh
 does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
 views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores: 35 min 44 s wall clock for `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-b4073be, empty HOME, 2026-12-24 (exit 0, SIGNOFF OPEN; 586 pytest cases passed in 360 s, among them sizings of
-targets besides the specification's, one a 20 uA sizing followed by the make rule of the committed cell; of
-the si_cell sign-off, the spec check took 1298 s and the faults check 414 s; peak memory 0.7 GB). The
-benches' CPU minutes in that run, from its run folders (`python3 -m hoard_bias.cost minutes --run LINE
-build/signoff/si_cell`): supply_step 16.4 (three 24 us transients at a 2 ns step a point: the rail steps at
-five instants, section 11 of the design notes), offset 10.4 (369 runs, 9 nominal and 360 of mismatch),
-transfer 4.5, settle 2.7, pattern 2.6, droop 2.4, supply 1.7, offset_skew 1.3; the faults' re-runs a1_to_gate
-5.7, m1_short_l 5.0, dead_chain 3.7, dummy_open 0.4; 56.9 CPU minutes in all. The benches, their points and
-the signed netlist's devices are those of a804f3a, whose run took 45.1 CPU minutes: each bench took 14 to 41 %
-more CPU time in this run, the cause not found (this session ran nothing on the other six cores during the
-sign-off, and 65 of issue 33's tests twice, 74 s and about 70 s, on them during the pytest step). The run at
-a804f3a, 2026-12-23, took 27 min 13 s (539 passed in 249 s, spec 1022 s, faults 309 s; `make prelayout` on four
-of the other cores, pinned with taskset, and a one-core gmid measure on a fifth). The run at 21a7e42, the same
-but for issue 28's change, took 27 min 27 s (spec 1110 s, faults 361 s, 467 passed and 1 listed miss in
-121 s). The same run at edde5fc (docs changed since 21a7e42),
-with the other cores idle, took 27 min 48 s (spec 1141 s, faults 338 s, 467 passed and 1 listed miss). The run
-before it, at 974ebe3 (the same but for the supply bench, whose read then found no last point and failed at
-every point), took 28 min 04 s. Earlier: 14aa0ef 19 min 05 s (docs/si_cell/cost.md), ea0a6aa 45 min 45 s before
-the benches were cut (KLU, 10 ns steps, a one-period offset bench) and before the pattern bench, 47fb9cc
-50 min 41 s, ca6d582 44 min 40 s, 7b36dca 28 min 11 s. `make gmid-ci` took 6.1 s when timed alone on two cores
-(b0d9a84).
+CI time on two cores, with its host. Host: AMD EPYC (`lscpu`: 8 cores, one thread each), 2026-12-24. Two runs
+of `.ci/run` on clean clones, empty HOME, under `/usr/bin/time -v`, started together and run side by side with
+nothing else on the machine: commit 0dc1474 pinned to cores 4 and 5 (`taskset -c 4,5`), and commit 5f254c4 to
+cores 2 and 3.
+
+| commit | wall | CPU minutes (user) | system | pytest on two cores | spec check | faults |
+|---|---:|---:|---:|---:|---:|---:|
+| 0dc1474 | 29 min 56 s | 53.3 | 0.8 min | 611 passed in 136 s | 1211 s | 392 s |
+| 5f254c4 | 32 min 50 s | 55.1 | 0.8 min | 542 passed in 365 s | 1180 s | 355 s |
+
+The CPU minutes (`/usr/bin/time`'s user time) travel between hosts better than the wall time: the run at
+5f254c4 on a slower host of the same kind took 52 min 45 s and 90 CPU minutes (the issue "Sizing in seconds
+and CI with room for the reference"). Both runs signed off the same figures, equal to the last digit
+(docs/si_cell/cost.md compares them bench by bench). pytest is 2.7 times quicker, since a sizing takes about
+1.2 s in place of 17 s (docs/perf/size.md), but the sign-off's benches are nearly all of the CPU time and are
+unchanged, so the run at 0dc1474 takes 0.97 of 5f254c4's CPU minutes, not the two thirds the issue asks
+(signoff/pending: plan:budget:ci_cpu, and plan:budget:supply_step_cost for the bench that could not be halved
+within its numerical floor). A third run, 0dc1474 on cores 0 and 1 and started 13 minutes before the pair,
+took 27 min 37 s and 49.9 CPU minutes (611 passed in 124 s): on this host the same run moves by a tenth with what
+else is running. Earlier runs: b4073be 35 min 44 s (56.9 CPU minutes of benches), a804f3a 27 min 13 s,
+14aa0ef 19 min 05 s, ea0a6aa 45 min 45 s before the benches were cut (KLU, 10 ns steps, a one-period offset
+bench); the CPU minutes of the whole run were not taken before this issue.
 The limit is 60 minutes on a 2-core machine.
 
 ## Tools the project needs
@@ -294,7 +294,7 @@ plotting change uncommitted: 2.0 s of a 32 to 35 s run (6 %); before it, 4.8 to 
 
 | make target | what it runs |
 |---|---|
-| `make gmid` | the full grid, both devices, three corners, -40, 27 and 85 C. The whole command, plots included, took 43.4 and 46.1 s wall (60.4 and 64.8 s of CPU, user + sys) on two cores: its command with `-j 2` under `taskset -c 6,7`, twice, at 5f254c4 with issue 33's progress lines uncommitted, 2026-12-24, AMD EPYC, the other six cores partly busy. Of that, 20 s are the ngspice runs, about 20 s the reading of the sweeps into tables and 3 to 4 s the plots, each step a line on stderr; the benchmark's 18.4 s was the ngspice runs alone |
+| `make gmid` | the full grid, both devices, three corners, -40, 27 and 85 C. The whole command, plots included, took 43.4 and 46.1 s wall (60.4 and 64.8 s of CPU, user + sys) on two cores: its command with `-j 2` under `taskset -c 6,7`, twice, at 5f254c4 with issue 33's progress lines uncommitted, 2026-12-24, AMD EPYC, the other six cores partly busy. Of that, 20 s are the ngspice runs, about 20 s the reading of the sweeps into tables and 3 to 4 s the plots, each step a line on stderr; the benchmark's 18.4 s was the ngspice runs alone. Writing each table's .npz beside it (issue "Sizing in seconds and CI with room for the reference") adds about a second: `taskset -c 3,4 make gmid` took 29.2 s wall (38.1 s user) at 0447a8c and 30.7 s (38.2 s) with the change, 2026-12-24, one run each |
 | `make gmid-ci` | the ci grid at 27 C (6.1 s wall on two cores, `taskset -c 0,1 make gmid-ci` at b0d9a84); not enough for `size`, which needs the full grid at three temperatures. `make test` now runs `make gmid` (the full grid, timed in the row above), against a budget of 5 minutes |
 | `make perf-gmid` | the benchmark, docs/perf/gmid.md (`JOBS=2` sets -j; pin cores with taskset) |
 
