@@ -87,9 +87,9 @@ does the same set-up, then runs the test command `make test` (pytest, the gm/ID 
 views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
 CI time on two cores, with its host. Host: AMD EPYC (`lscpu`: 8 cores, one thread each), 2026-12-24. Two runs
-of `.ci/run` on clean clones, empty HOME, under `/usr/bin/time -v`, started together and run side by side with
-nothing else on the machine: commit 0dc1474 pinned to cores 4 and 5 (`taskset -c 4,5`), and commit 5f254c4 to
-cores 2 and 3.
+of `.ci/run` on clean clones, empty HOME, under `/usr/bin/time -v`, started together at 10:47 UTC and run side by
+side: commit 0dc1474 pinned to cores 4 and 5 (`taskset -c 4,5`), and commit 5f254c4 to cores 2 and 3. A third
+run (below) ran beside them for their first 15 minutes; nothing else ran.
 
 | commit | wall | CPU minutes (user) | system | pytest on two cores | spec check | faults |
 |---|---:|---:|---:|---:|---:|---:|
@@ -107,7 +107,8 @@ within its numerical floor). A third run, 0dc1474 on cores 0 and 1 and started 1
 took 27 min 37 s and 49.9 CPU minutes (611 passed in 124 s): on this host the same run moves by a tenth with what
 else is running. Earlier runs: b4073be 35 min 44 s (56.9 CPU minutes of benches), a804f3a 27 min 13 s,
 14aa0ef 19 min 05 s, ea0a6aa 45 min 45 s before the benches were cut (KLU, 10 ns steps, a one-period offset
-bench); the CPU minutes of the whole run were not taken before this issue.
+bench). Before this issue the README gave no CPU minutes of a whole run; the CI run at 0447a8c, 2026-12-24,
+took 31 min 42 s and 53.7 CPU minutes (user), 601 passed in 335 s.
 The limit is 60 minutes on a 2-core machine.
 
 ## Tools the project needs

@@ -1,9 +1,10 @@
 ## The two runs below
 
-Both are `.ci/run` on clean clones, empty HOME, run at the same time on this host (AMD EPYC, 8 cores, one thread
-each), one pinned to cores 0 and 1 and the other to cores 2 and 3, nothing else running: before, commit
-5f254c4; after, the commit that the after line names (issue "Sizing in seconds and CI with room for the
-reference"). No bench, deck head or netlist differs between them, so every figure should be the same to the
+Both are `.ci/run` on clean clones, empty HOME, started together on this host (AMD EPYC, 8 cores, one thread
+each), 2026-12-24 at 10:47 UTC: before, commit 5f254c4, pinned to cores 2 and 3; after, the commit that the after
+line names (issue "Sizing in seconds and CI with room for the reference"), pinned to cores 4 and 5. A third CI
+run, of the after commit on cores 0 and 1, started at 10:34 and ended at 11:02, so it ran beside the pair for
+its first 15 minutes; nothing else ran. No bench, deck head or netlist differs between them, so every figure should be the same to the
 last digit; the table at the end shows whether it is. Their CPU minutes as a whole are in the README's section
 on CI.
 
@@ -11,9 +12,10 @@ on CI.
 
 The issue asks for supply_step at half its cost or less, with the same cases, rails, signs, instants, inputs
 and points, by its time step, saved vectors, read windows or the way the windows are read, and its figures
-within the numerical floor above (0.5 nA). No candidate met both, and the bench is unchanged: it keeps its
-2 ns step. Where the time goes (ngspice's `rusage all` in copies of the sign-off's extracted decks at
-0447a8c, whose benches are those of both runs below): 98.7 % of a run is the transient, so the reads cost
+within the numerical floor of the first cut, below (0.5 nA). No candidate met both, and the bench is unchanged: it keeps its
+2 ns step. The study ran on 2026-12-24, on copies of the decks of `signoff sim signoff/si_cell.toml supply_step`
+on the extraction at 0447a8c, whose benches, netlist and deck head are those of both runs above. Where the time
+goes (ngspice's `rusage all` in those copies): 98.7 % of a run is the transient, so the reads cost
 nothing; only the time and the branch current of vmeas are saved, so there is no vector to drop; and about
 45 % of the time points lie in the clusters around the 20 clock edges of each period, where the truncation
 error sets the step whatever the maximum. The held value itself carries a numerical error of up to about
@@ -40,6 +42,22 @@ and of any of the 60 case lines a point.
 | `tran 2n`, windows as breakpoints | 1.008 | 14.7 | 0.33 | 0.77 |
 | `tran 2n`, stopped after the last read | about 0.99 | - | 0 | 0 |
 
+The nine points of the best of them (`tran 10n`, the windows as breakpoints; `signoff sim signoff/si_cell.toml
+supply_step -j 2` on the extraction at 0447a8c, as it is and with the change) and of trtol 50 with it (the decks of
+the run before, with the option added, `ngspice -b`), vdd_na and vss_na in nA:
+
+| point | vdd_na, the bench | 10 ns, windows | trtol 50 | vss_na, the bench | 10 ns, windows | trtol 50 |
+|---|---:|---:|---:|---:|---:|---:|
+| typ -40 C | -39.3661 | -39.496 | -39.7131 | -43.133 | -42.5731 | -42.901 |
+| typ 27 C | -37.4616 | 37.3312 | -37.2949 | -41.877 | 41.018 | -41.49 |
+| typ 85 C | -34.1048 | 33.4389 | -33.7967 | -41.373 | -40.916 | -41.146 |
+| slow -40 C | -41.11 | -41.106 | -41.4328 | -47.893 | -47.565 | -46.5 |
+| slow 27 C | -39.041 | -38.893 | -39.183 | -45.099 | -44.868 | -44.801 |
+| slow 85 C | -37.242 | -37.211 | -37.266 | -44.46 | -44.367 | -44.262 |
+| fast -40 C | -38.1926 | -38.8147 | -38.6629 | -41.28 | -41.75 | -41.13 |
+| fast 27 C | -36.175 | -36.8919 | -36.557 | -40.612 | -40.31 | -40.291 |
+| fast 85 C | -30.8938 | -31.4246 | -31.5371 | -41.615 | -40.987 | -41.097 |
+
 `tran 10n` with reads unchanged: at a 10 ns step some 10 ns windows hold one time point, and meas reports
 "out of interval", so those figures fail (as they must); the breakpoints on the windows' edges mend it. The
 transient stopped after the last read cuts 1 % and the tests hold the transient's 24 periods.
@@ -53,7 +71,7 @@ all nine points, six runs at a time: trtol 50, 43.0 to 51.3 s a run (the bench 8
 ground_step's worst case flips sign at fast, -40 C.
 
 So half the cost is reached only with trtol 50, and then the figures move by up to 1.4 nA, nearly three times
-the floor and 14 % of the rows' 10 nA limit. These two rows are missed by 30 to 38 nA today and are the
+the floor and 14 % of the rows' 10 nA limit. These two rows are missed by 21 to 38 nA today and are the
 figures that the template's revision for rail steps is to bring inside +-10 nA ('hoard-bias: architecture',
 section 2.1; signoff/pending, plan:cell:si_cell:template_v2); there they must be resolved well below 1 nA, so
 the bench keeps its step and its cost, and signoff/pending lists the cut as not made
