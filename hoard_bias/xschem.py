@@ -65,3 +65,30 @@ def netlist(sch: Path, cell: str) -> str:
     if not re.search(rf"^\.subckt {re.escape(cell)} ", text, re.M):
         raise HoardError(f"xschem's netlist of {sch} has no '.subckt {cell}' line")
     return "".join(ln for ln in text.splitlines(keepends=True) if not ln.startswith("** sch_path:"))
+
+
+HEADER = """* GENERATED -- do not edit. Netlist of the schematic {sch}, made by
+*   python3 -m hoard_bias.xschem {sch} {cell}
+* which runs {command}
+* and drops xschem's sch_path comment line (design review DR7).
+"""
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python3 -m hoard_bias.xschem SCH CELL`: the cell's netlist with its generated-file header, on stdout."""
+    import sys
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 2:
+        print("usage: python3 -m hoard_bias.xschem SCH CELL", file=sys.stderr)
+        return 2
+    try:
+        text = netlist(Path(args[0]), args[1])
+    except HoardError as e:
+        print(f"hoard_bias.xschem: {e}", file=sys.stderr)
+        return 1
+    sys.stdout.write(HEADER.format(sch=args[0], cell=args[1], command=COMMAND) + text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
