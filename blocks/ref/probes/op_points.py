@@ -4,7 +4,7 @@
 
 Runs ngspice on the committed netlist (blocks/ref/ref.spice) with the benches' core.inc and common.inc (mid code
 16, outputs at the middle of their range), one deck per point, each with the project's deck head
-(hoard_bias/deckhead.py, with ngspice's own solver as signoff/ref.toml's [spice] asks). The PTAT and CTAT
+(hoard_bias/deckhead.py, its .option line replaced by signoff/ref.toml's [spice] options). The PTAT and CTAT
 currents are read by 0 V sources put in series with R1 and R2a in a copy of the netlist. Prints Markdown tables:
 the core (V_BE, Delta V_BE, currents, PTAT share), the op-amp and its loop (offset, tail, gain, unity-gain
 frequency, phase margin; loop broken at the op-amp's b input by a 0 V / 1 V AC source), headroom margins
@@ -22,6 +22,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -59,8 +60,16 @@ def probe_netlist(tmp: Path) -> Path:
     return out
 
 
+def options() -> str:
+    """signoff/ref.toml's [spice] options: the probe runs at the sign-off's accuracy and with its helps."""
+    with open(ROOT / "signoff" / "ref.toml", "rb") as f:
+        return tomllib.load(f)["spice"]["options"]
+
+
 def deck(corner: str, temp: int, netlist: Path, body: str, title: str) -> str:
-    return "\n".join([*deckhead.head(title, corner, temp, solver="sparse"), f".include {netlist}",
+    head = [f".option {options()}" if ln.startswith(".option") else ln
+            for ln in deckhead.head(title, corner, temp, solver="sparse")]
+    return "\n".join([*head, f".include {netlist}",
                       f".include {BENCH / 'common.inc'}", body, ".end", ""])
 
 
