@@ -32,7 +32,9 @@ bench or run does not exist yet, with its pending key.
 
 Runs. "Sign-off at X" is ``signoff run signoff/si_cell.toml`` at commit X (extracted netlist, nine points;
 ``make signoff-si_cell`` runs it). The one at 21a7e42 is the sign-off of the 2-core CI run at that commit;
-docs/si_cell/datasheet.md now holds the one at a804f3a. Every other figure names its run beside it.
+docs/si_cell/datasheet.md now holds the one at a804f3a. "ref sign-off at X" is ``signoff run signoff/ref.toml``
+at commit X (the schematic's netlist, nine points; ``make signoff-ref``). Every other figure names its run
+beside it.
 
 How this table was made. The rows DR1-DR24, R2-1 to R2-5 and C1-C5 were condensed from the earlier table,
 docs/review.md at commit 5f254c4 (which this file replaces), keeping its figures and the runs it names for
@@ -41,7 +43,9 @@ written from 'Design review of the plan', fifth round, and 'hoard-bias: architec
 path named below was checked to exist in the working tree on 2026-12-24 (at 5f254c4), each make target
 given as built was found in the Makefile (``make check`` and ``make targets`` are the plan's, not built),
 each named test was found by name in its file, and each pending key was found in signoff/pending. No
-simulation was run for this table. tests/test_review_table.py parses it with docutils and holds its form:
+simulation was run for this table. The rows that concern ref (DR5, DR6, DR10, DR11, DR15, DR16, DR19, R2-1,
+R2-3, R2-5) were rewritten at e8042e6, when the reference was first built, with the figures of the runs they
+name. tests/test_review_table.py parses it with docutils and holds its form:
 the IDs in order, each severity and state one of those above, and every pending key that a state names a row
 of signoff/pending.
 
@@ -105,17 +109,19 @@ of signoff/pending.
        comes out the same; at typ, 27 C even a mirrored code lands within 1 %.
      - In the plan: the PTAT sign a constant of the circuit, magnitudes fitted ≥ 0, the own test where the
        untrimmed error is largest, against a hand-solved code (revised by DR12).
-     - nothing yet (trim and ref not built).
-     - not built (plan:command:trim, plan:fault:ptat_sign, plan:cell:ref)
+     - nothing yet (the trim solver is not built).
+     - not built (plan:command:trim, plan:fault:ptat_sign)
    * - DR6
      - medium
      - Trim on R1: R1's ends sit at V_BE (0.59-0.76 V), where an NMOS switch 1/0.13 um is 34 MOhm at ss/-40 C
        against about 0.34 kOhm per 1 % step; a one-term trim tilts the drift by about ±2 % for a 10 % correction
        (the review's probe).
-     - In the plan: the trim scales the summed current in one common mirror, linear in code (revised by DR10,
-       DR11, R2-3); ref's rules in docs/ref/requirements.md.
-     - nothing yet (ref not built).
-     - not built (plan:cell:ref)
+     - The trim scales the summed current in one common mirror after the core, no switch near R1: a fixed leg
+       of 82 units and legs of 1-16 units, G = (82 + code) / 95 (blocks/ref/ref.sch; docs/ref/design-notes.md,
+       section 5).
+     - ``make ref-op`` at e8042e6 (design notes, table D): G(0) 0.8629-0.8633, G(31) 1.1896-1.1904 and a step of
+       0.92-1.12 % of 10 uA at the nine points, linear in code.
+     - fixed
    * - DR7
      - low
      - ``xschem -n`` comments out ``.subckt`` and writes the absolute schematic path, so benches, LVS and
@@ -148,17 +154,20 @@ of signoff/pending.
      - A core 15 % low (8.5 uA) needs G = 1.176; a ±16 % span reaches 1.16 and leaves Iref at 9.86 uA (-1.4 %);
        post_trim is measured without mismatch, so a core brought low by mismatch escapes it.
      - In the plan: G from 1/(1 + s) to 1/(1 - s), 0.870 to 1.176; the step sized at the highest core current
-       (1.14 % of 10 uA at 11.5 uA). docs/ref/requirements.md, rule 2, still gives the earlier ±16 % and 1.05 %.
-     - nothing yet (ref not built).
-     - not built (plan:cell:ref, plan:command:trim)
+       (1.14 % of 10 uA at 11.5 uA). Built: G from 0.863 to 1.190, a step of 1/95 of the core-equivalent current,
+       1.21 % of 10 uA at 11.5 uA (half a step 0.61 % plus 0.33 % within 1 %; design notes, section 5).
+     - ``make ref-op`` at e8042e6 (design notes, table D); untrimmed_mc in the ref sign-off at e8042e6: -13.99 to
+       +14.42 % (mean ± 3 sigma, 40 samples) inside the span's reach. post_trim needs the solver.
+     - fixed (span and step); not built (plan:row:ref:post_trim, plan:command:trim)
    * - DR11
      - medium
      - Uncascoded mirror legs at V_SD 0.44-0.61 V move about 6 % per volt; a trim leg 0.06 V off the core's
        drain uses the solver's whole 0.33 %; a switch in a leg's source costs 0.19 % per mV on the MSB leg.
-     - In the plan: every leg cascoded, trim legs steered to a dump node at the summing node's voltage, no
-       switch in a source; only the steps between codes designed.
-     - nothing yet (ref not built).
-     - not built (plan:cell:ref)
+     - Every leg cascoded (core, trim, bias copies, fold, outputs), trim legs steered at their cascodes' drains
+       to s or to a dump held at V(s) by a follower, no switch in a source (design notes, sections 5 and 6).
+     - ``make ref-op`` at e8042e6 (design notes, table C: margins of the stacked devices); the ratios row in the
+       ref sign-off at e8042e6: -0.431 to +0.422 % (mean ± 3 sigma) with each output at both ends of its range.
+     - fixed
    * - DR12
      - high
      - With the PTAT sign flipped the model sees 0.24-0.30 of the core current and asks for code 31 everywhere;
@@ -191,16 +200,16 @@ of signoff/pending.
        ``fails = "spec:drift"`` reads "no item went from pass to fail" on every run.
      - In the plan: each ref fault a [[fault]] with ``command`` and ``says``, and an own test that fails when
        the faulted copy's figure leaves the locked limit.
-     - nothing yet (ref not built).
-     - not built (plan:fault:ref_layout, plan:cell:ref)
+     - nothing yet (ref's layout, which the faults are planted in, is not built).
+     - not built (plan:fault:ref_layout)
    * - DR16
      - medium
      - On the extracted netlist and under a layout fault devices are renumbered and only nets labelled in the
        top cell can be probed; the R1 node is split and the core leg's current has no probe.
      - In the plan: every net the solver reads labelled; the core leg's current brought to a test port by a
        cascoded unit copy; one ``signoff sim`` under a fault proves the probes first.
-     - nothing yet (ref not built).
-     - not built (plan:cell:ref, plan:fault:ref_layout)
+     - nothing yet (ref's layout is not built).
+     - not built (plan:cell:ref:layout, plan:fault:ref_layout)
    * - DR17
      - medium
      - An open emitter (N from 8 to 7) lowers the PTAT term 6.4 %, which the 27 C trim takes out, leaving
@@ -226,7 +235,7 @@ of signoff/pending.
        and the 300-sample noise run are ``make check``, outside CI.
      - the 2-core CI run on a clean clone: 27 min 13 s at a804f3a, 27 min 27 s at 21a7e42 (README), without ref,
        ``check`` or the noise row.
-     - held for what is built; not built (plan:cell:ref, plan:command:check, plan:bench:noise)
+     - held for what is built; not built (plan:cell:ref:layout, plan:command:check, plan:bench:noise)
    * - DR20
      - low
      - The plan read the CI limit as 120 minutes, and its cut did not reach 60: two thirds of 37 minutes halved
@@ -321,10 +330,13 @@ of signoff/pending.
      - high
      - A start-up that releases once current flows can leave the Banba core near 3.7 uA with the diodes off,
        decided by the op-amp's offset (by reading; nothing simulated).
-     - docs/ref/requirements.md, rule 1: start-up drives until the diodes conduct; the startup bench with
-       mismatch, both offset signs and a slow ramp.
-     - nothing yet (ref not built).
-     - not built (plan:cell:ref)
+     - The start-up holds the mirror gate down until QS, a unit copy of QN's diode, carries current: it senses
+       the diodes, not the branch current (design notes, section 4); the startup bench with ±5 mV on the op-amp's
+       input and 10 us and 1 ms ramps, startup_mc with mismatch.
+     - ref sign-off at e8042e6: startup 9.875-10.050 uA at nine points (six cases each), startup_mc 9.925-10.067 uA
+       (30 samples); blocks/ref/probes/rest_states.sh at e8042e6: without the start-up both rest states stay at
+       zero current, with it both reach the working point (design notes, section 4).
+     - fixed
    * - R2-2
      - high
      - The held output was read into a 0.5 V source, not the next cell: the gain error reads -0.61 % against
@@ -339,10 +351,10 @@ of signoff/pending.
      - medium
      - A trim on the PTAT part alone tilts the temperature coefficient, misses the drift row and misses 10 uA
        when cold (by the arithmetic of the case; not simulated).
-     - docs/ref/requirements.md, rule 2: trim the summed current in one common mirror, span and step sized at
-       the worst corner, the solver's model to match.
-     - nothing yet (ref not built).
-     - not built (plan:cell:ref)
+     - The trim scales the summed current in one common mirror ahead of all three outputs; span and step sized
+       at the highest core current (design notes, section 5). The drift row waits for the solver's 27 C code.
+     - ``make ref-op`` at e8042e6 (design notes, table D); drift runs at the mid code until the solver exists.
+     - fixed (the trim); not built (plan:row:ref:drift, plan:command:trim)
    * - R2-4
      - high
      - The settling bench timed only the faster step: after +10 to -10 uA the memory current settles to 10 nA
@@ -356,10 +368,11 @@ of signoff/pending.
      - high
      - The reference's outputs had no stated voltage range: a ratio bench that holds all three at one voltage
        hides the output-conductance error against the 0.5 % ratio limit (by reading; not simulated).
-     - docs/ref/requirements.md, rule 3: the output range is the si_cell's input range plus the switch drops;
-       ratios and post_trim at both ends, each output moved separately.
-     - nothing yet (ref not built).
-     - not built (plan:cell:ref)
+     - Outputs are cascoded PMOS sources after the trim mirror, held over 0.316-0.671 V (the sized si_cell's
+       V(G) plus two transmission gates' drop; design notes, section 7); the ratios bench moves each output to
+       both ends while the other two sit mid-range.
+     - ratios row in the ref sign-off at e8042e6: -0.431 to +0.422 % (mean ± 3 sigma, 40 samples, nine points).
+     - fixed
    * - C1
      - high
      - S1 and the input switch opened on the same edge: phi1b 0.1 / 0.3 / 0.7 ns early gave 153 / 331 / 674 nA

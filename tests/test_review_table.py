@@ -17,7 +17,7 @@ HEADER = ["id", "severity", "failing case", "fix, or why none", "covered by", "s
 IDS = ([f"DR{i}" for i in range(1, 29)] + [f"R2-{i}" for i in range(1, 6)] + [f"C{i}" for i in range(1, 6)])
 SEVERITIES = {"high", "medium", "low"}
 STATES = ("fixed", "held", "listed in pending", "not built")
-KEY = re.compile(r"\b(?:plan|si_cell):[A-Za-z0-9_:]+")
+KEY = re.compile(r"\b(?:plan|si_cell|ref):[A-Za-z0-9_:]+")
 
 
 def table_rows(text: str) -> list[list[str]]:
