@@ -47,21 +47,28 @@ def _finite(text: str, where: str) -> float:
     return v
 
 
+def _cases(path: str, tag: str, pattern: re.Pattern[str], keys: list[tuple[str, str]], value) -> dict:
+    """The lines 'TAG A B ...' of a run log, keyed by (A, B): every key of `keys` exactly once, no other;
+    `value(match, where)` reads a line's value."""
+    got: dict = {}
+    for where, m in _tagged(path, tag, pattern):
+        key = (m.group(1), m.group(2))
+        if key not in keys:
+            raise MeasureError(f"{where}: unknown {tag} {key[0]} {key[1]}")
+        if key in got:
+            raise MeasureError(f"{where}: {tag} {key[0]} {key[1]} printed twice")
+        got[key] = value(m, where)
+    missing = [f"{a} {b}" for a, b in keys if (a, b) not in got]
+    if missing:
+        raise MeasureError(f"{path}: {tag} lines missing: {', '.join(missing)}")
+    return got
+
+
 def read_ratio_cases(path: str) -> dict[tuple[str, str], float]:
     """The lines 'ratios_case CASE OUT ERR_PCT' of a run log: each CASE of RATIO_CASES with each OUT of
     RATIO_OUTPUTS exactly once."""
-    got: dict[tuple[str, str], float] = {}
-    for where, m in _tagged(path, "ratios_case", _RATIO):
-        case, out = m.group(1), m.group(2)
-        if case not in RATIO_CASES or out not in RATIO_OUTPUTS:
-            raise MeasureError(f"{where}: unknown ratios case {case} {out}")
-        if (case, out) in got:
-            raise MeasureError(f"{where}: ratios case {case} {out} printed twice")
-        got[(case, out)] = _finite(m.group(3), where)
-    missing = [f"{c} {o}" for c in RATIO_CASES for o in RATIO_OUTPUTS if (c, o) not in got]
-    if missing:
-        raise MeasureError(f"{path}: ratios cases missing: {', '.join(missing)}")
-    return got
+    keys = [(c, o) for c in RATIO_CASES for o in RATIO_OUTPUTS]
+    return _cases(path, "ratios_case", _RATIO, keys, lambda m, where: _finite(m.group(3), where))
 
 
 def worst_ratio(cases: dict[tuple[str, str], float]) -> tuple[tuple[str, str], float]:
@@ -77,21 +84,13 @@ def worst_ratio(cases: dict[tuple[str, str], float]) -> tuple[tuple[str, str], f
 def read_startup_cases(path: str, offsets: tuple[str, ...] = STARTUP_OFFSETS) -> dict[tuple[str, str], tuple[float, int]]:
     """The lines 'startup_case RAMP OFFSET IREF_UA CODE' of a run log: each RAMP of STARTUP_RAMPS with each
     OFFSET of `offsets` exactly once, with Iref in uA and the trim code (0..31) it ran at."""
-    got: dict[tuple[str, str], tuple[float, int]] = {}
-    for where, m in _tagged(path, "startup_case", _STARTUP):
-        ramp, off = m.group(1), m.group(2)
-        if ramp not in STARTUP_RAMPS or off not in offsets:
-            raise MeasureError(f"{where}: unknown startup case {ramp} {off}")
-        if (ramp, off) in got:
-            raise MeasureError(f"{where}: startup case {ramp} {off} printed twice")
+    def value(m: re.Match[str], where: str) -> tuple[float, int]:
         code = int(m.group(4))
         if not 0 <= code <= 31:
             raise MeasureError(f"{where}: trim code {code} is not 0..31")
-        got[(ramp, off)] = (_finite(m.group(3), where), code)
-    missing = [f"{r} {o}" for r in STARTUP_RAMPS for o in offsets if (r, o) not in got]
-    if missing:
-        raise MeasureError(f"{path}: startup cases missing: {', '.join(missing)}")
-    return got
+        return _finite(m.group(3), where), code
+    keys = [(r, o) for r in STARTUP_RAMPS for o in offsets]
+    return _cases(path, "startup_case", _STARTUP, keys, value)
 
 
 def worst_startup(cases: dict[tuple[str, str], tuple[float, int]],

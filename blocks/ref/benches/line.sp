@@ -6,10 +6,10 @@
 .include common.inc
 .control
 set num_threads=1
-* the search (vectors made after an analysis belong to its plot, which reset leaves: figures kept across a
-* reset are held in variables, `set`; every analysis follows `destroy all`, so that one that fails leaves no
-* i(vl1) and stops the run with an error instead of a stale value): the largest code whose Iref is below 10 uA, bit by bit from the most significant, then that code
-* or the next, whichever is nearer 10 uA (Iref rises with the code)
+* the search: the largest code whose Iref is below 10 uA, bit by bit from the most significant, then that code
+* or the next, whichever is nearer 10 uA (Iref rises with the code). Vectors made after an analysis belong to
+* its plot, which reset leaves: values kept across a reset are held in variables (`set`). Every analysis follows
+* `destroy all`, so that one that fails leaves no i(vl1) and stops the run with an error, not a stale value.
 let c = 0
 let b = 16
 while b >= 1

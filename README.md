@@ -4,7 +4,8 @@ hoard-bias carries a current-mode block on IHP SG13G2 at 1.2 V from a target to 
 sign-off run over corners, temperatures and mismatch. It is written for designers of current-mode converters, who
 read SPICE, open xschem and KLayout, and trust a figure only when they can rerun the simulation that made it: every
 figure here names the run that made it. Its second block, the trimmed Banba current reference (`ref`) that feeds
-the cell, and the study of an algorithmic RSD converter stage built from both are not built yet (signoff/pending).
+the cell, is drawn and measured on its schematic (its layout, its trim solver and its sizing by the tool are not
+built yet); the study of an algorithmic RSD converter stage built from both is not built yet (signoff/pending).
 
 ## What it makes: si_cell, a switched-current memory cell
 
@@ -46,12 +47,46 @@ The run's verdict is SIGNOFF OPEN: DRC, LVS, extraction, the rebuilt netlist and
 what is not built or not met is listed in signoff/pending, which CI prints. The rows offset_skew through
 pattern_error are the project's own (signoff/si_cell.toml), each with the limits of a row of the specification.
 
+## What it makes: ref, a trimmed Banba current reference
+
+The sub-1 V Banba reference with its 5-bit trim: two sets of npn13G2 diodes (8 : 64 units), rppd resistors R1 and
+R2, a cascoded PMOS mirror held by an NMOS-input op-amp, and a start-up that holds the mirror on until the diodes
+conduct; one common trim mirror (a fixed leg and five binary legs steered to the summing node or to a dump held at
+its voltage) ahead of a fold and three cascoded PMOS outputs, Iref = 10 uA, Iref/2 and Iref/4, which source into the
+si_cell's input (docs/ref/design-notes.md, section 7). Drawn by hand for now: blocks/ref/ref.sch and ref.sym are
+made by blocks/ref/ref_sch.py from its device table, the netlist blocks/ref/ref.spice by xschem (`make ref`;
+signoff's [[rebuilt]] holds the two equal). Design notes with hand calculations beside ngspice:
+docs/ref/design-notes.md; benches: blocks/ref/benches/README.md; the crossings of the kit's corners:
+docs/ref/crossings.md.
+
+`signoff run signoff/ref.toml` (`make signoff-ref`) at e8042e6 on the schematic's netlist, at the three corners and
+-40, 27 and 85 C; every row of ref's specification is stretch; mean +- 3 sigma of 40 mismatch samples for
+untrimmed_mc and ratios:
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| post_trim | -1 .. 1 % | not measured | | the trim solver is not built (signoff/pending) |
+| untrimmed (mid code) | -15 .. 15 % | -9.71 % | slow, -40 C | met |
+| untrimmed_mc | -15 .. 15 % | +14.42 % | fast, 85 C | met |
+| drift | -1 .. 1 % | -9.71 % at the mid code | slow, -40 C | not at the solver's code yet (signoff/pending) |
+| ratios | -0.5 .. 0.5 % | -0.431 % | slow, -40 C | met |
+| startup | 9.5 .. 10.5 uA | 9.875 uA | slow, -40 C | met (the worst of two ramps and three offsets) |
+| startup_mc (own row, 10 samples at -40 C) | 9.5 .. 10.5 uA | 9.925 uA | slow, -40 C | met |
+| line | -1 .. 1 % | 0.614 % | slow, 85 C | met |
+| supply | <= 50 uA | 47.19 uA | fast, 27 C | met |
+
+line, startup and startup_mc run at the code nearest 10 uA that the bench finds by a search, not yet at the trim
+solver's. The verdict is SIGNOFF OPEN: signoff's spec check fails a configuration whose rows are all stretch, which
+stands in signoff/pending with the reason (ref:spec:run); DRC, LVS and extraction wait for the layout.
+
 ## On a fresh machine: two commands
 
 Set-up and main job (sizes si_cell with `hoard-bias size`, which first makes the gm/ID tables it needs, builds
 its layout and runs its sign-off):
 
     bash .ci/setup && make signoff-si_cell
+
+(`make signoff-ref` runs the reference's sign-off on its schematic the same way.)
 
 The sign-off takes 23 to 29 minutes on two cores (spec check 1022 s and faults 309 s in the CI run at
 a804f3a, 1298 s and 414 s in the one at b4073be, 1211 s and 392 s at 0dc1474; the plan's budget for one run is 25 minutes, and the runs
@@ -166,6 +201,12 @@ open) is aimed at them.
 | `make crossings` | the offset and settle benches at the crossings of the corners (mos_ss with cap_bcs cold, mos_ff with cap_wcs hot, mos_sf and mos_fs at -40 and 85 C), extracted netlist: docs/si_cell/crossings.md (outside CI) |
 | `make docs/si_cell/layout.png` | a picture of the layout |
 | `make docs/si_cell/schematic.svg` | a picture of the sized schematic (blocks/si_cell/si_cell.sch, drawn by xschem; open it full size to read the device sizes) |
+| `make ref` | build/ref/ref.spice, xschem's netlist of blocks/ref/ref.sch (design review DR7) |
+| `make ref-schematic` | blocks/ref/ref.sch and ref.sym from blocks/ref/ref_sch.py's device table (committed) |
+| `make ref-netlist` | copies build/ref/ref.spice to blocks/ref/ref.spice (committed; signoff's [[rebuilt]] holds the two equal) |
+| `make signoff-ref` | the netlist, then `signoff run signoff/ref.toml` (schematic, nine points; about 6.5 minutes on 6 cores, 37 CPU minutes) |
+| `make ref-op` | build/ref/op_points.md: the design notes' tables A-E (operating points, loop gain, headroom, trim, supply by branch) at the nine points (JOBS=N runs N decks side by side) |
+| `make ref-crossings` | the untrimmed bench at the crossings of the kit's corners (HBT against rppd, mos_sf, mos_fs, fast at 1.08 V): docs/ref/crossings.md (outside CI) |
 
 What is not built or not met yet is listed in signoff/pending, which CI prints.
 
@@ -174,7 +215,9 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
     blocks/      one folder per block: si_cell/ holds its template schematic (template/), the sized
                  schematic and netlist that `hoard-bias size` makes, the symbol, layout.py (sizes read
                  from the netlist), benches/ (the sign-off decks, with a table of them in its README), probes/ and the report scripts; ref/
-                 and the CACE testbenches (cace/) are not built yet (signoff/pending)
+                 holds the reference's schematic and symbol with their generator (ref_sch.py), its netlist,
+                 benches/ (with their table), probes/ and the crossings script; si_cell's CACE testbenches
+                 (cace/) are not built yet (signoff/pending)
     hoard_bias/  the tool (Python; matplotlib for the plots, NumPy for the tables, PyYAML for the CACE datasheet): one module per
                  command (gmid.py, size.py with the cell's hand calculation in si_cell.py), and one place
                  for each fact they share: the one reader of numbers, with a command-line and a SPICE
@@ -185,7 +228,7 @@ What is not built or not met yet is listed in signoff/pending, which CI prints.
                  (provenance.py); xschem as netlister (xschem.py), the ngspice runner (ngspice.py), the
                  table lookup (lookup.py), output files written all or none (files.py), signals
                  (signals.py), the benches' post scripts (measure.py: best line of the transfer, settling
-                 search), reports (report.py, mc.py) and the gmid benchmark (perf_gmid.py)
+                 search; measure_ref.py: the worst of ref's ratio and start-up cases), reports (report.py, mc.py) and the gmid benchmark (perf_gmid.py)
     signoff/     each block's sign-off file, the locked limits, pending (what is not built or not met)
     tests/       pytest cases; faults/ (deliberate test bugs)
     docs/        datasheets and short reports, each naming the run that made its figures
