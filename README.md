@@ -59,8 +59,8 @@ signoff's [[rebuilt]] holds the two equal). Design notes with hand calculations 
 docs/ref/design-notes.md; benches: blocks/ref/benches/README.md; the crossings of the kit's corners:
 docs/ref/crossings.md.
 
-`signoff run signoff/ref.toml` (`make signoff-ref`) at e8042e6 on the schematic's netlist, at the three corners and
--40, 27 and 85 C; every row of ref's specification is stretch; mean +- 3 sigma of 40 mismatch samples for
+`signoff run signoff/ref.toml` (`make signoff-ref`) on the schematic's netlist, at the three corners and -40, 27 and
+85 C, run at e8042e6 with noopiter added to its [spice] options (the next commit; docs/ref/design-notes.md, section 10); every row of ref's specification is stretch; mean +- 3 sigma of 40 mismatch samples for
 untrimmed_mc and ratios:
 
 | row | limit | worst | where | state |
@@ -70,8 +70,8 @@ untrimmed_mc and ratios:
 | untrimmed_mc | -15 .. 15 % | +14.42 % | fast, 85 C | met |
 | drift | -1 .. 1 % | -9.71 % at the mid code | slow, -40 C | not at the solver's code yet (signoff/pending) |
 | ratios | -0.5 .. 0.5 % | -0.431 % | slow, -40 C | met |
-| startup | 9.5 .. 10.5 uA | 9.875 uA | slow, -40 C | met (the worst of two ramps and three offsets) |
-| startup_mc (own row, 10 samples at -40 C) | 9.5 .. 10.5 uA | 9.925 uA | slow, -40 C | met |
+| startup | 9.5 .. 10.5 uA | 9.896 uA | slow, -40 C | met (the worst of two ramps and three offsets) |
+| startup_mc (own row, 10 samples at -40 C) | 9.5 .. 10.5 uA | 9.935 uA | slow, -40 C | met |
 | line | -1 .. 1 % | 0.614 % | slow, 85 C | met |
 | supply | <= 50 uA | 47.19 uA | fast, 27 C | met |
 
@@ -121,7 +121,15 @@ run `. REPO/.venv/bin/activate` to use it in this shell, or the make targets, wh
 does the same set-up, then runs the test command `make test` (pytest, the gm/ID tables, every block's
 views with si_cell sized by `hoard-bias size`, every block's sign-off) and prints `signoff/pending`.
 
-CI time on two cores, with its host. Host: AMD EPYC (`lscpu`: 8 cores, one thread each), 2026-12-24. Two runs
+CI time on two cores with ref's sign-off added: the run at dc881d1 (a clean clone, empty HOME, `taskset -c 0,1`,
+`/usr/bin/time -v`, 2026-12-24, this host; short probes and test runs shared the host on cores 2-7 now and then
+while it ran) took 51 min 18 s and 93.8 CPU minutes (user): pytest 635 passed in 194 s, si_cell's spec check 1389
+s and faults 465 s, ref's spec check 950 s. ngspice's noopiter, added to ref's options after that run, cut ref's
+sign-off from 36.7 to 27.3 CPU minutes on 6 cores (docs/ref/design-notes.md, section 10); the run at the
+following commits is not in this README (the closing note of the issue gives it). ref's 950 s are over the plan's
+5-minute estimate (signoff/pending: plan:budget:ref_schematic). The table below is the earlier pair, without ref.
+
+Host: AMD EPYC (`lscpu`: 8 cores, one thread each), 2026-12-24. Two runs
 of `.ci/run` on clean clones, empty HOME, under `/usr/bin/time -v`, started together at 10:47 UTC and run side by
 side: commit 0dc1474 pinned to cores 4 and 5 (`taskset -c 4,5`), and commit 5f254c4 to cores 2 and 3. A third
 run (below) ran beside them for their first 15 minutes; nothing else ran.
@@ -204,7 +212,7 @@ open) is aimed at them.
 | `make ref` | build/ref/ref.spice, xschem's netlist of blocks/ref/ref.sch (design review DR7) |
 | `make ref-schematic` | blocks/ref/ref.sch and ref.sym from blocks/ref/ref_sch.py's device table (committed) |
 | `make ref-netlist` | copies build/ref/ref.spice to blocks/ref/ref.spice (committed; signoff's [[rebuilt]] holds the two equal) |
-| `make signoff-ref` | the netlist, then `signoff run signoff/ref.toml` (schematic, nine points; about 6.5 minutes on 6 cores, 37 CPU minutes) |
+| `make signoff-ref` | the netlist, then `signoff run signoff/ref.toml` (schematic, nine points; about 5 minutes on 6 cores, 27 CPU minutes) |
 | `make ref-op` | build/ref/op_points.md: the design notes' tables A-E (operating points, loop gain, headroom, trim, supply by branch) at the nine points (JOBS=N runs N decks side by side) |
 | `make ref-crossings` | the untrimmed bench at the crossings of the kit's corners (HBT against rppd, mos_sf, mos_fs, fast at 1.08 V): docs/ref/crossings.md (outside CI) |
 

@@ -308,6 +308,12 @@ resistance) and HBT sections. ratios: section 7.
   fast, 85 C (code 4 with -5 mV, 177 s for seven operating points) and transients printed "The temperature
   limiting function received NaN"; with the thermal node at vss the same deck takes 6.5 s and gives the same
   currents as self-heating turned off by selft = 0, which differ from the kit's by 0.003 %.
+- noopiter (signoff/ref.toml [spice], after e8042e6): every operating point starts with gmin stepping instead of
+  a direct Newton iteration, which on this circuit fails first. A sign-off run on 6 cores took 27.3 CPU minutes
+  against 36.7 at e8042e6; every operating-point figure moved by under 0.0003 % (of 10 uA), line by 0.001 %,
+  while startup and startup_mc moved by up to 0.095 uA (typ, -40 C) and 0.045 uA: their searches picked a
+  neighbouring code where two codes lie almost equally near 10 uA (startup then 9.896-10.050 uA, startup_mc
+  9.935-10.058 uA).
 - Transients: a maximum step of a 500th of the ramp, at least 200 ns (2 us for the 1 ms ramp).
 
 ## 11. The crossings
