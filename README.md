@@ -60,7 +60,7 @@ docs/ref/design-notes.md; benches: blocks/ref/benches/README.md; the crossings o
 docs/ref/crossings.md.
 
 `signoff run signoff/ref.toml` (`make signoff-ref`) on the schematic's netlist, at the three corners and -40, 27 and
-85 C, run at e8042e6 with noopiter added to its [spice] options (the next commit; docs/ref/design-notes.md, section 10); every row of ref's specification is stretch; mean +- 3 sigma of 40 mismatch samples for
+85 C, run on the tree of 6223f8e (noopiter in its [spice] options; docs/ref/design-notes.md, section 10); every row of ref's specification is stretch; mean +- 3 sigma of 40 mismatch samples for
 untrimmed_mc and ratios:
 
 | row | limit | worst | where | state |
