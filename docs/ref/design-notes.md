@@ -115,7 +115,7 @@ the gate: T = -(v(b) - v(a)) / (v(gate) - v(a)).
   0.69 mV change from -40 to 85 C at fast is part of the temperature coefficient of section 2, and the trim
   takes out its value at 27 C. Random offset: the kit's mismatch over 40 samples is inside the untrimmed_mc
   spread (section 9).
-- Phase margin: 84.1-86.8 degrees at every point: the dominant pole is the mirror gate vgp, loaded by 343 units'
+- Phase margin: 84.1-86.8 degrees at every point: the dominant pole is the mirror gate vgp, loaded by 363 units'
   gates; the diode nodes a and b are near 8 MHz by hand (V_T / 2.07 uA = 12.5 kOhm of Q1 beside R2a's 230 kOhm,
   with about 1.6 pF, mostly the op-amp's 20 x 10 um input gate), two decades above f_u = 59-126 kHz.
 
@@ -276,7 +276,7 @@ to 10 uA draws proportionally less.
 ## 9. Mismatch
 
 The kit's npn13G2 mismatch is an area factor with 10 % sigma on each instance, whatever its Nx (models:
-sg13g2_hbt_mod_mismatch.lib, `area=qarea`, agauss(1, 0.1)). With one Q1 and one QN of Nx = 8 that is 14 % on
+sg13g2_hbt_mod_mismatch.lib, `area=qarea`, agauss(1, 0.1)). With a single Q1 and a single QN of Nx = 8 that is 14 % on
 the ratio of the diodes' saturation currents, V_T x 0.14 = 3.7 mV on Delta V_BE, a 2.4 % sigma of Iref (an
 earlier sizing's probe, 24 samples, HBT mismatch alone). The core therefore uses 8 unit npn13G2 for Q1 and 64 for
 QN: sigma of the ratio sqrt(0.1^2 / 8 + 0.1^2 / 64) = 3.75 %, 1.0 mV. The core's PMOS legs were 0.5/5 units
