@@ -197,7 +197,7 @@ NMOS mirror, 2.1 uA tail from the core's mirror, 15 x 15 um cap_cmim on dmp). Th
 steered-off current, 0 to 31 units (1.6 uA at code 0) from a 2.1 uA tail, so its input pair is far from balance
 at low codes and dmp sits above s by up to 171 mV (section 5); the legs' cascodes make that harmless to the
 step, as the linearity shows. A first version with a second gain stage (NMOS sink, Miller capacitance)
-oscillated in transient at slow, -40 C with few legs on dmp; the one-stage follower does not (startup and
+oscillated in transient at slow, -40 C with few legs on dmp (a probe of an earlier sizing, not committed); the one-stage follower does not (startup and
 startup_mc transients at every point).
 
 ## 7. The outputs: direction, range and headroom
